@@ -1,0 +1,299 @@
+#!/usr/bin/env python3
+"""Type out the THURA march and leak decks and their read plans."""
+
+import csv
+from pathlib import Path
+
+PERIOD = 5.0        # ns, 200 MHz
+FIRST_EDGE = 10.0   # ns, after the supply ramp
+EDGE = 0.1          # ns, clock and input edges
+LAUNCH = 0.3        # ns, inputs move this long after a rising edge, as a datapath register drives them
+SAMPLE_LEAD = 0.05  # ns, Q is judged this long before the next rising edge
+ROWS = 16
+BITS = 16
+STANDBY_NS = 5000.0  # ns with the clock stopped, so that the switched rails settle
+LEAK_WINDOW_NS = 1000.0
+
+CHECKERBOARD = [0x5555 if word % 2 == 0 else 0xAAAA for word in range(ROWS)]
+INVERSE = [value ^ 0xFFFF for value in CHECKERBOARD]
+ADDRESS = [word * 0x1111 for word in range(ROWS)]
+
+# control outputs in the order of the d_cosim output vector, most significant bit first
+CONTROL_OUTPUTS = [f"a_q{bit}" for bit in (3, 2, 1, 0)] + [f"d_q{bit}" for bit in range(15, -1, -1)] + [
+    "wlen", "rwlen", "wen", "pre_n", "slp", "len"]
+# control inputs in the order of the d_cosim input vector, most significant bit first
+CONTROL_INPUTS = ["clk", "rst_n", "men", "we", "re"] + [f"a{bit}" for bit in (3, 2, 1, 0)] + [
+    f"d{bit}" for bit in range(15, -1, -1)]
+
+# stand-in buffer behind each bridge, sized for the line it drives in the core
+BIG_BUFFERS = {"wlen", "rwlen"}
+
+
+def idle(**levels):
+    cycle = {"rst_n": 1, "men": 1, "we": 0, "re": 0, "a": 0, "d": 0}
+    cycle.update(levels)
+    return cycle
+
+
+def write(word, data):
+    return idle(we=1, a=word, d=data)
+
+
+def read(word, data_on_bus):
+    return idle(re=1, a=word, d=data_on_bus)
+
+
+def start():
+    """Reset with the clock running, then the wake cycle that the control ignores."""
+    return [idle(rst_n=0), idle(rst_n=0), idle(rst_n=0), idle()]
+
+
+def pattern(values):
+    """Write every word, then read them back starting with the word just written."""
+    cycles = [write(word, values[word]) for word in range(ROWS)]
+    order = [ROWS - 1] + list(range(ROWS - 1))
+    cycles += [read(word, values[word] ^ 0xFFFF) for word in order]
+    return cycles
+
+
+def march_cycles():
+    cycles = start()
+    for values in (CHECKERBOARD, INVERSE, ADDRESS):
+        cycles += pattern(values)
+    return cycles + [idle(), idle()]
+
+
+def leak_cases():
+    """Stored pattern and the word read before standby, so that Q is left low, high and mixed."""
+    return [("zeros", [0] * ROWS, 0), ("ones", [0xFFFF] * ROWS, 0), ("checkerboard", CHECKERBOARD, 0)]
+
+
+def leak_cycles():
+    cycles = start()
+    for name, values, word in leak_cases():
+        cycles += [write(row, values[row]) for row in range(ROWS)]
+        cycles += [read(word, values[word] ^ 0xFFFF)]
+        cycles += [idle(men=0), idle(men=0), dict(idle(men=0), stop=name), idle(men=0)]
+        cycles += [idle()]
+        cycles += [read(row, values[row] ^ 0xFFFF) for row in range(ROWS)]
+    return cycles + [idle(), idle()]
+
+
+def timeline(cycles):
+    """Rising-edge time of every cycle; a cycle marked stop holds the clock low after its low phase."""
+    edges, time, stops = [], FIRST_EDGE, []
+    for cycle in cycles:
+        edges.append(time)
+        time += PERIOD
+        if "stop" in cycle:
+            stops.append((cycle["stop"], time, time + STANDBY_NS))
+            time += STANDBY_NS
+    return edges, stops, time
+
+
+def levels(cycles, edges, signal):
+    """Value of one control input in every cycle, launched after the previous rising edge."""
+    points = []
+    for index, cycle in enumerate(cycles):
+        if signal.startswith("a") or signal.startswith("d"):
+            bus, bit = signal[0], int(signal[1:])
+            value = (cycle[bus] >> bit) & 1
+        else:
+            value = cycle[signal]
+        launch = 0.0 if index == 0 else edges[index - 1] + LAUNCH
+        points.append((launch, value))
+    return points
+
+
+def pwl(points, edge=EDGE):
+    """PWL text of a 0/1 sequence of (time ns, level), with real edges."""
+    words, last = [f"0 {{vdd*{points[0][1]}}}"], points[0][1]
+    for time, value in points[1:]:
+        if value != last:
+            words.append(f"{time:.3f}n {{vdd*{last}}} {time + edge:.3f}n {{vdd*{value}}}")
+            last = value
+    return "pwl(" + " ".join(words) + ")"
+
+
+def clock_pwl(edges):
+    words = ["0 0"]
+    for edge in edges:
+        words.append(f"{edge - EDGE / 2:.3f}n 0 {edge + EDGE / 2:.3f}n {{vdd}}")
+        fall = edge + PERIOD / 2
+        words.append(f"{fall - EDGE / 2:.3f}n {{vdd}} {fall + EDGE / 2:.3f}n 0")
+    return "pwl(" + " ".join(words) + ")"
+
+
+def wrap(text, width=100):
+    """Split a long source line into continuation lines."""
+    lines, current = [], ""
+    for word in text.split(" "):
+        if len(current) + len(word) + 1 > width and current:
+            lines.append(current)
+            current = "+ " + word
+        else:
+            current = f"{current} {word}" if current else word
+    return "\n".join(lines + [current])
+
+
+def plan(cycles, edges):
+    """One row for every read: when its rwlen rises, when Q is judged, and what Q must hold."""
+    rows = []
+    for index, cycle in enumerate(cycles):
+        if cycle["re"] and cycle["rst_n"] and cycle["men"] and index + 1 < len(cycles):
+            rows.append({"cycle": index, "word": cycle["a"], "expected": f"{expected(cycles, index):04x}",
+                         "edge_ns": f"{edges[index]:.3f}", "sample_ns": f"{edges[index + 1] - SAMPLE_LEAD:.3f}"})
+    return rows
+
+
+def expected(cycles, index):
+    """The word last written to the address that cycle reads."""
+    word = cycles[index]["a"]
+    for cycle in reversed(cycles[:index]):
+        if cycle["we"] and cycle["a"] == word:
+            return cycle["d"]
+    raise ValueError(f"cycle {index} reads word {word} before any write")
+
+
+def deck(title, cycles, tail):
+    edges, stops, end = timeline(cycles)
+    lines = [title, "* Written by scripts/gen_benches.py. Edit the script, not this file.", ""]
+    lines += [
+        "* supplies: core vdd, which the energy and leakage rows read, and logic vddl",
+        "Vvdd vdd_src 0 pwl(0 0 5n {vdd})",
+        "Rvdd vdd_src vdd 0.5",
+        "XCvdd vdd 0 cparasitic c=2p",
+        "Vvddl vddl_src 0 pwl(0 0 5n {vdd})",
+        "Rvddl vddl_src vddl 0.5",
+        "XCvddl vddl 0 cparasitic c=1p",
+        "",
+        "* clock source behind 200 Ohm into the clock receiver",
+        wrap(f"Vclk clk_src 0 {clock_pwl(edges)}"),
+        "Rclk clk_src clk_pin 200",
+        "Xclkrx clk_pin clk_a vddl 0 bench_buffer_small",
+        "",
+        "* control inputs behind 1 kOhm, as a datapath register drives them",
+    ]
+    for signal in CONTROL_INPUTS[1:]:
+        lines.append(wrap(f"V{signal} {signal}_src 0 {pwl(levels(cycles, edges, signal))}"))
+        lines.append(f"R{signal} {signal}_src {signal}_a 1k")
+        lines.append(f"XC{signal} {signal}_a 0 cparasitic c=5f")
+    lines += [
+        "",
+        "* access control in Verilator through d_cosim",
+        ".model bench_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)",
+        ".model bench_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=10p t_fall=10p)",
+        ".model bench_control d_cosim(simulation=\"$ROOT/build/control/thura_control.so\" delay=10p)",
+        "Aadc [" + " ".join(f"{signal}_a" for signal in CONTROL_INPUTS) + "]",
+        "+ [" + " ".join(f"{signal}_d" for signal in CONTROL_INPUTS) + "] bench_adc",
+        "Acontrol [" + " ".join(f"{signal}_d" for signal in CONTROL_INPUTS) + "]",
+        "+ [" + " ".join(f"{signal}_o" for signal in CONTROL_OUTPUTS) + "] bench_control",
+        "Adac [" + " ".join(f"{signal}_o" for signal in CONTROL_OUTPUTS) + "]",
+        "+ [" + " ".join(f"{signal}_b" for signal in CONTROL_OUTPUTS) + "] bench_dac",
+        "",
+        "* stand-in buffers on vddl behind every bridge",
+    ]
+    for signal in CONTROL_OUTPUTS:
+        size = "big" if signal in BIG_BUFFERS else "small"
+        lines.append(f"Xbuf_{signal} {signal}_b {signal}_c vddl 0 bench_buffer_{size}")
+    lines += [
+        "",
+        "* macro core",
+        "Xcore " + " ".join(f"a_q{bit}_c" for bit in (3, 2, 1, 0)) + " " + " ".join(f"d_q{bit}_c" for bit in range(BITS)),
+        "+ wlen_c rwlen_c wen_c pre_n_c slp_c len_c " + " ".join(f"q{bit}" for bit in range(BITS)) + " vdd 0 thura_core",
+        "",
+        "* output loads",
+    ]
+    lines += [f"XCq{bit} q{bit} 0 cparasitic c=10f" for bit in range(BITS)]
+    lines += [
+        "",
+        ".subckt bench_buffer_small in out vddl vss",
+        "XMP1 mid in vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u",
+        "XMN1 mid in vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u",
+        "XMP2 out mid vddl vddl sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u",
+        "XMN2 out mid vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u",
+        ".ends bench_buffer_small",
+        ".subckt bench_buffer_big in out vddl vss",
+        "XMP1 mid in vddl vddl sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+        "XMN1 mid in vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u",
+        "XMP2 out mid vddl vddl sg13_lv_pmos w=3.0u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u",
+        "XMN2 out mid vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        ".ends bench_buffer_big",
+        "",
+        ".include $ROOT/cells/thura_core.sp",
+        ".option method=gear reltol=1e-3",
+        ".save v(vdd) i(vvdd) v(rwlen_b) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
+        f".tran 50p {end:.3f}n",
+        "",
+    ]
+    lines += tail(edges, stops)
+    return "\n".join(lines) + "\n"
+
+
+def march_tail(cycles):
+    def tail(edges, stops):
+        accesses = [index for index, cycle in enumerate(cycles) if cycle["rst_n"] and (cycle["we"] or cycle["re"])]
+        start, stop = edges[accesses[0]], edges[accesses[-1] + 1]
+        return [
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "run",
+            "",
+            "* energy from the core supply alone",
+            "let p_core = -v(vdd) * i(vvdd)",
+            f"meas tran e_core integ p_core from={start:.3f}n to={stop:.3f}n",
+            f"let energy_pj = e_core / {len(accesses)} * 1e12",
+            "echo \"energy_pj = $&energy_pj\"",
+            "",
+            "* outputs for the read check",
+            "wrdata march_wave.txt v(vdd) v(rwlen_b) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
+            ".endc",
+        ]
+    return tail
+
+
+def leak_tail(edges, stops):
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "run", ""]
+    for name, begin, end in stops:
+        lines += [
+            f"* standby after the {name} pattern, over its last microsecond",
+            f"meas tran i_{name} avg i(vvdd) from={end - LEAK_WINDOW_NS:.3f}n to={end:.3f}n",
+            f"let leak_{name} = -i_{name} / {ROWS * BITS} * 1e9",
+            f"let leak_na_per_bit = leak_{name}",
+            "echo \"leak_na_per_bit = $&leak_na_per_bit\"",
+            "",
+        ]
+    lines += [
+        "* outputs for the read check after each wake",
+        "wrdata leak_wave.txt v(vdd) v(rwlen_b) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
+        ".endc",
+    ]
+    return lines
+
+
+def write_plan(path, rows):
+    with open(path, "w", newline="") as handle:
+        handle.write("# Written by scripts/gen_benches.py. Edit the script, not this file.\n")
+        writer = csv.DictWriter(handle, fieldnames=["cycle", "word", "expected", "edge_ns", "sample_ns"])
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def main():
+    folder = Path("benches")
+    cycles = march_cycles()
+    edges, _, _ = timeline(cycles)
+    (folder / "march.sp").write_text(deck("THURA march testbench", cycles, march_tail(cycles)))
+    write_plan(folder / "march_plan.csv", plan(cycles, edges))
+    print(f"gen_benches: march, {len(cycles)} cycles, {len(plan(cycles, edges))} reads")
+
+    cycles = leak_cycles()
+    edges, _, _ = timeline(cycles)
+    (folder / "leak.sp").write_text(deck("THURA standby leakage testbench", cycles, leak_tail))
+    write_plan(folder / "leak_plan.csv", plan(cycles, edges))
+    print(f"gen_benches: leak, {len(cycles)} cycles, {len(plan(cycles, edges))} reads")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+"""Judge the reads of a march or leak run from its waveform and read plan."""
+
+import argparse
+import csv
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BITS = 16
+RAIL_SHARE = 0.1
+
+
+class CheckError(Exception):
+    """The run left nothing that can be judged."""
+
+
+def load_wave(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no waveform file {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if not names or names[0] != "time":
+        raise CheckError(f"{path}: the first line must name the columns, starting with time")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise CheckError(f"{path}: unreadable number ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or len(data) < 2:
+        raise CheckError(f"{path}: expected {len(names)} columns and at least two rows")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise CheckError(f"{path}: time runs backwards")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def load_plan(path):
+    """Read rows: cycle, word, expected (hex), edge_ns, sample_ns."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no read plan {path}")
+    with open(path) as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    rows = []
+    for row in csv.DictReader(lines):
+        try:
+            rows.append({"cycle": int(row["cycle"]), "word": int(row["word"]), "expected": int(row["expected"], 16),
+                         "edge": float(row["edge_ns"]) * 1e-9, "sample": float(row["sample_ns"]) * 1e-9})
+        except (KeyError, TypeError, ValueError) as error:
+            raise CheckError(f"{path}: unreadable row {row} ({error})") from None
+    if not rows:
+        raise CheckError(f"{path}: no reads")
+    return rows
+
+
+def column(wave, name):
+    if name not in wave:
+        raise CheckError(f"the waveform has no column {name}")
+    return wave[name]
+
+
+def value_at(wave, name, time):
+    times = wave["time"]
+    if time < times[0] or time > times[-1]:
+        raise CheckError(f"{name} is not simulated at {time * 1e9:.3f} ns")
+    return float(np.interp(time, times, column(wave, name)))
+
+
+def read_happened(wave, read):
+    """True when rwlen rose during the read's own cycle."""
+    supply = value_at(wave, "v(vdd)", read["sample"])
+    return first_crossing(wave["time"], column(wave, "v(rwlen_b)"), supply / 2, read["edge"] - 0.2e-9, read["sample"]) is not None
+
+
+def correct_bits(wave, plan):
+    """Bits of reads that happened whose Q is within 10% of the right rail just before the next rising edge."""
+    correct = 0
+    for read in plan:
+        if not read_happened(wave, read):
+            continue
+        supply = value_at(wave, "v(vdd)", read["sample"])
+        for bit in range(BITS):
+            level = value_at(wave, f"v(q{bit})", read["sample"])
+            target = supply if (read["expected"] >> bit) & 1 else 0.0
+            if abs(level - target) <= RAIL_SHARE * supply:
+                correct += 1
+    return correct
+
+
+def first_crossing(times, values, level, start, stop):
+    """Time of the first crossing of level in [start, stop], by linear interpolation, or None."""
+    inside = np.nonzero((times >= start) & (times <= stop))[0]
+    if len(inside) < 2:
+        return None
+    lo, hi = max(inside[0] - 1, 0), inside[-1]
+    above = values[lo:hi + 1] > level
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    for change in changes:
+        index = lo + change
+        t0, t1, v0, v1 = times[index], times[index + 1], values[index], values[index + 1]
+        crossing = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if start <= crossing <= stop:
+            return crossing
+    return None
+
+
+def access_time(wave, plan):
+    """Slowest read that changes Q: rwlen bridge edge at 50% to Q at 50%, in seconds."""
+    times = wave["time"]
+    rwlen = column(wave, "v(rwlen_b)")
+    worst = None
+    for read in plan:
+        supply = value_at(wave, "v(vdd)", read["sample"])
+        before = {bit: value_at(wave, f"v(q{bit})", read["edge"]) for bit in range(BITS)}
+        start = first_crossing(times, rwlen, supply / 2, read["edge"] - 0.2e-9, read["sample"])
+        if start is None:
+            raise CheckError(f"rwlen never rises in the read of cycle {read['cycle']}")
+        for bit in range(BITS):
+            target = (read["expected"] >> bit) & 1
+            was = before[bit] > supply / 2
+            if was == bool(target):
+                continue
+            arrival = first_crossing(times, column(wave, f"v(q{bit})"), supply / 2, start, read["sample"])
+            if arrival is None:
+                continue
+            delay = arrival - start
+            worst = delay if worst is None or delay > worst else worst
+    if worst is None:
+        raise CheckError("no read changed Q, so there is no access time")
+    return worst
+
+
+def sta_delay_ns(corner, folder="build/control"):
+    """OpenSTA clock-to-rwlen delay at the library that matches a sign-off corner."""
+    library = {"tt": "typ", "ff_hot": "typ", "ss_cold": "slow", "sf_cold": "slow", "fs_hot": "slow"}.get(corner)
+    if library is None:
+        raise CheckError(f"no Liberty corner is chosen for {corner!r}")
+    path = Path(folder) / f"sta_{library}.txt"
+    if not path.is_file():
+        raise CheckError(f"no STA report {path}")
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition("=")
+        if name.strip() == "clk_to_rwlen_ns":
+            try:
+                delay = float(value)
+            except ValueError:
+                raise CheckError(f"{path}: unreadable delay {value.strip()!r}") from None
+            if not math.isfinite(delay) or delay <= 0:
+                raise CheckError(f"{path}: delay {delay} is not a positive time")
+            return delay
+    raise CheckError(f"{path}: no line clk_to_rwlen_ns")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("plan")
+    parser.add_argument("wave")
+    parser.add_argument("--errors-name", default="errors")
+    parser.add_argument("--bits", type=int, required=True, help="bits that the run must read correctly")
+    parser.add_argument("--access", action="store_true", help="also print t_access_ns with the STA delay")
+    args = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        plan = load_plan(args.plan)
+        wave = load_wave(folder / args.wave)
+        print(f"read_check: {len(plan)} reads of {BITS} bits from {folder / args.wave}")
+        if len(plan) * BITS != args.bits:
+            raise CheckError(f"the plan reads {len(plan) * BITS} bits, not {args.bits}")
+        print(f"{args.errors_name} = {args.bits - correct_bits(wave, plan)}")
+        if args.access:
+            corner = os.environ.get("SIGNOFF_CORNER", "")
+            transistors = access_time(wave, plan) * 1e9
+            control = sta_delay_ns(corner)
+            print(f"t_read_path_ns = {transistors:.4f}")
+            print(f"t_control_sta_ns = {control:.4f}")
+            print(f"t_access_ns = {transistors + control:.4f}")
+    except CheckError as error:
+        print(f"read_check: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,162 @@
+"""Read check of the march and leak benches on waveforms with known answers."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "scripts"))
+import read_check  # noqa: E402
+
+VDD = 1.2
+STEP = 10e-12
+
+
+def ramp(times, start, begin, end, rise=50e-12):
+    """A level that moves from begin to end, starting at start, over rise."""
+    share = np.clip((times - start) / rise, 0, 1)
+    return begin + (end - begin) * share * (times >= start)
+
+
+def wave_file(tmp_path, reads, delays, stale=(), skip_rwlen=()):
+    """Write a wrdata file for reads of (edge, previous, value) with Q arriving delays[bit] after rwlen."""
+    end = reads[-1][0] + 5e-9
+    times = np.arange(0, end + STEP, STEP)
+    columns = {"v(vdd)": np.full_like(times, VDD), "v(rwlen_b)": np.zeros_like(times)}
+    for bit in range(16):
+        columns[f"v(q{bit})"] = np.full_like(times, VDD * ((reads[0][1] >> bit) & 1))
+    for index, (edge, previous, value) in enumerate(reads):
+        rise = edge + 0.1e-9
+        if index not in skip_rwlen:
+            columns["v(rwlen_b)"] += ramp(times, rise, 0, VDD, 20e-12) - ramp(times, edge + 2.5e-9, 0, VDD, 20e-12)
+        for bit in range(16):
+            old, new = VDD * ((previous >> bit) & 1), VDD * ((value >> bit) & 1)
+            if (index, bit) in stale:
+                new = old
+            q = columns[f"v(q{bit})"]
+            moved = ramp(times, rise + 10e-12 + delays[bit] - 25e-12, old, new)
+            mask = times >= edge
+            q[mask] = moved[mask]
+    path = tmp_path / "wave.txt"
+    names = ["time"] + list(columns)
+    data = np.column_stack([times] + list(columns.values()))
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in data:
+            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+    return path
+
+
+def plan_rows(reads):
+    return [{"cycle": index, "word": index, "expected": value, "edge": edge, "sample": edge + 5e-9 - 50e-12}
+            for index, (edge, _previous, value) in enumerate(reads)]
+
+
+READS = [(10e-9, 0x0000, 0x5555), (15e-9, 0x5555, 0xAAAA), (20e-9, 0xAAAA, 0xAAAA)]
+
+
+def test_all_bits_correct(tmp_path):
+    wave = read_check.load_wave(wave_file(tmp_path, READS, [0.5e-9] * 16))
+    assert read_check.correct_bits(wave, plan_rows(READS)) == 48
+
+
+def test_stale_bit_is_an_error(tmp_path):
+    wave = read_check.load_wave(wave_file(tmp_path, READS, [0.5e-9] * 16, stale={(1, 3)}))
+    assert read_check.correct_bits(wave, plan_rows(READS)) == 47
+
+
+def test_read_that_never_happens_counts_even_when_q_agrees(tmp_path):
+    # the third read expects what Q already holds, but its rwlen never rises
+    wave = read_check.load_wave(wave_file(tmp_path, READS, [0.5e-9] * 16, skip_rwlen={2}))
+    assert read_check.correct_bits(wave, plan_rows(READS)) == 32
+
+
+def test_access_time_known_answer(tmp_path):
+    delays = [0.4e-9] * 16
+    delays[5] = 0.9e-9
+    wave = read_check.load_wave(wave_file(tmp_path, READS, delays))
+    assert read_check.access_time(wave, plan_rows(READS)) == pytest.approx(0.9e-9, abs=15e-12)
+
+
+@pytest.mark.parametrize("slow_bit", [0, 15])
+def test_access_time_takes_the_worst_in_either_order(tmp_path, slow_bit):
+    delays = [0.3e-9] * 16
+    delays[slow_bit] = 0.7e-9
+    delays[15 - slow_bit] = 0.5e-9
+    wave = read_check.load_wave(wave_file(tmp_path, READS, delays))
+    assert read_check.access_time(wave, plan_rows(READS)) == pytest.approx(0.7e-9, abs=15e-12)
+
+
+def test_access_time_ignores_bits_that_do_not_change(tmp_path):
+    # the second read changes nothing, so the first alone sets the figure
+    reads = [(10e-9, 0x0000, 0xFFFF), (15e-9, 0xFFFF, 0xFFFF)]
+    wave = read_check.load_wave(wave_file(tmp_path, reads, [0.6e-9] * 16))
+    assert read_check.access_time(wave, plan_rows(reads)) == pytest.approx(0.6e-9, abs=15e-12)
+
+
+def test_no_changing_read_fails(tmp_path):
+    reads = [(10e-9, 0x0000, 0x0000)]
+    wave = read_check.load_wave(wave_file(tmp_path, reads, [0.6e-9] * 16))
+    with pytest.raises(read_check.CheckError):
+        read_check.access_time(wave, plan_rows(reads))
+
+
+def test_missing_and_garbled_wave_fail(tmp_path):
+    with pytest.raises(read_check.CheckError):
+        read_check.load_wave(tmp_path / "absent.txt")
+    bad = tmp_path / "bad.txt"
+    bad.write_text("time v(vdd)\n0 1.2\n1e-9 oops\n")
+    with pytest.raises(read_check.CheckError):
+        read_check.load_wave(bad)
+    headless = tmp_path / "headless.txt"
+    headless.write_text("0 1.2\n1e-9 1.2\n")
+    with pytest.raises(read_check.CheckError):
+        read_check.load_wave(headless)
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(vdd)\n0 1.2\n1e-8 1.2\n")
+    with pytest.raises(read_check.CheckError):
+        read_check.correct_bits(read_check.load_wave(path), plan_rows(READS[:1]))
+
+
+def test_garbled_plan_fails(tmp_path):
+    path = tmp_path / "plan.csv"
+    path.write_text("cycle,word,expected,edge_ns,sample_ns\n1,2,zz,10,14.95\n")
+    with pytest.raises(read_check.CheckError):
+        read_check.load_plan(path)
+    with pytest.raises(read_check.CheckError):
+        read_check.load_plan(tmp_path / "absent.csv")
+
+
+def test_sta_delay_picks_the_library_of_each_corner(tmp_path):
+    (tmp_path / "sta_typ.txt").write_text("clk_to_rwlen_ns = 0.21\n")
+    (tmp_path / "sta_slow.txt").write_text("clk_to_rwlen_ns = 0.42\n")
+    assert read_check.sta_delay_ns("tt", tmp_path) == pytest.approx(0.21)
+    assert read_check.sta_delay_ns("ff_hot", tmp_path) == pytest.approx(0.21)
+    for corner in ("ss_cold", "sf_cold", "fs_hot"):
+        assert read_check.sta_delay_ns(corner, tmp_path) == pytest.approx(0.42)
+
+
+def test_sta_delay_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(read_check.CheckError):
+        read_check.sta_delay_ns("tt", tmp_path)
+    (tmp_path / "sta_typ.txt").write_text("clk_to_rwlen_ns = fast\n")
+    with pytest.raises(read_check.CheckError):
+        read_check.sta_delay_ns("tt", tmp_path)
+    with pytest.raises(read_check.CheckError):
+        read_check.sta_delay_ns("nokit_corner", tmp_path)
+
+
+def test_main_prints_errors_against_the_full_count(tmp_path, monkeypatch, capsys):
+    wave = wave_file(tmp_path, READS, [0.5e-9] * 16, stale={(0, 0)})
+    plan = tmp_path / "plan.csv"
+    lines = ["# test plan", "cycle,word,expected,edge_ns,sample_ns"]
+    lines += [f"{index},{index},{value:04x},{edge * 1e9:.3f},{edge * 1e9 + 4.95:.3f}" for index, (edge, _p, value) in enumerate(READS)]
+    plan.write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert read_check.main([str(plan), wave.name, "--bits", "48"]) == 0
+    assert "errors = 1" in capsys.readouterr().out
+    assert read_check.main([str(plan), wave.name, "--bits", "768"]) == 1
