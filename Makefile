@@ -12,10 +12,13 @@ netlists: cells/thura_core.sp
 cells/thura_core.sp: scripts/gen_core.py
 	$(PYTHON) scripts/gen_core.py $@
 
-benches: benches/march.sp benches/leak.sp
+benches: benches/march.sp benches/leak.sp benches/column_tb.sp
 
 benches/march.sp benches/leak.sp benches/march_plan.csv benches/leak_plan.csv &: scripts/gen_benches.py
 	$(PYTHON) scripts/gen_benches.py
+
+benches/column_tb.sp: scripts/gen_column_tb.py
+	$(PYTHON) scripts/gen_column_tb.py
 
 include mk/control.mk
 

@@ -221,9 +221,12 @@ def deck(title, cycles, tail):
         ".ends bench_buffer_big",
         "",
         ".include $ROOT/cells/thura_core.sp",
+        "",
+        "* Let the step grow to 10 ns when the clock is stopped. Edges are PWL breakpoints, so",
+        "* they are still resolved, and the run takes about half as long as with a 50 ps limit.",
         ".option method=gear reltol=1e-3",
         ".save v(vdd) i(vvdd) v(rwlen_b) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
-        f".tran 50p {end:.3f}n",
+        f".tran 1n {end:.3f}n 0 10n",
         "",
     ]
     lines += tail(edges, stops)

@@ -1,0 +1,195 @@
+#!/usr/bin/env python3
+"""Type out the column testbench from its cycle table."""
+
+import sys
+from pathlib import Path
+
+ROWS = 16
+RISE_NS = 5.0
+HALF_NS = 2.5
+EDGE_NS = 0.08
+LINE_DELAY_NS = 0.1
+SAMPLE_BEFORE_NS = 0.05
+HOLD_NS = 100.0
+
+# Cycle table: operation, rows, data, high time. The last read is a stored 0 held with the clock stopped high.
+CYCLES = [
+    ("write", list(range(ROWS)), 0, HALF_NS),
+    ("read", [0], 0, HALF_NS),
+    ("write", [0], 1, HALF_NS),
+    ("read", [0], 1, HALF_NS),
+    ("write", list(range(1, ROWS)), 1, HALF_NS),
+    ("write", [0], 0, HALF_NS),
+    ("read", [0], 0, HOLD_NS),
+]
+
+
+class Wave:
+    """A logic level over time, written out as a PWL source with real edges."""
+
+    def __init__(self, initial):
+        self.points = [(0.0, initial)]
+
+    def set(self, time_ns, level):
+        if level != self.points[-1][1]:
+            self.points.append((time_ns, level))
+
+    def pwl(self, invert=False):
+        text = []
+        for index, (time_ns, level) in enumerate(self.points):
+            level = 1 - level if invert else level
+            value = "{vdd}" if level else "0"
+            if index == 0:
+                # ramp with the supply so that nothing starts above its rail
+                text.append(f"0 0 2n {value}")
+            else:
+                previous = "0" if value != "0" else "{vdd}"
+                text.append(f"{time_ns:.3f}n {previous} {time_ns + EDGE_NS:.3f}n {value}")
+        return "pwl(" + " ".join(text) + ")"
+
+
+def schedule():
+    """Waves of every input, the read samples and the end time, all in ns."""
+    waves = {name: Wave(0) for name in ["wen", "len", "d"]}
+    waves["slp"] = Wave(1)
+    waves["pre_n"] = Wave(1)
+    for row in range(ROWS):
+        waves[f"wl{row}"] = Wave(0)
+        waves[f"rwl{row}"] = Wave(0)
+
+    # leave standby and precharge before the first edge
+    waves["slp"].set(3.0, 0)
+    waves["pre_n"].set(3.0, 0)
+
+    reads = []
+    rise = RISE_NS
+    for operation, rows, data, high in CYCLES:
+        fall = rise + high
+        line_on = rise + LINE_DELAY_NS
+        if operation == "write":
+            waves["d"].set(line_on, data)
+            waves["wen"].set(rise, 1)
+            waves["wen"].set(fall, 0)
+            for row in rows:
+                waves[f"wl{row}"].set(line_on, 1)
+                waves[f"wl{row}"].set(fall, 0)
+        else:
+            waves["pre_n"].set(rise, 1)
+            waves["pre_n"].set(fall + 0.05, 0)
+            waves["len"].set(line_on, 1)
+            waves["len"].set(fall, 0)
+            for row in rows:
+                waves[f"rwl{row}"].set(line_on, 1)
+                waves[f"rwl{row}"].set(fall, 0)
+            reads.append({"data": data, "start": rise, "sample": fall - SAMPLE_BEFORE_NS,
+                          "latched": fall + HALF_NS - SAMPLE_BEFORE_NS, "high": high})
+        rise = fall + HALF_NS
+    return waves, reads, rise
+
+
+def deck():
+    waves, reads, end = schedule()
+    out = []
+    emit = out.append
+
+    emit("THURA column testbench")
+    emit("* Written by scripts/gen_column_tb.py. Edit the script, not this file.")
+    emit("* Cell 0 is written and read against fifteen neighbours that hold the opposite value,")
+    emit(f"* and the read of its 0 is held for {HOLD_NS:.0f} ns with the clock stopped high.")
+    emit("")
+    emit("* supply through its source impedance")
+    emit("Vsup vsup 0 pwl(0 0 2n {vdd})")
+    emit("Rsup vsup vdd 0.5")
+    emit("XCdec vdd 0 cparasitic c=1p")
+    emit("")
+    emit(f"* inputs through 200 Ohm with {EDGE_NS * 1000:.0f} ps edges, complements as opposite PWL")
+    for name, wave in waves.items():
+        emit(f"V{name} {name}_s 0 {wave.pwl()}")
+        emit(f"R{name} {name}_s {name} 200")
+    for name in ["wen", "len"]:
+        emit(f"V{name}_n {name}_n_s 0 {waves[name].pwl(invert=True)}")
+        emit(f"R{name}_n {name}_n_s {name}_n 200")
+    emit("")
+    emit("Xdut " + " ".join(f"wl{row}" for row in range(ROWS)))
+    emit("+ " + " ".join(f"rwl{row}" for row in range(ROWS)))
+    emit("+ pre_n slp wen wen_n d len len_n q vdd 0 thura_column")
+    emit("")
+    emit("* next stage on Q")
+    emit("XCq q 0 cparasitic c=10f")
+    emit("")
+    emit(".option method=gear reltol=1e-4")
+    emit(".save v(vdd) v(q) v(rwl0) v(wl0) v(len) v(pre_n) v(xdut.rbl) v(xdut.sns) v(xdut.wbl) v(xdut.xcell0.q)")
+    emit(f".tran 10p {end:.3f}n")
+    emit("")
+    emit(".control")
+    emit("run")
+    emit("")
+    emit("* supply as settled")
+    emit("meas tran supply find v(vdd) at=4n")
+    emit("let half = supply / 2")
+    emit("let errors = 0")
+    emit("")
+    emit("* count wrong reads, before the falling edge and once latched")
+    for index, read in enumerate(reads):
+        for label in ["sample", "latched"]:
+            name = f"q_{label}{index}"
+            emit(f"meas tran {name} find v(q) at={read[label]:.3f}n")
+            if read["data"]:
+                emit(f"let errors = errors + ({name} lt 0.9 * supply)")
+            else:
+                emit(f"let errors = errors + ({name} gt 0.1 * supply)")
+    emit('echo "errors = $&errors"')
+    emit("")
+    emit("* read of a 1 and the held read of a 0, RWL to Q at 50%")
+    for read in reads[1:]:
+        edge = "rise" if read["data"] else "fall"
+        start = read["start"]
+        name = f"t_read{read['data']}"
+        emit(f"meas tran {name} trig v(rwl0) val=$&half td={start:.3f}n rise=1 targ v(q) val=$&half td={start:.3f}n {edge}=1")
+        emit(f"let {name}_ns = {name} * 1e9")
+        emit(f'echo "{name}_ns = $&{name}_ns"')
+    emit("")
+    one = next(read for read in reads[1:] if read["data"])
+    zero = reads[-1]
+    emit("* sense output after the read of a 1")
+    emit(f"meas tran t_sense trig v(rwl0) val=$&half td={one['start']:.3f}n rise=1 targ v(xdut.sns) val=$&half td={one['start']:.3f}n rise=1")
+    emit("let t_sense_ns = t_sense * 1e9")
+    emit('echo "t_sense_ns = $&t_sense_ns"')
+    emit("")
+    emit("* precharge from the discharged RBL to 0.9 VDD")
+    fall = one["start"] + one["high"]
+    emit("let precharged = 0.9 * supply")
+    emit(f"meas tran t_pre trig v(pre_n) val=$&half td={fall:.3f}n fall=1 targ v(xdut.rbl) val=$&precharged td={fall:.3f}n rise=1")
+    emit("let t_precharge_ns = t_pre * 1e9")
+    emit('echo "t_precharge_ns = $&t_precharge_ns"')
+    emit("")
+    emit("* lowest RBL while the read of a 0 is held")
+    emit(f"meas tran rbl_min min v(xdut.rbl) from={zero['start'] + 0.5:.3f}n to={zero['start'] + zero['high']:.3f}n")
+    emit('echo "rbl_hold_min_v = $&rbl_min"')
+    emit("")
+    emit("* write of cell 0, WL to the storage node at 50%")
+    writes = []
+    rise = RISE_NS
+    for operation, rows, data, high in CYCLES:
+        if operation == "write" and rows == [0]:
+            writes.append((data, rise))
+        rise += high + HALF_NS
+    for data, start in writes:
+        edge = "rise" if data else "fall"
+        emit(f"meas tran t_write{data} trig v(wl0) val=$&half td={start:.3f}n rise=1 targ v(xdut.xcell0.q) val=$&half td={start:.3f}n {edge}=1")
+        emit(f"let t_write{data}_ns = t_write{data} * 1e9")
+        emit(f'echo "t_write{data}_ns = $&t_write{data}_ns"')
+    emit(".endc")
+    emit(".end")
+    return "\n".join(out) + "\n"
+
+
+def main(argv):
+    target = Path(argv[1]) if len(argv) > 1 else Path(__file__).resolve().parents[1] / "benches" / "column_tb.sp"
+    print(f"gen_column_tb: writing {target}")
+    target.write_text(deck())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
