@@ -2,10 +2,20 @@ THURA standby leakage testbench
 * Written by scripts/gen_benches.py. Edit the script, not this file.
 
 * supplies: core vdd, which the energy and leakage rows read, and logic vddl
-Vvdd vdd_src 0 pwl(0 0 5n {vdd})
+* Both ramp over 5 ns with a breakpoint every 0.2 ns. A long time step across the
+* subthreshold part of the ramp stalled Newton near 0.4 V.
+Vvdd vdd_src 0 pwl(0.0n {vdd*0.00} 0.2n {vdd*0.04} 0.4n {vdd*0.08} 0.6n {vdd*0.12} 0.8n {vdd*0.16}
++ 1.0n {vdd*0.20} 1.2n {vdd*0.24} 1.4n {vdd*0.28} 1.6n {vdd*0.32} 1.8n {vdd*0.36} 2.0n {vdd*0.40}
++ 2.2n {vdd*0.44} 2.4n {vdd*0.48} 2.6n {vdd*0.52} 2.8n {vdd*0.56} 3.0n {vdd*0.60} 3.2n {vdd*0.64}
++ 3.4n {vdd*0.68} 3.6n {vdd*0.72} 3.8n {vdd*0.76} 4.0n {vdd*0.80} 4.2n {vdd*0.84} 4.4n {vdd*0.88}
++ 4.6n {vdd*0.92} 4.8n {vdd*0.96} 5.0n {vdd*1.00})
 Rvdd vdd_src vdd 0.5
 XCvdd vdd 0 cparasitic c=2p
-Vvddl vddl_src 0 pwl(0 0 5n {vdd})
+Vvddl vddl_src 0 pwl(0.0n {vdd*0.00} 0.2n {vdd*0.04} 0.4n {vdd*0.08} 0.6n {vdd*0.12} 0.8n {vdd*0.16}
++ 1.0n {vdd*0.20} 1.2n {vdd*0.24} 1.4n {vdd*0.28} 1.6n {vdd*0.32} 1.8n {vdd*0.36} 2.0n {vdd*0.40}
++ 2.2n {vdd*0.44} 2.4n {vdd*0.48} 2.6n {vdd*0.52} 2.8n {vdd*0.56} 3.0n {vdd*0.60} 3.2n {vdd*0.64}
++ 3.4n {vdd*0.68} 3.6n {vdd*0.72} 3.8n {vdd*0.76} 4.0n {vdd*0.80} 4.2n {vdd*0.84} 4.4n {vdd*0.88}
++ 4.6n {vdd*0.92} 4.8n {vdd*0.96} 5.0n {vdd*1.00})
 Rvddl vddl_src vddl 0.5
 XCvddl vddl 0 cparasitic c=1p
 
@@ -544,6 +554,9 @@ XMN2 out mid vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 .tran 1n 15610.000n 0 10n
 
 .control
+* Keep trtol at its default of 7. ngspice drops it to 1 for the whole circuit when XSPICE
+* devices are present, which doubles the time points, and the bridges mark their own edges.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run

@@ -11,6 +11,8 @@ LAUNCH = 0.3        # ns, inputs move this long after a rising edge, as a datapa
 SAMPLE_LEAD = 0.05  # ns, Q is judged this long before the next rising edge
 ROWS = 16
 BITS = 16
+RAMP_NS = 5.0       # ns, supply ramp at power-up
+RAMP_POINT_NS = 0.2 # ns, breakpoint spacing along the ramp
 STANDBY_NS = 5000.0  # ns with the clock stopped, so that the switched rails settle
 LEAK_WINDOW_NS = 1000.0
 
@@ -115,6 +117,13 @@ def pwl(points, edge=EDGE):
     return "pwl(" + " ".join(words) + ")"
 
 
+def supply_pwl():
+    """Linear 5 ns supply ramp from 0 V, with a breakpoint every 0.2 ns."""
+    steps = round(RAMP_NS / RAMP_POINT_NS)
+    words = [f"{RAMP_NS * k / steps:.1f}n {{vdd*{k / steps:.2f}}}" for k in range(steps + 1)]
+    return "pwl(" + " ".join(words) + ")"
+
+
 def clock_pwl(edges):
     words = ["0 0"]
     for edge in edges:
@@ -160,10 +169,12 @@ def deck(title, cycles, tail):
     lines = [title, "* Written by scripts/gen_benches.py. Edit the script, not this file.", ""]
     lines += [
         "* supplies: core vdd, which the energy and leakage rows read, and logic vddl",
-        "Vvdd vdd_src 0 pwl(0 0 5n {vdd})",
+        "* Both ramp over 5 ns with a breakpoint every 0.2 ns. A long time step across the",
+        "* subthreshold part of the ramp stalled Newton near 0.4 V.",
+        wrap(f"Vvdd vdd_src 0 {supply_pwl()}"),
         "Rvdd vdd_src vdd 0.5",
         "XCvdd vdd 0 cparasitic c=2p",
-        "Vvddl vddl_src 0 pwl(0 0 5n {vdd})",
+        wrap(f"Vvddl vddl_src 0 {supply_pwl()}"),
         "Rvddl vddl_src vddl 0.5",
         "XCvddl vddl 0 cparasitic c=1p",
         "",
@@ -233,15 +244,24 @@ def deck(title, cycles, tail):
     return "\n".join(lines) + "\n"
 
 
+def control_start():
+    """Control lines ahead of the run."""
+    return [
+        ".control",
+        "* Keep trtol at its default of 7. ngspice drops it to 1 for the whole circuit when XSPICE",
+        "* devices are present, which doubles the time points, and the bridges mark their own edges.",
+        "set xtrtol=7",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+    ]
+
+
 def march_tail(cycles):
     def tail(edges, stops):
         accesses = [index for index, cycle in enumerate(cycles) if cycle["rst_n"] and (cycle["we"] or cycle["re"])]
         start, stop = edges[accesses[0]], edges[accesses[-1] + 1]
-        return [
-            ".control",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "run",
+        return control_start() + [
             "",
             "* energy from the core supply alone",
             "let p_core = -v(vdd) * i(vvdd)",
@@ -257,7 +277,7 @@ def march_tail(cycles):
 
 
 def leak_tail(edges, stops):
-    lines = [".control", "set wr_singlescale", "set wr_vecnames", "run", ""]
+    lines = control_start() + [""]
     for name, begin, end in stops:
         lines += [
             f"* standby after the {name} pattern, over its last microsecond",

@@ -16,3 +16,17 @@ A column run at ff_hot drove `d` at 1.0 V on a 1.32 V supply, and the write driv
 because neither device of its data inverter was fully off. The block is right for a full-swing input.
 The benches now drive every column input rail to rail, and the core feeds `d` from buffers on the
 logic supply, which runs at the core voltage.
+
+## March stalled at power-up with "timestep too small"
+
+Short copies of the march deck (the first 8 to 60 ns) stopped at 1.5 to 1.8 ns with "Timestep too
+small" and the trouble on node `vdd`, which was then near 0.4 V. The same deck with the XSPICE
+control removed stopped at the same point, so the control was not the cause. Whether a run stopped
+depended only on the time step that the simulator had grown to when the supply ramp reached the
+subthreshold range, where the whole core turns on at once: the same circuit passed with a 6 ns
+ramp or a 0.2 ns step limit and failed with a 5 ns ramp and a 10 ns limit. The supply ramps now
+have a breakpoint every 0.2 ns, which keeps the step short through power-up only.
+
+ngspice also cuts the truncation-error tolerance `trtol` from 7 to 1 for the whole circuit when
+any XSPICE device is present, which more than doubled the time points. The decks set
+`xtrtol=7`, since the bridges mark their own edges as breakpoints.
