@@ -88,6 +88,13 @@ or run that covers it in this project. Severity is the reviewers' own.
        races (``len`` against ``pre_n``, ``wlen`` against ``a_q``) are never run with the routed
        control's own skews.
      - major
-     - Not built yet. The routed control comes with its flow, and then each output's routed
-       rise and fall delays are applied in march and the skew between outputs is constrained.
-     - Stands in the pending list
+     - The routed control is not built yet, so its skews are not known. Its flow must constrain
+       the skew between ``a_q``, ``wlen``, ``rwlen``, ``wen``, ``pre_n`` and ``len`` at the slow
+       and fast corners, and march must then apply each output's routed rise and fall delays.
+       Two shorter runs bound the case meanwhile. A copy of the column bench with ``len`` falling
+       later than ``pre_n`` in the read of a one still latched the one with ``len`` 0.5 ns late at
+       tt and ff_hot, and lost it at 0.7 ns at ff_hot (schematic column, run outside sign-off).
+       OpenSTA on the synthesized, unrouted control (``make control-skew``) has ``len`` falling
+       at most 2 ps after ``pre_n`` on the slow library, and the address latch moving 0.15 ns
+       (slow) and 0.07 ns (fast) after ``wlen`` falls.
+     - Stands in the pending list until the routed flow exists

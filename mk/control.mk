@@ -43,3 +43,13 @@ $(CONTROL_DIR)/sta_%.rpt: $(CONTROL_DIR)/thura_control_syn.v scripts/sta_control
 
 $(CONTROL_DIR)/sta_%.txt: $(CONTROL_DIR)/sta_%.rpt scripts/sta_delay.py
 	$(PYTHON) scripts/sta_delay.py $< $@
+
+# falling-edge skew between the address and the enables, on the unrouted netlist
+.PHONY: control-skew
+control-skew: $(CONTROL_DIR)/skew_slow.rpt $(CONTROL_DIR)/skew_fast.rpt
+
+$(CONTROL_DIR)/skew_%.rpt: $(CONTROL_DIR)/thura_control_syn.v scripts/sta_skew.tcl $$(CONTROL_LIB_$$*)
+	CONTROL_LIBERTY=$(CONTROL_LIB_$*) CONTROL_NETLIST=$< \
+	  sta -no_init -no_splash -exit scripts/sta_skew.tcl > $@.part
+	mv $@.part $@
+	@grep -E "^sta_skew: clk|^Path Type|[0-9] +data arrival" $@
