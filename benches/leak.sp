@@ -549,7 +549,9 @@ XMN2 out mid vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 
 * Let the step grow to 10 ns when the clock is stopped. Edges are PWL breakpoints, so
 * they are still resolved, and the run takes about half as long as with a 50 ps limit.
-.option method=gear reltol=1e-3
+* Use KLU. The default sparse solver filled the matrix in at ss_cold, where nearly every
+* conductance is tiny at the start of the ramp, and took seconds on each iteration.
+.option method=gear reltol=1e-3 klu
 .save v(vdd) i(vvdd) v(rwlen_b) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .tran 1n 15610.000n 0 10n
 
@@ -560,6 +562,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run
+rusage traniter tranpoints trantime
 
 * standby after the zeros pattern, over its last microsecond
 meas tran i_zeros avg i(vvdd) from=4130.000n to=5130.000n

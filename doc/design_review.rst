@@ -60,8 +60,9 @@ or run that covers it in this project. Severity is the reviewers' own.
      - minor
      - The column bench stores one value against fifteen neighbours holding the other and holds
        a read of a stored 0 (RBL high) for 100 ns.
-     - The column bench, run on the schematic column outside sign-off. Its row in the column
-       configuration comes with the drawn column and stands in the pending list.
+     - ``column_schematic``, the project's row on the column bench at every corner (schematic
+       column). Its row in the column configuration comes with the drawn column and stands in
+       the pending list.
    * - Both falling-edge races set a wire-loaded line against a device-limited path, but every
        corner pairs slow wires with slow devices or fast with fast.
      - minor
@@ -72,8 +73,8 @@ or run that covers it in this project. Severity is the reviewers' own.
        control edge would arrive 1 ns late.
      - minor
      - The d_cosim ``delay`` and every bridge delay are set to 10 ps.
-     - The march and leak decks, and the control co-simulation bench, which checks the bit order
-       and the output timing with a known pattern
+     - The march and leak decks, and ``control_bit_order``, the project's row on the control
+       co-simulation bench, which checks the bit order and the output timing with a known pattern
    * - Second review: waking from standby after the row rail has leaked to 0 V. If the row gates
        lose their rail, each WL driver's PMOS sees a low gate while the rail returns, and all 16
        WL could rise onto floating write bitlines.

@@ -235,7 +235,9 @@ def deck(title, cycles, tail):
         "",
         "* Let the step grow to 10 ns when the clock is stopped. Edges are PWL breakpoints, so",
         "* they are still resolved, and the run takes about half as long as with a 50 ps limit.",
-        ".option method=gear reltol=1e-3",
+        "* Use KLU. The default sparse solver filled the matrix in at ss_cold, where nearly every",
+        "* conductance is tiny at the start of the ramp, and took seconds on each iteration.",
+        ".option method=gear reltol=1e-3 klu",
         ".save v(vdd) i(vvdd) v(rwlen_b) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
         f".tran 1n {end:.3f}n 0 10n",
         "",
@@ -254,6 +256,7 @@ def control_start():
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
+        "rusage traniter tranpoints trantime",
     ]
 
 

@@ -30,3 +30,13 @@ have a breakpoint every 0.2 ns, which keeps the step short through power-up only
 ngspice also cuts the truncation-error tolerance `trtol` from 7 to 1 for the whole circuit when
 any XSPICE device is present, which more than doubled the time points. The decks set
 `xtrtol=7`, since the bridges mark their own edges as breakpoints.
+
+## March at ss_cold ran past its 40-minute limit
+
+The march bench finished in about 17 minutes at tt, ff_hot, fs_hot and sf_cold, but at ss_cold
+(and at 0.96 V on that corner) it had not finished after 40 minutes. The operating point alone
+showed why: ngspice's default sparse solver spent 1.5 s reordering and factoring the matrix on
+every Newton iteration, against a few milliseconds at tt. With the slow, cold devices at the start
+of the supply ramp nearly every conductance is tiny, and the solver's pivoting filled the matrix
+in. The decks now select the KLU solver, which ordered and factored the same operating point in
+16 ms.
