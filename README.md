@@ -87,7 +87,15 @@ python3 -m pip install -r requirements.txt && make test
 ```
 
 `make march CORNER=ss_cold` runs another corner. `make check` runs the whole sign-off, and
-`.ci/run` does everything that CI does. MARCH_TIME
+`.ci/run` does everything that CI does. `make control-skew` reports, from OpenSTA on the
+synthesized control, how far apart the address and the enables move at the falling edge.
+
+The march bench simulates about 3,300 PSP transistors over 520 ns. At tt it took 13 minutes
+(`make march`, with the 0.96 V run and two ss_cold runs sharing the machine), about 36,000
+Newton iterations at 20 ms each, nearly all of it spent evaluating the device models. That is
+well over the five minutes that were planned for it. Looser tolerances, longer input edges and
+other integration methods were tried on 60 ns of the same deck and saved 10% at most. The
+whole sign-off runs the five corners side by side.
 
 ## Layout of the project
 
