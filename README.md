@@ -57,13 +57,64 @@ be read in the cycle right after it is written.
 
 Every figure below comes from the schematic netlists with junction areas and estimated wire loads.
 No layout is drawn yet, so no row is met on an extracted column, and the model is not built. The run
-that made each figure is named in the last column. `signoff run` runs every bench named here and
+that made each figure is named in the Run column. `signoff run` runs every bench named here and
 prints the same table, and only its SIGNOFF PASS signs the macro off.
 
-RESULTS_TABLE
+Specification rows. Run A is `signoff run signoff/thura.toml -j 8`, made on 2026-12-24 on the
+netlists and benches committed here (CI makes the same run), verdict SIGNOFF OPEN: 19 of 24
+rows and 10 of 10 goals met; the five unmet rows are parts not built yet and are listed in
+signoff/pending.
 
-Runs named `signoff run` are the sign-off runs of signoff/thura.toml on the current netlists.
-Runs named `signoff sim ...` were made with that command while designing, at the stated corner.
+| Row | Limit | Figure | Worst corner | From | Run | Status |
+|---|---|---|---|---|---|---|
+| function_tt | 0 bits | 0 bits | tt | schematic | A | met |
+| function | 0 bits, extracted column | 0 bits at all five corners | all | schematic | A | met on the schematic; the extracted column is not drawn yet (pending: column_layout) |
+| read_access | at most 3.5 ns, extracted | 1.857 ns (1.501 read path + 0.356 OpenSTA) | ss_cold | schematic + STA | A | met on the schematic; extracted column pending |
+| read_access_stretch | at most 2.5 ns, extracted | 1.857 ns | ss_cold | schematic + STA | A | met on the schematic (stretch); extracted column pending |
+| low_supply_stretch | 0 bits at 0.96 V | 0 bits (access 2.641 ns) | ss_cold 0.96 V | schematic | A | met (stretch) |
+| energy | at most 2.0 pJ | 0.695 pJ | tt | schematic | A | met |
+| standby_leakage | at most 1.5 nA/bit | 1.091 nA/bit (checkerboard; zeros 0.813, ones 0.882) | ff_hot | schematic | A | met |
+| hold_mean (five rows) | at least 0.12 V | 0.367 V | ff_hot | schematic cell, 100 samples | A | met |
+| hold_sigma (five rows) | no limit | 0.0105 V | fs_hot | schematic cell, 100 samples | A | measured (stretch) |
+| write_mean (five rows) | at most 0.85 V | 0.655 V | ss_cold | schematic cell, 100 samples | A | met |
+| write_sigma (five rows) | no limit | 0.0191 V | ff_hot | schematic cell, 100 samples | A | measured (stretch) |
+| hold mean - 4 sigma (five goals) | at least 0.12 V | 0.326 V | ff_hot | schematic cell | A | met |
+| write mean + 4 sigma (five goals) | at most 0.85 V | 0.729 V | ss_cold | schematic cell | A | met |
+| model_agreement | at most 10% | none | - | model | - | not built (pending: model) |
+| control_bench | 0 failures | none | - | Icarus | - | not built (pending: control_tb) |
+| control_reset | 0 unknown outputs | none | - | Icarus | - | not built (pending: control_tb) |
+| control_routing | 0 violations | none | - | OpenROAD | - | not built (pending: control_flow) |
+| control_slack | at least 0 ns | none | - | OpenROAD | - | not built (pending: control_flow) |
+
+Project rows of signoff/thura.toml, same run A:
+
+| Row | Limit | Figure | Worst corner | From | Status |
+|---|---|---|---|---|---|
+| wake_wordlines | at most 0.1 V | 0.038 V (tt 0.037, ss_cold 0.037, fs_hot 0.031) | ff_hot | schematic decoder | met |
+| wake_retention | 0 bits | 0 of 816 bits | ff_hot | schematic macro | met |
+| control_bit_order | 0 words | 0 words | tt | Verilator control through d_cosim | met |
+| column_schematic | 0 reads | 0 reads at all five corners | all | schematic column | met |
+
+March at each corner, run A (schematic, 1.2 V at tt, 1.32 V at ff_hot, 1.08 V elsewhere):
+
+| Corner | Errors | Access (ns) | Energy (pJ) | ngspice time (s) |
+|---|---|---|---|---|
+| tt | 0 | 1.148 | 0.695 | 723 |
+| ss_cold | 0 | 1.857 | 0.574 | 814 |
+| ss_cold at 0.96 V | 0 | 2.641 | 0.450 | 792 |
+| ff_hot | 0 | 0.898 | 0.867 | 695 |
+| sf_cold | 0 | 1.578 | 0.586 | 773 |
+| fs_hot | 0 | 1.559 | 0.586 | 719 |
+
+Cell margins at 1.08 V over 100 mismatch samples a corner, run A (schematic cell, volts):
+
+| Corner | Hold mean | Hold sigma | Hold mean - 4 sigma | Write mean | Write sigma | Write mean + 4 sigma |
+|---|---|---|---|---|---|---|
+| tt | 0.4421 | 0.0088 | 0.4071 | 0.5638 | 0.0190 | 0.6396 |
+| ss_cold | 0.4854 | 0.0059 | 0.4618 | 0.6546 | 0.0186 | 0.7291 |
+| ff_hot | 0.3673 | 0.0102 | 0.3264 | 0.4466 | 0.0191 | 0.5232 |
+| sf_cold | 0.4655 | 0.0061 | 0.4412 | 0.6384 | 0.0187 | 0.7133 |
+| fs_hot | 0.3820 | 0.0105 | 0.3402 | 0.4627 | 0.0190 | 0.5389 |
 
 ## Building and running
 
@@ -90,12 +141,13 @@ python3 -m pip install -r requirements.txt && make test
 `.ci/run` does everything that CI does. `make control-skew` reports, from OpenSTA on the
 synthesized control, how far apart the address and the enables move at the falling edge.
 
-The march bench simulates about 3,300 PSP transistors over 520 ns. At tt it took 13 minutes
-(`make march`, with the 0.96 V run and two ss_cold runs sharing the machine), about 36,000
-Newton iterations at 20 ms each, nearly all of it spent evaluating the device models. That is
-well over the five minutes that were planned for it. Looser tolerances, longer input edges and
-other integration methods were tried on 60 ns of the same deck and saved 10% at most. The
-whole sign-off runs the five corners side by side.
+The march bench simulates about 3,300 PSP transistors over 520 ns. In run A each corner's march
+took 695 to 814 s of ngspice transient time (table above), with the six march runs and the other
+benches sharing eight cores; the whole sign-off took 14 minutes. A single `make march` at tt took
+13 minutes with other runs on the machine: about 36,000 Newton iterations at 20 ms each, nearly
+all of it spent evaluating the device models. That is well over the five minutes that were
+planned for one corner. Looser tolerances, longer input edges and other integration methods were
+tried on 60 ns of the same deck and saved 10% at most.
 
 ## Layout of the project
 
