@@ -3,6 +3,9 @@
 CONTROL_DIR := build/control
 CONTROL_RTL := rtl/thura_control.sv
 CONTROL_COSIM_RTL := rtl/thura_control_cosim.sv
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; it must name the folder that holds the IHP SG13G2 kit)
+endif
 CONTROL_LIB_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 CONTROL_LIB_typ := $(CONTROL_LIB_DIR)/sg13g2_stdcell_typ_1p20V_25C.lib
 CONTROL_LIB_slow := $(CONTROL_LIB_DIR)/sg13g2_stdcell_slow_1p08V_125C.lib

@@ -118,7 +118,7 @@ Cell margins at 1.08 V over 100 mismatch samples a corner, run A (schematic cell
 
 ## Building and running
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice with XSPICE and
+You need the IHP SG13G2 PDK in the folder that `$PDK_ROOT` names (it must be set), ngspice with XSPICE and
 OSDI, Verilator, Yosys, OpenSTA (`sta`), Icarus Verilog and Python 3 with the packages in
 requirements.txt. The project also needs `signoff`, the sign-off command installed on this
 machine. It judges every row of the specification, and its last line is the verdict. Only
