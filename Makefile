@@ -26,9 +26,13 @@ include mk/control.mk
 test: control
 	$(PYTHON) -m pytest -q tests/cases
 
-# the whole macro at one corner
+# the whole macro at one corner and its own supply, one simulation
+# The rows of other conditions (the 0.96 V stretch row at ss_cold) are left out by --at.
+MARCH_VDD = $(if $(filter tt,$(CORNER)),1.2,$(if $(filter ff_hot,$(CORNER)),1.32,1.08))
+MARCH_OUT = build/march/$(CORNER)
 march: all
-	$(SIGNOFF) sim signoff/thura.toml march --corner $(CORNER)
+	@echo "march: $(CORNER) at $(MARCH_VDD) V, about 15 minutes; live log in $(MARCH_OUT)/spec/march/*/run.log"
+	$(SIGNOFF) sim signoff/thura.toml march --corner $(CORNER) --at vdd=$(MARCH_VDD) --out $(MARCH_OUT)
 
 # every sign-off row
 check: all

@@ -97,7 +97,7 @@ XCq q 0 cparasitic c=10f
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(q) v(rwl0) v(wl0) v(len) v(pre_n) v(xdut.rbl) v(xdut.sns) v(xdut.wbl) v(xdut.xcell0.q)
-.tran 10p 137.500n
+.tran 10p 137.500n 0 0.5n
 
 .control
 run

@@ -12,6 +12,10 @@ LINE_DELAY_NS = 0.1
 SAMPLE_BEFORE_NS = 0.05
 HOLD_NS = 100.0
 
+# Let the step grow to 0.5 ns, so the 100 ns hold runs at a coarse step. Every edge is a
+# PWL breakpoint, and the read and write times moved by under 1% against a 10 ps limit.
+TMAX_NS = 0.5
+
 # Cycle table: operation, rows, data, high time. The last read is a stored 0 held with the clock stopped high.
 CYCLES = [
     ("write", list(range(ROWS)), 0, HALF_NS),
@@ -119,7 +123,7 @@ def deck():
     emit("")
     emit(".option method=gear reltol=1e-4")
     emit(".save v(vdd) v(q) v(rwl0) v(wl0) v(len) v(pre_n) v(xdut.rbl) v(xdut.sns) v(xdut.wbl) v(xdut.xcell0.q)")
-    emit(f".tran 10p {end:.3f}n")
+    emit(f".tran 10p {end:.3f}n 0 {TMAX_NS}n")
     emit("")
     emit(".control")
     emit("run")

@@ -11,7 +11,18 @@ from pathlib import Path
 import numpy as np
 
 BITS = 16
+ROWS = 16
 RAIL_SHARE = 0.1
+PERIOD = 5e-9
+
+# values that the benches store in each word: checkerboard, inverse, address in data, zeros, ones
+PATTERNS = {
+    "checkerboard": [0x5555 if word % 2 == 0 else 0xAAAA for word in range(ROWS)],
+    "inverse": [0xAAAA if word % 2 == 0 else 0x5555 for word in range(ROWS)],
+    "address": [word * 0x1111 for word in range(ROWS)],
+    "zeros": [0x0000] * ROWS,
+    "ones": [0xFFFF] * ROWS,
+}
 
 
 class CheckError(Exception):
@@ -56,6 +67,27 @@ def load_plan(path):
     if not rows:
         raise CheckError(f"{path}: no reads")
     return rows
+
+
+def check_plan(plan, wave):
+    """Refuse a plan whose rows cannot be the reads of a march or leak run over this waveform."""
+    start, end = wave["time"][0], wave["time"][-1]
+    previous = None
+    for row in plan:
+        where = f"read plan, cycle {row['cycle']}"
+        if not 0 <= row["word"] < ROWS:
+            raise CheckError(f"{where}: word {row['word']} is outside 0 to {ROWS - 1}")
+        if not any(values[row["word"]] == row["expected"] for values in PATTERNS.values()):
+            raise CheckError(f"{where}: {row['expected']:04x} is not what any pattern stores in word {row['word']}")
+        if not 0 < row["sample"] - row["edge"] <= PERIOD:
+            raise CheckError(f"{where}: the sample at {row['sample'] * 1e9:.3f} ns is not within one period "
+                             f"after its edge at {row['edge'] * 1e9:.3f} ns")
+        if row["edge"] < start or row["sample"] > end:
+            raise CheckError(f"{where}: {row['edge'] * 1e9:.3f} to {row['sample'] * 1e9:.3f} ns lies outside "
+                             f"the run, {start * 1e9:.3f} to {end * 1e9:.3f} ns")
+        if previous is not None and (row["cycle"] <= previous["cycle"] or row["edge"] <= previous["sample"]):
+            raise CheckError(f"{where}: reads are not in the order of their cycles and edges")
+        previous = row
 
 
 def column(wave, name):
@@ -171,6 +203,7 @@ def main(argv=None):
         print(f"read_check: {len(plan)} reads of {BITS} bits from {folder / args.wave}")
         if len(plan) * BITS != args.bits:
             raise CheckError(f"the plan reads {len(plan) * BITS} bits, not {args.bits}")
+        check_plan(plan, wave)
         print(f"{args.errors_name} = {args.bits - correct_bits(wave, plan)}")
         if args.access:
             corner = os.environ.get("SIGNOFF_CORNER", "")

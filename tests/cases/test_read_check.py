@@ -160,3 +160,65 @@ def test_main_prints_errors_against_the_full_count(tmp_path, monkeypatch, capsys
     assert read_check.main([str(plan), wave.name, "--bits", "48"]) == 0
     assert "errors = 1" in capsys.readouterr().out
     assert read_check.main([str(plan), wave.name, "--bits", "768"]) == 1
+
+
+def write_plan(tmp_path, rows):
+    path = tmp_path / "plan.csv"
+    lines = ["cycle,word,expected,edge_ns,sample_ns"]
+    lines += [f"{row['cycle']},{row['word']},{row['expected']:04x},{row['edge'] * 1e9:.3f},{row['sample'] * 1e9:.3f}"
+              for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def garble(rows, index, kind):
+    """Damage one row of a good plan in one of the ways that a wrong generator could."""
+    rows = [dict(row) for row in rows]
+    row = rows[index]
+    if kind == "swapped_times":
+        row["edge"], row["sample"] = row["sample"], row["edge"]
+    elif kind == "sample_after_run":
+        row["sample"] = row["edge"] + 4.95e-9 + 1e-6
+    elif kind == "sample_next_cycle":
+        row["sample"] = row["edge"] + 7.5e-9
+    elif kind == "swapped_cycle_word":
+        row["cycle"], row["word"] = row["word"] + 20, row["cycle"] + 20
+    elif kind == "wrong_data":
+        row["expected"] = 0x1234
+    elif kind == "out_of_order":
+        rows[index], rows[index - 1] = rows[index - 1], rows[index]
+    return rows
+
+
+GARBLES = ["swapped_times", "sample_after_run", "sample_next_cycle", "swapped_cycle_word", "wrong_data"]
+
+
+def test_good_plan_passes_the_plan_check(tmp_path):
+    wave = read_check.load_wave(wave_file(tmp_path, READS, [0.5e-9] * 16))
+    read_check.check_plan(plan_rows(READS), wave)
+
+
+@pytest.mark.parametrize("kind", GARBLES)
+@pytest.mark.parametrize("index", [0, 2])
+def test_garbled_plan_is_refused_before_any_figure(tmp_path, monkeypatch, capsys, kind, index):
+    wave = wave_file(tmp_path, READS, [0.5e-9] * 16)
+    plan = write_plan(tmp_path, garble(plan_rows(READS), index, kind))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert read_check.main([str(plan), wave.name, "--bits", "48"]) == 1
+    captured = capsys.readouterr()
+    assert "errors =" not in captured.out
+    assert "read_check:" in captured.err
+
+
+@pytest.mark.parametrize("index", [1, 2])
+def test_reads_out_of_order_are_refused(tmp_path, index):
+    wave = read_check.load_wave(wave_file(tmp_path, READS, [0.5e-9] * 16))
+    with pytest.raises(read_check.CheckError):
+        read_check.check_plan(garble(plan_rows(READS), index, "out_of_order"), wave)
+
+
+def test_committed_plans_pass_the_plan_check():
+    root = Path(__file__).resolve().parents[2]
+    for name, end in (("march_plan.csv", 520e-9), ("leak_plan.csv", 1e-3)):
+        plan = read_check.load_plan(root / "benches" / name)
+        read_check.check_plan(plan, {"time": np.array([0.0, end])})
