@@ -21,6 +21,7 @@ benches/column_tb.sp: scripts/gen_column_tb.py
 	$(PYTHON) scripts/gen_column_tb.py
 
 include mk/control.mk
+include mk/crossings.mk
 
 # tests of the project's own measurements, models and logic
 test: control
