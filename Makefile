@@ -5,7 +5,7 @@ CORNER ?= tt
 
 .PHONY: all netlists benches control test check march clean
 
-all: netlists benches control
+all: netlists benches control layout
 
 netlists: cells/thura_core.sp
 
@@ -21,6 +21,7 @@ benches/column_tb.sp: scripts/gen_column_tb.py
 	$(PYTHON) scripts/gen_column_tb.py
 
 include mk/control.mk
+include mk/layout.mk
 include mk/crossings.mk
 
 # tests of the project's own measurements, models and logic

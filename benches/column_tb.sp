@@ -96,7 +96,7 @@ Xdut wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 XCq q 0 cparasitic c=10f
 
 .option method=gear reltol=1e-4
-.save v(vdd) v(q) v(rwl0) v(wl0) v(len) v(pre_n) v(xdut.rbl) v(xdut.sns) v(xdut.wbl) v(xdut.xcell0.q)
+.save v(vdd) v(q) v(rwl0) v(wl0) v(len) v(pre_n) v(xdut.rbl) v(xdut.sns) v(xdut.wbl) v(xdut.xcell0_q)
 .tran 10p 137.500n 0 0.5n
 
 .control
@@ -146,10 +146,10 @@ meas tran rbl_min min v(xdut.rbl) from=35.500n to=135.000n
 echo "rbl_hold_min_v = $&rbl_min"
 
 * write of cell 0, WL to the storage node at 50%
-meas tran t_write1 trig v(wl0) val=$&half td=15.000n rise=1 targ v(xdut.xcell0.q) val=$&half td=15.000n rise=1
+meas tran t_write1 trig v(wl0) val=$&half td=15.000n rise=1 targ v(xdut.xcell0_q) val=$&half td=15.000n rise=1
 let t_write1_ns = t_write1 * 1e9
 echo "t_write1_ns = $&t_write1_ns"
-meas tran t_write0 trig v(wl0) val=$&half td=30.000n rise=1 targ v(xdut.xcell0.q) val=$&half td=30.000n fall=1
+meas tran t_write0 trig v(wl0) val=$&half td=30.000n rise=1 targ v(xdut.xcell0_q) val=$&half td=30.000n fall=1
 let t_write0_ns = t_write0 * 1e9
 echo "t_write0_ns = $&t_write0_ns"
 .endc

@@ -25,9 +25,4 @@ Xcell15 wbl wblb rbl wl15 rwl15 vdd vss thura_cell
 Xpre rbl pre_n slp sns vdd vss thura_precharge
 Xwrite wbl wblb d wen wen_n vdd vss thura_write_driver
 Xsense rbl len len_n sns q vdd vss thura_read_sense
-
-* bitline wire, about 40 um each
-XCrbl rbl vss cparasitic c=8f
-XCwbl wbl vss cparasitic c=8f
-XCwblb wblb vss cparasitic c=8f
 .ends thura_column

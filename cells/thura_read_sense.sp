@@ -32,8 +32,4 @@ XMKN1 kn y vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.051p ps=0.49
 * The PMOS carries a read of a 1 and is wider. Q = 0 falls as soon as len rises, so the NMOS is minimum.
 XMOP q x vdd vdd sg13_lv_pmos w=0.4u l=0.26u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMON q x vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* local wiring
-XCsns sns vss cparasitic c=1f
-XCx x vss cparasitic c=0.5f
 .ends thura_read_sense

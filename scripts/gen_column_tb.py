@@ -122,7 +122,7 @@ def deck():
     emit("XCq q 0 cparasitic c=10f")
     emit("")
     emit(".option method=gear reltol=1e-4")
-    emit(".save v(vdd) v(q) v(rwl0) v(wl0) v(len) v(pre_n) v(xdut.rbl) v(xdut.sns) v(xdut.wbl) v(xdut.xcell0.q)")
+    emit(".save v(vdd) v(q) v(rwl0) v(wl0) v(len) v(pre_n) v(xdut.rbl) v(xdut.sns) v(xdut.wbl) v(xdut.xcell0_q)")
     emit(f".tran 10p {end:.3f}n 0 {TMAX_NS}n")
     emit("")
     emit(".control")
@@ -180,7 +180,7 @@ def deck():
         rise += high + HALF_NS
     for data, start in writes:
         edge = "rise" if data else "fall"
-        emit(f"meas tran t_write{data} trig v(wl0) val=$&half td={start:.3f}n rise=1 targ v(xdut.xcell0.q) val=$&half td={start:.3f}n {edge}=1")
+        emit(f"meas tran t_write{data} trig v(wl0) val=$&half td={start:.3f}n rise=1 targ v(xdut.xcell0_q) val=$&half td={start:.3f}n {edge}=1")
         emit(f"let t_write{data}_ns = t_write{data} * 1e9")
         emit(f'echo "t_write{data}_ns = $&t_write{data}_ns"')
     emit(".endc")

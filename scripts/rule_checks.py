@@ -14,6 +14,7 @@ ACTIV = (1, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 CONT = (6, 0)
+GATPOLY = (5, 0)
 METALS = {"metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0), "metal5": (67, 0),
           "topmetal2": (134, 0)}
 
@@ -109,6 +110,24 @@ def farthest_from_ties(layout, cell):
     return farthest, nplus.count()
 
 
+def transistors_in_netlist(path):
+    """MOS devices of the kit in a SPICE netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuleError(f"no netlist {path}")
+    count = 0
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if words and words[0][0] in "XxMm" and any(word in ("sg13_lv_nmos", "sg13_lv_pmos") for word in words[1:]):
+            count += 1
+    return count
+
+
+def transistors_in_layout(layout, cell):
+    """Gates drawn in the layout: GatPoly over Activ, one piece for each single-finger device."""
+    return (region(layout, cell, GATPOLY) & region(layout, cell, ACTIV)).count()
+
+
 def wide_spaces(layout, cell):
     """For each rule that has wide lines: layer, width, run, rule, least space or None, and pairs too close."""
     dbu = layout.dbu
@@ -118,6 +137,7 @@ def wide_spaces(layout, cell):
         half = round(width / 2 / dbu)
         wide = metal.sized(-half).sized(half)
         if wide.is_empty():
+            print(f"rule_checks: no {name} line is wider than {width:g} um")
             continue
         search = max(SEARCH_UM, rule + 1.0)
         pairs = metal.separation_check(wide, round(search / dbu), False, kdb.Metrics.Projection, None,
@@ -132,10 +152,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("top")
+    parser.add_argument("--netlist", help="extracted netlist of the same layout, whose devices must match its gates")
     args = parser.parse_args(argv)
     try:
         layout, cell = load(args.gds, args.top)
         print(f"rule_checks: {args.gds}, cell {args.top}")
+
+        # Make sure the layout is the one whose netlist is signed off
+        if args.netlist:
+            drawn, listed = transistors_in_layout(layout, cell), transistors_in_netlist(args.netlist)
+            if drawn != listed:
+                raise RuleError(f"the layout has {drawn} gates and the netlist {args.netlist} {listed} transistors")
+            print(f"rule_checks: {drawn} gates in the layout, as many transistors in {args.netlist}")
 
         # Measure LU.b
         farthest, areas = farthest_from_ties(layout, cell)

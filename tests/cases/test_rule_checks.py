@@ -151,3 +151,15 @@ def test_missing_or_garbled_layout_fails(tmp_path):
     assert rule_checks.main([str(garbled), "top"]) == 1
     good = write_gds(tmp_path / "good.gds", tie(0, 0) + nplus(3, 0, 4, 1))
     assert rule_checks.main([str(good), "other_top"]) == 1
+
+
+def test_netlist_must_hold_as_many_transistors_as_drawn_gates(tmp_path, capsys):
+    gate = [(rule_checks.GATPOLY, 3.4, -0.2, 3.53, 1.2)]
+    path = write_gds(tmp_path / "one.gds", tie(0, 0) + nplus(3, 0, 4, 1) + gate)
+    netlist = tmp_path / "one.spice"
+    netlist.write_text("* one device\nX0 d g s vss sg13_lv_nmos w=1u l=0.13u\nC0 d vss 1f\n")
+    assert rule_checks.main([str(path), "top", "--netlist", str(netlist)]) == 0
+    assert "1 gates in the layout" in capsys.readouterr().out
+    netlist.write_text("* two devices\nX0 d g s vss sg13_lv_nmos w=1u l=0.13u\nX1 d g s vdd sg13_lv_pmos w=1u l=0.13u\n")
+    assert rule_checks.main([str(path), "top", "--netlist", str(netlist)]) == 1
+    assert rule_checks.main([str(path), "top", "--netlist", str(tmp_path / "absent.spice")]) == 1

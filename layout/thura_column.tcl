@@ -1,0 +1,756 @@
+# THURA column layout
+
+set pitch 7.2
+set height 3.8
+set rows 16
+set base 0.4
+set gds build/thura_column.gds
+
+units microns
+drc off
+
+# Paint one rectangle, mirrored about the cell's centre line when asked
+proc rect {layer x1 y1 x2 y2 {mirror 0}} {
+    if {$mirror} {
+        set x1 [expr {$::pitch - $x1}]
+        set x2 [expr {$::pitch - $x2}]
+    }
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# Place a kit device centred on (x, y), flipped or turned as asked
+proc device {name type w l x y {turn none}} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$type $name w $w l $l nf 1 topc 0 botc 0 \
+        viasrc 0 viadrn 0 viagate 0 doports 0
+    select cell $name
+    switch $turn {
+        mirror { sideways }
+        rotate { clockwise 90 }
+    }
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {$x - ($x2 - $x1) / 2.0}] [expr {$y - ($y2 - $y1) / 2.0}]
+}
+
+# Climb from Metal1 to Metal3 at (x, y)
+proc via_stack {x y} {
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.19}] [expr {$x + 0.2}] [expr {$y + 0.19}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Climb from poly to Metal3 at (x, y)
+proc poly_stack {x y} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.15}] [expr {$x + 0.16}] [expr {$y + 0.15}]
+    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    via_stack $x $y
+}
+
+# Draw one latch half; the right half is the mirror image of the left
+proc cell_half {side} {
+    set m [expr {$side eq "right"}]
+
+    # place access, stacked pull-down and pull-up
+    foreach {left right type w l x y} {
+        MAL MAR sg13_lv_nmos 0.2 0.13 2.175 0.6
+        MNL1 MNR1 sg13_lv_nmos 0.2 0.13 2.745 0.6
+        MNL2 MNR2 sg13_lv_nmos 0.2 0.13 3.315 0.6
+        MPL MPR sg13_lv_pmos 0.15 1.5 1.49 3.06
+    } {
+        if {$m} {
+            device $right $type $w $l [expr {$::pitch - $x}] $y mirror
+        } else {
+            device $left $type $w $l $x $y
+        }
+    }
+
+    # join the write bitline
+    rect m1 1.65 0.48 2.06 0.72 $m
+    rect via1 1.70 0.50 1.90 0.70 $m
+
+    # widen the tail node pad
+    rect m1 2.80 0.45 3.26 0.68 $m
+
+    # tie both pull-down gates and the pull-up gate together
+    rect poly 2.60 0.88 3.38 1.01 $m
+    rect poly 2.60 1.01 2.73 2.805 $m
+    rect poly 1.20 2.675 2.73 2.805 $m
+
+    # bring the access gate out to the word line
+    rect poly 1.30 0.84 2.24 0.97 $m
+    poly_stack [expr {$m ? $::pitch - 1.28 : 1.28}] 0.75
+
+    # run the storage node up to the pull-up, and the pull-up source to the rail
+    rect m1 2.33 0.52 2.59 3.14 $m
+    rect m1 0.39 2.98 0.65 3.8 $m
+}
+
+# Draw the bit cell
+proc draw_cell {} {
+    load thura_cell -silent
+    puts "layout: drawing thura_cell"
+
+    # paint the rails, ties and N well that the mirrored neighbours share
+    rect m1 0 -0.14 $::pitch 0.14
+    box values 0.40 -0.08 6.80 0.08
+    sg13g2::subconn_draw
+    rect m1 0 3.66 $::pitch 3.94
+    rect nwell 0 2.6 $::pitch 4.2
+    rect nsd 0.33 3.65 6.87 3.95
+    rect nsc 0.40 3.72 6.80 3.88
+    rect via1 0.25 -0.1 0.45 0.1
+    rect via1 6.75 3.7 6.95 3.9
+
+    # run the vertical Metal2 lines
+    foreach {x1 x2} {0.2 0.5 1.7 1.9 3.5 3.7 5.3 5.5 6.7 7.0} {
+        rect m2 $x1 -0.15 $x2 3.95
+    }
+
+    cell_half left
+    cell_half right
+
+    # share the pull-down source contact and drop it to the rail
+    rect m1 3.47 0 3.73 0.52
+
+    # stand the read stack in the middle, under the read bitline
+    device MRD sg13_lv_nmos 0.3 0.13 3.6 1.37 rotate
+    device MRA sg13_lv_nmos 0.3 0.13 3.6 1.88 rotate
+    rect m1 3.52 0.68 3.68 0.985
+    rect m1 3.44 1.495 3.80 1.755
+    rect poly 3.93 1.305 4.60 1.435
+    rect poly 3.24 1.815 3.27 1.945
+    poly_stack 3.09 1.88
+
+    # drop the read port onto the read bitline
+    rect m1 3.45 1.98 3.75 2.29
+    rect via1 3.50 2.035 3.70 2.235
+
+    # cross-couple the halves
+    # Metal3 carries both links because the read stack and the bitlines fill the middle below it.
+    via_stack 2.46 2.45
+    poly_stack 4.27 2.45
+    rect poly 4.42 2.30 4.47 2.60
+    rect m3 2.30 2.35 4.43 2.55
+    via_stack 4.74 1.2
+    poly_stack 2.93 1.2
+    rect poly 2.73 1.01 3.08 1.05
+    rect poly 2.73 1.05 2.78 1.35
+    rect m3 2.78 1.10 4.89 1.30
+
+    # run the word lines across the full pitch
+    rect m3 0 0.65 $::pitch 0.85
+    rect m3 0 1.78 $::pitch 1.98
+
+    # label the ports
+    foreach {name x y layer} {
+        wbl 1.8 2.0 m2  wblb 5.4 2.0 m2  rbl 3.6 3.0 m2  vss 0.35 2.0 m2  vdd 6.85 2.0 m2
+        wl 0.5 0.75 m3  rwl 0.5 1.88 m3
+    } {
+        box values $x $y $x $y
+        label $name n $layer
+    }
+}
+
+# Tile the rows, odd rows mirrored so that neighbours share rails and taps
+proc draw_array {} {
+    load thura_column -silent
+    puts "layout: tiling $::rows rows"
+    for {set row 0} {$row < $::rows} {incr row} {
+        box values 0 0 0 0
+        if {$row % 2} {
+            set y [expr {$::base + ($row + 1) * $::height}]
+            getcell thura_cell v child 0 0 parent 0 $y
+            set wl [expr {$y - 0.75}]
+            set rwl [expr {$y - 1.88}]
+        } else {
+            set y [expr {$::base + $row * $::height}]
+            getcell thura_cell child 0 0 parent 0 $y
+            set wl [expr {$y + 0.75}]
+            set rwl [expr {$y + 1.88}]
+        }
+        foreach {name y} [list wl$row $wl rwl$row $rwl] {
+            rect m3 0 [expr {$y - 0.1}] 1.0 [expr {$y + 0.1}]
+            box values 0.8 $y 0.8 $y
+            label $name n m3
+        }
+    }
+
+    # carry the vertical lines down to the periphery edge
+    set top [expr {$::base + $::rows * $::height + 0.15}]
+    foreach {x1 x2} {0.2 0.5 1.7 1.9 3.5 3.7 5.3 5.5 6.7 7.0} {
+        rect m2 $x1 0 $x2 $top
+    }
+    foreach {name x} {vss 0.35 vdd 6.85} {
+        box values $x 0.1 $x 0.1
+        label $name n m2
+    }
+}
+
+# Periphery blocks: precharge, write driver and read sense
+namespace eval thura {
+    variable pin
+    variable line
+    variable pitch 7.2
+}
+
+# Paint one rectangle, corners in um
+proc thura::rect {layer x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# Paint a wire centred on a line
+proc thura::hwire {layer y x0 x1 {width 0.2}} {
+    set h [expr {$width / 2.0}]
+    thura::rect $layer $x0 [expr {$y - $h}] $x1 [expr {$y + $h}]
+}
+
+proc thura::vwire {layer x y0 y1 {width 0.2}} {
+    set h [expr {$width / 2.0}]
+    thura::rect $layer [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
+}
+
+# Drop Metal2 onto Metal1, with end caps across x on Metal1 and along y on Metal2
+proc thura::via1 {x y} {
+    thura::rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+    thura::rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    thura::rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Drop Metal3 onto Metal2
+proc thura::via2 {x y} {
+    thura::rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    thura::rect m3 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+    thura::rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Stack Metal1 to Metal3 on a square Metal2 landing, which meets the minimum area
+proc thura::stack {x y} {
+    thura::rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+    thura::rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    thura::rect m3 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+    thura::rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    thura::rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Paint a substrate tie
+proc thura::tie {x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    sg13g2::subconn_draw
+}
+
+# Paint an N tap by hand, because the kit's tie helper paints P+ even inside NWell
+proc thura::ntap {x0 y0 x1 y1} {
+    thura::rect nsd [expr {$x0 - 0.07}] [expr {$y0 - 0.07}] [expr {$x1 + 0.07}] [expr {$y1 + 0.07}]
+    thura::rect m1 [expr {$x0 - 0.05}] $y0 [expr {$x1 + 0.05}] $y1
+    thura::rect nsc $x0 $y0 $x1 $y1
+}
+
+# Record the contacts of a placed device
+proc thura::measure {name} {
+    variable pin
+    select cell $name
+    lassign [select bbox] x0 y0 x1 y1
+    set pin($name,bbox) [list $x0 $y0 $x1 $y1]
+    set xm [expr {($x0 + $x1) / 2.0}]
+    foreach {key left right} [list a $x0 $xm b $xm $x1] {
+        select clear
+        box values $left $y0 $right $y1
+        select area ndiffc,pdiffc
+        set pin($name,$key) [select bbox]
+    }
+    select clear
+    box values $x0 $y0 $x1 $y1
+    select area pc
+    set pin($name,g) [select bbox]
+    select clear
+}
+
+# Return the centre of a recorded contact, a (left), b (right) or g (gate)
+proc thura::x {name key} {
+    variable pin
+    lassign $pin($name,$key) x0 y0 x1 y1
+    return [expr {($x0 + $x1) / 2.0}]
+}
+
+proc thura::y {name key} {
+    variable pin
+    lassign $pin($name,$key) x0 y0 x1 y1
+    return [expr {($y0 + $y1) / 2.0}]
+}
+
+# Return one edge (x0 y0 x1 y1) of a recorded contact
+proc thura::edge {name key side} {
+    variable pin
+    lassign $pin($name,$key) x0 y0 x1 y1
+    return [set $side]
+}
+
+# Place a kit device with contact a or b centred at x, its bbox bottom on y for a bottom gate
+# and its bbox top on y for a top gate
+proc thura::put {name type w l which x y gate} {
+    variable pin
+    # Draw and measure it far from the rest, so that no neighbour enters the measurement.
+    box values 100 100 100 100
+    if {$gate eq "top"} {
+        set contacts {topc 1 botc 0}
+    } else {
+        set contacts {topc 0 botc 1}
+    }
+    magic::gencell sg13g2::$type $name w $w l $l nf 1 viasrc 0 viadrn 0 viagate 0 {*}$contacts
+    thura::measure $name
+    lassign $pin($name,bbox) x0 y0 x1 y1
+    set dx [expr {$x - [thura::x $name $which]}]
+    if {$gate eq "top"} {
+        set dy [expr {$y - $y1}]
+    } else {
+        set dy [expr {$y - $y0}]
+    }
+    select cell $name
+    if {$dx >= 0} {move e ${dx}um} else {move w [expr {-$dx}]um}
+    select cell $name
+    if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
+    select clear
+    foreach key {bbox a b g} {
+        lassign $pin($name,$key) x0 y0 x1 y1
+        set pin($name,$key) [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+    }
+}
+
+# Place a series chain left to right, each device sharing its left contact with the one before
+proc thura::chain {type w specs x y gate} {
+    foreach {name l} $specs {
+        thura::put $name $type $w $l a $x $y $gate
+        set x [thura::x $name b]
+    }
+}
+
+# Run a terminal straight to a horizontal rail on Metal1
+proc thura::strap {name key yrail} {
+    set x [thura::x $name $key]
+    thura::vwire m1 $x [thura::y $name $key] $yrail
+}
+
+# Grow a contact's Metal1 away from its gate to meet the minimum area
+proc thura::pad {name key} {
+    variable pin
+    lassign $pin($name,$key) x0 y0 x1 y1
+    if {[thura::y $name g] < $y0} {
+        thura::rect m1 [expr {$x0 - 0.05}] $y0 [expr {$x1 + 0.05}] [expr {max($y1, $y0 + 0.4)}]
+        return [expr {$y0 + 0.2}]
+    }
+    thura::rect m1 [expr {$x0 - 0.05}] [expr {min($y0, $y1 - 0.4)}] [expr {$x1 + 0.05}] $y1
+    return [expr {$y1 - 0.2}]
+}
+
+# Drop Metal2 onto a contact, clear of its gate
+proc thura::contact_via {name key} {
+    set y [thura::pad $name $key]
+    thura::via1 [thura::x $name $key] $y
+    return $y
+}
+
+# Widen a gate contact's Metal1 for joining wires
+proc thura::gate_pad {name} {
+    variable pin
+    lassign $pin($name,g) x0 y0 x1 y1
+    thura::rect m1 [expr {$x0 - 0.05}] [expr {$y0 - 0.02}] [expr {$x1 + 0.05}] [expr {$y1 + 0.02}]
+}
+
+# Put a port label on a layer
+proc thura::port {name layer x y} {
+    box values [expr {$x - 0.01}] [expr {$y - 0.01}] [expr {$x + 0.01}] [expr {$y + 0.01}]
+    label $name c $layer
+}
+
+# Open a fresh cell for drawing
+proc thura::open {cell} {
+    load $cell
+    select top cell
+    select clear
+    box values 0 0 0 0
+}
+
+# Draw the supply rails, taps and vertical supply lines common to every block
+proc thura::supplies {top bottom vssrail vddrail ties taps} {
+    variable pitch
+    thura::hwire m1 $vssrail 0 $pitch 0.3
+    thura::hwire m1 $vddrail 0 $pitch 0.3
+    foreach {x0 x1} $ties {
+        thura::tie $x0 [expr {$vssrail - 0.08}] $x1 [expr {$vssrail + 0.08}]
+    }
+    foreach {x0 x1} $taps {
+        thura::ntap $x0 [expr {$vddrail - 0.08}] $x1 [expr {$vddrail + 0.08}]
+    }
+    thura::rect m2 0.2 $bottom 0.5 $top
+    thura::rect m2 6.7 $bottom 7.0 $top
+    thura::via1 0.35 $vssrail
+    thura::via1 6.85 $vddrail
+}
+
+# Draw the write driver with NMOS under a top VSS rail and PMOS over a bottom VDD rail
+proc thura::write_driver {} {
+    variable pitch
+    thura::open thura_write_driver
+    set top 0.0
+    set bottom -4.1
+    set vssrail -0.3
+    set vddrail -3.95
+    set yn -1.9
+    set yp -2.7
+    set ymid -2.3
+
+    # cover the PMOS row and the VDD taps with NWell
+    thura::rect nwell 0 -4.4 $pitch -2.6
+    thura::supplies $top $bottom $vssrail $vddrail {2.5 3.2 5.9 6.5} {1.0 2.0 4.3 5.0}
+
+    # place devices
+    thura::chain sg13_lv_nmos 0.6 {xman1 0.13 xman2 0.13} 0.78 $yn bottom
+    thura::chain sg13_lv_nmos 0.3 {xmdn1 0.13 xmdn2 0.13} 2.9 $yn bottom
+    thura::chain sg13_lv_nmos 0.6 {xmbn2 0.13 xmbn1 0.13} 5.4 $yn bottom
+    thura::chain sg13_lv_pmos 0.4 {xmap1 0.26 xmap2 0.26} 0.52 $yp top
+    thura::put xmdp sg13_lv_pmos 0.15 0.5 a 2.9 $yp top
+    thura::chain sg13_lv_pmos 0.4 {xmbp2 0.26 xmbp1 0.26} 5.4 $yp top
+    set gn [thura::y xman1 g]
+    set gp [thura::y xmap1 g]
+    foreach name {xman1 xman2 xmdn1 xmdn2 xmbn2 xmbn1 xmap1 xmap2 xmbp2 xmbp1} {
+        thura::gate_pad $name
+    }
+
+    # tie sources to the rails
+    thura::strap xman1 a $vssrail
+    thura::strap xmdn2 b $vssrail
+    thura::strap xmbn1 b $vssrail
+    thura::strap xmap1 a $vddrail
+    thura::strap xmdp b $vddrail
+    thura::strap xmbp1 b $vddrail
+
+    # cover the stack joints
+    foreach {name key} {xman1 b xmdn1 b xmbn2 b xmap1 b xmbp2 b} {
+        thura::pad $name $key
+    }
+
+    # drop the bitlines onto the driver outputs
+    thura::contact_via xman2 b
+    set y [thura::contact_via xmap2 b]
+    thura::rect m2 1.7 [expr {$y - 0.15}] 1.9 $top
+    thura::contact_via xmbn2 a
+    set y [thura::contact_via xmbp2 a]
+    thura::rect m2 5.3 [expr {$y - 0.15}] 5.5 $top
+
+    # run the enables out to the control lines
+    thura::hwire m1 $gn [thura::edge xman2 g x0] 2.5
+    thura::hwire m1 $gp [thura::edge xmap2 g x0] 2.5
+    thura::hwire m1 $gn 4.7 [thura::edge xmbn2 g x1]
+    thura::hwire m1 $gp 4.7 [thura::edge xmbp2 g x1]
+    thura::stack 2.35 $gn
+    thura::stack 2.35 $gp
+    thura::stack 4.85 $gn
+    thura::stack 4.85 $gp
+    thura::hwire m3 $gn 0 $pitch 0.26
+    thura::hwire m3 $gp 0 $pitch 0.26
+
+    # join the data complement drains on Metal2 and the WBL gates on Metal1
+    set xdn [thura::x xmdn1 a]
+    set ydn [thura::contact_via xmdn1 a]
+    set ydp [expr {[thura::edge xmdp a y0] - 0.2}]
+    thura::rect m1 [expr {$xdn - 0.15}] [expr {$ydp - 0.105}] [expr {$xdn + 0.15}] [thura::y xmdp a]
+    thura::via1 $xdn $ydp
+    thura::vwire m2 $xdn [expr {$ydp - 0.15}] [expr {$ydn + 0.15}]
+    thura::via1 $xdn $ymid
+    thura::vwire m1 0.94 [expr {$gp - 0.1}] [expr {$gn + 0.1}]
+    thura::hwire m1 $gn 0.84 [thura::edge xman1 g x1]
+    thura::hwire m1 $ymid 0.84 $xdn
+
+    # join the data input to its five gates
+    thura::hwire m1 $gn [thura::edge xmdn1 g x0] [thura::edge xmdn2 g x1]
+    thura::vwire m1 3.4 [expr {$gp - 0.1}] [expr {$gn + 0.1}]
+    thura::rect m1 [expr {[thura::edge xmbn1 g x0] - 0.05}] [expr {$gn - 0.1}] 6.36 [expr {$gn + 0.1}]
+    thura::rect m1 6.16 [expr {$gp - 0.1}] [expr {[thura::edge xmbp1 g x1] + 0.05}] [expr {$gp + 0.1}]
+    thura::vwire m1 6.26 [expr {$gp - 0.1}] [expr {$gn + 0.1}]
+    thura::hwire m1 $ymid 3.3 6.36
+    thura::via1 6.26 $ymid
+    thura::rect m2 6.16 $bottom 6.36 $ymid
+
+    # label ports
+    thura::port wbl m2 1.8 -0.1
+    thura::port wblb m2 5.4 -0.1
+    thura::port d m2 6.26 [expr {$bottom + 0.1}]
+    thura::port wen m3 0.3 $gn
+    thura::port wen_n m3 0.3 $gp
+    set thura::line(wen) $gn
+    set thura::line(wen_n) $gp
+    thura::port vss m1 0.8 $vssrail
+    thura::port vdd m1 0.8 $vddrail
+}
+
+# Draw the precharge with PMOS under a top VDD rail and the park NMOS over a bottom VSS rail
+proc thura::precharge {} {
+    variable pitch
+    thura::open thura_precharge
+    set top 0.0
+    set bottom -4.15
+    set vddrail -0.15
+    set vssrail -4.0
+    set yp -2.0
+    set yn -2.8
+
+    # cover the PMOS row and the VDD taps with NWell
+    thura::rect nwell 0 -2.05 $pitch 0.3
+    thura::supplies $top $bottom $vssrail $vddrail {1.0 2.0 5.0 6.0} {1.0 2.0 4.3 5.0}
+
+    # place devices
+    thura::put xmpre sg13_lv_pmos 1.0 0.5 b 3.345 $yp bottom
+    thura::put xmkeep sg13_lv_pmos 0.15 2.0 a 3.855 $yp bottom
+    thura::put xmpark sg13_lv_nmos 0.15 0.13 b 3.6 $yn top
+    set gp [thura::y xmpre g]
+    set gn [thura::y xmpark g]
+    thura::gate_pad xmpark
+
+    # tie sources to the rails
+    thura::strap xmpre a $vddrail
+    thura::strap xmkeep b $vddrail
+    thura::strap xmpark a $vssrail
+
+    # join the drains to RBL
+    set ylow [thura::edge xmkeep a y0]
+    thura::rect m1 [thura::edge xmpre b x0] $ylow [thura::edge xmkeep a x1] [thura::edge xmkeep a y1]
+    thura::via1 3.6 [thura::y xmkeep a]
+    thura::contact_via xmpark b
+    thura::rect m2 3.5 $bottom 3.7 $top
+
+    # run the gates out to the control lines
+    thura::hwire m1 $gp 1.7 [thura::edge xmpre g x1]
+    thura::stack 1.85 $gp
+    thura::hwire m3 $gp 0 $pitch 0.26
+    thura::hwire m1 $gn 2.35 [thura::edge xmpark g x1]
+    thura::stack 2.5 $gn
+    thura::hwire m3 $gn 0 $pitch 0.26
+
+    # take the keeper gate down to the sense output
+    thura::via1 4.6 $gp
+    thura::rect m2 4.5 $bottom 4.7 $gp
+
+    # label ports
+    thura::port rbl m2 3.6 -0.1
+    thura::port pre_n m3 0.3 $gp
+    thura::port slp m3 0.3 $gn
+    set thura::line(pre_n) $gp
+    set thura::line(slp) $gn
+    thura::port sns m2 4.6 [expr {$bottom + 0.1}]
+    thura::port vdd m1 0.8 $vddrail
+    thura::port vss m1 0.8 $vssrail
+}
+
+# Draw the read sense with the sense inverter and latch input over a middle VDD rail
+# and the latch loop and output driver under it
+proc thura::read_sense {} {
+    variable pitch
+    thura::open thura_read_sense
+    set top 0.0
+    set bottom -8.36
+    set vssrail -0.15
+    set vddrail -4.42
+    set vssrail2 -8.21
+
+    # cover both PMOS rows and the middle taps with NWell
+    thura::rect nwell 0 -5.7 $pitch -2.55
+    thura::supplies $top $bottom $vssrail $vddrail {5.0 6.0} {1.0 2.0 6.25 6.55}
+    thura::hwire m1 $vssrail2 0 $pitch 0.3
+    thura::tie 1.0 [expr {$vssrail2 - 0.08}] 2.0 [expr {$vssrail2 + 0.08}]
+    thura::tie 4.0 [expr {$vssrail2 - 0.08}] 5.0 [expr {$vssrail2 + 0.08}]
+    thura::via1 0.35 $vssrail2
+
+    # place the sense inverter and latch input
+    thura::chain sg13_lv_nmos 0.4 {xmin3 0.13 xmin2 0.13 xmin1 0.13} 0.9 -1.55 bottom
+    thura::chain sg13_lv_nmos 0.15 {xmsn1 0.13 xmsn2 0.13} 3.03 -1.55 bottom
+    thura::chain sg13_lv_pmos 0.3 {xmip1 0.26 xmip2 0.26} 0.47 -2.6 top
+    thura::put xmsp sg13_lv_pmos 1.0 0.13 a 3.345 -2.6 top
+
+    # place the latch loop and output driver
+    thura::put xmkp2 sg13_lv_pmos 0.15 0.13 a 0.9 -5.64 bottom
+    thura::put xmkp1 sg13_lv_pmos 0.15 0.5 a 2.0 -5.64 bottom
+    thura::put xmfp sg13_lv_pmos 0.15 0.5 a 3.6 -5.64 bottom
+    thura::put xmop sg13_lv_pmos 0.4 0.26 b 5.82 -5.64 bottom
+    thura::chain sg13_lv_nmos 0.15 {xmkn3 0.13 xmkn2 0.13 xmkn1 0.13} 0.9 -7.04 top
+    thura::chain sg13_lv_nmos 0.15 {xmfn1 0.13 xmfn2 0.13} 3.6 -7.04 top
+    thura::put xmon sg13_lv_nmos 0.15 0.13 b 5.82 -7.04 top
+
+    set gn1 [thura::y xmin3 g]
+    set gp1 [thura::y xmip1 g]
+    set gp2 [thura::y xmkp2 g]
+    set gn2 [thura::y xmkn3 g]
+    set ysns [expr {$gn1 - 0.45}]
+    set ylenn [expr {$ysns - 0.45}]
+    set ylen2 [expr {$gp2 - 0.4}]
+    set yx [expr {$ylen2 - 0.45}]
+    set ylenn2 [expr {$yx - 0.45}]
+    foreach name {xmin3 xmin2 xmin1 xmsn1 xmsn2 xmip1 xmip2 xmsp xmkp2 xmkn3 xmkn2 xmkn1 xmfn1 xmfn2 xmon xmop} {
+        thura::gate_pad $name
+    }
+
+    # tie sources to the rails
+    thura::strap xmin1 b $vssrail
+    thura::strap xmsn2 b $vssrail
+    thura::strap xmip1 a $vddrail
+    thura::strap xmsp a $vddrail
+    thura::strap xmkp1 b $vddrail
+    thura::strap xmfp b $vddrail
+    thura::strap xmop a $vddrail
+    thura::strap xmkn1 b $vssrail2
+    thura::strap xmfn2 b $vssrail2
+    thura::strap xmon a $vssrail2
+
+    # cover the stack joints
+    foreach {name key} {xmin3 b xmin2 b xmsn1 b xmip1 b xmkn3 b xmkn2 b xmfn1 b} {
+        thura::pad $name $key
+    }
+
+    # join the sense inverter gates to RBL
+    thura::hwire m1 $gn1 [thura::edge xmsn1 g x0] [thura::edge xmsn2 g x1]
+    thura::via1 3.6 $gn1
+    thura::via1 3.6 [thura::y xmsp g]
+    thura::hwire m1 [thura::y xmsp g] 3.3 3.9
+    thura::rect m2 3.5 [expr {[thura::y xmsp g] - 0.15}] 3.7 $top
+
+    # join the inverter drains, the latch input gates and the keeper line from above on SNS
+    set y [thura::contact_via xmsn1 a]
+    thura::vwire m2 3.03 [expr {$ysns - 0.15}] [expr {$y + 0.15}]
+    thura::via1 3.03 $ysns
+    thura::vwire m1 [thura::x xmin1 g] $ysns $gn1
+    thura::vwire m1 [thura::x xmip1 g] $gp1 $ysns
+    thura::hwire m1 $ysns [expr {[thura::x xmip1 g] - 0.1}] 4.75
+    thura::via1 4.6 $ysns
+    thura::rect m1 [thura::edge xmsp b x0] -3.6 4.75 -3.39
+    thura::via1 4.6 -3.495
+    thura::rect m2 4.5 -3.645 4.7 $top
+
+    # run the latch enables out to the control lines
+    thura::hwire m1 $gn1 [thura::edge xmin3 g x0] [thura::edge xmin2 g x1]
+    thura::stack 1.41 $gn1
+    thura::hwire m3 $gn1 0 $pitch 0.26
+    thura::vwire m1 [thura::x xmip2 g] $ylenn $gp1
+    thura::hwire m1 $ylenn [expr {[thura::x xmip2 g] - 0.1}] 1.6
+    thura::stack 1.45 $ylenn
+    thura::hwire m3 $ylenn 0 $pitch 0.26
+    thura::vwire m1 [thura::x xmkp2 g] $ylen2 $gp2 0.26
+    thura::hwire m1 $ylen2 [expr {[thura::x xmkp2 g] - 0.1}] 1.6
+    thura::stack 1.45 $ylen2
+    thura::hwire m3 $ylen2 0 $pitch 0.26
+    thura::vwire m1 [thura::x xmkn3 g] $gn2 $ylenn2 0.26
+    thura::hwire m1 $ylenn2 [expr {[thura::x xmkn3 g] - 0.1}] 1.6
+    thura::stack 1.45 $ylenn2
+    thura::hwire m3 $ylenn2 0 $pitch 0.26
+
+    # tie each latch enable line to its twin in the lower half
+    # Both halves carry LEN and LEN_N on Metal3 from edge to edge, so that each gate has a short drop.
+    thura::via2 5.2 $gn1
+    thura::via2 5.2 $ylen2
+    thura::vwire m2 5.2 [expr {$ylen2 - 0.15}] [expr {$gn1 + 0.15}]
+    thura::via2 2.6 $ylenn
+    thura::via2 2.6 $ylenn2
+    thura::vwire m2 2.6 [expr {$ylenn2 - 0.15}] [expr {$ylenn + 0.15}]
+
+    # join the latch input drains on X and take X down to the loop and the output driver gates
+    set yxn [thura::contact_via xmin3 a]
+    set yxp [thura::pad xmip2 b]
+    thura::rect m1 [expr {[thura::x xmip2 b] - 0.1}] -3.9 [expr {[thura::x xmip2 b] + 0.1}] $yxp
+    thura::hwire m1 -3.8 0.75 [expr {[thura::x xmip2 b] + 0.1}]
+    thura::via1 0.9 -3.8
+    set yk [thura::contact_via xmkp2 a]
+    set ym [thura::contact_via xmkn3 a]
+    thura::vwire m2 0.9 [expr {$ym - 0.15}] [expr {$yxn + 0.15}]
+    thura::via2 0.9 $yx
+    thura::hwire m3 $yx 0.75 4.8
+    set xf [thura::x xmfp g]
+    set xo [thura::x xmop g]
+    thura::vwire m1 $xf [expr {$gn2 - 0.1}] [expr {$gp2 + 0.1}]
+    thura::hwire m1 $gn2 [thura::edge xmfn1 g x0] [thura::edge xmfn2 g x1]
+    thura::vwire m1 $xo [expr {$gn2 - 0.1}] [expr {$gp2 + 0.1}]
+    thura::hwire m1 $yx [expr {$xf - 0.1}] [expr {$xo + 0.1}]
+    thura::stack 4.65 $yx
+
+    # join the forward inverter drains on Y to the loop gates
+    set yyp [thura::contact_via xmfp a]
+    set yyn [thura::contact_via xmfn1 a]
+    thura::vwire m2 3.6 [expr {$yyn - 0.15}] [expr {$yyp + 0.15}]
+    thura::via1 3.6 $yx
+    thura::hwire m1 $yx 2.4 3.6
+    thura::vwire m1 2.4 [expr {$gn2 - 0.1}] [expr {$gp2 + 0.1}]
+    thura::hwire m1 $gn2 [thura::edge xmkn2 g x0] [thura::edge xmkn1 g x1]
+
+    # join the keeper stack across its two diffusions
+    thura::rect m1 [thura::edge xmkp2 b x0] [thura::edge xmkp2 b y0] [thura::edge xmkp1 a x1] [thura::edge xmkp2 b y1]
+    thura::pad xmkp2 b
+
+    # take Q down to the bottom edge
+    set yqp [thura::contact_via xmop b]
+    thura::contact_via xmon b
+    thura::vwire m2 5.82 $bottom [expr {$yqp + 0.15}]
+
+    # label ports
+    thura::port rbl m2 3.6 -0.1
+    thura::port sns m2 4.6 -0.1
+    thura::port len m3 0.3 $gn1
+    thura::port len_n m3 0.3 $ylenn
+    set thura::line(len) $gn1
+    set thura::line(len_n) $ylenn
+    thura::port q m2 5.82 [expr {$bottom + 0.1}]
+    thura::port vss m1 0.8 $vssrail
+    thura::port vdd m1 0.8 $vddrail
+}
+
+# Place the three blocks under the array in the current edit cell, top edge at y = 0
+proc thura_periphery_draw {} {
+    set parent [cellname list self]
+    thura::write_driver
+    thura::precharge
+    thura::read_sense
+    load $parent
+
+    # stack the blocks so that neighbouring rails coincide, and record each control line's height
+    set rows {thura_write_driver 0.0 {wen wen_n} thura_precharge -3.8 {pre_n slp} thura_read_sense -7.65 {len len_n}}
+    foreach {cell y names} $rows {
+        box values 0 $y 0 $y
+        getcell $cell child 0 0 parent 0 $y
+        foreach name $names {
+            set thura::line($name) [expr {$thura::line($name) + $y}]
+        }
+    }
+    set bottom -16.01
+
+    # pass RBL through the write driver and D through the precharge and read sense
+    thura::rect m2 3.5 -3.8 3.7 0.0
+    thura::rect m2 6.16 $bottom 6.36 -4.1
+    return $bottom
+}
+
+# Draw the periphery under the array and label its ports in the top cell
+proc draw_periphery {} {
+    puts "layout: drawing the periphery"
+    set bottom [thura_periphery_draw]
+    load thura_column
+    foreach name {pre_n slp wen wen_n len len_n} {
+        set y $thura::line($name)
+        rect m3 0 [expr {$y - 0.1}] 1.0 [expr {$y + 0.1}]
+        box values 0.8 $y 0.8 $y
+        label $name n m3
+    }
+    foreach {name x} {d 6.26 q 5.82} {
+        rect m2 [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] [expr {$bottom + 0.3}]
+        box values $x [expr {$bottom + 0.1}] $x [expr {$bottom + 0.1}]
+        label $name n m2
+    }
+}
+
+draw_cell
+draw_array
+draw_periphery
+select top cell
+puts "layout: thura_column bounding box [box values]"
+gds write $gds
+puts "layout: wrote $gds"
+quit -noprompt

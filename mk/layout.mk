@@ -1,0 +1,17 @@
+# THURA column layout
+
+MAGIC ?= magic
+LAYOUT_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_GDS := build/thura_column.gds
+
+.PHONY: layout
+layout: $(LAYOUT_GDS)
+
+# draw the column in batch
+# Magic exits 0 on a script error, so the old GDS is removed first and the new one must exist afterwards.
+$(LAYOUT_GDS): layout/thura_column.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_RC) $< < /dev/null > build/thura_column.log 2>&1
+	@test -f $@ || { tail -n 20 build/thura_column.log; echo "layout: magic wrote no $@" >&2; exit 1; }
+	@grep "^layout:" build/thura_column.log

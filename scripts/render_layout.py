@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+"""Picture of a drawn layout in KLayout's rendering with the kit's layer colours."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import klayout.lay as klay
+
+LAYER_PROPERTIES = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds")
+    parser.add_argument("png")
+    parser.add_argument("--width", type=int, default=360, help="picture width in pixels")
+    parser.add_argument("--height", type=int, default=900, help="picture height in pixels")
+    args = parser.parse_args(argv)
+    properties = Path(os.path.expandvars(LAYER_PROPERTIES))
+    if not Path(args.gds).is_file():
+        print(f"render_layout: no layout {args.gds}", file=sys.stderr)
+        return 1
+    if not properties.is_file():
+        print(f"render_layout: no layer properties {properties}", file=sys.stderr)
+        return 1
+
+    # Show every level of the hierarchy with the kit's colours
+    view = klay.LayoutView()
+    view.load_layout(args.gds)
+    view.load_layer_props(str(properties))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(args.png, args.width, args.height)
+    print(f"render_layout: wrote {args.png} from {args.gds}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
