@@ -15,3 +15,8 @@ $(LAYOUT_GDS): layout/thura_column.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_RC) $< < /dev/null > build/thura_column.log 2>&1
 	@test -f $@ || { tail -n 20 build/thura_column.log; echo "layout: magic wrote no $@" >&2; exit 1; }
 	@grep "^layout:" build/thura_column.log
+
+# picture of the drawn column for the README, committed as doc/thura_column.png
+.PHONY: layout-png
+layout-png: $(LAYOUT_GDS)
+	$(PYTHON) scripts/render_layout.py $(LAYOUT_GDS) doc/thura_column.png --width 180 --height 1000

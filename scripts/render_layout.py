@@ -26,10 +26,13 @@ def main(argv=None):
         print(f"render_layout: no layer properties {properties}", file=sys.stderr)
         return 1
 
-    # Show every level of the hierarchy with the kit's colours
+    # Show every level of the hierarchy with the kit's colours, without labels or grid
     view = klay.LayoutView()
     view.load_layout(args.gds)
     view.load_layer_props(str(properties))
+    view.set_config("text-visible", "false")
+    view.set_config("grid-visible", "false")
+    view.set_config("background-color", "#ffffff")
     view.max_hier()
     view.zoom_fit()
     view.save_image(args.png, args.width, args.height)
