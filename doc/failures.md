@@ -40,3 +40,55 @@ every Newton iteration, against a few milliseconds at tt. With the slow, cold de
 of the supply ramp nearly every conductance is tiny, and the solver's pivoting filled the matrix
 in. The decks now select the KLU solver, which ordered and factored the same operating point in
 16 ms.
+
+## Column bench spent most of its time in the held read
+
+The column bench took 42 s a run at tt, which would have made its 45 runs in CI about 32 CPU-minutes.
+The deck's `.tran 10p` also capped the internal step at 10 ps, so the 100 ns held read of a 0, where
+nothing switches, took 10,000 steps. The bench now sets a 0.5 ns step limit. Every edge is a PWL
+breakpoint, so the edges are still resolved, and the read and write times moved by under 1%. A run
+takes 4.6 s.
+
+## Periphery LVS shorted d to wen_n
+
+The first LVS of the write driver joined every PMOS gate and reported d shorted to wen_n. Devices of a
+series stack are placed so that they overlap on the shared contact, and each device's pins were
+measured where it already stood, so the search also found the neighbour's contacts and the gate
+escapes were wired to both. Each device is now measured alone, away from the others, and then moved
+into place with its pins.
+
+## N taps drawn as P+
+
+NW.f failed at every N tap of the periphery. The kit's `sg13g2::subconn_draw` paints a P+ tie even
+inside NWell. The layout script paints its N taps itself (Activ, nSD and contacts).
+
+## Keeper stack would not share its diffusion
+
+Overlapping the 0.15/0.13 um and 0.15/0.5 um PMOS of the latch feedback stack failed Magic's
+subcell overlap check, Cnt.e and Gat.d, because the two lengths give contacts of different shapes.
+The two devices are drawn apart and joined on Metal1. Every other stack shares its diffusion.
+
+## Read sense against the column edges and its taps
+
+The first read sense placement put NWell 0.02 um outside the column edge and taps 0.30 um from
+gates, where pSD.i and pSD.j need 0.33 um here. The latch input chain moved right, the bottom rail
+moved down, and both blocks that share a rail now draw its N taps at the same places.
+
+## Word lines shorted to the substrate in LVS
+
+The first LVS of the array reported wl0 and wl1 shorted, on the substrate's net. Their labels sat at
+x = 0.5 um in the top cell, which had no Metal3 of its own there, so Magic attached them to the
+Metal2 VSS line below. The top cell now paints a short Metal3 piece under each word-line label, at
+x = 0.8 um, clear of the VSS line.
+
+## Port q had no label on a shape of the top cell
+
+LVS of the whole column refused port q because its Metal2 line belongs to the read sense subcell
+and only labels on shapes of the top cell count. The top cell paints a short Metal2 piece under the
+d and q labels.
+
+## First cell DRC
+
+The bitline contact pads were 0.081 um2, under the 0.09 um2 of M1.d, and a 0.04 um poly notch
+between the pull-down gate bar and the qb landing pad broke Gat.b. The pads are 0.41 by 0.24 um and
+the notch is filled.
