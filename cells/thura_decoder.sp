@@ -54,21 +54,27 @@ XCSEL sel vss cparasitic c=1f
 XMH vddr slp vdd vdd sg13_lv_pmos w=4.0u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCR vddr vss cparasitic c=20f
 
-* address complements
-XIA0 a0 a0_n vddr vss thura_decoder_inv
-XIA1 a1 a1_n vddr vss thura_decoder_inv
-XIA2 a2 a2_n vddr vss thura_decoder_inv
-XIA3 a3 a3_n vddr vss thura_decoder_inv
+* address inputs, one small inverter each so that every address pin is a single gate load
+XIB0 a0 a0_n vddr vss thura_decoder_inv
+XIB1 a1 a1_n vddr vss thura_decoder_inv
+XIB2 a2 a2_n vddr vss thura_decoder_inv
+XIB3 a3 a3_n vddr vss thura_decoder_inv
+
+* true address for the predecoders
+XIA0 a0_n a0_t vddr vss thura_decoder_inv
+XIA1 a1_n a1_t vddr vss thura_decoder_inv
+XIA2 a2_n a2_t vddr vss thura_decoder_inv
+XIA3 a3_n a3_t vddr vss thura_decoder_inv
 
 * predecode, active low
 XPL0 a1_n a0_n low0_n vddr vss thura_decoder_nand2
-XPL1 a1_n a0 low1_n vddr vss thura_decoder_nand2
-XPL2 a1 a0_n low2_n vddr vss thura_decoder_nand2
-XPL3 a1 a0 low3_n vddr vss thura_decoder_nand2
+XPL1 a1_n a0_t low1_n vddr vss thura_decoder_nand2
+XPL2 a1_t a0_n low2_n vddr vss thura_decoder_nand2
+XPL3 a1_t a0_t low3_n vddr vss thura_decoder_nand2
 XPH0 a3_n a2_n high0_n vddr vss thura_decoder_nand2
-XPH1 a3_n a2 high1_n vddr vss thura_decoder_nand2
-XPH2 a3 a2_n high2_n vddr vss thura_decoder_nand2
-XPH3 a3 a2 high3_n vddr vss thura_decoder_nand2
+XPH1 a3_n a2_t high1_n vddr vss thura_decoder_nand2
+XPH2 a3_t a2_n high2_n vddr vss thura_decoder_nand2
+XPH3 a3_t a2_t high3_n vddr vss thura_decoder_nand2
 
 * predecode lines run the height of the array
 XCL0 low0_n vss cparasitic c=8f

@@ -35,12 +35,12 @@ $(CONTROL_DIR)/thura_control_syn.v: $(CONTROL_RTL) scripts/synth_control.tcl $(C
 	CONTROL_SOURCE=$(CONTROL_RTL) CONTROL_LIBERTY=$(CONTROL_LIB_typ) CONTROL_NETLIST=$@ \
 	  yosys -q -l $(CONTROL_DIR)/synth.log -c scripts/synth_control.tcl
 
-# clk to rwlen at each library corner, keeping the reports
+# clk to rwlen at each library corner with the core's pin loads, keeping the reports
 .SECONDARY: $(CONTROL_STA:.txt=.rpt)
 .SECONDEXPANSION:
-$(CONTROL_DIR)/sta_%.rpt: $(CONTROL_DIR)/thura_control_syn.v scripts/sta_control.tcl $$(CONTROL_LIB_$$*)
+$(CONTROL_DIR)/sta_%.rpt: $(CONTROL_DIR)/thura_control_syn.v scripts/sta_control.tcl scripts/control_loads.tcl $$(CONTROL_LIB_$$*)
 	@test -n "$(CONTROL_LIB_$*)" || { echo "control: no library for corner $*" >&2; exit 1; }
-	CONTROL_LIBERTY=$(CONTROL_LIB_$*) CONTROL_NETLIST=$< \
+	CONTROL_LIBERTY=$(CONTROL_LIB_$*) CONTROL_NETLIST=$< CONTROL_CORNER=$* \
 	  sta -no_init -no_splash -exit scripts/sta_control.tcl > $@.part
 	mv $@.part $@
 
@@ -51,8 +51,14 @@ $(CONTROL_DIR)/sta_%.txt: $(CONTROL_DIR)/sta_%.rpt scripts/sta_delay.py
 .PHONY: control-skew
 control-skew: $(CONTROL_DIR)/skew_slow.rpt $(CONTROL_DIR)/skew_fast.rpt
 
-$(CONTROL_DIR)/skew_%.rpt: $(CONTROL_DIR)/thura_control_syn.v scripts/sta_skew.tcl $$(CONTROL_LIB_$$*)
-	CONTROL_LIBERTY=$(CONTROL_LIB_$*) CONTROL_NETLIST=$< \
+$(CONTROL_DIR)/skew_%.rpt: $(CONTROL_DIR)/thura_control_syn.v scripts/sta_skew.tcl scripts/control_loads.tcl $$(CONTROL_LIB_$$*)
+	CONTROL_LIBERTY=$(CONTROL_LIB_$*) CONTROL_NETLIST=$< CONTROL_CORNER=$* \
 	  sta -no_init -no_splash -exit scripts/sta_skew.tcl > $@.part
 	mv $@.part $@
 	@grep -E "^sta_skew: clk|^Path Type|[0-9] +data arrival" $@
+
+# pin capacitance of every core input behind a control output, at the five corners
+# Copy the figures into scripts/control_loads.tcl after a change to the line drivers or the decoder.
+.PHONY: pin-caps
+pin-caps: all
+	$(SIGNOFF) sim runs/pin_caps.toml pin_caps --out build/pin_caps

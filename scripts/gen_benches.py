@@ -13,8 +13,10 @@ ROWS = 16
 BITS = 16
 RAMP_NS = 5.0       # ns, supply ramp at power-up
 RAMP_POINT_NS = 0.2 # ns, breakpoint spacing along the ramp
-STANDBY_NS = 5000.0  # ns with the clock stopped, so that the switched rails settle
-LEAK_WINDOW_NS = 1000.0
+# The standby current was flat from 2.1 us on, so the window starts 0.4 us later, which
+# leaves room for the line drivers' own switched rails to settle more slowly.
+STANDBY_NS = 3000.0  # ns with the clock stopped
+LEAK_WINDOW_NS = 500.0
 
 CHECKERBOARD = [0x5555 if word % 2 == 0 else 0xAAAA for word in range(ROWS)]
 INVERSE = [value ^ 0xFFFF for value in CHECKERBOARD]
@@ -27,8 +29,11 @@ CONTROL_OUTPUTS = [f"a_q{bit}" for bit in (3, 2, 1, 0)] + [f"d_q{bit}" for bit i
 CONTROL_INPUTS = ["clk", "rst_n", "men", "we", "re"] + [f"a{bit}" for bit in (3, 2, 1, 0)] + [
     f"d{bit}" for bit in range(15, -1, -1)]
 
-# stand-in buffer behind each bridge, sized for the line it drives in the core
-BIG_BUFFERS = {"wlen", "rwlen"}
+# output stage of the standard cell that drives each control output in the synthesized netlist
+# (nor2_1, o21ai_1, and inv_1 for slp; dllrq_1 and dfrbpq_1 end in the same inverter as inv_1)
+STANDARD_CELLS = {"wlen": "nor2", "rwlen": "nor2", "wen": "nor2", "len": "nor2", "pre_n": "o21ai", "slp": "inv"}
+STANDARD_CELLS.update({f"a_q{bit}": "inv" for bit in range(4)})
+STANDARD_CELLS.update({f"d_q{bit}": "inv" for bit in range(BITS)})
 
 
 def idle(**levels):
@@ -164,7 +169,25 @@ def expected(cycles, index):
     raise ValueError(f"cycle {index} reads word {word} before any write")
 
 
-def deck(title, cycles, tail):
+def control_path():
+    """The control's clk to rwlen path on the kit's standard cells, on its own supply."""
+    return [
+        "* control path from clk to rwlen on the kit's standard-cell transistors",
+        "* The cells are those of the slowest OpenSTA path, with their side inputs at the levels of",
+        "* a read, and the pins of a second set of line drivers load them as the core's pins do.",
+        wrap(f"Vrep vdd_rep 0 {supply_pwl()}"),
+        "Xrep_nand clk_rep_n 0 vdd_rep clk_src vdd_rep 0 sg13g2_nand3b_1",
+        "Xrep_nor rwlen_rep 0 clk_rep_n vdd_rep 0 sg13g2_nor2_1",
+        "Xrep_pre pre_rep 0 clk_rep_n vdd_rep vdd_rep 0 sg13g2_o21ai_1",
+        "Xrep_pins 0 pre_rep rwlen_rep 0 0 rwlen_rep rep_wen rep_wen_n rep_pre_n rep_len rep_len_n rep_slp",
+        "+ rep_wlen rep_rwlen vdd_rep 0 thura_line_drivers",
+        "",
+        ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        "",
+    ]
+
+
+def deck(title, cycles, tail, with_control_path=False):
     edges, stops, end = timeline(cycles)
     lines = [title, "* Written by scripts/gen_benches.py. Edit the script, not this file.", ""]
     lines += [
@@ -202,11 +225,10 @@ def deck(title, cycles, tail):
         "Adac [" + " ".join(f"{signal}_o" for signal in CONTROL_OUTPUTS) + "]",
         "+ [" + " ".join(f"{signal}_b" for signal in CONTROL_OUTPUTS) + "] bench_dac",
         "",
-        "* stand-in buffers on vddl behind every bridge",
+        "* stand-ins on vddl for the standard cells that drive the control outputs",
     ]
     for signal in CONTROL_OUTPUTS:
-        size = "big" if signal in BIG_BUFFERS else "small"
-        lines.append(f"Xbuf_{signal} {signal}_b {signal}_c vddl 0 bench_buffer_{size}")
+        lines.append(f"Xbuf_{signal} {signal}_b {signal}_c vddl 0 bench_standin_{STANDARD_CELLS[signal]}")
     lines += [
         "",
         "* macro core",
@@ -216,20 +238,46 @@ def deck(title, cycles, tail):
         "* output loads",
     ]
     lines += [f"XCq{bit} q{bit} 0 cparasitic c=10f" for bit in range(BITS)]
+    lines += [""]
+    saved = "v(vdd) i(vvdd) v(vddl) i(vvddl) v(rwlen_b) " + " ".join(f"v(q{bit})" for bit in range(BITS))
+    if with_control_path:
+        lines += control_path()
+        saved += " v(clk_src) v(rwlen_rep) v(vdd_rep)"
     lines += [
-        "",
+        "* clock receiver",
         ".subckt bench_buffer_small in out vddl vss",
         "XMP1 mid in vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u",
         "XMN1 mid in vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u",
         "XMP2 out mid vddl vddl sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u",
         "XMN2 out mid vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u",
         ".ends bench_buffer_small",
-        ".subckt bench_buffer_big in out vddl vss",
-        "XMP1 mid in vddl vddl sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
-        "XMN1 mid in vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u",
-        "XMP2 out mid vddl vddl sg13_lv_pmos w=3.0u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u",
-        "XMN2 out mid vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
-        ".ends bench_buffer_big",
+        "",
+        "* Each stand-in is a small inverter and then the output stage of its standard cell, with",
+        "* the devices and sizes of the kit's netlist and the side inputs at their levels in an access.",
+        ".subckt bench_standin_inv in out vddl vss",
+        "XMP1 mid in vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u",
+        "XMN1 mid in vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u",
+        "XMP2 out mid vddl vddl sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u",
+        "XMN2 out mid vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u",
+        ".ends bench_standin_inv",
+        ".subckt bench_standin_nor2 in out vddl vss",
+        "XMP1 mid in vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u",
+        "XMN1 mid in vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u",
+        "XMP2 top vss vddl vddl sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u",
+        "XMP3 out mid top vddl sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u",
+        "XMN2 out mid vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u",
+        "XMN3 out vss vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u",
+        ".ends bench_standin_nor2",
+        ".subckt bench_standin_o21ai in out vddl vss",
+        "XMP1 mid in vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u",
+        "XMN1 mid in vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u",
+        "XMP2 top vss vddl vddl sg13_lv_pmos w=1.12u l=0.15u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u",
+        "XMP3 out mid top vddl sg13_lv_pmos w=1.12u l=0.15u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u",
+        "XMP4 out vddl vddl vddl sg13_lv_pmos w=1.12u l=0.15u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u",
+        "XMN2 out vddl bot vss sg13_lv_nmos w=0.74u l=0.15u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u",
+        "XMN3 bot mid vss vss sg13_lv_nmos w=0.74u l=0.15u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u",
+        "XMN4 bot vss vss vss sg13_lv_nmos w=0.74u l=0.15u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u",
+        ".ends bench_standin_o21ai",
         "",
         ".include $ROOT/cells/thura_core.sp",
         "",
@@ -238,7 +286,7 @@ def deck(title, cycles, tail):
         "* Use KLU. The default sparse solver filled the matrix in at ss_cold, where nearly every",
         "* conductance is tiny at the start of the ramp, and took seconds on each iteration.",
         ".option method=gear reltol=1e-3 klu",
-        ".save v(vdd) i(vvdd) v(rwlen_b) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
+        ".save " + saved,
         f".tran 1n {end:.3f}n 0 10n",
         "",
     ]
@@ -264,13 +312,26 @@ def march_tail(cycles):
     def tail(edges, stops):
         accesses = [index for index, cycle in enumerate(cycles) if cycle["rst_n"] and (cycle["we"] or cycle["re"])]
         start, stop = edges[accesses[0]], edges[accesses[-1] + 1]
+        first_read = next(index for index in accesses if cycles[index]["re"] and not cycles[index]["we"])
         return control_start() + [
             "",
-            "* energy from the core supply alone",
+            "* energy per access, core supply and logic supply apart",
             "let p_core = -v(vdd) * i(vvdd)",
             f"meas tran e_core integ p_core from={start:.3f}n to={stop:.3f}n",
             f"let energy_pj = e_core / {len(accesses)} * 1e12",
             "echo \"energy_pj = $&energy_pj\"",
+            "let p_logic = -v(vddl) * i(vvddl)",
+            f"meas tran e_logic integ p_logic from={start:.3f}n to={stop:.3f}n",
+            f"let energy_vddl_pj = e_logic / {len(accesses)} * 1e12",
+            "echo \"energy_vddl_pj = $&energy_vddl_pj\"",
+            "",
+            "* control delay from clk to rwlen on the standard cells, at the first read",
+            "let half = 0.5 * v(vdd_rep)[length(v(vdd_rep)) - 1]",
+            f"meas tran t_control_path trig v(clk_src) val=$&half rise=1 td={edges[first_read] - 1:.3f}n",
+            f"+ targ v(rwlen_rep) val=$&half rise=1 td={edges[first_read] - 1:.3f}n",
+            "let t_control_sim_ns = t_control_path * 1e9",
+            "echo \"t_control_sim_ns = $&t_control_sim_ns\"",
+            "echo \"t_control_sim_ns = $&t_control_sim_ns\" > control_path.txt",
             "",
             "* outputs for the read check",
             "wrdata march_wave.txt v(vdd) v(rwlen_b) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
@@ -282,12 +343,23 @@ def march_tail(cycles):
 def leak_tail(edges, stops):
     lines = control_start() + [""]
     for name, begin, end in stops:
+        window = f"from={end - LEAK_WINDOW_NS:.3f}n to={end:.3f}n"
+        before = f"from={end - 2 * LEAK_WINDOW_NS:.3f}n to={end - LEAK_WINDOW_NS:.3f}n"
         lines += [
-            f"* standby after the {name} pattern, over its last microsecond",
-            f"meas tran i_{name} avg i(vvdd) from={end - LEAK_WINDOW_NS:.3f}n to={end:.3f}n",
+            f"* standby after the {name} pattern, core and logic supplies over the last window",
+            f"meas tran i_{name} avg i(vvdd) {window}",
             f"let leak_{name} = -i_{name} / {ROWS * BITS} * 1e9",
             f"let leak_na_per_bit = leak_{name}",
             "echo \"leak_na_per_bit = $&leak_na_per_bit\"",
+            f"meas tran il_{name} avg i(vvddl) {window}",
+            f"let leak_vddl_{name} = -il_{name} / {ROWS * BITS} * 1e9",
+            f"let leak_vddl_na_per_bit = leak_vddl_{name}",
+            "echo \"leak_vddl_na_per_bit = $&leak_vddl_na_per_bit\"",
+            "",
+            "* change of the core current from the window before, to show that standby has settled",
+            f"meas tran ib_{name} avg i(vvdd) {before}",
+            f"let leak_drift_pct = 100 * (i_{name} - ib_{name}) / i_{name}",
+            "echo \"leak_drift_pct = $&leak_drift_pct\"",
             "",
         ]
     lines += [
@@ -310,7 +382,7 @@ def main():
     folder = Path("benches")
     cycles = march_cycles()
     edges, _, _ = timeline(cycles)
-    (folder / "march.sp").write_text(deck("THURA march testbench", cycles, march_tail(cycles)))
+    (folder / "march.sp").write_text(deck("THURA march testbench", cycles, march_tail(cycles), with_control_path=True))
     write_plan(folder / "march_plan.csv", plan(cycles, edges))
     print(f"gen_benches: march, {len(cycles)} cycles, {len(plan(cycles, edges))} reads")
 

@@ -35,21 +35,23 @@ def array():
 def core():
     lines = [
         f".subckt thura_core a3 a2 a1 a0 {words('d', BITS)}",
-        f"+ wlen rwlen wen_c pre_c slp_c len_c {words('q', BITS)} vdd vss",
+        f"+ wlen_c rwlen_c wen_c pre_c slp_c len_c {words('q', BITS)} vdd vss",
         "",
         "* line drivers",
-        "Xlines wen_c pre_c len_c slp_c wen wen_n pre_n len len_n slp vdd vss thura_line_drivers",
+        "Xlines wen_c pre_c len_c slp_c wlen_c rwlen_c wen wen_n pre_n len len_n slp wlen rwlen vdd vss",
+        "+ thura_line_drivers",
         "",
         "* row decoder",
         "Xdec a3 a2 a1 a0 wlen rwlen slp",
         f"+ {words('wl', ROWS)}",
         f"+ {words('rwl', ROWS)} vdd vss thura_decoder",
         "",
-        "* wordline wire across 16 columns, about 60 um",
+        "* wordline wire from the decoder to the first column",
+        "* The wire over the 16 columns is part of each extracted column.",
     ]
     for row in range(ROWS):
-        lines.append(f"XCwl{row} wl{row} vss cparasitic c=8f")
-        lines.append(f"XCrwl{row} rwl{row} vss cparasitic c=8f")
+        lines.append(f"XCwl{row} wl{row} vss cparasitic c=1f")
+        lines.append(f"XCrwl{row} rwl{row} vss cparasitic c=1f")
     lines += [
         "",
         "* array",

@@ -167,25 +167,39 @@ def access_time(wave, plan):
     return worst
 
 
-def sta_delay_ns(corner, folder="build/control"):
-    """OpenSTA clock-to-rwlen delay at the library that matches a sign-off corner."""
-    library = {"tt": "typ", "ff_hot": "typ", "ss_cold": "slow", "sf_cold": "slow", "fs_hot": "slow"}.get(corner)
-    if library is None:
-        raise CheckError(f"no Liberty corner is chosen for {corner!r}")
-    path = Path(folder) / f"sta_{library}.txt"
+# Liberty of the kit's standard cells at each supply that has one
+# The fast library is at -40 C, so runs at 1.32 V, which are hot, take the typical one.
+LIBERTY_BY_SUPPLY = {1.08: "slow", 1.2: "typ", 1.32: "typ"}
+
+
+def sta_delay_ns(supply, folder="build/control", simulated=None):
+    """Control delay from clk to rwlen at a supply, in ns.
+
+    OpenSTA's delay on the Liberty of that supply where the kit has one. At any other supply the
+    delay is the one that the march deck simulated on the kit's standard-cell transistors, read
+    from the file simulated.
+    """
+    library = next((name for volts, name in LIBERTY_BY_SUPPLY.items() if abs(supply - volts) < 1e-6), None)
+    if library is not None:
+        path, figure, source = Path(folder) / f"sta_{library}.txt", "clk_to_rwlen_ns", "OpenSTA"
+    elif simulated is None:
+        raise CheckError(f"no Liberty at {supply} V, and no simulated control delay is given")
+    else:
+        path, figure, source = Path(simulated), "t_control_sim_ns", "simulation of the standard cells"
     if not path.is_file():
-        raise CheckError(f"no STA report {path}")
+        raise CheckError(f"no {source} delay file {path}")
     for line in path.read_text().splitlines():
         name, _, value = line.partition("=")
-        if name.strip() == "clk_to_rwlen_ns":
+        if name.strip() == figure:
             try:
                 delay = float(value)
             except ValueError:
                 raise CheckError(f"{path}: unreadable delay {value.strip()!r}") from None
             if not math.isfinite(delay) or delay <= 0:
                 raise CheckError(f"{path}: delay {delay} is not a positive time")
+            print(f"read_check: control delay {delay:.4f} ns from {source}, {path}")
             return delay
-    raise CheckError(f"{path}: no line clk_to_rwlen_ns")
+    raise CheckError(f"{path}: no line {figure}")
 
 
 def main(argv=None):
@@ -206,11 +220,16 @@ def main(argv=None):
         check_plan(plan, wave)
         print(f"{args.errors_name} = {args.bits - correct_bits(wave, plan)}")
         if args.access:
-            corner = os.environ.get("SIGNOFF_CORNER", "")
+            try:
+                supply = float(os.environ.get("SIGNOFF_VDD", ""))
+            except ValueError:
+                supply = math.nan
+            if not math.isfinite(supply) or supply <= 0:
+                raise CheckError(f"SIGNOFF_VDD {os.environ.get('SIGNOFF_VDD')!r} is not a supply")
             transistors = access_time(wave, plan) * 1e9
-            control = sta_delay_ns(corner)
+            control = sta_delay_ns(supply, simulated=folder / "control_path.txt")
             print(f"t_read_path_ns = {transistors:.4f}")
-            print(f"t_control_sta_ns = {control:.4f}")
+            print(f"t_control_ns = {control:.4f}")
             print(f"t_access_ns = {transistors + control:.4f}")
     except CheckError as error:
         print(f"read_check: {error}", file=sys.stderr)

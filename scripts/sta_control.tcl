@@ -2,6 +2,8 @@
 
 set liberty $::env(CONTROL_LIBERTY)
 set netlist $::env(CONTROL_NETLIST)
+set library $::env(CONTROL_CORNER)
+source [file join [file dirname [info script]] control_loads.tcl]
 
 # Load the library and the synthesized netlist
 puts "sta_control: $netlist on $liberty"
@@ -10,11 +12,11 @@ read_verilog $netlist
 link_design thura_control
 set_cmd_units -time ns -capacitance fF
 
-# Drive the inputs with 100 ps edges and load each output with one buffer input
+# Drive the inputs with 100 ps edges and load each output with its core pin
 # The clock is left undefined on purpose, so that the gated path from the clk
 # pin to rwlen is timed as data and not as an ideal clock network.
 set_input_transition 0.1 [all_inputs]
-set_load 5 [all_outputs]
+set_pin_loads $library
 
 # Report the slowest rising path from clk to rwlen
 report_units

@@ -2,6 +2,8 @@
 
 set liberty $::env(CONTROL_LIBERTY)
 set netlist $::env(CONTROL_NETLIST)
+set library $::env(CONTROL_CORNER)
+source [file join [file dirname [info script]] control_loads.tcl]
 
 # Load the library and the synthesized netlist
 puts "sta_skew: $netlist on $liberty"
@@ -12,7 +14,7 @@ set_cmd_units -time ns -capacitance fF
 
 # Time the enables from the clk pin as data, as for the read access
 set_input_transition 0.1 [all_inputs]
-set_load 5 [all_outputs]
+set_pin_loads $library
 foreach port {wlen rwlen len pre_n} {
     puts "sta_skew: clk fall to $port fall"
     report_checks -path_delay min_max -fall_from [get_ports clk] -fall_to [get_ports $port] \

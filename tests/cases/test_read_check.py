@@ -131,23 +131,22 @@ def test_garbled_plan_fails(tmp_path):
         read_check.load_plan(tmp_path / "absent.csv")
 
 
-def test_sta_delay_picks_the_library_of_each_corner(tmp_path):
+def test_sta_delay_picks_the_library_of_each_supply(tmp_path):
     (tmp_path / "sta_typ.txt").write_text("clk_to_rwlen_ns = 0.21\n")
     (tmp_path / "sta_slow.txt").write_text("clk_to_rwlen_ns = 0.42\n")
-    assert read_check.sta_delay_ns("tt", tmp_path) == pytest.approx(0.21)
-    assert read_check.sta_delay_ns("ff_hot", tmp_path) == pytest.approx(0.21)
-    for corner in ("ss_cold", "sf_cold", "fs_hot"):
-        assert read_check.sta_delay_ns(corner, tmp_path) == pytest.approx(0.42)
+    assert read_check.sta_delay_ns(1.2, tmp_path) == pytest.approx(0.21)
+    assert read_check.sta_delay_ns(1.32, tmp_path) == pytest.approx(0.21)
+    assert read_check.sta_delay_ns(1.08, tmp_path) == pytest.approx(0.42)
 
 
 def test_sta_delay_missing_or_garbled_fails(tmp_path):
     with pytest.raises(read_check.CheckError):
-        read_check.sta_delay_ns("tt", tmp_path)
+        read_check.sta_delay_ns(1.2, tmp_path)
     (tmp_path / "sta_typ.txt").write_text("clk_to_rwlen_ns = fast\n")
     with pytest.raises(read_check.CheckError):
-        read_check.sta_delay_ns("tt", tmp_path)
+        read_check.sta_delay_ns(1.2, tmp_path)
     with pytest.raises(read_check.CheckError):
-        read_check.sta_delay_ns("nokit_corner", tmp_path)
+        read_check.sta_delay_ns(1.0, tmp_path)
 
 
 def test_main_prints_errors_against_the_full_count(tmp_path, monkeypatch, capsys):
@@ -222,3 +221,60 @@ def test_committed_plans_pass_the_plan_check():
     for name, end in (("march_plan.csv", 520e-9), ("leak_plan.csv", 1e-3)):
         plan = read_check.load_plan(root / "benches" / name)
         read_check.check_plan(plan, {"time": np.array([0.0, end])})
+
+
+def test_control_delay_off_the_liberty_supply_is_the_simulated_one(tmp_path):
+    (tmp_path / "sta_slow.txt").write_text("clk_to_rwlen_ns = 0.32\n")
+    (tmp_path / "sta_typ.txt").write_text("clk_to_rwlen_ns = 0.21\n")
+    simulated = tmp_path / "control_path.txt"
+    simulated.write_text("t_control_sim_ns = 0.47\n")
+    assert read_check.sta_delay_ns(0.96, tmp_path, simulated=simulated) == pytest.approx(0.47)
+    assert read_check.sta_delay_ns(1.08, tmp_path, simulated=simulated) == pytest.approx(0.32)
+    assert read_check.sta_delay_ns(1.32, tmp_path, simulated=simulated) == pytest.approx(0.21)
+
+
+@pytest.mark.parametrize("text", [None, "", "t_control_sim_ns = slow\n", "t_control_sim_ns = nan\n",
+                                  "t_control_sim_ns = -0.2\n", "clk_to_rwlen_ns = 0.47\n"])
+def test_simulated_control_delay_missing_or_garbled_fails(tmp_path, text):
+    (tmp_path / "sta_slow.txt").write_text("clk_to_rwlen_ns = 0.32\n")
+    simulated = tmp_path / "control_path.txt"
+    if text is not None:
+        simulated.write_text(text)
+    with pytest.raises(read_check.CheckError):
+        read_check.sta_delay_ns(0.96, tmp_path, simulated=simulated)
+    with pytest.raises(read_check.CheckError):
+        read_check.sta_delay_ns(0.96, tmp_path)
+
+
+def access_run(tmp_path, monkeypatch, supply):
+    """A march folder with one read plan, its waveform and a simulated control delay, at a supply."""
+    wave = wave_file(tmp_path, READS, [0.5e-9] * 16)
+    plan = write_plan(tmp_path, plan_rows(READS))
+    (tmp_path / "control_path.txt").write_text("t_control_sim_ns = 0.47\n")
+    (tmp_path / "build" / "control").mkdir(parents=True)
+    (tmp_path / "build" / "control" / "sta_slow.txt").write_text("clk_to_rwlen_ns = 0.32\n")
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    if supply is None:
+        monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", supply)
+    return [str(plan), wave.name, "--bits", "48", "--access"]
+
+
+@pytest.mark.parametrize("supply, control", [("0.96", 0.47), ("1.08", 0.32)])
+def test_access_adds_the_control_delay_of_the_supply(tmp_path, monkeypatch, capsys, supply, control):
+    assert read_check.main(access_run(tmp_path, monkeypatch, supply)) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["t_control_ns"]) == pytest.approx(control)
+    assert float(figures["t_access_ns"]) == pytest.approx(float(figures["t_read_path_ns"]) + control, abs=1e-4)
+    assert float(figures["t_read_path_ns"]) == pytest.approx(0.5, abs=0.015)
+
+
+@pytest.mark.parametrize("supply", [None, "", "low", "nan"])
+def test_access_without_a_readable_supply_fails(tmp_path, monkeypatch, capsys, supply):
+    assert read_check.main(access_run(tmp_path, monkeypatch, supply)) == 1
+    captured = capsys.readouterr()
+    assert "t_access_ns" not in captured.out
+    assert "SIGNOFF_VDD" in captured.err

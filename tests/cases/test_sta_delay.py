@@ -1,5 +1,6 @@
 """Clock to rwlen delay read from OpenSTA reports with known answers."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -106,3 +107,20 @@ def test_main_fails_on_a_missing_or_garbled_report(tmp_path):
     garbled.write_text("Error: sg13g2_stdcell_typ_1p20V_25C.lib line 1, syntax error\n")
     assert sta_delay.main([str(garbled), str(target)]) == 1
     assert not target.exists()
+
+
+def test_pin_load_lines_ahead_of_the_report_are_ignored():
+    loads = "".join(f"control_loads: {port} 3.59 fF (slow)\n" for port in ("wlen", "rwlen", "len"))
+    assert sta_delay.delay_ns(loads + report("0.3245")) == pytest.approx(0.3245, rel=1e-6)
+
+
+def test_committed_pin_loads_cover_every_output_at_each_library():
+    text = (Path(__file__).resolve().parents[2] / "scripts" / "control_loads.tcl").read_text()
+    ports = {"a_q[3]", "a_q[2]", "a_q[1]", "a_q[0]", "d_q", "wlen", "rwlen", "wen", "pre_n", "slp", "len"}
+    for library in ("typ", "slow", "fast"):
+        match = re.search(rf"^set pin_load_fF\({library}\)\s+\{{(.*)\}}\s*$", text, re.MULTILINE)
+        assert match, library
+        words = match.group(1).split()
+        loads = dict(zip(words[0::2], (float(word) for word in words[1::2])))
+        assert set(loads) == ports
+        assert all(0 < load < 20 for load in loads.values())
