@@ -53,22 +53,20 @@ or run that covers it in this project. Severity is the reviewers' own.
        had a port for it.
      - minor
      - Port ``sns`` on both blocks, joined inside ``thura_column``.
-     - The column netlist and the march bench, which read every bit through that keeper. LVS of
-       the drawn column comes with the layout.
+     - LVS of the drawn column in run C, and the march bench, which reads every bit through that
+       keeper
    * - No pattern put more than eight leaking read ports against a read of a one, and the model
        subtracted the leakage from a discharge that it speeds.
      - minor
      - The column bench stores one value against fifteen neighbours holding the other and holds
        a read of a stored 0 (RBL high) for 100 ns.
-     - ``column_schematic``, the project's row on the column bench at every corner (schematic
-       column). Its row in the column configuration comes with the drawn column and stands in
-       the pending list.
+     - ``column_function`` at every corner and ``column_function_mismatch`` in 20 samples at
+       sf_cold and fs_hot, on the extracted column (run C)
    * - Both falling-edge races set a wire-loaded line against a device-limited path, but every
        corner pairs slow wires with slow devices or fast with fast.
      - minor
      - Crossing runs at ff 1.32 V with wcs wires and ss 1.08 V with bcs wires.
-     - Not run yet. The crossing runs come once every corner is met, and stand in the pending
-       list.
+     - The crossing runs in doc/crossings.md (runs X1 and X2)
    * - d_cosim has its own output delay, 1 ns by default apart from the bridges' delay, so every
        control edge would arrive 1 ns late.
      - minor
@@ -95,7 +93,109 @@ or run that covers it in this project. Severity is the reviewers' own.
        Two shorter runs bound the case meanwhile. A copy of the column bench with ``len`` falling
        later than ``pre_n`` in the read of a one still latched the one with ``len`` 0.5 ns late at
        tt and ff_hot, and lost it at 0.7 ns at ff_hot (schematic column, run outside sign-off).
-       OpenSTA on the synthesized, unrouted control (``make control-skew``) has ``len`` falling
-       at most 2 ps after ``pre_n`` on the slow library, and the address latch moving 0.15 ns
-       (slow) and 0.07 ns (fast) after ``wlen`` falls.
+       OpenSTA on the synthesized, unrouted control (``make control-skew``), now with each
+       output loaded by its pin of the macro, has ``len`` falling at most 33 ps after ``pre_n`` on
+       the slow library and 21 ps on the fast one, and the address moving at least 0.074 ns (slow)
+       and 0.028 ns (fast) after ``rwlen`` falls.
      - Stands in the pending list until the routed flow exists
+
+Review of the first cut
+-----------------------
+
+The first whole macro was reviewed once more after it worked at every corner on the schematic,
+by reading the netlists, benches and scripts, by running short benches and cut-down copies of the
+march and leak decks, and by running the project as a new user would, with bad inputs. Then,
+before the column was drawn, the plan for the drawn column, the model and the control's flow was
+read once more against the specification and the sign-off command. Run B is
+``signoff run signoff/thura.toml -j 8`` and run C is ``signoff run signoff/column.toml``, both on
+the committed netlists with every column of the array extracted from its layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Standby read on ``vdd`` alone while the drivers of the decoder's ``wlen`` and ``rwlen``
+       lines (about 24 nA each, ungated) and every buffer behind the control's bridges sat on the
+       bench's second source ``vddl``.
+     - blocker
+     - ``thura_line_drivers`` drives ``wlen`` and ``rwlen`` on ``vdd``, gated by the same header
+       and footer as the other line drivers. Only the clock receiver and one stand-in for each
+       control output, built as the output stage of the standard cell that drives it, stay on
+       ``vddl``. The leak bench prints the ``vddl`` current beside the ``vdd`` figure.
+     - ``standby_leakage`` at ff_hot, run B: 0.876, 0.941 and 1.091 nA per bit on ``vdd`` for
+       zeros, ones and the checkerboard (limit 1.5), with 1.120, 0.984 and 1.052 nA per bit on
+       ``vddl`` printed beside them
+   * - OpenSTA loaded every control output with 5 fF while the enable lines carry about 34 fF,
+       and one ``sg13g2_nor2_1`` drives both ``len`` and ``rwlen``, so the read access was
+       understated and the falling-edge skews were wrong.
+     - major
+     - Every control output drives one pin of the macro (the address through a new input
+       inverter in the decoder). ``make pin-caps`` measures each pin's capacitance on the core
+       with its column extracted, and ``scripts/control_loads.tcl`` loads each port with it. The
+       0.96 V row takes its control delay from a copy of the synthesized path on the kit's
+       standard-cell transistors, simulated in the march deck.
+     - ``read_access`` at every corner, run B: clock to ``rwlen`` 0.2457 ns on the typical
+       library and 0.3758 ns on the slow one. ``low_supply_stretch`` adds the simulated 0.4634 ns
+       at ss_cold and 0.96 V. ``make control-skew`` with the pin loads, unrouted netlist: on the
+       slow library the address moves at least 0.132 ns after ``wlen`` falls and 0.074 ns after
+       ``rwlen``, and ``len`` falls at most 33 ps after ``pre_n``; on the fast library 0.062 ns,
+       0.028 ns and 21 ps
+   * - Energy read on ``vdd`` alone left out the enable lines and the inputs (0.729 pJ on
+       ``vdd`` and 0.205 pJ on ``vddl`` in a cut-down march).
+     - minor
+     - Fixed with the case above. Every driver of a line in the macro is on ``vdd``, and the
+       march prints ``energy_vddl_pj`` beside ``energy_pj``.
+     - ``energy`` at tt, run B: 1.064 pJ on ``vdd`` (limit 2.0), 0.151 pJ on ``vddl``
+   * - The read checker accepted a plan whose edge and sample columns were swapped, and one whose
+       cycle and word columns were swapped.
+     - minor
+     - The plan is checked before any figure is printed: each word lies in the array, each value
+       is what one of the patterns stores in that word, each sample lies within one period after
+       its edge and inside the run, and reads follow their cycles and edges.
+     - ``tests/cases/test_read_check.py``: each garbled plan, with the bad row first and last,
+       must exit with an error and print no figure, and both committed plans must pass
+   * - The README's main command ran two simulations (tt, and tt at 0.96 V), printed rows of other
+       corners and was silent for 16 minutes.
+     - minor
+     - ``make march`` runs one simulation at the corner's own supply (``--at``) and prints where
+       its live log is before it starts.
+     - A fresh clone, run as the README says
+   * - ss at 1.08 V and 105 C, outside the five corners, is slower than ss_cold on the column.
+     - minor
+     - The crossing runs include ss_hot for every block and for the march.
+     - doc/crossings.md, run X1: the column's write of a 1 takes 1.354 ns at ss_hot against
+       1.144 ns at ss_cold, and the march at ss_hot has no error
+   * - CPU time: 110 CPU-minutes for the first macro plus about 25 for the column configuration
+       left too little for the drawn column, the model, the flow and four faults within 150.
+     - major
+     - The column bench holds its 100 ns read at a 0.5 ns step limit (42 s a run became 4.6 s),
+       the leak bench ends its standby at 3 us, and the extracted march was timed before its
+       layout key went in.
+     - The CPU time of the last clean CI run, in the README
+   * - Circuit faults planted in the schematic never reach a drawn column, and under a layout
+       fault a bench that probes inner nets is void.
+     - major
+     - Not built yet. The two circuit faults must patch the schematic and the layout script alike
+       and be caught by short benches that read only the column's ports. The drawn cell runs both
+       tail gates of a half on one poly bar, so the tail-gate fault must split it.
+     - Stands in the pending list (``fault_tail_gates``, ``fault_wide_keeper``)
+   * - The wire crossings ran only the block benches, so the falling-edge races of the march were
+       never run with the line drivers and the enable lines.
+     - major
+     - The march also runs at ff 1.32 V with wcs wires and ss 1.08 V with bcs wires.
+     - doc/crossings.md, run X2
+   * - The model's reference read through the decoder and the column alone would leave out the
+       ``rwlen`` driver and line that the march's access contains.
+     - major
+     - Not built yet. The reference read must follow the march's path from the ``rwlen`` bridge
+       edge to Q.
+     - Stands in the pending list (``model``, ``thura:spec:model_agreement``)
+   * - A bit-fail sweep with its own samples would simulate outside CI at unnamed corners.
+     - minor
+     - Not built yet. Means and sigmas must come from CI's samples, and the supply dependence from
+       the model's nominal runs.
+     - Stands in the pending list (``model``)

@@ -187,7 +187,7 @@ def control_path():
     ]
 
 
-def deck(title, cycles, tail, with_control_path=False):
+def deck(title, cycles, tail, with_control_path=False, shunt=False):
     edges, stops, end = timeline(cycles)
     lines = [title, "* Written by scripts/gen_benches.py. Edit the script, not this file.", ""]
     lines += [
@@ -286,6 +286,14 @@ def deck(title, cycles, tail, with_control_path=False):
         "* Use KLU. The default sparse solver filled the matrix in at ss_cold, where nearly every",
         "* conductance is tiny at the start of the ramp, and took seconds on each iteration.",
         ".option method=gear reltol=1e-3 klu",
+    ]
+    if shunt:
+        lines += [
+            "* Put 1 TOhm from every node to ground. With the column extracted, the march stopped with",
+            "* 'timestep too small' just after power-up at sf_cold, and each shunt carries about 1 pA.",
+            ".option rshunt=1e12",
+        ]
+    lines += [
         ".save " + saved,
         f".tran 1n {end:.3f}n 0 10n",
         "",
@@ -382,7 +390,7 @@ def main():
     folder = Path("benches")
     cycles = march_cycles()
     edges, _, _ = timeline(cycles)
-    (folder / "march.sp").write_text(deck("THURA march testbench", cycles, march_tail(cycles), with_control_path=True))
+    (folder / "march.sp").write_text(deck("THURA march testbench", cycles, march_tail(cycles), with_control_path=True, shunt=True))
     write_plan(folder / "march_plan.csv", plan(cycles, edges))
     print(f"gen_benches: march, {len(cycles)} cycles, {len(plan(cycles, edges))} reads")
 
