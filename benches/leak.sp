@@ -469,7 +469,9 @@ XCd0 d0_a 0 cparasitic c=5f
 
 * access control in Verilator through d_cosim
 .model bench_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
-.model bench_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=10p t_fall=10p)
+* The bridges' 50 ps ramps only feed the stand-ins, which shape the real edges. With 10 ps
+* ramps each control edge forced a run of tiny steps.
+.model bench_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)
 .model bench_control d_cosim(simulation="$ROOT/build/control/thura_control.so" delay=10p)
 Aadc [clk_a rst_n_a men_a we_a re_a a3_a a2_a a1_a a0_a d15_a d14_a d13_a d12_a d11_a d10_a d9_a d8_a d7_a d6_a d5_a d4_a d3_a d2_a d1_a d0_a]
 + [clk_d rst_n_d men_d we_d re_d a3_d a2_d a1_d a0_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d] bench_adc
@@ -569,7 +571,8 @@ XMN4 bot vss vss vss sg13_lv_nmos w=0.74u l=0.15u ng=1 as=0.2516p ad=0.2516p ps=
 * they are still resolved, and the run takes about half as long as with a 50 ps limit.
 * Use KLU. The default sparse solver filled the matrix in at ss_cold, where nearly every
 * conductance is tiny at the start of the ramp, and took seconds on each iteration.
-.option method=gear reltol=1e-3 klu
+* reltol 2e-3 with the 50 ps bridge ramps took 14% fewer time points than 1e-3 and 10 ps.
+.option method=gear reltol=2e-3 klu
 .save v(vdd) i(vvdd) v(vddl) i(vvddl) v(rwlen_b) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .tran 1n 9610.000n 0 10n
 

@@ -216,7 +216,9 @@ def deck(title, cycles, tail, with_control_path=False, shunt=False):
         "",
         "* access control in Verilator through d_cosim",
         ".model bench_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)",
-        ".model bench_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=10p t_fall=10p)",
+        "* The bridges' 50 ps ramps only feed the stand-ins, which shape the real edges. With 10 ps",
+        "* ramps each control edge forced a run of tiny steps.",
+        ".model bench_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)",
         ".model bench_control d_cosim(simulation=\"$ROOT/build/control/thura_control.so\" delay=10p)",
         "Aadc [" + " ".join(f"{signal}_a" for signal in CONTROL_INPUTS) + "]",
         "+ [" + " ".join(f"{signal}_d" for signal in CONTROL_INPUTS) + "] bench_adc",
@@ -285,7 +287,8 @@ def deck(title, cycles, tail, with_control_path=False, shunt=False):
         "* they are still resolved, and the run takes about half as long as with a 50 ps limit.",
         "* Use KLU. The default sparse solver filled the matrix in at ss_cold, where nearly every",
         "* conductance is tiny at the start of the ramp, and took seconds on each iteration.",
-        ".option method=gear reltol=1e-3 klu",
+        "* reltol 2e-3 with the 50 ps bridge ramps took 14% fewer time points than 1e-3 and 10 ps.",
+        ".option method=gear reltol=2e-3 klu",
     ]
     if shunt:
         lines += [
