@@ -8,14 +8,20 @@ Vvdd vdd_src 0 pwl(0.0n {vdd*0.00} 0.2n {vdd*0.04} 0.4n {vdd*0.08} 0.6n {vdd*0.1
 + 1.0n {vdd*0.20} 1.2n {vdd*0.24} 1.4n {vdd*0.28} 1.6n {vdd*0.32} 1.8n {vdd*0.36} 2.0n {vdd*0.40}
 + 2.2n {vdd*0.44} 2.4n {vdd*0.48} 2.6n {vdd*0.52} 2.8n {vdd*0.56} 3.0n {vdd*0.60} 3.2n {vdd*0.64}
 + 3.4n {vdd*0.68} 3.6n {vdd*0.72} 3.8n {vdd*0.76} 4.0n {vdd*0.80} 4.2n {vdd*0.84} 4.4n {vdd*0.88}
-+ 4.6n {vdd*0.92} 4.8n {vdd*0.96} 5.0n {vdd*1.00})
++ 4.6n {vdd*0.92} 4.8n {vdd*0.96} 5.0n {vdd*1.00} 5.2n {vdd} 5.4n {vdd} 5.6n {vdd} 5.8n {vdd} 6.0n
++ {vdd} 6.2n {vdd} 6.4n {vdd} 6.6n {vdd} 6.8n {vdd} 7.0n {vdd} 7.2n {vdd} 7.4n {vdd} 7.6n {vdd} 7.8n
++ {vdd} 8.0n {vdd} 8.2n {vdd} 8.4n {vdd} 8.6n {vdd} 8.8n {vdd} 9.0n {vdd} 9.2n {vdd} 9.4n {vdd} 9.6n
++ {vdd} 9.8n {vdd})
 Rvdd vdd_src vdd 0.5
 XCvdd vdd 0 cparasitic c=2p
 Vvddl vddl_src 0 pwl(0.0n {vdd*0.00} 0.2n {vdd*0.04} 0.4n {vdd*0.08} 0.6n {vdd*0.12} 0.8n {vdd*0.16}
 + 1.0n {vdd*0.20} 1.2n {vdd*0.24} 1.4n {vdd*0.28} 1.6n {vdd*0.32} 1.8n {vdd*0.36} 2.0n {vdd*0.40}
 + 2.2n {vdd*0.44} 2.4n {vdd*0.48} 2.6n {vdd*0.52} 2.8n {vdd*0.56} 3.0n {vdd*0.60} 3.2n {vdd*0.64}
 + 3.4n {vdd*0.68} 3.6n {vdd*0.72} 3.8n {vdd*0.76} 4.0n {vdd*0.80} 4.2n {vdd*0.84} 4.4n {vdd*0.88}
-+ 4.6n {vdd*0.92} 4.8n {vdd*0.96} 5.0n {vdd*1.00})
++ 4.6n {vdd*0.92} 4.8n {vdd*0.96} 5.0n {vdd*1.00} 5.2n {vdd} 5.4n {vdd} 5.6n {vdd} 5.8n {vdd} 6.0n
++ {vdd} 6.2n {vdd} 6.4n {vdd} 6.6n {vdd} 6.8n {vdd} 7.0n {vdd} 7.2n {vdd} 7.4n {vdd} 7.6n {vdd} 7.8n
++ {vdd} 8.0n {vdd} 8.2n {vdd} 8.4n {vdd} 8.6n {vdd} 8.8n {vdd} 9.0n {vdd} 9.2n {vdd} 9.4n {vdd} 9.6n
++ {vdd} 9.8n {vdd})
 Rvddl vddl_src vddl 0.5
 XCvddl vddl 0 cparasitic c=1p
 

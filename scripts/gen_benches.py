@@ -123,9 +123,15 @@ def pwl(points, edge=EDGE):
 
 
 def supply_pwl():
-    """Linear 5 ns supply ramp from 0 V, with a breakpoint every 0.2 ns."""
+    """Linear 5 ns supply ramp from 0 V, with a breakpoint every 0.2 ns up to the first clock edge.
+
+    The breakpoints after the ramp keep the step short while the latches settle. With the step
+    grown long there, the march stopped with 'timestep too small' near 7.6 ns at sf_cold.
+    """
     steps = round(RAMP_NS / RAMP_POINT_NS)
     words = [f"{RAMP_NS * k / steps:.1f}n {{vdd*{k / steps:.2f}}}" for k in range(steps + 1)]
+    settle = round((FIRST_EDGE - RAMP_NS) / RAMP_POINT_NS)
+    words += [f"{RAMP_NS + RAMP_POINT_NS * k:.1f}n {{vdd}}" for k in range(1, settle)]
     return "pwl(" + " ".join(words) + ")"
 
 

@@ -10,7 +10,7 @@ port on RWL keep reads from disturbing the cell. One 200 MHz clock and one suppl
 ```
  CLK RST_N MEN WE RE A[3:0] D[15:0]
    |
-   v                          a_q[3:0], wlen, rwlen, slp
+   v                          a_q[3:0], wlen, rwlen, slp (wlen and rwlen through thura_line_drivers)
  +---------------------+     +---------------------------------------------+
  | thura_control (SV)  |---->| thura_decoder: predecode, 16 row gates,     |
  | latches, data flops |     | WL and RWL drivers, slp header and clamps   |

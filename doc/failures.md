@@ -92,3 +92,12 @@ d and q labels.
 The bitline contact pads were 0.081 um2, under the 0.09 um2 of M1.d, and a 0.04 um poly notch
 between the pull-down gate bar and the qb landing pad broke Gat.b. The pads are 0.41 by 0.24 um and
 the notch is filled.
+
+## March stopped after power-up at sf_cold
+
+With the column extracted, the march at sf_cold stopped with "timestep too small" at 7.98 ns,
+after the supply ramp and before the first clock edge, while every other corner ran. The step had
+grown long once the ramp was over, just as the latches settled. A 1 TOhm shunt on every node
+(`rshunt`) let it through at reltol 1e-3, but it stopped again at 7.6 ns once reltol went to 2e-3.
+The supply sources now carry a breakpoint every 0.2 ns up to the first clock edge, which keeps
+the step short while the latches settle, and the first 25 ns run at all six conditions.
