@@ -53,7 +53,7 @@ or run that covers it in this project. Severity is the reviewers' own.
        had a port for it.
      - minor
      - Port ``sns`` on both blocks, joined inside ``thura_column``.
-     - LVS of the drawn column in run C, and the march bench, which reads every bit through that
+     - LVS of the drawn column in run D, and the march bench, which reads every bit through that
        keeper
    * - No pattern put more than eight leaking read ports against a read of a one, and the model
        subtracted the leakage from a discharge that it speeds.
@@ -61,7 +61,7 @@ or run that covers it in this project. Severity is the reviewers' own.
      - The column bench stores one value against fifteen neighbours holding the other and holds
        a read of a stored 0 (RBL high) for 100 ns.
      - ``column_function`` at every corner and ``column_function_mismatch`` in 20 samples at
-       sf_cold and fs_hot, on the extracted column (run C)
+       sf_cold and fs_hot, on the extracted column (run D)
    * - Both falling-edge races set a wire-loaded line against a device-limited path, but every
        corner pairs slow wires with slow devices or fast with fast.
      - minor
@@ -106,9 +106,10 @@ The first whole macro was reviewed once more after it worked at every corner on 
 by reading the netlists, benches and scripts, by running short benches and cut-down copies of the
 march and leak decks, and by running the project as a new user would, with bad inputs. Then,
 before the column was drawn, the plan for the drawn column, the model and the control's flow was
-read once more against the specification and the sign-off command. Run B is
-``signoff run signoff/thura.toml -j 8`` and run C is ``signoff run signoff/column.toml``, both on
-the committed netlists with every column of the array extracted from its layout.
+read once more against the specification and the sign-off command. Run D is the CI run in a
+fresh clone (``bash .ci/run``), which runs ``signoff run`` on signoff/thura.toml and
+signoff/column.toml with every column of the array extracted from its layout. Runs X1 and X2 are
+the crossing runs in doc/crossings.md.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +127,7 @@ the committed netlists with every column of the array extracted from its layout.
        and footer as the other line drivers. Only the clock receiver and one stand-in for each
        control output, built as the output stage of the standard cell that drives it, stay on
        ``vddl``. The leak bench prints the ``vddl`` current beside the ``vdd`` figure.
-     - ``standby_leakage`` at ff_hot, run B: 0.876, 0.941 and 1.091 nA per bit on ``vdd`` for
+     - ``standby_leakage`` at ff_hot, run D: 0.876, 0.941 and 1.090 nA per bit on ``vdd`` for
        zeros, ones and the checkerboard (limit 1.5), with 1.120, 0.984 and 1.052 nA per bit on
        ``vddl`` printed beside them
    * - OpenSTA loaded every control output with 5 fF while the enable lines carry about 34 fF,
@@ -138,8 +139,8 @@ the committed netlists with every column of the array extracted from its layout.
        with its column extracted, and ``scripts/control_loads.tcl`` loads each port with it. The
        0.96 V row takes its control delay from a copy of the synthesized path on the kit's
        standard-cell transistors, simulated in the march deck.
-     - ``read_access`` at every corner, run B: clock to ``rwlen`` 0.2457 ns on the typical
-       library and 0.3758 ns on the slow one. ``low_supply_stretch`` adds the simulated 0.4634 ns
+     - ``read_access`` at every corner, run D: clock to ``rwlen`` 0.2457 ns on the typical
+       library and 0.3758 ns on the slow one. ``low_supply_stretch`` adds the simulated 0.4636 ns
        at ss_cold and 0.96 V. ``make control-skew`` with the pin loads, unrouted netlist: on the
        slow library the address moves at least 0.132 ns after ``wlen`` falls and 0.074 ns after
        ``rwlen``, and ``len`` falls at most 33 ps after ``pre_n``; on the fast library 0.062 ns,
@@ -149,7 +150,7 @@ the committed netlists with every column of the array extracted from its layout.
      - minor
      - Fixed with the case above. Every driver of a line in the macro is on ``vdd``, and the
        march prints ``energy_vddl_pj`` beside ``energy_pj``.
-     - ``energy`` at tt, run B: 1.064 pJ on ``vdd`` (limit 2.0), 0.151 pJ on ``vddl``
+     - ``energy`` at tt, run D: 1.054 pJ on ``vdd`` (limit 2.0), 0.160 pJ on ``vddl``
    * - The read checker accepted a plan whose edge and sample columns were swapped, and one whose
        cycle and word columns were swapped.
      - minor
@@ -167,15 +168,17 @@ the committed netlists with every column of the array extracted from its layout.
    * - ss at 1.08 V and 105 C, outside the five corners, is slower than ss_cold on the column.
      - minor
      - The crossing runs include ss_hot for every block and for the march.
-     - doc/crossings.md, run X1: the column's write of a 1 takes 1.354 ns at ss_hot against
-       1.144 ns at ss_cold, and the march at ss_hot has no error
+     - doc/crossings.md: the column's write of a 1 takes 1.354 ns at ss_hot against 1.144 ns at
+       ss_cold (run X1), and the march at ss_hot has no error (run X2)
    * - CPU time: 110 CPU-minutes for the first macro plus about 25 for the column configuration
        left too little for the drawn column, the model, the flow and four faults within 150.
      - major
      - The column bench holds its 100 ns read at a 0.5 ns step limit (42 s a run became 4.6 s),
        the leak bench ends its standby at 3 us, and the extracted march was timed before its
        layout key went in.
-     - The CPU time of the last clean CI run, in the README
+     - The CPU time of the last clean CI run, in the README. Run D took 140 CPU-minutes and its
+       march at ss_cold 1205 s, so the budget for the parts still to come is not met and stands in
+       the pending list (``ci_time``)
    * - Circuit faults planted in the schematic never reach a drawn column, and under a layout
        fault a bench that probes inner nets is void.
      - major

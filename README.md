@@ -53,60 +53,94 @@ gates the line drivers. The first cycle after MEN rises restores the rails and i
 Inputs may move 0.3 ns after the rising edge, as a datapath register launches them, and a word may
 be read in the cycle right after it is written.
 
+## The drawn column
+
+Each thura_column (16 cells, precharge with keeper and park device, write driver, read sense with
+its latch) is drawn in Magic by layout/thura_column.tcl from the kit's device generators, and
+`make layout` writes build/thura_column.gds. Cells are 7.2 by 3.8 um, odd rows are mirrored so
+that neighbours share their rails and the substrate-tie and N-tap strips under them (a tie every
+7.6 um), the two halves of each cell are mirror images, and WL, RWL and the periphery's control
+lines run on Metal3 from edge to edge, so that 16 columns abut into the array. The column is
+7.2 by 77.4 um, with the periphery in the bottom 16 um, and LVS gives its area as 557.42 um2
+(run D). The picture below is KLayout's rendering (`make layout-png`).
+
+<img src="doc/thura_column.png" alt="Drawn THURA column" width="90">
+
+The column is extracted with capacitance only, and every column of the array in the march and
+leak benches is that extracted netlist. The decoder, the line drivers and the cell bench stay
+schematic, with junction areas and estimated wire loads for the wires outside the column.
+
 ## Results
 
-Every figure below comes from the schematic netlists with junction areas and estimated wire loads.
-No layout is drawn yet, so no row is met on an extracted column, and the model is not built. The run
-that made each figure is named in the Run column. `signoff run` runs every bench named here and
-prints the same table, and only its SIGNOFF PASS signs the macro off.
+Run D is `bash .ci/run` in a fresh clone of commit 613c12b with `CI=true` and an empty HOME,
+made on 2026-12-24 on this machine with eight cores. It ran `signoff run signoff/column.toml`,
+verdict SIGNOFF PASS, and `signoff run signoff/thura.toml -j 8` (the default), verdict SIGNOFF
+OPEN: every row that failed is a part not built yet and stands in signoff/pending. `signoff run`
+runs every bench named here and prints the same tables, and only its SIGNOFF PASS signs a
+configuration off. "extracted" below means that every column of the macro is the extracted layout
+while the decoder and line drivers are schematic, which signoff prints as "met on the schematic".
 
-Specification rows. Run A is `signoff run signoff/thura.toml -j 8`, made on 2026-12-24 on the
-netlists and benches committed here (CI makes the same run), verdict SIGNOFF OPEN: 19 of 24
-rows and 10 of 10 goals met; the five unmet rows are parts not built yet and are listed in
-signoff/pending.
-
-| Row | Limit | Figure | Worst corner | From | Run | Status |
-|---|---|---|---|---|---|---|
-| function_tt | 0 bits | 0 bits | tt | schematic | A | met |
-| function | 0 bits, extracted column | 0 bits at all five corners | all | schematic | A | met on the schematic; the extracted column is not drawn yet (pending: column_layout) |
-| read_access | at most 3.5 ns, extracted | 1.857 ns (1.501 read path + 0.356 OpenSTA) | ss_cold | schematic + STA | A | met on the schematic; extracted column pending |
-| read_access_stretch | at most 2.5 ns, extracted | 1.857 ns | ss_cold | schematic + STA | A | met on the schematic (stretch); extracted column pending |
-| low_supply_stretch | 0 bits at 0.96 V | 0 bits (access 2.641 ns) | ss_cold 0.96 V | schematic | A | met (stretch) |
-| energy | at most 2.0 pJ | 0.695 pJ | tt | schematic | A | met |
-| standby_leakage | at most 1.5 nA/bit | 1.091 nA/bit (checkerboard; zeros 0.813, ones 0.882) | ff_hot | schematic | A | met |
-| hold_mean (five rows) | at least 0.12 V | 0.367 V | ff_hot | schematic cell, 100 samples | A | met |
-| hold_sigma (five rows) | no limit | 0.0105 V | fs_hot | schematic cell, 100 samples | A | measured (stretch) |
-| write_mean (five rows) | at most 0.85 V | 0.655 V | ss_cold | schematic cell, 100 samples | A | met |
-| write_sigma (five rows) | no limit | 0.0191 V | ff_hot | schematic cell, 100 samples | A | measured (stretch) |
-| hold mean - 4 sigma (five goals) | at least 0.12 V | 0.326 V | ff_hot | schematic cell | A | met |
-| write mean + 4 sigma (five goals) | at most 0.85 V | 0.729 V | ss_cold | schematic cell | A | met |
-| model_agreement | at most 10% | none | - | model | - | not built (pending: model) |
-| control_bench | 0 failures | none | - | Icarus | - | not built (pending: control_tb) |
-| control_reset | 0 unknown outputs | none | - | Icarus | - | not built (pending: control_tb) |
-| control_routing | 0 violations | none | - | OpenROAD | - | not built (pending: control_flow) |
-| control_slack | at least 0 ns | none | - | OpenROAD | - | not built (pending: control_flow) |
-
-Project rows of signoff/thura.toml, same run A:
+Specification rows, run D:
 
 | Row | Limit | Figure | Worst corner | From | Status |
 |---|---|---|---|---|---|
-| wake_wordlines | at most 0.1 V | 0.038 V (tt 0.037, ss_cold 0.037, fs_hot 0.031) | ff_hot | schematic decoder | met |
-| wake_retention | 0 bits | 0 of 816 bits | ff_hot | schematic macro | met |
-| control_bit_order | 0 words | 0 words | tt | Verilator control through d_cosim | met |
-| column_schematic | 0 reads | 0 reads at all five corners | all | schematic column | met |
+| function_tt | 0 bits | 0 bits | tt | extracted column | met |
+| function | 0 bits | 0 bits at all five corners | all | extracted column | met |
+| read_access | at most 3.5 ns | 2.508 ns (2.132 read path + 0.376 OpenSTA) | ss_cold | extracted column + STA | met |
+| read_access_stretch | at most 2.5 ns | 2.508 ns | ss_cold | extracted column + STA | missed by 8 ps (stretch, listed in signoff/pending) |
+| low_supply_stretch | 0 bits at 0.96 V | 0 bits | ss_cold 0.96 V | extracted column | met (stretch) |
+| energy | at most 2.0 pJ | 1.054 pJ on vdd (0.160 pJ on vddl beside it) | tt | extracted column | met |
+| standby_leakage | at most 1.5 nA/bit | 1.090 nA/bit (checkerboard; zeros 0.876, ones 0.941) | ff_hot | extracted column | met |
+| hold_mean (five rows) | at least 0.12 V | 0.367 V | ff_hot | schematic cell, 100 samples | met |
+| hold_sigma (five rows) | no limit | 0.0105 V | fs_hot | schematic cell, 100 samples | measured (stretch) |
+| write_mean (five rows) | at most 0.85 V | 0.655 V | ss_cold | schematic cell, 100 samples | met |
+| write_sigma (five rows) | no limit | 0.0191 V | ff_hot | schematic cell, 100 samples | measured (stretch) |
+| hold mean - 4 sigma (five goals) | at least 0.12 V | 0.326 V | ff_hot | schematic cell | met |
+| write mean + 4 sigma (five goals) | at most 0.85 V | 0.729 V | ss_cold | schematic cell | met |
+| model_agreement | at most 10% | none | - | model | not built (pending: model) |
+| control_bench | 0 failures | none | - | Icarus | not built (pending: control_tb) |
+| control_reset | 0 unknown outputs | none | - | Icarus | not built (pending: control_tb) |
+| control_routing | 0 violations | none | - | OpenROAD | not built (pending: control_flow) |
+| control_slack | at least 0 ns | none | - | OpenROAD | not built (pending: control_flow) |
 
-March at each corner, run A (schematic, 1.2 V at tt, 1.32 V at ff_hot, 1.08 V elsewhere):
+Rows of the drawn column, signoff/column.toml, run D (DRC with the kit's KLayout deck and LVS both
+clean, the planted missing read via caught by LVS):
 
-| Corner | Errors | Access (ns) | Energy (pJ) | ngspice time (s) |
+| Row | Limit | Figure | From | Status |
 |---|---|---|---|---|
-| tt | 0 | 1.148 | 0.695 | 723 |
-| ss_cold | 0 | 1.857 | 0.574 | 814 |
-| ss_cold at 0.96 V | 0 | 2.641 | 0.450 | 792 |
-| ff_hot | 0 | 0.898 | 0.867 | 695 |
-| sf_cold | 0 | 1.578 | 0.586 | 773 |
-| fs_hot | 0 | 1.559 | 0.586 | 719 |
+| column_function | 0 reads | 0 wrong reads at all five corners | extracted column | met |
+| column_function_mismatch | 0 reads in each of 20 samples | 0 in every sample at sf_cold and fs_hot | extracted column | met |
+| substrate_tie_distance | at most 20 um (LU.b) | 2.135 um | drawn column, scripts/rule_checks.py | met |
+| wide_metal_space | 0 pairs | 0 pairs; no line on Metal1 to Metal5 or TopMetal2 is wide enough for these rules | drawn column, scripts/rule_checks.py | met |
 
-Cell margins at 1.08 V over 100 mismatch samples a corner, run A (schematic cell, volts):
+Project rows of signoff/thura.toml, run D:
+
+| Row | Limit | Figure | Worst corner | From | Status |
+|---|---|---|---|---|---|
+| wake_wordlines | at most 0.1 V | 0.040 V (tt 0.038, ss_cold 0.038, fs_hot 0.031) | ff_hot | schematic decoder | met |
+| wake_retention | 0 bits | 0 of 816 bits | ff_hot | extracted column | met |
+| control_bit_order | 0 words | 0 words | tt | Verilator control through d_cosim | met |
+
+March at each corner, run D (1.2 V at tt, 1.32 V at ff_hot, 1.08 V elsewhere). The control delay is
+OpenSTA's from CLK to rwlen with each output loaded by its pin of the macro, on the typical library
+at 1.2 and 1.32 V and on the slow one at 1.08 V. At 0.96 V no Liberty applies, and it is the delay
+of the same path simulated on the kit's standard-cell transistors in the march deck itself.
+
+| Corner | Errors | Access (ns) | Read path (ns) | Control (ns) | Energy on vdd (pJ) | Energy on vddl (pJ) | ngspice run (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 1.522 | 1.276 | 0.246 | 1.054 | 0.160 | 1089 |
+| ss_cold | 0 | 2.508 | 2.132 | 0.376 | 0.857 | 0.118 | 1205 |
+| ss_cold at 0.96 V | 0 | 3.518 | 3.054 | 0.464 (simulated) | 0.663 | 0.088 | 1117 |
+| ff_hot | 0 | 1.178 | 0.933 | 0.246 | 1.314 | 0.197 | 1044 |
+| sf_cold | 0 | 2.088 | 1.712 | 0.376 | 0.871 | 0.123 | 1058 |
+| fs_hot | 0 | 2.102 | 1.727 | 0.376 | 0.872 | 0.128 | 1076 |
+
+At 0.96 V the slowest Q crosses half the supply 3.05 ns after the rwlen edge, after len has
+fallen at the end of the 2.5 ns high phase, and every bit is still right before the next rising
+edge: the latch had passed its trip point when it closed and finished the flip on its own. That
+read has no margin left, and the 0.96 V row is a stretch row.
+
+Cell margins at 1.08 V over 100 mismatch samples a corner, run D (schematic cell, volts):
 
 | Corner | Hold mean | Hold sigma | Hold mean - 4 sigma | Write mean | Write sigma | Write mean + 4 sigma |
 |---|---|---|---|---|---|---|
@@ -116,14 +150,48 @@ Cell margins at 1.08 V over 100 mismatch samples a corner, run A (schematic cell
 | sf_cold | 0.4655 | 0.0061 | 0.4412 | 0.6384 | 0.0187 | 0.7133 |
 | fs_hot | 0.3820 | 0.0105 | 0.3402 | 0.4627 | 0.0190 | 0.5389 |
 
+Read and write times of the extracted column over its 20 mismatch samples, run D, from
+`python3 scripts/column_spread.py build/signoff/column` (CI prints it). Times run from RWL or WL
+at half supply to Q or the storage node at half supply; precharge runs from pre_n falling to RBL
+at 90%.
+
+| Corner | Figure | Mean (ns) | Sigma (ns) | Least (ns) | Greatest (ns) |
+|---|---|---|---|---|---|
+| sf_cold | read of a 1 | 1.0914 | 0.0277 | 1.0187 | 1.1454 |
+| sf_cold | read of a 0 | 0.7933 | 0.0401 | 0.7323 | 0.8779 |
+| sf_cold | write of a 1 | 0.9324 | 0.0126 | 0.9078 | 0.9555 |
+| sf_cold | write of a 0 | 0.6140 | 0.0219 | 0.5755 | 0.6518 |
+| sf_cold | sense output | 0.5423 | 0.0240 | 0.4997 | 0.6018 |
+| sf_cold | precharge | 0.5954 | 0.0059 | 0.5849 | 0.6081 |
+| fs_hot | read of a 1 | 1.0398 | 0.0178 | 0.9935 | 1.0727 |
+| fs_hot | read of a 0 | 0.8578 | 0.0421 | 0.7913 | 0.9422 |
+| fs_hot | write of a 1 | 1.1663 | 0.0151 | 1.1361 | 1.2009 |
+| fs_hot | write of a 0 | 0.7176 | 0.0262 | 0.6657 | 0.7612 |
+| fs_hot | sense output | 0.4721 | 0.0162 | 0.4434 | 0.5101 |
+| fs_hot | precharge | 0.8654 | 0.0084 | 0.8494 | 0.8798 |
+
+The crossings outside the five corners (slow and hot, fast at the low supply, slow at the high
+supply and cold, and each wire corner against the opposite device corner) are in
+doc/crossings.md. Nothing failed there.
+
+## Supplies in the testbenches
+
+The testbenches feed the macro from `vdd` and put a second source, `vddl`, at the same voltage
+beside it. `vdd` powers every transistor of THURA, including the drivers of wlen, rwlen, pre_n,
+wen, len and slp, and the energy and standby leakage rows read `vdd` alone. `vddl` powers only the
+clock receiver and one stand-in for each control output, each built as the output stage of the
+standard cell that drives that output in the synthesized control. The march bench prints
+energy_vddl_pj beside energy_pj, and the leak bench prints leak_vddl_na_per_bit beside
+leak_na_per_bit. The control logic's own standby leakage is not in these figures.
+
 ## Building and running
 
-You need the IHP SG13G2 PDK in the folder that `$PDK_ROOT` names (it must be set), ngspice with XSPICE and
-OSDI, Verilator, Yosys, OpenSTA (`sta`), Icarus Verilog and Python 3 with the packages in
-requirements.txt. The project also needs `signoff`, the sign-off command installed on this
-machine. It judges every row of the specification, and its last line is the verdict. Only
-SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending.
+You need the IHP SG13G2 PDK in the folder that `$PDK_ROOT` names (it must be set), ngspice with
+XSPICE and OSDI, Verilator, Yosys, OpenSTA (`sta`), Icarus Verilog, Magic, netgen, KLayout and
+Python 3 with the packages in requirements.txt. The project also needs `signoff`, the sign-off
+command installed on this machine. It judges every row of the specification, and its last line is
+the verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed
+is listed in signoff/pending.
 
 Run the march bench at the typical corner (errors, energy and access time), building what it needs:
 
@@ -131,23 +199,33 @@ Run the march bench at the typical corner (errors, energy and access time), buil
 python3 -m pip install -r requirements.txt && make march
 ```
 
+It runs one simulation, at tt and 1.2 V, which takes about 18 minutes. ngspice prints nothing
+while it runs, so the command first names its live log,
+build/march/tt/spec/march/tt_vdd_1.2/run.log, which grows as the run goes.
+
 Run the project's own tests:
 
 ```
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`make march CORNER=ss_cold` runs another corner. `make check` runs the whole sign-off, and
-`.ci/run` does everything that CI does. `make control-skew` reports, from OpenSTA on the
+`make march CORNER=ss_cold` runs another corner at its own supply. `make check` runs both sign-off
+configurations, and `.ci/run` does everything that CI does. `make layout` draws the column,
+`make crossings` repeats the crossing runs, `make pin-caps` measures the pin capacitance of the
+core inputs for the OpenSTA loads, and `make control-skew` reports, from OpenSTA on the
 synthesized control, how far apart the address and the enables move at the falling edge.
 
-The march bench simulates about 3,300 PSP transistors over 520 ns. In run A each corner's march
-took 695 to 814 s of ngspice transient time (table above), with the six march runs and the other
-benches sharing eight cores; the whole sign-off took 14 minutes. A single `make march` at tt took
-13 minutes with other runs on the machine: about 36,000 Newton iterations at 20 ms each, nearly
-all of it spent evaluating the device models. That is well over the five minutes that were
-planned for one corner. Looser tolerances, longer input edges and other integration methods were
-tried on 60 ns of the same deck and saved 10% at most.
+## CI time
+
+Run D took 21.0 minutes of wall time and 140.1 CPU-minutes (user 138.9, sys 1.2, as `time`
+prints them) on eight cores. The six march runs took 1044 to 1205 s each and the leak run 1020 s,
+together about 123 CPU-minutes. The 500 cell samples, the column configuration with its 40
+samples, the layout checks and the fault, the decoder, the co-simulation check, the build and the
+tests took the rest. The march at ss_cold (1205 s) is just over the 20 minutes allowed for one
+simulation, and the whole run leaves about 10 of the 150 CPU-minutes for the model, the control's
+flow and three more faults. Both stand in signoff/pending. On this machine a Newton iteration of
+the march took about 32 ms in run D against about 20 ms in the first macro's run, while the count
+stayed near the first run's 36,000 (31,000 to 37,000 in run D).
 
 ## Layout of the project
 
@@ -156,7 +234,10 @@ tried on 60 ns of the same deck and saved 10% at most.
 | cells/ | One SPICE subcircuit a file. thura_core.sp is written by scripts/gen_core.py |
 | rtl/ | Access control in SystemVerilog, and its wrapper for d_cosim |
 | benches/ | ngspice testbenches. march.sp, leak.sp and column_tb.sp are written by scripts |
+| layout/ | The Magic script that draws the column |
+| runs/ | Configurations of the runs outside CI: the crossings and the pin capacitance |
 | scripts/ | Netlist and bench generators, measurements, synthesis and STA scripts |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| signoff/ | Sign-off configurations of the macro and the drawn column, the locked limits and the pending list |
 | tests/cases/ | Tests of the project's own measurements |
-| doc/ | Design review table and the record of design failures |
+| tests/faults/ | Planted faults, each a patch that says it is a deliberate test bug |
+| doc/ | Design review table, crossing runs, the record of design failures and the picture of the column |

@@ -49,3 +49,22 @@ ss_hot is the slowest write of all, 1.354 ns for a 1 against 1.144 ns at ss_cold
 extracted column, and its read of a 1 (1.342 ns) is slower than at ss_cold (1.320 ns). Both still
 end well inside the 2.5 ns high phase, which the march below confirms with the line drivers and
 the decoder in the path.
+
+## Whole macro
+
+Run X2 is `make crossings-march`, three march runs, made on 2026-12-24 with every column of the
+array extracted and the line drivers as committed. The deck then still had reltol 1e-3 and 10 ps
+bridge ramps. It has since moved to reltol 2e-3, 50 ps ramps and breakpoints up to the first clock
+edge (see doc/failures.md), and the crossings were not run again on that deck.
+
+| Crossing | Errors (of 768 bits) | Access (ns) | Read path (ns) | Control (ns) | Energy (pJ) | ngspice run (s) |
+|---|---|---|---|---|---|---|
+| ff_hot_wcs_wires | 0 | 1.161 | 0.916 | 0.246 | 1.349 | 1126 |
+| ss_cold_bcs_wires | 0 | 2.349 | 1.973 | 0.376 | 0.843 | 1250 |
+| ss_hot | 0 | 2.399 | 2.024 | 0.376 | 0.861 | 1186 |
+
+The control delay is OpenSTA's on the typical library at 1.32 V and on the slow one at 1.08 V.
+Every read and write was right with the wire-loaded enable lines against fast devices and the
+fast wires against slow devices, so neither falling-edge race (len against pre_n, the address
+against wlen and rwlen) showed at these crossings. The routed control's own skews are not in
+these runs, because the control has not been routed yet (control_skew in signoff/pending).
