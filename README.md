@@ -223,7 +223,11 @@ together about 123 CPU-minutes. The 500 cell samples, the column configuration w
 samples, the layout checks and the fault, the decoder, the co-simulation check, the build and the
 tests took the rest. The march at ss_cold (1205 s) is just over the 20 minutes allowed for one
 simulation, and the whole run leaves about 10 of the 150 CPU-minutes for the model, the control's
-flow and three more faults. Both stand in signoff/pending. On this machine a Newton iteration of
+flow and three more faults. Both stand in signoff/pending. Before the layout key went into signoff/thura.toml, one
+extracted march at ss_cold was timed at 1163 s (with helpers' runs on the machine) and one run of
+signoff/column.toml at 53 s of wall time and 3.3 CPU-minutes. The first 110 ns of the ss_cold march
+took 227 s with the extracted column and 220 s with the schematic one, run side by side, so the
+extraction itself costs little. On this machine a Newton iteration of
 the march took about 32 ms in run D against about 20 ms in the first macro's run, while the count
 stayed near the first run's 36,000 (31,000 to 37,000 in run D).
 
