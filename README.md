@@ -224,7 +224,7 @@ samples, the layout checks and the fault, the decoder, the co-simulation check, 
 tests took the rest. The march at ss_cold (1205 s) is just over the 20 minutes allowed for one
 simulation, and the whole run leaves about 10 of the 150 CPU-minutes for the model, the control's
 flow and three more faults. Both stand in signoff/pending. Before the layout key went into signoff/thura.toml, one
-extracted march at ss_cold was timed at 1163 s (with helpers' runs on the machine) and one run of
+extracted march at ss_cold was timed at 1163 s (with other runs on the machine) and one run of
 signoff/column.toml at 53 s of wall time and 3.3 CPU-minutes. The first 110 ns of the ss_cold march
 took 227 s with the extracted column and 220 s with the schematic one, run side by side, so the
 extraction itself costs little. On this machine a Newton iteration of
