@@ -35,12 +35,16 @@ $(CONTROL_DIR)/thura_control_syn.v: $(CONTROL_RTL) scripts/synth_control.tcl $(C
 	CONTROL_SOURCE=$(CONTROL_RTL) CONTROL_LIBERTY=$(CONTROL_LIB_typ) CONTROL_NETLIST=$@ \
 	  yosys -q -l $(CONTROL_DIR)/synth.log -c scripts/synth_control.tcl
 
-# clk to rwlen at each library corner with the core's pin loads, keeping the reports
+# clk to rwlen at each library corner on the routed control with its wires and the core's
+# pin loads, keeping the reports
+CONTROL_ROUTED := build/control_flow/orfs/results/ihp-sg13g2/thura_control/base
 .SECONDARY: $(CONTROL_STA:.txt=.rpt)
 .SECONDEXPANSION:
-$(CONTROL_DIR)/sta_%.rpt: $(CONTROL_DIR)/thura_control_syn.v scripts/sta_control.tcl scripts/control_loads.tcl $$(CONTROL_LIB_$$*)
+$(CONTROL_DIR)/sta_%.rpt: build/control_flow/routed_delays.txt scripts/sta_control.tcl scripts/control_loads.tcl $$(CONTROL_LIB_$$*)
 	@test -n "$(CONTROL_LIB_$*)" || { echo "control: no library for corner $*" >&2; exit 1; }
-	CONTROL_LIBERTY=$(CONTROL_LIB_$*) CONTROL_NETLIST=$< CONTROL_CORNER=$* \
+	mkdir -p $(@D)
+	CONTROL_LIBERTY=$(CONTROL_LIB_$*) CONTROL_NETLIST=$(CONTROL_ROUTED)/6_final.v \
+	  CONTROL_SPEF=$(CONTROL_ROUTED)/6_final.spef CONTROL_CORNER=$* \
 	  sta -no_init -no_splash -exit scripts/sta_control.tcl > $@.part
 	mv $@.part $@
 

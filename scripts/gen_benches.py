@@ -51,8 +51,8 @@ def read(word, data_on_bus):
 
 
 def start():
-    """Reset with the clock running, then the wake cycle that the control ignores."""
-    return [idle(rst_n=0), idle(rst_n=0), idle(rst_n=0), idle()]
+    """One cycle in reset, then the wake cycle that the control ignores."""
+    return [idle(rst_n=0), idle()]
 
 
 def pattern(values):
@@ -67,23 +67,27 @@ def march_cycles():
     cycles = start()
     for values in (CHECKERBOARD, INVERSE, ADDRESS):
         cycles += pattern(values)
-    return cycles + [idle(), idle()]
+    return cycles + [idle()]
 
 
 def leak_cases():
-    """Stored pattern and the word read before standby, so that Q is left low, high and mixed."""
-    return [("zeros", [0] * ROWS, 0), ("ones", [0xFFFF] * ROWS, 0), ("checkerboard", CHECKERBOARD, 0)]
+    """Stored pattern, the word read before standby, so that Q is left low, high and mixed, and
+    whether every word is read back after the wake. Zeros and ones read back every cell holding
+    each value, so the checkerboard is not read back."""
+    return [("zeros", [0] * ROWS, 0, True), ("ones", [0xFFFF] * ROWS, 0, True),
+            ("checkerboard", CHECKERBOARD, 0, False)]
 
 
 def leak_cycles():
     cycles = start()
-    for name, values, word in leak_cases():
+    for name, values, word, read_back in leak_cases():
         cycles += [write(row, values[row]) for row in range(ROWS)]
         cycles += [read(word, values[word] ^ 0xFFFF)]
         cycles += [idle(men=0), idle(men=0), dict(idle(men=0), stop=name), idle(men=0)]
         cycles += [idle()]
-        cycles += [read(row, values[row] ^ 0xFFFF) for row in range(ROWS)]
-    return cycles + [idle(), idle()]
+        if read_back:
+            cycles += [read(row, values[row] ^ 0xFFFF) for row in range(ROWS)]
+    return cycles + [idle()]
 
 
 def timeline(cycles):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out the column testbench from its cycle table."""
+"""Type out the column testbenches from their cycle tables."""
 
 import sys
 from pathlib import Path
@@ -52,7 +52,21 @@ class Wave:
         return "pwl(" + " ".join(text) + ")"
 
 
-def schedule():
+# The short read deck reads the same cells through Q alone, with the last read of a 0 not held.
+READ_CYCLES = CYCLES[:-1] + [("read", [0], 0, HALF_NS)]
+
+# The standby deck writes alternate values down the column, then enters standby as the
+# control does: precharge off, park on, write drivers tri-stated, every line low.
+LEAK_CYCLES = [
+    ("write", list(range(0, ROWS, 2)), 0, HALF_NS),
+    ("write", list(range(1, ROWS, 2)), 1, HALF_NS),
+]
+STANDBY_NS = 2000.0
+LEAK_WINDOW_NS = 500.0
+LEAK_TMAX_NS = 20.0
+
+
+def schedule(cycles=CYCLES):
     """Waves of every input, the read samples and the end time, all in ns."""
     waves = {name: Wave(0) for name in ["wen", "len", "d"]}
     waves["slp"] = Wave(1)
@@ -67,7 +81,7 @@ def schedule():
 
     reads = []
     rise = RISE_NS
-    for operation, rows, data, high in CYCLES:
+    for operation, rows, data, high in cycles:
         fall = rise + high
         line_on = rise + LINE_DELAY_NS
         if operation == "write":
@@ -91,16 +105,8 @@ def schedule():
     return waves, reads, rise
 
 
-def deck():
-    waves, reads, end = schedule()
-    out = []
-    emit = out.append
-
-    emit("THURA column testbench")
-    emit("* Written by scripts/gen_column_tb.py. Edit the script, not this file.")
-    emit("* Cell 0 is written and read against fifteen neighbours that hold the opposite value,")
-    emit(f"* and the read of its 0 is held for {HOLD_NS:.0f} ns with the clock stopped high.")
-    emit("")
+def sources(waves, emit):
+    """Supply, the column's inputs and the column with its next stage on Q."""
     emit("* supply through its source impedance")
     emit("Vsup vsup 0 pwl(0 0 2n {vdd})")
     emit("Rsup vsup vdd 0.5")
@@ -121,13 +127,9 @@ def deck():
     emit("* next stage on Q")
     emit("XCq q 0 cparasitic c=10f")
     emit("")
-    emit(".option method=gear reltol=1e-4")
-    emit(".save v(vdd) v(q) v(rwl0) v(wl0) v(len) v(pre_n) v(xdut.rbl) v(xdut.sns) v(xdut.wbl) v(xdut.xcell0_q)")
-    emit(f".tran 10p {end:.3f}n 0 {TMAX_NS}n")
-    emit("")
-    emit(".control")
-    emit("run")
-    emit("")
+
+
+def count_errors(reads, emit):
     emit("* supply as settled")
     emit("meas tran supply find v(vdd) at=4n")
     emit("let half = supply / 2")
@@ -143,6 +145,27 @@ def deck():
             else:
                 emit(f"let errors = errors + ({name} gt 0.1 * supply)")
     emit('echo "errors = $&errors"')
+
+
+def deck():
+    waves, reads, end = schedule()
+    out = []
+    emit = out.append
+
+    emit("THURA column testbench")
+    emit("* Written by scripts/gen_column_tb.py. Edit the script, not this file.")
+    emit("* Cell 0 is written and read against fifteen neighbours that hold the opposite value,")
+    emit(f"* and the read of its 0 is held for {HOLD_NS:.0f} ns with the clock stopped high.")
+    emit("")
+    sources(waves, emit)
+    emit(".option method=gear reltol=1e-4")
+    emit(".save v(vdd) v(q) v(rwl0) v(wl0) v(len) v(pre_n) v(xdut.rbl) v(xdut.sns) v(xdut.wbl) v(xdut.xcell0_q)")
+    emit(f".tran 10p {end:.3f}n 0 {TMAX_NS}n")
+    emit("")
+    emit(".control")
+    emit("run")
+    emit("")
+    count_errors(reads, emit)
     emit("")
     emit("* read of a 1 and the held read of a 0, RWL to Q at 50%")
     for read in reads[1:]:
@@ -188,10 +211,73 @@ def deck():
     return "\n".join(out) + "\n"
 
 
+def read_deck():
+    waves, reads, end = schedule(READ_CYCLES)
+    out = []
+    emit = out.append
+
+    emit("THURA column read through Q")
+    emit("* Written by scripts/gen_column_tb.py. Edit the script, not this file.")
+    emit("* The reads of the column testbench, judged on Q alone, so that it runs on any drawn column.")
+    emit("")
+    sources(waves, emit)
+    emit(".option method=gear reltol=1e-4")
+    emit(".save v(vdd) v(q)")
+    emit(f".tran 10p {end:.3f}n 0 {TMAX_NS}n")
+    emit("")
+    emit(".control")
+    emit("run")
+    emit("")
+    count_errors(reads, emit)
+    emit(".endc")
+    emit(".end")
+    return "\n".join(out) + "\n"
+
+
+def leak_deck():
+    waves, reads, standby = schedule(LEAK_CYCLES)
+    end = standby + STANDBY_NS
+    waves["slp"].set(standby, 1)
+    waves["pre_n"].set(standby, 1)
+    out = []
+    emit = out.append
+
+    emit("THURA column standby current")
+    emit("* Written by scripts/gen_column_tb.py. Edit the script, not this file.")
+    emit("* The column is written with alternate values and then held in standby as the control holds it.")
+    emit("")
+    sources(waves, emit)
+    emit("* Let the step grow in standby, where nothing moves but the leaking nodes.")
+    emit(".option method=gear reltol=1e-4")
+    emit(".save v(vdd) i(vsup)")
+    emit(f".tran 10p {end:.3f}n 0 {LEAK_TMAX_NS}n")
+    emit("")
+    emit(".control")
+    emit("run")
+    emit("")
+    emit(f"* mean supply current over the last {LEAK_WINDOW_NS:.0f} ns, and over the window before it")
+    last = end - LEAK_WINDOW_NS
+    before = last - LEAK_WINDOW_NS
+    emit(f"meas tran i_last avg i(vsup) from={last:.3f}n to={end:.3f}n")
+    emit(f"meas tran i_before avg i(vsup) from={before:.3f}n to={last:.3f}n")
+    emit(f"let leak_na_per_bit = -i_last / {ROWS} * 1e9")
+    emit('echo "leak_na_per_bit = $&leak_na_per_bit"')
+    emit("let leak_drift_pct = (i_last - i_before) / i_last * 100")
+    emit('echo "leak_drift_pct = $&leak_drift_pct"')
+    emit(".endc")
+    emit(".end")
+    return "\n".join(out) + "\n"
+
+
+DECKS = {"column_tb.sp": deck, "column_read.sp": read_deck, "column_leak.sp": leak_deck}
+
+
 def main(argv):
-    target = Path(argv[1]) if len(argv) > 1 else Path(__file__).resolve().parents[1] / "benches" / "column_tb.sp"
-    print(f"gen_column_tb: writing {target}")
-    target.write_text(deck())
+    folder = Path(argv[1]) if len(argv) > 1 else Path(__file__).resolve().parents[1] / "benches"
+    for name, make in DECKS.items():
+        target = folder / name
+        print(f"gen_column_tb: writing {target}")
+        target.write_text(make())
     return 0
 
 

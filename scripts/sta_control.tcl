@@ -10,6 +10,12 @@ puts "sta_control: $netlist on $liberty"
 read_liberty $liberty
 read_verilog $netlist
 link_design thura_control
+
+# Read the routed wires where the netlist comes from the flow
+if {[info exists ::env(CONTROL_SPEF)] && $::env(CONTROL_SPEF) ne ""} {
+    puts "sta_control: wires from $::env(CONTROL_SPEF)"
+    read_spef $::env(CONTROL_SPEF)
+}
 set_cmd_units -time ns -capacitance fF
 
 # Drive the inputs with 100 ps edges and load each output with its core pin

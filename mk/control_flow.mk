@@ -1,0 +1,15 @@
+# THURA control place and route
+
+CONTROL_FLOW_DIR := build/control_flow
+CONTROL_FLOW_SOURCES := rtl/thura_control.sv scripts/control_loads.tcl \
+  flow/control/config.mk flow/control/constraint.sdc flow/control/tracks.tcl \
+  flow/control/fastroute.tcl flow/control/pre_cts.tcl flow/control/post_cts.tcl \
+  scripts/control_flow.sh scripts/control_flow_check.py scripts/control_sta.tcl scripts/sta_delay.py
+
+# routed control, its timing at slow and fast, and its output delays
+# The flow takes about 1.5 minutes on one thread.
+.PHONY: control-flow
+control-flow: $(CONTROL_FLOW_DIR)/routed_delays.txt
+
+$(CONTROL_FLOW_DIR)/routed_delays.txt: $(CONTROL_FLOW_SOURCES)
+	bash scripts/control_flow.sh $(CONTROL_FLOW_DIR)

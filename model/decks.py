@@ -1,0 +1,305 @@
+"""THURA read model decks"""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+ROWS = 16
+BITS = 16
+
+# row read by the reference, address 1111
+READ_ROW = 15
+# bridge edge of the reference read, and the window after it
+EDGE_NS = 0.5
+WINDOW_NS = 3.0
+MAX_STEP_PS = 25
+RAMP_NS = 0.05
+# source impedance of every driven input, as a small gate's output
+SOURCE_OHMS = 200
+Q_LOAD = "10f"
+
+# stand-in of the standard cell that drives each control output, as in the march
+STANDINS = {"wlen": "nor2", "rwlen": "nor2", "wen": "nor2", "len": "nor2", "pre_n": "o21ai", "slp": "inv"}
+STANDINS.update({f"a_q{bit}": "inv" for bit in range(4)})
+STANDINS.update({f"d_q{bit}": "inv" for bit in range(BITS)})
+
+# port order of the column, the extracted one and the schematic alike
+COLUMN_PORTS = ([f"wl{row}" for row in range(ROWS)] + [f"rwl{row}" for row in range(ROWS)]
+                + ["pre_n", "slp", "wen", "wen_n", "d", "len", "len_n", "q", "vdd", "vss"])
+
+
+class DeckError(Exception):
+    """A deck can't be written from what was given."""
+
+
+def spice_lines(text):
+    """Logical SPICE lines, with continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def subckt(text, name):
+    """Lines of one subcircuit, from its .subckt line to its .ends line."""
+    lines, inside = [], False
+    for line in spice_lines(text):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            if inside or lines:
+                raise DeckError(f"subcircuit {name} is defined twice")
+            inside = True
+        if inside:
+            lines.append(line)
+            if head == ".ends":
+                inside = False
+    if not lines:
+        raise DeckError(f"no subcircuit {name}")
+    if inside:
+        raise DeckError(f"subcircuit {name} has no .ends")
+    return lines
+
+
+def column_naming(netlist_text):
+    """Separator between a cell's instance and its node inside the column: '_' once extracted."""
+    body = " ".join(subckt(netlist_text, "thura_column")).lower().split()
+    if "xcell0_q" in body:
+        return "_"
+    if any(word.startswith("xcell0") for word in body):
+        return "."
+    raise DeckError("the column holds no cell xcell0")
+
+
+def devices_only_column(netlist_text, name="thura_column_devices"):
+    """The column with every capacitor taken out and the subcircuit renamed."""
+    lines = subckt(netlist_text, "thura_column")
+    words = lines[0].split()
+    ports = [word.lower() for word in words[2:]]
+    if ports != COLUMN_PORTS:
+        raise DeckError(f"the column's ports are {' '.join(ports)}, not {' '.join(COLUMN_PORTS)}")
+    kept = [" ".join([words[0], name] + words[2:])]
+    kept += [line for line in lines[1:-1] if line.split() and line.split()[0][0].lower() != "c"]
+    return kept + [f".ends {name}"]
+
+
+def standins(march_text):
+    """Stand-in subcircuits of the march deck."""
+    lines = []
+    for kind in sorted(set(STANDINS.values())):
+        lines += subckt(march_text, f"bench_standin_{kind}")
+    return lines
+
+
+def head(title, header, netlist):
+    return [title, f".include {header}", f".include {netlist}", ""]
+
+
+def control_tail(run_lines, output, vectors):
+    return [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *run_lines,
+        f"wrdata {output} " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+
+
+def forced_cell(name, rbl, rwl, value, vdd):
+    """One cell with its storage nodes held by sources, write port closed."""
+    high, low = (vdd, 0) if value else (0, vdd)
+    return [
+        f"X{name} vdd vdd {rbl} 0 {rwl} vdd 0 thura_cell",
+        f"Vq_{name} x{name}.q 0 {high}",
+        f"Vqb_{name} x{name}.qb 0 {low}",
+    ]
+
+
+def blocks_deck(header, netlist, vdd, points=400):
+    """Read ports, keeper and sense inverter on one swept RBL, and the precharged level."""
+    lines = head("* THURA model blocks: read ports, keeper, sense trip, precharge level", header, netlist)
+    lines += [
+        f"Vvdd vdd 0 {vdd}",
+        f"Vrwl rwl_on 0 {vdd}",
+        "Vrbl nrbl 0 0",
+        "",
+        "* selected port, driver on, RWL high",
+        "Vmsel nrbl nsel 0",
+        *forced_cell("sel", "nsel", "rwl_on", 1, vdd),
+        "",
+        "* fifteen unselected ports, drivers on, RWL low",
+        "Vmleak nrbl nleak 0",
+    ]
+    for row in range(1, ROWS):
+        lines += forced_cell(f"leak{row}", "nleak", "0", 1, vdd)
+    lines += [
+        "",
+        "* selected port holding the other value, RWL high",
+        "Vmoff nrbl noff 0",
+        *forced_cell("off", "noff", "rwl_on", 0, vdd),
+        "",
+        "* sense and latch, transparent, with the keeper gated by its output",
+        "Vmsense nrbl nsense 0",
+        "Xsense nsense vdd 0 sns qs vdd 0 thura_read_sense",
+        f"XCqs qs 0 cparasitic c={Q_LOAD}",
+        "Vmkeep nrbl nkeep 0",
+        "Xpre nkeep vdd 0 sns vdd 0 thura_precharge",
+        "",
+        "* precharged RBL against sixteen leaking ports",
+        "Xprecharge npre 0 0 0 vdd 0 thura_precharge",
+    ]
+    for row in range(ROWS):
+        lines += forced_cell(f"hold{row}", "npre", "0", 1, vdd)
+    lines += ["", f".dc Vrbl 0 {vdd} {vdd / points:.6g}", ""]
+    lines += control_tail(["run"], "blocks.txt",
+                          ["i(vmsel)", "i(vmleak)", "i(vmoff)", "i(vmkeep)", "v(sns)", "v(npre)"])
+    return "\n".join(lines) + "\n"
+
+
+def column_ties(instance, subckt_name, rbl_free=True):
+    """One column with its controls held at the levels of a read, every RWL low, Q loaded."""
+    ports = {name: "0" for name in COLUMN_PORTS}
+    ports.update({"pre_n": "vdd", "wen_n": "vdd", "len": "vdd", "vdd": "vdd", "q": "q"})
+    return [
+        f"X{instance} " + " ".join(ports[name] for name in COLUMN_PORTS) + f" {subckt_name}",
+        f"XCq q 0 cparasitic c={Q_LOAD}",
+    ]
+
+
+def cell_states(prefix, separator, vdd, rows=range(ROWS), value=1):
+    """.ic lines that store value in the given cells of one column."""
+    high, low = (vdd, 0) if value else (0, vdd)
+    words = []
+    for row in rows:
+        words.append(f"v({prefix}.xcell{row}{separator}q)={high}")
+        words.append(f"v({prefix}.xcell{row}{separator}qb)={low}")
+    return [".ic " + " ".join(words[index:index + 8]) for index in range(0, len(words), 8)]
+
+
+HOLD_NS = 0.5
+RESTORE_NS = 0.2
+
+
+def cap_schedule(ramps_ns):
+    """Start of each falling ramp, and the end of the run, in ns."""
+    starts, time = [], HOLD_NS
+    for ramp in ramps_ns:
+        starts.append(time)
+        time += ramp + HOLD_NS + RESTORE_NS + HOLD_NS
+    return starts, time
+
+
+def cap_deck(header, netlist, devices, separator, vdd, v_pre, v_low, ramps_ns):
+    """RBL of the column without wiring, pulled down from v_pre to v_low once for each ramp time."""
+    starts, time = cap_schedule(ramps_ns)
+    points = [f"0 {v_pre}"]
+    for start, ramp in zip(starts, ramps_ns):
+        low_until = start + ramp + HOLD_NS
+        points.append(f"{start:.4f}n {v_pre} {start + ramp:.4f}n {v_low}")
+        points.append(f"{low_until:.4f}n {v_low} {low_until + RESTORE_NS:.4f}n {v_pre}")
+    lines = head("* THURA model: device capacitance on RBL", header, netlist)
+    lines += devices + [""]
+    lines += [f"Vvdd vdd 0 {vdd}", *column_ties("col", "thura_column_devices")]
+    lines += ["", "* RBL forced by the measuring source itself, which reads the charge it takes",
+              f"Vrbl xcol.rbl 0 pwl({' '.join(points)})"]
+    lines += cell_states("xcol", separator, vdd)
+    lines += [".option method=gear reltol=1e-4", f".tran 1p {time:.4f}n 0 5p", ""]
+    lines += control_tail(["run"], "cap.txt", ["v(xcol.rbl)", "i(vrbl)"])
+    return "\n".join(lines) + "\n"
+
+
+def sense_deck(header, netlist, separator, vdd, v_pre, slope_v_per_ns, after_ns=2.5, start_ns=0.3):
+    """Extracted column's sense and latch, RBL pulled down at the model's slope through a resistor."""
+    fall_ns = v_pre / slope_v_per_ns
+    end = start_ns + fall_ns + after_ns
+    lines = head("* THURA model: sense and latch on a falling RBL", header, netlist)
+    lines += [f"Vvdd vdd 0 {vdd}", *column_ties("col", "thura_column")]
+    lines += [
+        "",
+        "* RBL ramp behind a small gate's output resistance",
+        f"Vramp ramp 0 pwl(0 {v_pre} {start_ns}n {v_pre} {start_ns + fall_ns:.4f}n 0)",
+        f"Rramp ramp xcol.rbl {SOURCE_OHMS}",
+    ]
+    lines += cell_states("xcol", separator, vdd)
+    lines += [".option method=gear reltol=1e-4", f".tran 1p {end:.4f}n 0 5p", ""]
+    lines += control_tail(["run"], "sense.txt", ["v(xcol.rbl)", "v(xcol.sns)", "v(q)"])
+    return "\n".join(lines) + "\n"
+
+
+def level_pwl(name, level, rise, vdd):
+    """A control output from the bridge: level before, and after the edge when rise is set."""
+    if not rise:
+        return f"V{name} {name}_src 0 {vdd * level}"
+    start, end = EDGE_NS, EDGE_NS + RAMP_NS
+    return f"V{name} {name}_src 0 pwl(0 0 {start}n 0 {end}n {vdd})"
+
+
+def reference_deck(header, netlist, march_text, separator, vdd, row=READ_ROW, column=BITS - 1):
+    """One read of row on the whole core, from the control outputs' bridge edge to Q."""
+    levels = {f"a_q{bit}": (row >> bit) & 1 for bit in range(4)}
+    levels.update({f"d_q{bit}": 0 for bit in range(BITS)})
+    levels.update({"wlen": 0, "wen": 0, "slp": 0, "rwlen": 0, "pre_n": 0, "len": 0})
+    rising = {"rwlen", "pre_n", "len"}
+    end = EDGE_NS + WINDOW_NS
+
+    lines = head("* THURA model: reference read through the core", header, netlist)
+    lines += [f".include {ROOT / 'cells' / 'thura_core.sp'}", ""]
+    lines += standins(march_text) + [""]
+    lines += [
+        "* core and logic supplies as in the march",
+        f"Vvdd vdd_src 0 {vdd}",
+        "Rvdd vdd_src vdd 0.5",
+        "XCvdd vdd 0 cparasitic c=2p",
+        f"Vvddl vddl_src 0 {vdd}",
+        "Rvddl vddl_src vddl 0.5",
+        "XCvddl vddl 0 cparasitic c=1p",
+        "",
+        "* control outputs with the bridges' 50 ps edges, through their stand-ins",
+    ]
+    for name in STANDINS:
+        lines += [
+            level_pwl(name, levels[name], name in rising, vdd),
+            f"R{name} {name}_src {name}_b {SOURCE_OHMS}",
+            f"Xbuf_{name} {name}_b {name}_c vddl 0 bench_standin_{STANDINS[name]}",
+        ]
+    lines += [
+        "",
+        "Xcore " + " ".join(f"a_q{bit}_c" for bit in (3, 2, 1, 0)) + " "
+        + " ".join(f"d_q{bit}_c" for bit in range(BITS)),
+        "+ wlen_c rwlen_c wen_c pre_n_c slp_c len_c " + " ".join(f"q{bit}" for bit in range(BITS))
+        + " vdd 0 thura_core",
+        "",
+    ]
+    lines += [f"XCq{bit} q{bit} 0 cparasitic c={Q_LOAD}" for bit in range(BITS)]
+    lines += ["", "* every cell holds a one, so each RBL discharges and every unselected port leaks,",
+              "* and every latch holds a zero behind a precharged RBL"]
+    for bit in range(BITS):
+        prefix = f"xcore.xarray.xcol{bit}"
+        lines += cell_states(prefix, separator, vdd)
+        lines.append(f".ic v({prefix}.xsense{separator}x)={vdd} v({prefix}.xsense{separator}y)=0 "
+                     f"v({prefix}.rbl)={vdd} v({prefix}.sns)=0 v({prefix}.wbl)={vdd} v({prefix}.wblb)={vdd}")
+    lines += [
+        "",
+        "* Skip the plain Newton start, which never converges on this core, and go straight to gmin",
+        "* stepping. The .ic clamps hold through it, where .nodeset values were lost and left the cells",
+        "* metastable.",
+        ".option method=gear reltol=2e-3 klu rshunt=1e12 noopiter",
+        f".tran 1p {end:.4f}n 0 {MAX_STEP_PS}p",
+        "",
+    ]
+    probe = f"xcore.xarray.xcol{column}"
+    vectors = ["v(vdd)", "v(rwlen_b)", f"v(xcore.rwl{row})", "v(xcore.pre_n)", "v(xcore.len)",
+               f"v({probe}.rbl)", f"v({probe}.sns)"]
+    vectors += [f"v(q{bit})" for bit in range(BITS)]
+    vectors += [f"v({probe}.xcell{cell}{separator}q)" for cell in range(ROWS)]
+    vectors += [f"v({probe}.xcell{cell}{separator}qb)" for cell in range(ROWS)]
+    lines += [".save " + " ".join(vectors), ""]
+    lines += control_tail(["run", "rusage traniter tranpoints trantime"], "reference.txt", vectors)
+    return "\n".join(lines) + "\n"
