@@ -82,7 +82,7 @@ or run that covers it in this project. Severity is the reviewers' own.
        the wake cycle, so the NAND2 output follows the rail up and the driver PMOS stays off.
      - ``wake_wordlines`` on the decoder bench, which starts from power-up in standby (rail at
        0 V) and wakes; ``wake_retention`` on the leak bench, which reads back every word after
-       each standby
+       the standby of all zeros and of all ones
    * - Second review: march gives every control output the same 10 ps delay, so the falling-edge
        races (``len`` against ``pre_n``, ``wlen`` against ``a_q``) are never run with the routed
        control's own skews.
@@ -97,7 +97,11 @@ or run that covers it in this project. Severity is the reviewers' own.
        output loaded by its pin of the macro, has ``len`` falling at most 33 ps after ``pre_n`` on
        the slow library and 21 ps on the fast one, and the address moving at least 0.074 ns (slow)
        and 0.028 ns (fast) after ``rwlen`` falls.
-     - Stands in the pending list until the routed flow exists
+     - Routed control, run E (``control_flow``, OpenSTA with the flow's SPEF and a 5% derate):
+       the address moves at least 0.326 ns (slow) and 0.130 ns (fast) after the last ``wlen`` or
+       ``rwlen`` falls, and ``len`` falls at most 31 ps (slow) and 26 ps (fast) after ``pre_n``,
+       well inside the 0.5 ns at which the latch still held its read. March does not yet apply
+       the routed delays, which stands in the pending list (``control_skew``)
 
 Review of the first cut
 -----------------------
@@ -139,8 +143,9 @@ the crossing runs in doc/crossings.md.
        with its column extracted, and ``scripts/control_loads.tcl`` loads each port with it. The
        0.96 V row takes its control delay from a copy of the synthesized path on the kit's
        standard-cell transistors, simulated in the march deck.
-     - ``read_access`` at every corner, run D: clock to ``rwlen`` 0.2457 ns on the typical
-       library and 0.3758 ns on the slow one. ``low_supply_stretch`` adds the simulated 0.4636 ns
+     - ``read_access`` at every corner, run E, now on the routed control with its wires: clock to
+       ``rwlen`` 0.3834 ns on the typical library and 0.5983 ns on the slow one (run D, unrouted:
+       0.2457 and 0.3758 ns). ``low_supply_stretch`` adds the simulated 0.4636 ns
        at ss_cold and 0.96 V. ``make control-skew`` with the pin loads, unrouted netlist: on the
        slow library the address moves at least 0.132 ns after ``wlen`` falls and 0.074 ns after
        ``rwlen``, and ``len`` falls at most 33 ps after ``pre_n``; on the fast library 0.062 ns,
@@ -177,15 +182,20 @@ the crossing runs in doc/crossings.md.
        the leak bench ends its standby at 3 us, and the extracted march was timed before its
        layout key went in.
      - The CPU time of the last clean CI run, in the README. Run D took 140 CPU-minutes and its
-       march at ss_cold 1205 s, so the budget for the parts still to come is not met and stands in
-       the pending list (``ci_time``)
+       march at ss_cold 1205 s. The leak bench now reads every word back only after the standby
+       of zeros and of ones (842 s against 1008 s), and run E, with the model, the flow and all
+       four faults, took 143.7 CPU-minutes with its longest simulation, the march at ss_cold,
+       at 1156 s
    * - Circuit faults planted in the schematic never reach a drawn column, and under a layout
        fault a bench that probes inner nets is void.
      - major
-     - Not built yet. The two circuit faults must patch the schematic and the layout script alike
-       and be caught by short benches that read only the column's ports. The drawn cell runs both
-       tail gates of a half on one poly bar, so the tail-gate fault must split it.
-     - Stands in the pending list (``fault_tail_gates``, ``fault_wide_keeper``)
+     - Both circuit faults patch the schematic and the layout script alike, rebuild the layout,
+       and are caught by short decks that read only the column's ports: ``column_standby`` (the
+       column's standby current at ff_hot) and ``column_read_sf_cold`` (reads judged on Q). The
+       tail-gate patch splits the poly bar, gives each tail gate its own contact and runs it to
+       the VDD line on Metal3, and LVS still matches.
+     - Run E, faults of signoff/column.toml: tail gates to VDD, 1.583 nA per bit against 1.01
+       (0.928 without the fault); keeper drawn as the precharge PMOS, 2 wrong reads at sf_cold
    * - The wire crossings ran only the block benches, so the falling-edge races of the march were
        never run with the line drivers and the enable lines.
      - major
@@ -194,11 +204,16 @@ the crossing runs in doc/crossings.md.
    * - The model's reference read through the decoder and the column alone would leave out the
        ``rwlen`` driver and line that the march's access contains.
      - major
-     - Not built yet. The reference read must follow the march's path from the ``rwlen`` bridge
-       edge to Q.
-     - Stands in the pending list (``model``, ``thura:spec:model_agreement``)
+     - The model bench's reference read runs the whole core with every column extracted, from a
+       50 ps edge through the march's own ``rwlen`` stand-in, the line driver and the decoder to
+       Q with its 10 fF load, and the model takes t_rwl on that read.
+     - ``model_agreement``, run E: 8.79, 9.64, 7.33, 8.65 and 8.14% at tt, ss_cold, ff_hot,
+       sf_cold and fs_hot (limit 10). The model runs low because its discharge term leaves out
+       the read wordline's rise past half supply and its sag under sixteen falling bitlines
    * - A bit-fail sweep with its own samples would simulate outside CI at unnamed corners.
      - minor
-     - Not built yet. Means and sigmas must come from CI's samples, and the supply dependence from
-       the model's nominal runs.
-     - Stands in the pending list (``model``)
+     - ``make bitfail`` fits the cell samples of each corner and the column's samples at sf_cold
+       and fs_hot from a sign-off run's folder, and moves the means with supply as nominal block
+       runs do. The read-time sigma at low supply comes from 20 column samples at 0.90 V.
+     - runs/bitfail.toml, on the samples of run E: the macro fails with a probability under
+       1e-6 above 1.022 V at sf_cold and 0.978 V at fs_hot

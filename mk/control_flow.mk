@@ -13,3 +13,8 @@ control-flow: $(CONTROL_FLOW_DIR)/routed_delays.txt
 
 $(CONTROL_FLOW_DIR)/routed_delays.txt: $(CONTROL_FLOW_SOURCES)
 	bash scripts/control_flow.sh $(CONTROL_FLOW_DIR)
+
+# standby current of the routed control at ff, 1.32 V and 105 C, an estimate for the datasheet
+.PHONY: control-leak
+control-leak: $(CONTROL_FLOW_DIR)/routed_delays.txt
+	$(PYTHON) scripts/control_leak.py --out build/control_leak

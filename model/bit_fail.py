@@ -22,10 +22,13 @@ SUPPLIES = [0.9, 0.96, 1.02, 1.04, 1.06, 1.08, 1.2, 1.32]
 CORNERS = ["sf_cold", "fs_hot"]
 
 # read window
-# Q must cross half supply before the falling edge (clock high half at 200 MHz). The latch
-# setup is taken as 0 ns against Q at half supply, which is pessimistic: at 0.96 V the latch
-# still captured a Q that crossed after the edge, because the latch had passed its trip point.
+# Q must cross half supply before the output latch closes, which is when len falls after the
+# falling edge (clock high half at 200 MHz). len falls 0.399 ns after CLK on the routed control
+# at the slow library, the latest of the two library corners. The latch setup is taken as 0 ns
+# against Q at half supply, which is pessimistic: the latch only needs the sense output in time,
+# and Q follows it through the latch.
 CLOCK_HIGH_NS = 2.5
+LEN_FALL_NS = 0.399
 LATCH_SETUP_NS = 0.0
 
 CELL_FIGURES = ["hold_snm", "write_wl"]
@@ -233,7 +236,7 @@ def bit_fail(cell_fit, read_fit, low_read_fit, cell_nominal, read_nominal, decod
     hold_mean = shifted_mean(cell_fit["hold_snm"][0], {v: f["hold_snm"] for v, f in cell_nominal.items()}, vdd)
     write_mean = shifted_mean(cell_fit["write_wl"][0], {v: f["write_wl"] for v, f in cell_nominal.items()}, vdd)
     front = front_delay(access_at_reference, read_nominal, decoder_nominal, vdd)
-    window = CLOCK_HIGH_NS - LATCH_SETUP_NS
+    window = CLOCK_HIGH_NS + LEN_FALL_NS - LATCH_SETUP_NS
 
     row = {"vdd": vdd, "window_ns": window, "front_ns": front,
            "hold_mean_v": hold_mean, "hold_sigma_v": cell_fit["hold_snm"][1],
@@ -366,7 +369,7 @@ def run_model(samples, nominal, out, target, run_name, supplies):
     governing, lowest = worst({result["corner"]: result["lowest_vdd"] for result in results})
     results.append({"corner": "all", "target_p_macro": target, "lowest_vdd": lowest, "governing_corner": governing})
     run = {"name": run_name or str(samples), "samples": str(samples), "nominal": str(nominal), "date": datetime.date.today().isoformat(),
-           "bits": BITS, "reference_vdd": REFERENCE_VDD, "clock_high_ns": CLOCK_HIGH_NS, "latch_setup_ns": LATCH_SETUP_NS,
+           "bits": BITS, "reference_vdd": REFERENCE_VDD, "clock_high_ns": CLOCK_HIGH_NS, "len_fall_ns": LEN_FALL_NS, "latch_setup_ns": LATCH_SETUP_NS,
            "cell_sigma": "as sampled at 1.08 V, at every supply",
            "read_sigma": "log-linear between the samples at 0.90 and 1.08 V, as at 1.08 V above it"}
     write_record(out, run, fits, rows, results)

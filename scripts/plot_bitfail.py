@@ -69,7 +69,7 @@ def main(argv=None):
     axis.legend(fontsize=7, loc="lower left")
     axis.set_title("Bit and macro fail probability against supply", fontsize=9)
     footer = (f"Model on the mismatch samples of {run['name']} (schematic cell, extracted column), fitted {run['date']}.\n"
-              f"A read fails when Q crosses half supply later than {run['clock_high_ns'] - run['latch_setup_ns']:g} ns after the clock edge.\n"
+              f"A read fails when Q crosses half supply later than {run['clock_high_ns'] + run['len_fall_ns'] - run['latch_setup_ns']:g} ns after the clock edge, when len falls.\n"
               f"Points below 1e{FLOOR} are drawn at the bottom edge.")
     figure.text(0.5, 0.01, footer, ha="center", fontsize=6.5)
     figure.tight_layout(rect=(0, 0.1, 1, 1))

@@ -167,8 +167,8 @@ def expected_bit(vdd):
     write = closed_tail((vdd - WRITE[0]) / WRITE[1])
     front = ACCESS - READ1[0]
     share = max(0.0, (1.08 - vdd) / 0.18)
-    read1 = closed_tail((2.5 - front - READ1[0]) / (READ1[1] * 1.6 ** share))
-    read0 = closed_tail((2.5 - front - READ0[0]) / READ0[1])
+    read1 = closed_tail((bit_fail.CLOCK_HIGH_NS + bit_fail.LEN_FALL_NS - front - READ1[0]) / (READ1[1] * 1.6 ** share))
+    read0 = closed_tail((bit_fail.CLOCK_HIGH_NS + bit_fail.LEN_FALL_NS - front - READ0[0]) / READ0[1])
     return 1 - (1 - hold) * (1 - write) * (1 - read1) * (1 - read0)
 
 

@@ -47,7 +47,7 @@ gates the line drivers. The first cycle after MEN rises restores the rails and i
 | WE, RE | in | Write and read requests, sampled at the rising edge. A write wins if both are set |
 | A[3:0] | in | Word address, sampled at the rising edge |
 | D[15:0] | in | Write data, sampled at the rising edge |
-| Q[15:0] | out | Read data, valid before the falling edge of the read cycle and held until the next read |
+| Q[15:0] | out | Read data, valid at most 2.73 ns after the rising edge of the read cycle (ss_cold) and held until the next read |
 | VDD, VSS | supply | Core supply 1.08 to 1.32 V |
 
 Inputs may move 0.3 ns after the rising edge, as a datapath register launches them, and a word may
@@ -62,7 +62,7 @@ that neighbours share their rails and the substrate-tie and N-tap strips under t
 7.6 um), the two halves of each cell are mirror images, and WL, RWL and the periphery's control
 lines run on Metal3 from edge to edge, so that 16 columns abut into the array. The column is
 7.2 by 77.4 um, with the periphery in the bottom 16 um, and LVS gives its area as 557.42 um2
-(run D). The picture below is KLayout's rendering (`make layout-png`).
+(run E). The picture below is KLayout's rendering (`make layout-png`).
 
 <img src="doc/thura_column.png" alt="Drawn THURA column" width="90">
 
@@ -72,22 +72,23 @@ schematic, with junction areas and estimated wire loads for the wires outside th
 
 ## Results
 
-Run D is `bash .ci/run` in a fresh clone of commit 613c12b with `CI=true` and an empty HOME,
-made on 2026-12-24 on this machine with eight cores. It ran `signoff run signoff/column.toml`,
-verdict SIGNOFF PASS, and `signoff run signoff/thura.toml -j 8` (the default), verdict SIGNOFF
-OPEN: every row that failed is a part not built yet and stands in signoff/pending. `signoff run`
-runs every bench named here and prints the same tables, and only its SIGNOFF PASS signs a
-configuration off. "extracted" below means that every column of the macro is the extracted layout
-while the decoder and line drivers are schematic, which signoff prints as "met on the schematic".
+Run E is `bash .ci/run` in a fresh clone of commit 1067d33 with `CI=true` and an empty HOME,
+made on 2026-12-24 on this machine with eight cores. Both configurations signed off:
+`signoff run signoff/column.toml` and `signoff run signoff/thura.toml` each ended in SIGNOFF PASS.
+`signoff run` runs every bench named here and prints the same tables, and only its SIGNOFF PASS
+signs a configuration off. "extracted" below means that every column of the macro is the
+extracted layout while the decoder and line drivers are schematic, which signoff prints as "met on
+the schematic". The datasheet, doc/datasheet.md, gives the same figures for a user of the macro,
+with the read-window budget, the area and the bit-fail probability against supply.
 
-Specification rows, run D:
+Specification rows, run E:
 
 | Row | Limit | Figure | Worst corner | From | Status |
 |---|---|---|---|---|---|
 | function_tt | 0 bits | 0 bits | tt | extracted column | met |
 | function | 0 bits | 0 bits at all five corners | all | extracted column | met |
-| read_access | at most 3.5 ns | 2.508 ns (2.132 read path + 0.376 OpenSTA) | ss_cold | extracted column + STA | met |
-| read_access_stretch | at most 2.5 ns | 2.508 ns | ss_cold | extracted column + STA | missed by 8 ps (stretch, listed in signoff/pending) |
+| read_access | at most 3.5 ns | 2.730 ns (2.132 read path + 0.598 OpenSTA on the routed control) | ss_cold | extracted column + STA | met |
+| read_access_stretch | at most 2.5 ns | 2.730 ns | ss_cold | extracted column + STA | missed (stretch, listed in signoff/pending) |
 | low_supply_stretch | 0 bits at 0.96 V | 0 bits | ss_cold 0.96 V | extracted column | met (stretch) |
 | energy | at most 2.0 pJ | 1.054 pJ on vdd (0.160 pJ on vddl beside it) | tt | extracted column | met |
 | standby_leakage | at most 1.5 nA/bit | 1.090 nA/bit (checkerboard; zeros 0.876, ones 0.941) | ff_hot | extracted column | met |
@@ -97,50 +98,78 @@ Specification rows, run D:
 | write_sigma (five rows) | no limit | 0.0191 V | ff_hot | schematic cell, 100 samples | measured (stretch) |
 | hold mean - 4 sigma (five goals) | at least 0.12 V | 0.326 V | ff_hot | schematic cell | met |
 | write mean + 4 sigma (five goals) | at most 0.85 V | 0.729 V | ss_cold | schematic cell | met |
-| model_agreement | at most 10% | none | - | model | not built (pending: model) |
-| control_bench | 0 failures | none | - | Icarus | not built (pending: control_tb) |
-| control_reset | 0 unknown outputs | none | - | Icarus | not built (pending: control_tb) |
-| control_routing | 0 violations | none | - | OpenROAD | not built (pending: control_flow) |
-| control_slack | at least 0 ns | none | - | OpenROAD | not built (pending: control_flow) |
+| model_agreement | at most 10% | 9.64% (tt 8.79, ff_hot 7.33, sf_cold 8.65, fs_hot 8.14) | ss_cold | model against one transistor read, extracted column | met |
+| control_bench | 0 failures | 0 of 689,227 checks | - | Icarus | met |
+| control_reset | 0 unknown outputs | 0 | - | Icarus | met |
+| control_routing | 0 violations | 0 | - | the kit's OpenROAD flow | met |
+| control_slack | at least 0 ns | 0.111 ns (hold, slow; setup 0.987 slow, 1.843 fast, hold 0.161 fast) | slow | OpenSTA on the routed control, 5% derate | met |
 
-Rows of the drawn column, signoff/column.toml, run D (DRC with the kit's KLayout deck and LVS both
-clean, the planted missing read via caught by LVS):
+Rows of the drawn column, signoff/column.toml, run E (DRC with the kit's KLayout deck and LVS both
+clean):
 
 | Row | Limit | Figure | From | Status |
 |---|---|---|---|---|
 | column_function | 0 reads | 0 wrong reads at all five corners | extracted column | met |
 | column_function_mismatch | 0 reads in each of 20 samples | 0 in every sample at sf_cold and fs_hot | extracted column | met |
+| column_read_sf_cold | 0 reads | 0 wrong reads, judged on Q alone | extracted column | met |
+| column_standby | at most 1.01 nA/bit | 0.928 nA/bit at ff_hot | extracted column | met |
 | substrate_tie_distance | at most 20 um (LU.b) | 2.135 um | drawn column, scripts/rule_checks.py | met |
 | wide_metal_space | 0 pairs | 0 pairs; no line on Metal1 to Metal5 or TopMetal2 is wide enough for these rules | drawn column, scripts/rule_checks.py | met |
 
-Project rows of signoff/thura.toml, run D:
+The column_standby limit is the column's share of the plan's leakage budget: 16 cells at 0.7 nA
+and 5 nA of periphery, 16.2 nA for 16 bits.
+
+Planted faults, run E. Each is a patch that a copy of the project takes, and each was caught:
+
+| Fault | Patch | Caught by | Figure under the fault |
+|---|---|---|---|
+| Tail NMOS gates of every cell tied to VDD, schematic and layout alike | tests/faults/tail_gates_to_vdd.patch | column_standby at ff_hot | 1.583 nA/bit against 1.01 |
+| Keeper drawn as wide as the precharge PMOS (its 1.0/0.5 um), schematic and layout alike | tests/faults/wide_keeper.patch | column_read_sf_cold | 2 wrong reads |
+| Via1 between each cell's read port and RBL left out | tests/faults/missing_read_via.patch | LVS of the column | LVS mismatch |
+| Address latch transparent while CLK is high | tests/faults/transparent_address_latch.patch | control_bench | 36,541 failures |
+
+Under the wide keeper the model's own terms at sf_cold move as well: the keeper carries 24.5 uA
+against the read port's 36.3 uA, where it carried 1.33 uA, and the model predicts a read of
+2.905 ns against its nominal 2.042 ns, while the transistors never finish the read (blocks of the
+model bench on a copy with the patch, the reference read stopping with Q never rising). Drawn
+1.0 um wide at the keeper's own 2.0 um length, the keeper only slows the column's read of a 1 at
+sf_cold from 1.079 to 1.599 ns, and every read still comes out right, which is why the fault takes
+the precharge device's length as well.
+
+Project rows of signoff/thura.toml, run E:
 
 | Row | Limit | Figure | Worst corner | From | Status |
 |---|---|---|---|---|---|
 | wake_wordlines | at most 0.1 V | 0.040 V (tt 0.038, ss_cold 0.038, fs_hot 0.031) | ff_hot | schematic decoder | met |
-| wake_retention | 0 bits | 0 of 816 bits | ff_hot | extracted column | met |
+| wake_retention | 0 bits | 0 of 560 bits | ff_hot | extracted column | met |
 | control_bit_order | 0 words | 0 words | tt | Verilator control through d_cosim | met |
 
-March at each corner, run D (1.2 V at tt, 1.32 V at ff_hot, 1.08 V elsewhere). The control delay is
-OpenSTA's from CLK to rwlen with each output loaded by its pin of the macro, on the typical library
-at 1.2 and 1.32 V and on the slow one at 1.08 V. At 0.96 V no Liberty applies, and it is the delay
-of the same path simulated on the kit's standard-cell transistors in the march deck itself.
+March at each corner, run E (1.2 V at tt, 1.32 V at ff_hot, 1.08 V elsewhere). The control delay is
+OpenSTA's from CLK to rwlen on the routed control with its wires (SPEF) and each output loaded by
+its pin of the macro, on the typical library at 1.2 and 1.32 V and on the slow one at 1.08 V. At
+0.96 V no Liberty applies, and it is the delay of the unrouted path simulated on the kit's
+standard-cell transistors in the march deck itself. The model's access comes from the model bench
+of the same run.
 
-| Corner | Errors | Access (ns) | Read path (ns) | Control (ns) | Energy on vdd (pJ) | Energy on vddl (pJ) | ngspice run (s) |
-|---|---|---|---|---|---|---|---|
-| tt | 0 | 1.522 | 1.276 | 0.246 | 1.054 | 0.160 | 1089 |
-| ss_cold | 0 | 2.508 | 2.132 | 0.376 | 0.857 | 0.118 | 1205 |
-| ss_cold at 0.96 V | 0 | 3.518 | 3.054 | 0.464 (simulated) | 0.663 | 0.088 | 1117 |
-| ff_hot | 0 | 1.178 | 0.933 | 0.246 | 1.314 | 0.197 | 1044 |
-| sf_cold | 0 | 2.088 | 1.712 | 0.376 | 0.871 | 0.123 | 1058 |
-| fs_hot | 0 | 2.102 | 1.727 | 0.376 | 0.872 | 0.128 | 1076 |
+| Corner | Errors | Access (ns) | Read path (ns) | Control (ns) | Model access (ns) | Energy on vdd (pJ) | Energy on vddl (pJ) | ngspice run (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 1.659 | 1.276 | 0.383 | 1.481 | 1.054 | 0.160 | 1079 |
+| ss_cold | 0 | 2.730 | 2.132 | 0.598 | 2.396 | 0.857 | 0.118 | 1156 |
+| ss_cold at 0.96 V | 0 | 3.518 | 3.054 | 0.464 (simulated) | - | 0.670 | 0.088 | 1087 |
+| ff_hot | 0 | 1.316 | 0.933 | 0.383 | 1.181 | 1.314 | 0.197 | 1012 |
+| sf_cold | 0 | 2.310 | 1.712 | 0.598 | 2.042 | 0.871 | 0.123 | 1088 |
+| fs_hot | 0 | 2.325 | 1.727 | 0.598 | 2.031 | 0.872 | 0.128 | 1068 |
+
+The model is compared with one transistor read of its own on the march's path (model_agreement),
+which gave 1.623, 2.652, 1.275, 2.235 and 2.211 ns at the five corners, and it runs 7 to 10% low
+against it at every corner. The datasheet gives its terms.
 
 At 0.96 V the slowest Q crosses half the supply 3.05 ns after the rwlen edge, after len has
 fallen at the end of the 2.5 ns high phase, and every bit is still right before the next rising
 edge: the latch had passed its trip point when it closed and finished the flip on its own. That
 read has no margin left, and the 0.96 V row is a stretch row.
 
-Cell margins at 1.08 V over 100 mismatch samples a corner, run D (schematic cell, volts):
+Cell margins at 1.08 V over 100 mismatch samples a corner, run E (schematic cell, volts):
 
 | Corner | Hold mean | Hold sigma | Hold mean - 4 sigma | Write mean | Write sigma | Write mean + 4 sigma |
 |---|---|---|---|---|---|---|
@@ -150,7 +179,7 @@ Cell margins at 1.08 V over 100 mismatch samples a corner, run D (schematic cell
 | sf_cold | 0.4655 | 0.0061 | 0.4412 | 0.6384 | 0.0187 | 0.7133 |
 | fs_hot | 0.3820 | 0.0105 | 0.3402 | 0.4627 | 0.0190 | 0.5389 |
 
-Read and write times of the extracted column over its 20 mismatch samples, run D, from
+Read and write times of the extracted column over its 20 mismatch samples, run E, from
 `python3 scripts/column_spread.py build/signoff/column` (CI prints it). Times run from RWL or WL
 at half supply to Q or the storage node at half supply; precharge runs from pre_n falling to RBL
 at 90%.
@@ -172,7 +201,8 @@ at 90%.
 
 The crossings outside the five corners (slow and hot, fast at the low supply, slow at the high
 supply and cold, and each wire corner against the opposite device corner) are in
-doc/crossings.md. Nothing failed there.
+doc/crossings.md. They were run before the march lost two reset cycles and an idle one, and
+nothing failed there.
 
 ## Supplies in the testbenches
 
@@ -182,16 +212,17 @@ wen, len and slp, and the energy and standby leakage rows read `vdd` alone. `vdd
 clock receiver and one stand-in for each control output, each built as the output stage of the
 standard cell that drives that output in the synthesized control. The march bench prints
 energy_vddl_pj beside energy_pj, and the leak bench prints leak_vddl_na_per_bit beside
-leak_na_per_bit. The control logic's own standby leakage is not in these figures.
+leak_na_per_bit. The control logic's own standby leakage is not in these figures; the datasheet gives an estimate of it.
 
 ## Building and running
 
-You need the IHP SG13G2 PDK in the folder that `$PDK_ROOT` names (it must be set), ngspice with
-XSPICE and OSDI, Verilator, Yosys, OpenSTA (`sta`), Icarus Verilog, Magic, netgen, KLayout and
-Python 3 with the packages in requirements.txt. The project also needs `signoff`, the sign-off
-command installed on this machine. It judges every row of the specification, and its last line is
-the verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed
-is listed in signoff/pending.
+You need the IHP SG13G2 PDK in the folder that `$PDK_ROOT` names and OpenROAD-flow-scripts in the
+flow folder that `$FLOW_HOME` names (both must be set), ngspice with XSPICE and OSDI, Verilator,
+Yosys, OpenROAD, OpenSTA (`sta`), Icarus Verilog, Magic, netgen, KLayout and Python 3 with the
+packages in requirements.txt. The project also needs `signoff`, the sign-off command installed on
+this machine. It judges every row of the specification, and its last line is the verdict. Only
+SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending.
 
 Run the march bench at the typical corner (errors, energy and access time), building what it needs:
 
@@ -210,26 +241,31 @@ python3 -m pip install -r requirements.txt && make test
 ```
 
 `make march CORNER=ss_cold` runs another corner at its own supply. `make check` runs both sign-off
-configurations, and `.ci/run` does everything that CI does. `make layout` draws the column,
-`make crossings` repeats the crossing runs, `make pin-caps` measures the pin capacitance of the
-core inputs for the OpenSTA loads, and `make control-skew` reports, from OpenSTA on the
-synthesized control, how far apart the address and the enables move at the falling edge.
+configurations, and `.ci/run` does everything that CI does. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout`, `make layout-png` | Draws the column, and renders doc/thura_column.png |
+| `make control-flow` | Places and routes the control in the kit's OpenROAD flow and times it at slow and fast |
+| `make read-model` | The read model against its transistor read at all five corners (about 5 CPU-minutes) |
+| `make bitfail` | Bit-fail probability against supply from a sign-off run's samples (BITFAIL_SAMPLES, default build/signoff), recorded in runs/bitfail.toml and plotted in doc/bitfail.png |
+| `make butterfly`, `make read-worst` | The datasheet's butterfly and worst-corner read |
+| `make crossings` | The runs outside the five corners |
+| `make pin-caps` | The pin capacitance of the core inputs, for the OpenSTA loads |
+| `make control-skew` | The falling-edge skew of the unrouted control |
 
 ## CI time
 
-Run D took 21.0 minutes of wall time and 140.1 CPU-minutes (user 138.9, sys 1.2, as `time`
-prints them) on eight cores. The six march runs took 1044 to 1205 s each and the leak run 1020 s,
-together about 123 CPU-minutes. The 500 cell samples, the column configuration with its 40
-samples, the layout checks and the fault, the decoder, the co-simulation check, the build and the
-tests took the rest. The march at ss_cold (1205 s) is just over the 20 minutes allowed for one
-simulation, and the whole run leaves about 10 of the 150 CPU-minutes for the model, the control's
-flow and three more faults. Both stand in signoff/pending. Before the layout key went into signoff/thura.toml, one
-extracted march at ss_cold was timed at 1163 s (with other runs on the machine) and one run of
-signoff/column.toml at 53 s of wall time and 3.3 CPU-minutes. The first 110 ns of the ss_cold march
-took 227 s with the extracted column and 220 s with the schematic one, run side by side, so the
-extraction itself costs little. On this machine a Newton iteration of
-the march took about 32 ms in run D against about 20 ms in the first macro's run, while the count
-stayed near the first run's 36,000 (31,000 to 37,000 in run D).
+Run E took 22.0 minutes of wall time and 143.7 CPU-minutes (user 142.1, sys 1.6, as `time`
+prints them) on eight cores, within the 150 CPU-minutes allowed. The longest simulation was the
+march at ss_cold, 1156 s, within the 20 minutes allowed for one. The six march runs took 1012 to
+1156 s each and the leak run 895 s, together about 123 CPU-minutes. The model bench took about
+5 CPU-minutes over its five corners, most of it in its one transistor read of the whole core, and
+the control's flow about 1.3. The 500 cell samples, the column configuration with its 40 samples
+and its short benches, the layout checks, the four faults, the build and the tests took the rest.
+The leak bench reads every word back only after the standby of all zeros and all ones, which
+brought it from 1008 s (run D) to 895 s. A Newton iteration of the march costs about 32 ms here,
+most of it in the 3,300 PSP transistors, and the extracted column's 1,067 capacitors add about 15%.
 
 ## Layout of the project
 
@@ -237,11 +273,14 @@ stayed near the first run's 36,000 (31,000 to 37,000 in run D).
 |---|---|
 | cells/ | One SPICE subcircuit a file. thura_core.sp is written by scripts/gen_core.py |
 | rtl/ | Access control in SystemVerilog, and its wrapper for d_cosim |
-| benches/ | ngspice testbenches. march.sp, leak.sp and column_tb.sp are written by scripts |
+| benches/ | ngspice testbenches. march.sp, leak.sp and the three column decks are written by scripts |
 | layout/ | The Magic script that draws the column |
-| runs/ | Configurations of the runs outside CI: the crossings and the pin capacitance |
+| runs/ | Configurations and records of the runs outside CI: the crossings, the pin capacitance and the bit-fail sweep |
+| model/ | The read access model with its decks, and the bit-fail model |
+| flow/ | The control's configuration and constraints for the kit's OpenROAD flow |
 | scripts/ | Netlist and bench generators, measurements, synthesis and STA scripts |
 | signoff/ | Sign-off configurations of the macro and the drawn column, the locked limits and the pending list |
-| tests/cases/ | Tests of the project's own measurements |
+| tests/cases/ | Tests of the project's own measurements and models |
+| tests/control/ | The control's self-checking Icarus bench and its reset test |
 | tests/faults/ | Planted faults, each a patch that says it is a deliberate test bug |
-| doc/ | Design review table, crossing runs, the record of design failures and the picture of the column |
+| doc/ | Datasheet, design review table, crossing runs, the record of design failures and the plots |

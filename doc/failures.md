@@ -101,3 +101,29 @@ grown long once the ramp was over, just as the latches settled. A 1 TOhm shunt o
 (`rshunt`) let it through at reltol 1e-3, but it stopped again at 7.6 ns once reltol went to 2e-3.
 The supply sources now carry a breakpoint every 0.2 ns up to the first clock edge, which keeps
 the step short while the latches settle, and the first 25 ns run at all six conditions.
+
+## Column bench void under a drawn fault
+
+The keeper drawn with the precharge PMOS's size stopped the read of a 1 at sf_cold, and the column
+bench then failed to measure its read, sense and write times, which rest on crossings of inner
+nets (`rbl`, `sns`, a cell's `q`). A run whose measure finds nothing is void, not a caught fault.
+Two short decks now read only the column's ports: `column_read` counts wrong reads of Q at
+sf_cold, and `column_leak` reads the column's standby current at ff_hot. Both are typed by
+scripts/gen_column_tb.py from the same cycle table as the column bench.
+
+## Routed control slower than the synthesized one
+
+The unrouted control took 0.376 ns from CLK to rwlen on the slow library. Routed with its wires,
+the stock flow's output buffer and a minimum NAND3 at the clock pin make it 0.598 ns, so the read
+access at ss_cold moved from 2.51 ns to about 2.73 ns. An output delay of 4.55 ns on the enables
+made every latched request path fail setup by 3.5 ns, because OpenSTA does not see that the
+clock-low half masks the gate. A `set_max_delay` of 0.45 ns from the clock pin to the enables got
+the enables to 0.44 ns but left a path of -0.21 ns at slow. Both were taken out, and the read
+access takes the routed 0.598 ns. The enable paths stay as the flow sized them.
+
+## Looser integration for the march
+
+Trapezoidal integration with reltol 4e-3 cut the march's time by 4 to 10% on 130 ns cuts of the
+deck, but moved the first reads at sf_cold by up to 75 ps, so the march keeps Gear at 2e-3. reltol
+4e-3 alone saved 6% at tt and was not run at the other corners. The leak bench instead reads every word back only after the standby of
+all zeros and all ones, which read every cell holding each value, and took 842 s against 1008 s.
