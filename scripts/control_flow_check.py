@@ -21,6 +21,9 @@ CORNERS = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
+# The typical library only gives the output delays that the march applies at 1.2 and 1.32 V.
+DELAY_CORNERS = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib"}
+LIBRARIES = {**CORNERS, **DELAY_CORNERS}
 ADDRESS = [f"a_q[{bit}]" for bit in range(4)]
 DATA = [f"d_q[{bit}]" for bit in range(16)]
 OUTPUTS = ADDRESS + DATA + ["slp", "wlen", "wen", "rwlen", "len", "pre_n"]
@@ -204,7 +207,7 @@ def corner_figures(text):
 
 
 def run_sta(corner, netlist, spef, out):
-    liberty = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib" / CORNERS[corner]
+    liberty = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib" / LIBRARIES[corner]
     if not os.environ.get("PDK_ROOT") or not liberty.is_file():
         raise CheckError(f"no library {liberty}; PDK_ROOT must name the kit's folder")
     env = dict(os.environ, CONTROL_CORNER=corner, CONTROL_LIBERTY=str(liberty), CONTROL_NETLIST=str(netlist),
@@ -267,12 +270,17 @@ def main(argv=None):
         for corner in CORNERS:
             text = run_sta(corner, needed["netlist"], needed["spef"], out)
             corners[corner] = corner_figures(text)
+        delays = dict(corners)
+        if args.delays:
+            for corner in DELAY_CORNERS:
+                text = run_sta(corner, needed["netlist"], needed["spef"], out)
+                delays[corner] = corner_figures(text)
     except CheckError as error:
         progress(f"FAILED: {error}")
         return 1
 
     if args.delays:
-        Path(args.delays).write_text(delay_lines(corners))
+        Path(args.delays).write_text(delay_lines(delays))
         progress(f"routed delays written to {args.delays}")
 
     slacks = {f"slack_{check}_{corner}_ns": corners[corner][check] for corner in CORNERS for check in ("setup", "hold")}

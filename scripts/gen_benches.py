@@ -197,6 +197,43 @@ def control_path():
     ]
 
 
+ROUTED_DELAYS = Path("build/control_flow/routed_delays.txt")
+
+# The routed control has a Liberty at 1.08 V (slow) and 1.2 V (typ) only. At 0.96 V its slow
+# delays are stretched by the ratio of the clk to rwlen path simulated on the kit's standard-cell
+# transistors at 0.96 and 1.08 V at ss_cold in the march (0.4636 against 0.3227 ns, run E).
+LOW_SUPPLY_STRETCH = 1.437
+
+
+def routed_delays(path=ROUTED_DELAYS):
+    """Latest rise and fall delay of each control output from its clock edge, in ns, by library."""
+    if not Path(path).is_file():
+        raise SystemExit(f"gen_benches: no routed delays {path}; run make control-flow")
+    delays = {}
+    for line in Path(path).read_text().splitlines():
+        name, _, value = line.partition("=")
+        if line.startswith("#") or not value:
+            continue
+        delays[name.strip()] = float(value)
+    return delays
+
+
+def delay_models(delays):
+    """One digital buffer a control output with its routed delays, chosen by the supply."""
+    lines = []
+    for signal in CONTROL_OUTPUTS:
+        edges = []
+        for edge in ("rise", "fall"):
+            try:
+                slow, typ = (delays[f"{signal}_{edge}_{library}_max_ns"] for library in ("slow", "typ"))
+            except KeyError as error:
+                raise SystemExit(f"gen_benches: no routed delay {error.args[0]}") from None
+            low = slow * LOW_SUPPLY_STRETCH
+            edges.append(f"{edge}_delay={{vdd < 1.0 ? {low:.4f}e-9 : (vdd < 1.15 ? {slow:.4f}e-9 : {typ:.4f}e-9)}}")
+        lines.append(f".model delay_{signal} d_buffer({' '.join(edges)})")
+    return lines
+
+
 def deck(title, cycles, tail, with_control_path=False, shunt=False):
     edges, stops, end = timeline(cycles)
     lines = [title, "* Written by scripts/gen_benches.py. Edit the script, not this file.", ""]
@@ -234,7 +271,16 @@ def deck(title, cycles, tail, with_control_path=False, shunt=False):
         "+ [" + " ".join(f"{signal}_d" for signal in CONTROL_INPUTS) + "] bench_adc",
         "Acontrol [" + " ".join(f"{signal}_d" for signal in CONTROL_INPUTS) + "]",
         "+ [" + " ".join(f"{signal}_o" for signal in CONTROL_OUTPUTS) + "] bench_control",
-        "Adac [" + " ".join(f"{signal}_o" for signal in CONTROL_OUTPUTS) + "]",
+        "",
+        "* routed delay of each control output from its clock edge, at the corner's library",
+        "* The delays are OpenSTA's on the routed control with its wires and pin loads (make",
+        "* control-flow): slow at 1.08 V, typ at 1.2 and 1.32 V. They count the output stage into",
+        "* its pin, which the stand-ins below model again, so each edge arrives a little late.",
+    ]
+    lines += delay_models(routed_delays())
+    lines += [f"Adelay_{signal} {signal}_o {signal}_r delay_{signal}" for signal in CONTROL_OUTPUTS]
+    lines += [
+        "Adac [" + " ".join(f"{signal}_r" for signal in CONTROL_OUTPUTS) + "]",
         "+ [" + " ".join(f"{signal}_b" for signal in CONTROL_OUTPUTS) + "] bench_dac",
         "",
         "* stand-ins on vddl for the standard cells that drive the control outputs",
