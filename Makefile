@@ -14,7 +14,7 @@ cells/thura_core.sp: scripts/gen_core.py
 
 benches: benches/march.sp benches/leak.sp benches/column_tb.sp benches/column_read.sp benches/column_leak.sp
 
-benches/march.sp benches/leak.sp benches/march_plan.csv benches/leak_plan.csv &: scripts/gen_benches.py build/control_flow/routed_delays.txt
+benches/march.sp benches/leak.sp benches/march_plan.csv benches/leak_plan.csv &: scripts/gen_benches.py
 	$(PYTHON) scripts/gen_benches.py
 
 benches/column_tb.sp benches/column_read.sp benches/column_leak.sp &: scripts/gen_column_tb.py

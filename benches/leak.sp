@@ -364,64 +364,7 @@ Aadc [clk_a rst_n_a men_a we_a re_a a3_a a2_a a1_a a0_a d15_a d14_a d13_a d12_a 
 + [clk_d rst_n_d men_d we_d re_d a3_d a2_d a1_d a0_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d] bench_adc
 Acontrol [clk_d rst_n_d men_d we_d re_d a3_d a2_d a1_d a0_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]
 + [a_q3_o a_q2_o a_q1_o a_q0_o d_q15_o d_q14_o d_q13_o d_q12_o d_q11_o d_q10_o d_q9_o d_q8_o d_q7_o d_q6_o d_q5_o d_q4_o d_q3_o d_q2_o d_q1_o d_q0_o wlen_o rwlen_o wen_o pre_n_o slp_o len_o] bench_control
-
-* routed delay of each control output from its clock edge, at the corner's library
-* The delays are OpenSTA's on the routed control with its wires and pin loads (make
-* control-flow): slow at 1.08 V, typ at 1.2 and 1.32 V. They count the output stage into
-* its pin, which the stand-ins below model again, so each edge arrives a little late.
-.model delay_a_q3 d_buffer(rise_delay={vdd < 1.0 ? 1.2454e-9 : (vdd < 1.15 ? 0.8667e-9 : 0.5660e-9)} fall_delay={vdd < 1.0 ? 1.1217e-9 : (vdd < 1.15 ? 0.7806e-9 : 0.5115e-9)})
-.model delay_a_q2 d_buffer(rise_delay={vdd < 1.0 ? 1.2542e-9 : (vdd < 1.15 ? 0.8728e-9 : 0.5705e-9)} fall_delay={vdd < 1.0 ? 1.1296e-9 : (vdd < 1.15 ? 0.7861e-9 : 0.5155e-9)})
-.model delay_a_q1 d_buffer(rise_delay={vdd < 1.0 ? 1.2521e-9 : (vdd < 1.15 ? 0.8713e-9 : 0.5686e-9)} fall_delay={vdd < 1.0 ? 1.1266e-9 : (vdd < 1.15 ? 0.7840e-9 : 0.5133e-9)})
-.model delay_a_q0 d_buffer(rise_delay={vdd < 1.0 ? 1.2638e-9 : (vdd < 1.15 ? 0.8795e-9 : 0.5740e-9)} fall_delay={vdd < 1.0 ? 1.1372e-9 : (vdd < 1.15 ? 0.7914e-9 : 0.5180e-9)})
-.model delay_d_q15 d_buffer(rise_delay={vdd < 1.0 ? 1.3113e-9 : (vdd < 1.15 ? 0.9125e-9 : 0.5924e-9)} fall_delay={vdd < 1.0 ? 1.2942e-9 : (vdd < 1.15 ? 0.9006e-9 : 0.5819e-9)})
-.model delay_d_q14 d_buffer(rise_delay={vdd < 1.0 ? 1.3322e-9 : (vdd < 1.15 ? 0.9271e-9 : 0.6014e-9)} fall_delay={vdd < 1.0 ? 1.3128e-9 : (vdd < 1.15 ? 0.9136e-9 : 0.5896e-9)})
-.model delay_d_q13 d_buffer(rise_delay={vdd < 1.0 ? 1.3583e-9 : (vdd < 1.15 ? 0.9452e-9 : 0.6128e-9)} fall_delay={vdd < 1.0 ? 1.3348e-9 : (vdd < 1.15 ? 0.9289e-9 : 0.5988e-9)})
-.model delay_d_q12 d_buffer(rise_delay={vdd < 1.0 ? 1.3544e-9 : (vdd < 1.15 ? 0.9425e-9 : 0.6108e-9)} fall_delay={vdd < 1.0 ? 1.3314e-9 : (vdd < 1.15 ? 0.9265e-9 : 0.5972e-9)})
-.model delay_d_q11 d_buffer(rise_delay={vdd < 1.0 ? 1.3443e-9 : (vdd < 1.15 ? 0.9355e-9 : 0.6064e-9)} fall_delay={vdd < 1.0 ? 1.3228e-9 : (vdd < 1.15 ? 0.9205e-9 : 0.5935e-9)})
-.model delay_d_q10 d_buffer(rise_delay={vdd < 1.0 ? 1.3337e-9 : (vdd < 1.15 ? 0.9281e-9 : 0.6013e-9)} fall_delay={vdd < 1.0 ? 1.3130e-9 : (vdd < 1.15 ? 0.9137e-9 : 0.5891e-9)})
-.model delay_d_q9 d_buffer(rise_delay={vdd < 1.0 ? 1.3215e-9 : (vdd < 1.15 ? 0.9196e-9 : 0.5963e-9)} fall_delay={vdd < 1.0 ? 1.3029e-9 : (vdd < 1.15 ? 0.9067e-9 : 0.5850e-9)})
-.model delay_d_q8 d_buffer(rise_delay={vdd < 1.0 ? 1.3297e-9 : (vdd < 1.15 ? 0.9253e-9 : 0.6001e-9)} fall_delay={vdd < 1.0 ? 1.3101e-9 : (vdd < 1.15 ? 0.9117e-9 : 0.5882e-9)})
-.model delay_d_q7 d_buffer(rise_delay={vdd < 1.0 ? 1.3276e-9 : (vdd < 1.15 ? 0.9239e-9 : 0.5992e-9)} fall_delay={vdd < 1.0 ? 1.3081e-9 : (vdd < 1.15 ? 0.9103e-9 : 0.5874e-9)})
-.model delay_d_q6 d_buffer(rise_delay={vdd < 1.0 ? 1.3087e-9 : (vdd < 1.15 ? 0.9107e-9 : 0.5915e-9)} fall_delay={vdd < 1.0 ? 1.2923e-9 : (vdd < 1.15 ? 0.8993e-9 : 0.5812e-9)})
-.model delay_d_q5 d_buffer(rise_delay={vdd < 1.0 ? 1.3206e-9 : (vdd < 1.15 ? 0.9190e-9 : 0.5965e-9)} fall_delay={vdd < 1.0 ? 1.3029e-9 : (vdd < 1.15 ? 0.9067e-9 : 0.5857e-9)})
-.model delay_d_q4 d_buffer(rise_delay={vdd < 1.0 ? 1.3223e-9 : (vdd < 1.15 ? 0.9202e-9 : 0.5977e-9)} fall_delay={vdd < 1.0 ? 1.3051e-9 : (vdd < 1.15 ? 0.9082e-9 : 0.5869e-9)})
-.model delay_d_q3 d_buffer(rise_delay={vdd < 1.0 ? 1.3459e-9 : (vdd < 1.15 ? 0.9366e-9 : 0.6071e-9)} fall_delay={vdd < 1.0 ? 1.3245e-9 : (vdd < 1.15 ? 0.9217e-9 : 0.5943e-9)})
-.model delay_d_q2 d_buffer(rise_delay={vdd < 1.0 ? 1.3251e-9 : (vdd < 1.15 ? 0.9221e-9 : 0.5981e-9)} fall_delay={vdd < 1.0 ? 1.3058e-9 : (vdd < 1.15 ? 0.9087e-9 : 0.5865e-9)})
-.model delay_d_q1 d_buffer(rise_delay={vdd < 1.0 ? 1.3358e-9 : (vdd < 1.15 ? 0.9296e-9 : 0.6026e-9)} fall_delay={vdd < 1.0 ? 1.3149e-9 : (vdd < 1.15 ? 0.9150e-9 : 0.5901e-9)})
-.model delay_d_q0 d_buffer(rise_delay={vdd < 1.0 ? 1.3417e-9 : (vdd < 1.15 ? 0.9337e-9 : 0.6053e-9)} fall_delay={vdd < 1.0 ? 1.3209e-9 : (vdd < 1.15 ? 0.9192e-9 : 0.5929e-9)})
-.model delay_wlen d_buffer(rise_delay={vdd < 1.0 ? 0.8598e-9 : (vdd < 1.15 ? 0.5983e-9 : 0.3852e-9)} fall_delay={vdd < 1.0 ? 0.5372e-9 : (vdd < 1.15 ? 0.3738e-9 : 0.2564e-9)})
-.model delay_rwlen d_buffer(rise_delay={vdd < 1.0 ? 0.8598e-9 : (vdd < 1.15 ? 0.5983e-9 : 0.3834e-9)} fall_delay={vdd < 1.0 ? 0.5504e-9 : (vdd < 1.15 ? 0.3830e-9 : 0.2629e-9)})
-.model delay_wen d_buffer(rise_delay={vdd < 1.0 ? 0.8997e-9 : (vdd < 1.15 ? 0.6261e-9 : 0.4032e-9)} fall_delay={vdd < 1.0 ? 0.5722e-9 : (vdd < 1.15 ? 0.3982e-9 : 0.2715e-9)})
-.model delay_pre_n d_buffer(rise_delay={vdd < 1.0 ? 0.9319e-9 : (vdd < 1.15 ? 0.6485e-9 : 0.4193e-9)} fall_delay={vdd < 1.0 ? 0.6295e-9 : (vdd < 1.15 ? 0.4381e-9 : 0.2930e-9)})
-.model delay_slp d_buffer(rise_delay={vdd < 1.0 ? 1.4366e-9 : (vdd < 1.15 ? 0.9997e-9 : 0.6424e-9)} fall_delay={vdd < 1.0 ? 1.4508e-9 : (vdd < 1.15 ? 1.0096e-9 : 0.6517e-9)})
-.model delay_len d_buffer(rise_delay={vdd < 1.0 ? 0.8859e-9 : (vdd < 1.15 ? 0.6165e-9 : 0.3953e-9)} fall_delay={vdd < 1.0 ? 0.5735e-9 : (vdd < 1.15 ? 0.3991e-9 : 0.2728e-9)})
-Adelay_a_q3 a_q3_o a_q3_r delay_a_q3
-Adelay_a_q2 a_q2_o a_q2_r delay_a_q2
-Adelay_a_q1 a_q1_o a_q1_r delay_a_q1
-Adelay_a_q0 a_q0_o a_q0_r delay_a_q0
-Adelay_d_q15 d_q15_o d_q15_r delay_d_q15
-Adelay_d_q14 d_q14_o d_q14_r delay_d_q14
-Adelay_d_q13 d_q13_o d_q13_r delay_d_q13
-Adelay_d_q12 d_q12_o d_q12_r delay_d_q12
-Adelay_d_q11 d_q11_o d_q11_r delay_d_q11
-Adelay_d_q10 d_q10_o d_q10_r delay_d_q10
-Adelay_d_q9 d_q9_o d_q9_r delay_d_q9
-Adelay_d_q8 d_q8_o d_q8_r delay_d_q8
-Adelay_d_q7 d_q7_o d_q7_r delay_d_q7
-Adelay_d_q6 d_q6_o d_q6_r delay_d_q6
-Adelay_d_q5 d_q5_o d_q5_r delay_d_q5
-Adelay_d_q4 d_q4_o d_q4_r delay_d_q4
-Adelay_d_q3 d_q3_o d_q3_r delay_d_q3
-Adelay_d_q2 d_q2_o d_q2_r delay_d_q2
-Adelay_d_q1 d_q1_o d_q1_r delay_d_q1
-Adelay_d_q0 d_q0_o d_q0_r delay_d_q0
-Adelay_wlen wlen_o wlen_r delay_wlen
-Adelay_rwlen rwlen_o rwlen_r delay_rwlen
-Adelay_wen wen_o wen_r delay_wen
-Adelay_pre_n pre_n_o pre_n_r delay_pre_n
-Adelay_slp slp_o slp_r delay_slp
-Adelay_len len_o len_r delay_len
-Adac [a_q3_r a_q2_r a_q1_r a_q0_r d_q15_r d_q14_r d_q13_r d_q12_r d_q11_r d_q10_r d_q9_r d_q8_r d_q7_r d_q6_r d_q5_r d_q4_r d_q3_r d_q2_r d_q1_r d_q0_r wlen_r rwlen_r wen_r pre_n_r slp_r len_r]
+Adac [a_q3_o a_q2_o a_q1_o a_q0_o d_q15_o d_q14_o d_q13_o d_q12_o d_q11_o d_q10_o d_q9_o d_q8_o d_q7_o d_q6_o d_q5_o d_q4_o d_q3_o d_q2_o d_q1_o d_q0_o wlen_o rwlen_o wen_o pre_n_o slp_o len_o]
 + [a_q3_b a_q2_b a_q1_b a_q0_b d_q15_b d_q14_b d_q13_b d_q12_b d_q11_b d_q10_b d_q9_b d_q8_b d_q7_b d_q6_b d_q5_b d_q4_b d_q3_b d_q2_b d_q1_b d_q0_b wlen_b rwlen_b wen_b pre_n_b slp_b len_b] bench_dac
 
 * stand-ins on vddl for the standard cells that drive the control outputs

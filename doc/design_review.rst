@@ -100,8 +100,10 @@ or run that covers it in this project. Severity is the reviewers' own.
      - Routed control, run E (``control_flow``, OpenSTA with the flow's SPEF and a 5% derate):
        the address moves at least 0.326 ns (slow) and 0.130 ns (fast) after the last ``wlen`` or
        ``rwlen`` falls, and ``len`` falls at most 31 ps (slow) and 26 ps (fast) after ``pre_n``,
-       well inside the 0.5 ns at which the latch still held its read. March does not yet apply
-       the routed delays, which stands in the pending list (``control_skew``)
+       well inside the 0.5 ns at which the latch still held its read. The march with every
+       output's routed delays (``make march-routed``, run F) read every bit right at all five
+       corners and at 0.96 V, but it takes too long for CI, which stands in the pending list
+       (``control_skew``)
 
 Review of the first cut
 -----------------------

@@ -18,3 +18,12 @@ $(CONTROL_FLOW_DIR)/routed_delays.txt: $(CONTROL_FLOW_SOURCES)
 .PHONY: control-leak
 control-leak: $(CONTROL_FLOW_DIR)/routed_delays.txt
 	$(PYTHON) scripts/control_leak.py --out build/control_leak
+
+# the march with each control output's routed rise and fall delays, at every corner and 0.96 V
+# Outside CI: the staggered edges take about 75% more time points, some 27 minutes a run.
+MARCH_ROUTED_CORNERS ?= tt,ss_cold,ff_hot,sf_cold,fs_hot
+.PHONY: march-routed
+march-routed: all $(CONTROL_FLOW_DIR)/routed_delays.txt
+	$(PYTHON) scripts/gen_benches.py --routed build/march_routed/march.sp
+	@echo "march-routed: live logs in build/march_routed/sim/spec/march_routed/*/run.log"
+	$(SIGNOFF) sim runs/march_routed.toml march_routed --corner $(MARCH_ROUTED_CORNERS) --out build/march_routed/sim

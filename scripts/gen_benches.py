@@ -2,6 +2,7 @@
 """Type out the THURA march and leak decks and their read plans."""
 
 import csv
+import sys
 from pathlib import Path
 
 PERIOD = 5.0        # ns, 200 MHz
@@ -234,7 +235,7 @@ def delay_models(delays):
     return lines
 
 
-def deck(title, cycles, tail, with_control_path=False, shunt=False):
+def deck(title, cycles, tail, with_control_path=False, shunt=False, delays=None):
     edges, stops, end = timeline(cycles)
     lines = [title, "* Written by scripts/gen_benches.py. Edit the script, not this file.", ""]
     lines += [
@@ -271,16 +272,21 @@ def deck(title, cycles, tail, with_control_path=False, shunt=False):
         "+ [" + " ".join(f"{signal}_d" for signal in CONTROL_INPUTS) + "] bench_adc",
         "Acontrol [" + " ".join(f"{signal}_d" for signal in CONTROL_INPUTS) + "]",
         "+ [" + " ".join(f"{signal}_o" for signal in CONTROL_OUTPUTS) + "] bench_control",
-        "",
-        "* routed delay of each control output from its clock edge, at the corner's library",
-        "* The delays are OpenSTA's on the routed control with its wires and pin loads (make",
-        "* control-flow): slow at 1.08 V, typ at 1.2 and 1.32 V. They count the output stage into",
-        "* its pin, which the stand-ins below model again, so each edge arrives a little late.",
     ]
-    lines += delay_models(routed_delays())
-    lines += [f"Adelay_{signal} {signal}_o {signal}_r delay_{signal}" for signal in CONTROL_OUTPUTS]
+    bridged = "o"
+    if delays is not None:
+        lines += [
+            "",
+            "* routed delay of each control output from its clock edge, at the corner's library",
+            "* The delays are OpenSTA's on the routed control with its wires and pin loads (make",
+            "* control-flow): slow at 1.08 V, typ at 1.2 and 1.32 V. They count the output stage into",
+            "* its pin, which the stand-ins below model again, so each edge arrives a little late.",
+        ]
+        lines += delay_models(delays)
+        lines += [f"Adelay_{signal} {signal}_o {signal}_r delay_{signal}" for signal in CONTROL_OUTPUTS]
+        bridged = "r"
     lines += [
-        "Adac [" + " ".join(f"{signal}_r" for signal in CONTROL_OUTPUTS) + "]",
+        "Adac [" + " ".join(f"{signal}_{bridged}" for signal in CONTROL_OUTPUTS) + "]",
         "+ [" + " ".join(f"{signal}_b" for signal in CONTROL_OUTPUTS) + "] bench_dac",
         "",
         "* stand-ins on vddl for the standard cells that drive the control outputs",
@@ -446,6 +452,16 @@ def write_plan(path, rows):
 
 
 def main():
+    # The march with the routed control's delays runs outside CI (make march-routed): its
+    # staggered output edges take about 75% more time points than CI's time allows.
+    if len(sys.argv) == 3 and sys.argv[1] == "--routed":
+        cycles = march_cycles()
+        target = Path(sys.argv[2])
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(deck("THURA march testbench with the routed control's delays", cycles,
+                               march_tail(cycles), with_control_path=True, shunt=True, delays=routed_delays()))
+        print(f"gen_benches: {target}, the march with routed control delays")
+        return
     folder = Path("benches")
     cycles = march_cycles()
     edges, _, _ = timeline(cycles)

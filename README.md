@@ -164,6 +164,30 @@ The model is compared with one transistor read of its own on the march's path (m
 which gave 1.623, 2.652, 1.275, 2.235 and 2.211 ns at the five corners, and it runs 7 to 10% low
 against it at every corner. The datasheet gives its terms.
 
+The march in CI gives every control output the same 10 ps bridge delay. Run F is the same CI run
+on commit e3d3494, whose march and leak benches gave each control output its routed rise and fall
+delay ahead of its bridge (slow library at 1.08 V, typical at 1.2 and 1.32 V, the slow delays
+stretched by 1.437 at 0.96 V), as `make march-routed` now does outside CI. Both configurations
+signed off and every bit was read right:
+
+| Corner | Errors | Access (ns) | Read path from the delayed rwlen (ns) | Energy on vdd (pJ) | ngspice run (s) |
+|---|---|---|---|---|---|
+| tt | 0 | 1.654 | 1.271 | 1.072 | 1561 |
+| ss_cold | 0 | 2.581 | 1.982 | 0.865 | 1607 |
+| ss_cold at 0.96 V | 0 | 3.682 (0.463 simulated control) | 3.219 | 0.675 | 1474 |
+| ff_hot | 0 | 1.333 | 0.950 | 1.358 | 1516 |
+| sf_cold | 0 | 2.207 | 1.608 | 0.884 | 1599 |
+| fs_hot | 0 | 2.216 | 1.618 | 0.885 | 1508 |
+
+The leak bench of run F read all 560 bits right after each wake. With the routed delays the slowest
+read at ss_cold is 0.15 ns shorter from its rwlen edge, and at 0.96 V 0.17 ns longer, where pre_n
+rises after rwlen. Each access adds the control delay to the read from the bench's own rwlen edge,
+which now lies where the routed delay puts it. At 0.96 V the control delay added is the simulated
+unrouted path (0.463 ns) while the stretched routed one is 0.860 ns, which would make that access
+4.08 ns. Run F took 29.3 minutes and 193.0 CPU-minutes, with
+marches of 1474 to 1607 s, over what CI allows, which is why CI keeps the 10 ps bridges and the
+item stands in signoff/pending as control_skew.
+
 At 0.96 V the slowest Q crosses half the supply 3.05 ns after the rwlen edge, after len has
 fallen at the end of the 2.5 ns high phase, and every bit is still right before the next rising
 edge: the latch had passed its trip point when it closed and finished the flip on its own. That
@@ -250,6 +274,7 @@ configurations, and `.ci/run` does everything that CI does. Other targets:
 | `make read-model` | The read model against its transistor read at all five corners (about 5 CPU-minutes) |
 | `make bitfail` | Bit-fail probability against supply from a sign-off run's samples (BITFAIL_SAMPLES, default build/signoff), recorded in runs/bitfail.toml and plotted in doc/bitfail.png |
 | `make butterfly`, `make read-worst` | The datasheet's butterfly and worst-corner read |
+| `make march-routed` | The march with every control output's routed delays, at the five corners (MARCH_ROUTED_CORNERS), about 27 minutes a run |
 | `make crossings` | The runs outside the five corners |
 | `make pin-caps` | The pin capacitance of the core inputs, for the OpenSTA loads |
 | `make control-skew` | The falling-edge skew of the unrouted control |

@@ -127,3 +127,13 @@ Trapezoidal integration with reltol 4e-3 cut the march's time by 4 to 10% on 130
 deck, but moved the first reads at sf_cold by up to 75 ps, so the march keeps Gear at 2e-3. reltol
 4e-3 alone saved 6% at tt and was not run at the other corners. The leak bench instead reads every word back only after the standby of
 all zeros and all ones, which read every cell holding each value, and took 842 s against 1008 s.
+
+## Routed control delays too slow for CI
+
+The march was given each control output's routed rise and fall delay through a digital buffer
+ahead of its bridge, slow at 1.08 V, typical at 1.2 and 1.32 V and the slow ones stretched by
+1.437 at 0.96 V. Every bit still read right at all six conditions (run F), but the outputs now
+switch at 26 different times in each cycle where they switched at one, and the march took 12,500 to
+13,300 time points against 7,500. Each run took 1474 to 1607 s and CI 191.5 CPU-minutes, over the
+20 minutes and 150 CPU-minutes allowed. CI's march keeps its 10 ps bridges, and `make
+march-routed` runs the delayed march outside CI.
