@@ -53,6 +53,11 @@ edge and every output loaded with its macro pin (run E, control_flow).
 | Address change after the last wordline enable falls | 0.326 | 0.130 | ns |
 | len fall after pre_n fall at the end of a read | 0.031 | 0.026 | ns |
 
+The march in sign-off gives every control output a 10 ps delay and adds the OpenSTA delay to the
+access. Run F gave each output its routed rise and fall delay in the march instead (`make
+march-routed`, outside CI because it takes about 75% longer), and every bit still read right at
+every corner and at 0.96 V, with the access at ss_cold at 2.58 ns.
+
 The hold slack means that the inputs may change from about 0.19 ns after the rising edge at the
 slow library. The latch still captured a read with len falling up to 0.5 ns after pre_n in runs of
 the column bench at tt and ff_hot, so the last row has 0.47 ns to spare.

@@ -134,6 +134,6 @@ The march was given each control output's routed rise and fall delay through a d
 ahead of its bridge, slow at 1.08 V, typical at 1.2 and 1.32 V and the slow ones stretched by
 1.437 at 0.96 V. Every bit still read right at all six conditions (run F), but the outputs now
 switch at 26 different times in each cycle where they switched at one, and the march took 12,500 to
-13,300 time points against 7,500. Each run took 1474 to 1607 s and CI 191.5 CPU-minutes, over the
+13,300 time points against 7,500. Each run took 1474 to 1607 s and CI 193.0 CPU-minutes, over the
 20 minutes and 150 CPU-minutes allowed. CI's march keeps its 10 ps bridges, and `make
 march-routed` runs the delayed march outside CI.
