@@ -41,7 +41,7 @@ gates the line drivers. The first cycle after MEN rises restores the rails and i
 
 | Port | Direction | Function |
 |---|---|---|
-| CLK | in | Clock, 200 MHz, 50% duty cycle (the read must finish in the high half) |
+| CLK | in | Clock, 200 MHz, 50% duty cycle (the read must reach the output latch before it closes, 0.4 ns after the falling edge) |
 | RST_N | in | Asynchronous reset, active low. Clock the macro while it is low. A reset during a write leaves that word undefined |
 | MEN | in | Macro enable. Low enters standby at the next rising edge |
 | WE, RE | in | Write and read requests, sampled at the rising edge. A write wins if both are set |

@@ -16,13 +16,13 @@ estimated wire loads.
 
 | Port | Direction | Function |
 |---|---|---|
-| CLK | in | Clock, 200 MHz, 50% duty cycle. The read finishes in the high half |
+| CLK | in | Clock, 200 MHz, 50% duty cycle. The read must reach the output latch before it closes, 0.4 ns after the falling edge |
 | RST_N | in | Asynchronous reset, active low. Clock the macro while it is low. A reset during a write leaves that word undefined |
 | MEN | in | Macro enable. Low enters standby at the next rising edge |
 | WE, RE | in | Write and read requests, sampled at the rising edge. A write wins if both are set |
 | A[3:0] | in | Word address, held by a latch that is transparent while CLK is low |
 | D[15:0] | in | Write data, captured at the rising edge of a write |
-| Q[15:0] | out | Read data, valid before the falling edge of the read cycle and held until the next read |
+| Q[15:0] | out | Read data, valid at most 2.73 ns after the rising edge of the read cycle (ss_cold) and held until the next read |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 ## Operation
