@@ -283,9 +283,11 @@ configurations, and `.ci/run` does everything that CI does. Other targets:
 
 ## CI time
 
-Run G, the last clean CI run, took 21.4 minutes of wall time and 139.4 CPU-minutes (user 137.9,
-sys 1.5, as `time` prints them) on eight cores, within the 150 CPU-minutes allowed, and its
-longest simulation, the march at ss_cold, took 1133 s, within the 20 minutes allowed for one.
+Run H, the last clean CI run, is the same run on commit 30aa8fc. Both verdicts were SIGNOFF PASS
+with the same figures, and it took 21.7 minutes of wall time and 140.4 CPU-minutes (user 138.9,
+sys 1.6, as `time` prints them) on eight cores, within the 150 CPU-minutes allowed. Its longest
+simulation, a march, took 1148 s, within the 20 minutes allowed for one. Run G took 21.4 minutes
+and 139.4 CPU-minutes, and its march at ss_cold 1133 s.
 Run E took 22.0 minutes and 143.7 CPU-minutes with the same benches. In run G the six march runs
 took 969 to 1133 s each and the leak run 866 s, together about 105 CPU-minutes. The model bench
 takes about 5 CPU-minutes over its five corners, most of it in its one transistor read of the
