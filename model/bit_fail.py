@@ -14,6 +14,7 @@ from scipy.stats import norm
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import column_spread  # noqa: E402
+import spice_output  # noqa: E402
 
 BITS = 256
 REFERENCE_VDD = 1.08
@@ -49,24 +50,7 @@ def say(message):
 
 def read_printed(log, names):
     """Figures printed as 'name = value' in a run or post log; every name must be there."""
-    log = Path(log)
-    if not log.is_file():
-        raise ModelError(f"no log {log}")
-    found = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = column_spread.LINE.match(line)
-        if match and match["name"] in names:
-            try:
-                value = float(match["value"])
-            except ValueError:
-                raise ModelError(f"{log}: unreadable {match['name']} {match['value']!r}") from None
-            if not math.isfinite(value):
-                raise ModelError(f"{log}: {match['name']} = {value} is not finite")
-            found[match["name"]] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ModelError(f"{log}: no {', '.join(missing)}")
-    return found
+    return spice_output.printed(log, names, error=ModelError)
 
 
 def read_column_log(log):

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "model"))
 import decks  # noqa: E402
 import read_check  # noqa: E402
+import spice_output  # noqa: E402
 
 # ramp times of the two capacitance runs, whose difference cancels the DC currents on RBL
 CAP_RAMPS_NS = (0.4, 1.2)
@@ -69,26 +70,14 @@ def wiring_capacitance(netlist_text, net="rbl"):
 
 
 def load_table(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"no output {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
-    if header[1:] != [name.lower() for name in names] and header[1:] != names:
-        raise ModelError(f"{path}: columns {' '.join(header[1:])}, expected {' '.join(names)}")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise ModelError(f"{path}: unreadable number ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(header) or len(data) < 3:
-        raise ModelError(f"{path}: expected {len(header)} columns and at least three rows")
-    if not np.all(np.isfinite(data)):
-        raise ModelError(f"{path}: a value is not finite")
-    table = {name: data[:, index + 1] for index, name in enumerate(names)}
-    table["scale"] = data[:, 0]
-    return table
+    """Columns of a model deck's output, which must be exactly names after the scale."""
+    table = spice_output.table(path, rows=3, error=ModelError)
+    header = [name for name in table if name != "scale"][1:]
+    if header != [name.lower() for name in names] and header != names:
+        raise ModelError(f"{path}: columns {' '.join(header)}, expected {' '.join(names)}")
+    result = {name: table[header_name] for name, header_name in zip(names, header)}
+    result["scale"] = table["scale"]
+    return result
 
 
 def crossing(times, values, level, start, rising):

@@ -8,31 +8,17 @@ from pathlib import Path
 
 import numpy as np
 
+import spice_output
+
 
 class MarginError(Exception):
     """The run left curves that can't be judged."""
 
 
 def load_curves(path, names):
-    """Named columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise MarginError(f"no curve file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise MarginError(f"{path}: no column {', '.join(missing)}")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise MarginError(f"{path}: unreadable number ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(header) or len(data) < 3:
-        raise MarginError(f"{path}: expected {len(header)} columns and at least three rows")
-    if not np.all(np.isfinite(data)):
-        raise MarginError(f"{path}: a value is not finite")
-    return [data[:, header.index(name)] for name in names]
+    """Named columns of one of the cell bench's sweeps."""
+    table = spice_output.table(path, names=names, rows=3, error=MarginError)
+    return [table[name] for name in names]
 
 
 def hold_margin(qb_forced, q_read, q_forced, qb_read):

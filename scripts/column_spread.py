@@ -7,9 +7,10 @@ import re
 import sys
 from pathlib import Path
 
+import spice_output
+
 FIGURES = ["t_read1_ns", "t_read0_ns", "t_write1_ns", "t_write0_ns", "t_sense_ns", "t_precharge_ns"]
 RUN_FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+?)_sample_(?P<sample>\d+)$")
-LINE = re.compile(r"^(?P<name>[a-z0-9_]+) = (?P<value>\S+)\s*$")
 
 
 class SpreadError(Exception):
@@ -18,22 +19,10 @@ class SpreadError(Exception):
 
 def read_figures(log):
     """Figures that a column_tb run printed as 'name = value', for the names in FIGURES."""
-    if not log.is_file():
-        raise SpreadError(f"no run log {log}")
-    found = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = LINE.match(line)
-        if match and match["name"] in FIGURES:
-            try:
-                value = float(match["value"])
-            except ValueError:
-                raise SpreadError(f"{log}: unreadable {match['name']} {match['value']!r}") from None
-            if not math.isfinite(value) or value <= 0:
-                raise SpreadError(f"{log}: {match['name']} = {value} is not a positive time")
-            found[match["name"]] = value
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise SpreadError(f"{log}: no {', '.join(missing)}")
+    found = spice_output.printed(log, FIGURES, error=SpreadError)
+    for name, value in found.items():
+        if value <= 0:
+            raise SpreadError(f"{log}: {name} = {value} is not a positive time")
     return found
 
 

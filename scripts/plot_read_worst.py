@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+import spice_output
+
 SIGNALS = ["v(rwl0)", "v(xdut.rbl)", "v(xdut.sns)", "v(q)", "v(len)"]
 LABELS = {"v(rwl0)": "RWL0", "v(xdut.rbl)": "RBL", "v(xdut.sns)": "sns", "v(q)": "Q", "v(len)": "len"}
 
@@ -54,23 +56,8 @@ def write_deck(bench, folder):
 
 
 def load_waves(path):
-    """Time and named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise WaveError(f"no wave file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
-    missing = [name for name in ["time"] + SIGNALS if name not in header]
-    if missing:
-        raise WaveError(f"{path}: no column {', '.join(missing)}")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise WaveError(f"{path}: unreadable number ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(header) or len(data) < 10:
-        raise WaveError(f"{path}: expected {len(header)} columns and at least ten rows")
-    return {name: data[:, header.index(name)] for name in ["time"] + SIGNALS}
+    """Time and the plotted columns of the worst-corner read."""
+    return spice_output.table(path, names=["time"] + SIGNALS, rows=10, error=WaveError)
 
 
 def plot(waves_path, png):

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+import spice_output
+
 BITS = 16
 ROWS = 16
 RAIL_SHARE = 0.1
@@ -30,24 +32,11 @@ class CheckError(Exception):
 
 
 def load_wave(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"no waveform file {path}")
-    with open(path) as handle:
-        names = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
-    if not names or names[0] != "time":
-        raise CheckError(f"{path}: the first line must name the columns, starting with time")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise CheckError(f"{path}: unreadable number ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(names) or len(data) < 2:
-        raise CheckError(f"{path}: expected {len(names)} columns and at least two rows")
-    if np.any(np.diff(data[:, 0]) < 0):
+    """Columns of the march or leak waveform, with time running forward."""
+    wave = spice_output.table(path, names=["time"], error=CheckError)
+    if np.any(np.diff(wave["time"]) < 0):
         raise CheckError(f"{path}: time runs backwards")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    return wave
 
 
 def load_plan(path):
