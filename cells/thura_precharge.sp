@@ -1,8 +1,9 @@
 * THURA read bitline precharge
 .subckt thura_precharge rbl pre_n slp sns vdd vss
 
-* precharge, long so that it leaks about 1.6 nA against the parked RBL in standby
-XMPRE rbl pre_n vdd vdd sg13_lv_pmos w=1.0u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* precharge, small so that little channel charge lands on RBL when pre_n rises
+* It leaks about 2.3 nA against the parked RBL in standby at ff_hot.
+XMPRE rbl pre_n vdd vdd sg13_lv_pmos w=0.6u l=0.26u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * keeper, narrow and long: a few hundred nA is plenty against fifteen leaking cells,
 * and it must not slow a discharge at sf_cold

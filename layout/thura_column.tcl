@@ -503,7 +503,7 @@ proc thura::precharge {} {
     thura::supplies $top $bottom $vssrail $vddrail {1.0 2.0 5.0 6.0} {1.0 2.0 4.3 5.0}
 
     # place devices
-    thura::put xmpre sg13_lv_pmos 1.0 0.5 b 3.345 $yp bottom
+    thura::put xmpre sg13_lv_pmos 0.6 0.26 b 3.345 $yp bottom
     thura::put xmkeep sg13_lv_pmos 0.15 2.0 a 3.855 $yp bottom
     thura::put xmpark sg13_lv_nmos 0.15 0.13 b 3.6 $yn top
     set gp [thura::y xmpre g]
