@@ -10,11 +10,11 @@ XMSN2 sm rbl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.051p ps=0.
 
 * latch input, transparent while len is high
 * Two len NMOS in series because sns is high in standby: with one, Q = 0 would leak 2 nA.
-XMIP1 ip sns vdd vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 as=0.102p ad=0.051p ps=1.28u pd=0.64u
-XMIP2 x len_n ip vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 as=0.051p ad=0.102p ps=0.64u pd=1.28u
-XMIN3 x len in2 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.068p ps=1.48u pd=0.74u
-XMIN2 in2 len in vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.068p ad=0.068p ps=0.74u pd=0.74u
-XMIN1 in sns vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.068p ad=0.136p ps=0.74u pd=1.48u
+XMIP1 ip sns vdd vdd sg13_lv_pmos w=0.45u l=0.26u ng=1 as=0.153p ad=0.0765p ps=1.58u pd=0.79u
+XMIP2 x len_n ip vdd sg13_lv_pmos w=0.45u l=0.26u ng=1 as=0.0765p ad=0.153p ps=0.79u pd=1.58u
+XMIN3 x len in2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.102p ps=1.88u pd=0.94u
+XMIN2 in2 len in vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.102p ad=0.102p ps=0.94u pd=0.94u
+XMIN1 in sns vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.102p ad=0.204p ps=0.94u pd=1.88u
 
 * latch forward inverter, sized for leakage only
 XMFP y x vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -30,6 +30,7 @@ XMKN1 kn y vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.051p ps=0.49
 
 * output driver into 10 fF
 * The PMOS carries a read of a 1 and is wider. Q = 0 falls as soon as len rises, so the NMOS is minimum.
-XMOP q x vdd vdd sg13_lv_pmos w=0.4u l=0.26u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* At 0.8 um the PMOS leaks 1.2 nA with Q low at ff_hot, the output's share of the standby budget.
+XMOP q x vdd vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMON q x vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends thura_read_sense

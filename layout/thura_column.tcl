@@ -500,7 +500,7 @@ proc thura::precharge {} {
 
     # cover the PMOS row and the VDD taps with NWell
     thura::rect nwell 0 -2.05 $pitch 0.3
-    thura::supplies $top $bottom $vssrail $vddrail {1.0 2.0 5.0 6.0} {1.0 2.0 4.3 5.0}
+    thura::supplies $top $bottom $vssrail $vddrail {5.0 6.0} {1.0 2.0 4.3 5.0}
 
     # place devices
     thura::put xmpre sg13_lv_pmos 0.6 0.26 b 3.345 $yp bottom
@@ -565,16 +565,16 @@ proc thura::read_sense {} {
     thura::via1 0.35 $vssrail2
 
     # place the sense inverter and latch input
-    thura::chain sg13_lv_nmos 0.4 {xmin3 0.13 xmin2 0.13 xmin1 0.13} 0.9 -1.55 bottom
+    thura::chain sg13_lv_nmos 0.6 {xmin3 0.13 xmin2 0.13 xmin1 0.13} 0.9 -1.55 bottom
     thura::chain sg13_lv_nmos 0.15 {xmsn1 0.13 xmsn2 0.13} 3.03 -1.55 bottom
-    thura::chain sg13_lv_pmos 0.3 {xmip1 0.26 xmip2 0.26} 0.47 -2.6 top
+    thura::chain sg13_lv_pmos 0.45 {xmip1 0.26 xmip2 0.26} 0.47 -2.6 top
     thura::put xmsp sg13_lv_pmos 1.0 0.13 a 3.345 -2.6 top
+    thura::put xmop sg13_lv_pmos 0.8 0.26 b 5.82 -2.6 top
 
     # place the latch loop and output driver
     thura::put xmkp2 sg13_lv_pmos 0.15 0.13 a 0.9 -5.64 bottom
     thura::put xmkp1 sg13_lv_pmos 0.15 0.5 a 2.0 -5.64 bottom
     thura::put xmfp sg13_lv_pmos 0.15 0.5 a 3.6 -5.64 bottom
-    thura::put xmop sg13_lv_pmos 0.4 0.26 b 5.82 -5.64 bottom
     thura::chain sg13_lv_nmos 0.15 {xmkn3 0.13 xmkn2 0.13 xmkn1 0.13} 0.9 -7.04 top
     thura::chain sg13_lv_nmos 0.15 {xmfn1 0.13 xmfn2 0.13} 3.6 -7.04 top
     thura::put xmon sg13_lv_nmos 0.15 0.13 b 5.82 -7.04 top
@@ -647,9 +647,9 @@ proc thura::read_sense {} {
 
     # tie each latch enable line to its twin in the lower half
     # Both halves carry LEN and LEN_N on Metal3 from edge to edge, so that each gate has a short drop.
-    thura::via2 5.2 $gn1
-    thura::via2 5.2 $ylen2
-    thura::vwire m2 5.2 [expr {$ylen2 - 0.15}] [expr {$gn1 + 0.15}]
+    thura::via2 2.1 $gn1
+    thura::via2 2.1 $ylen2
+    thura::vwire m2 2.1 [expr {$ylen2 - 0.15}] [expr {$gn1 + 0.15}]
     thura::via2 2.6 $ylenn
     thura::via2 2.6 $ylenn2
     thura::vwire m2 2.6 [expr {$ylenn2 - 0.15}] [expr {$ylenn + 0.15}]
@@ -666,11 +666,18 @@ proc thura::read_sense {} {
     thura::via2 0.9 $yx
     thura::hwire m3 $yx 0.75 4.8
     set xf [thura::x xmfp g]
-    set xo [thura::x xmop g]
+    set xo [thura::x xmon g]
     thura::vwire m1 $xf [expr {$gn2 - 0.1}] [expr {$gp2 + 0.1}]
     thura::hwire m1 $gn2 [thura::edge xmfn1 g x0] [thura::edge xmfn2 g x1]
-    thura::vwire m1 $xo [expr {$gn2 - 0.1}] [expr {$gp2 + 0.1}]
-    thura::hwire m1 $yx [expr {$xf - 0.1}] [expr {$xo + 0.1}]
+    thura::vwire m1 $xo [expr {$gn2 - 0.1}] [expr {$yx + 0.1}]
+    thura::hwire m1 $yx [expr {$xf - 0.1}] [expr {$xo + 0.1}] 0.21
+
+    # climb beside Q to the output PMOS gate in the upper row
+    set yo [thura::y xmop g]
+    thura::via1 5.2 $yx
+    thura::vwire m2 5.2 [expr {$yx - 0.15}] [expr {$yo + 0.15}]
+    thura::via1 5.2 $yo
+    thura::hwire m1 $yo 5.05 [thura::edge xmop g x1]
     thura::stack 4.65 $yx
 
     # join the forward inverter drains on Y to the loop gates
