@@ -17,6 +17,12 @@ ROWS = 16
 RAIL_SHARE = 0.1
 PERIOD = 5e-9
 
+# rwlen at the core's pin, after the stand-in of the control's output cell
+RWLEN = "v(rwlen_c)"
+# len at the control's pin and at the columns, behind its line driver
+LEN_PIN = "v(len_c)"
+LEN = "v(xcore.len)"
+
 # values that the benches store in each word: checkerboard, inverse, address in data, zeros, ones
 PATTERNS = {
     "checkerboard": [0x5555 if word % 2 == 0 else 0xAAAA for word in range(ROWS)],
@@ -93,9 +99,9 @@ def value_at(wave, name, time):
 
 
 def read_happened(wave, read):
-    """True when rwlen rose during the read's own cycle."""
+    """True when rwlen rose at the core's pin during the read's own cycle."""
     supply = value_at(wave, "v(vdd)", read["sample"])
-    return first_crossing(wave["time"], column(wave, "v(rwlen_b)"), supply / 2, read["edge"] - 0.2e-9, read["sample"]) is not None
+    return first_crossing(wave["time"], column(wave, RWLEN), supply / 2, read["edge"] - 0.2e-9, read["sample"]) is not None
 
 
 def correct_bits(wave, plan):
@@ -131,9 +137,14 @@ def first_crossing(times, values, level, start, stop):
 
 
 def access_time(wave, plan):
-    """Slowest read that changes Q: rwlen bridge edge at 50% to Q at 50%, in seconds."""
+    """Slowest read that changes Q: rwlen at the core's pin at 50% to Q at 50%, in seconds."""
+    return slowest_read(wave, plan)["delay"]
+
+
+def slowest_read(wave, plan):
+    """The read and bit whose Q changes last after rwlen, with the delay and the time step there."""
     times = wave["time"]
-    rwlen = column(wave, "v(rwlen_b)")
+    rwlen = column(wave, RWLEN)
     worst = None
     for read in plan:
         supply = value_at(wave, "v(vdd)", read["sample"])
@@ -150,10 +161,91 @@ def access_time(wave, plan):
             if arrival is None:
                 continue
             delay = arrival - start
-            worst = delay if worst is None or delay > worst else worst
+            if worst is None or delay > worst["delay"]:
+                index = int(np.searchsorted(times, arrival))
+                worst = {"read": read, "bit": bit, "start": start, "arrival": arrival, "delay": delay,
+                         "step": times[min(index, len(times) - 1)] - times[max(index - 1, 0)]}
     if worst is None:
         raise CheckError("no read changed Q, so there is no access time")
     return worst
+
+
+def last_crossing(times, values, level, start, stop, falling):
+    """Time of the last crossing of level in one direction in [start, stop], or None."""
+    inside = np.nonzero((times >= start) & (times <= stop))[0]
+    if len(inside) < 2:
+        return None
+    lo, hi = max(inside[0] - 1, 0), inside[-1]
+    above = values[lo:hi + 1] > level
+    moves = np.nonzero(above[:-1] & ~above[1:] if falling else ~above[:-1] & above[1:])[0]
+    for change in moves[::-1]:
+        index = lo + change
+        t0, t1, v0, v1 = times[index], times[index + 1], values[index], values[index + 1]
+        crossing = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if start <= crossing <= stop:
+            return crossing
+    return None
+
+
+def latch_column(bit):
+    return f"v(xcore.xarray.xcol{bit}.xsense_x)"
+
+
+def sense_column(bit):
+    return f"v(xcore.xarray.xcol{bit}.sns)"
+
+
+def latch_margin(wave, plan):
+    """Tightest read of a 1: the latch node's last fall through half supply before len falls.
+
+    Returns the margin in seconds and the stages of that read: rwlen to its read wordline, the
+    wordline to the sense output, the sense output to the latch decision, the decision to Q, each
+    at half supply.
+    """
+    times = wave["time"]
+    rwlen, enable = column(wave, RWLEN), column(wave, LEN)
+    for name in [f"v(xcore.rwl{row})" for row in range(ROWS)] + [
+            probe(bit) for bit in range(BITS) for probe in (sense_column, latch_column)]:
+        column(wave, name)
+    tightest = None
+    for read in plan:
+        supply = value_at(wave, "v(vdd)", read["sample"])
+        half = supply / 2
+        start = first_crossing(times, rwlen, half, read["edge"] - 0.2e-9, read["sample"])
+        if start is None:
+            raise CheckError(f"rwlen never rises in the read of cycle {read['cycle']}")
+        close = last_crossing(times, enable, half, start, read["sample"], falling=True)
+        opened = last_crossing(times, column(wave, LEN_PIN), half, start, read["sample"], falling=True)
+        if close is None or opened is None:
+            raise CheckError(f"len never falls in the read of cycle {read['cycle']}")
+        for bit in range(BITS):
+            if not (read["expected"] >> bit) & 1:
+                continue
+            decision = last_crossing(times, column(wave, latch_column(bit)), half, start, close, falling=True)
+            if decision is None:
+                if value_at(wave, latch_column(bit), close) > half:
+                    raise CheckError(f"the latch of bit {bit} never decides in the read of cycle {read['cycle']}")
+                continue
+            margin = close - decision
+            if tightest is None or margin < tightest["margin"]:
+                tightest = {"margin": margin, "read": read, "bit": bit, "start": start, "decision": decision,
+                            "close": close, "half": half, "len_driver": close - opened}
+    if tightest is None:
+        raise CheckError("no read of a 1 moved a latch node, so there is no latch margin")
+    return tightest | {"stages": read_stages(wave, tightest)}
+
+
+def read_stages(wave, read):
+    """Stage times of one read of a 1 at half supply, in seconds, in the order of the read."""
+    times, half = wave["time"], read["half"]
+    row, bit, start = read["read"]["word"], read["bit"], read["start"]
+    wordline = first_crossing(times, column(wave, f"v(xcore.rwl{row})"), half, start, read["close"])
+    sense = first_crossing(times, column(wave, sense_column(bit)), half, start, read["close"])
+    arrival = first_crossing(times, column(wave, f"v(q{bit})"), half, read["decision"], read["read"]["sample"])
+    if None in (wordline, sense, arrival):
+        raise CheckError(f"bit {bit} of the read of cycle {read['read']['cycle']} misses a stage")
+    return {"rwl": wordline - start, "trip": sense - wordline, "decide": read["decision"] - sense,
+            "q": arrival - read["decision"]}
 
 
 # Liberty of the kit's standard cells at each supply that has one
@@ -191,6 +283,44 @@ def sta_delay_ns(supply, folder="build/control", simulated=None):
     raise CheckError(f"{path}: no line {figure}")
 
 
+ROUTED_DELAYS = Path("build/control_flow/routed_delays.txt")
+
+
+def sta_len_fall_ns(supply, path=ROUTED_DELAYS):
+    """OpenSTA's delay from the falling clock edge to len falling on the routed control, in ns, at
+    the Liberty of the supply, or None where the kit has no Liberty."""
+    library = next((name for volts, name in LIBERTY_BY_SUPPLY.items() if abs(supply - volts) < 1e-6), None)
+    if library is None:
+        return None
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no routed delays {path}")
+    figure = f"len_fall_{library}_max_ns"
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition("=")
+        if name.strip() == figure:
+            try:
+                delay = float(value)
+            except ValueError:
+                raise CheckError(f"{path}: unreadable delay {value.strip()!r}") from None
+            if not math.isfinite(delay) or delay <= 0:
+                raise CheckError(f"{path}: delay {delay} is not a positive time")
+            return delay
+    raise CheckError(f"{path}: no line {figure}")
+
+
+def latch_margin_ns(tightest, control, len_fall):
+    """Time from the latch decision to len falling at the columns, with the control's own delays.
+
+    The bench's rwlen and len edges come from its bridges, so the read from rwlen to the decision
+    and len's line driver are taken from the run, and the control's clock to rwlen and falling
+    clock to len from OpenSTA, as the access takes them.
+    """
+    decided = control + (tightest["decision"] - tightest["start"]) * 1e9
+    closed = PERIOD / 2 * 1e9 + len_fall + tightest["len_driver"] * 1e9
+    return closed - decided
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("plan")
@@ -198,7 +328,10 @@ def main(argv=None):
     parser.add_argument("--errors-name", default="errors")
     parser.add_argument("--bits", type=int, required=True, help="bits that the run must read correctly")
     parser.add_argument("--access", action="store_true", help="also print t_access_ns with the STA delay")
+    parser.add_argument("--latch", action="store_true", help="also print the latch margin and the read's stages")
     args = parser.parse_args(argv)
+    if args.latch and not args.access:
+        parser.error("--latch needs --access, whose control delay it takes")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         plan = load_plan(args.plan)
@@ -215,11 +348,26 @@ def main(argv=None):
                 supply = math.nan
             if not math.isfinite(supply) or supply <= 0:
                 raise CheckError(f"SIGNOFF_VDD {os.environ.get('SIGNOFF_VDD')!r} is not a supply")
-            transistors = access_time(wave, plan) * 1e9
+            slowest = slowest_read(wave, plan)
+            transistors = slowest["delay"] * 1e9
             control = sta_delay_ns(supply, simulated=folder / "control_path.txt")
+            print(f"read_check: slowest Q is bit {slowest['bit']} in the read of cycle {slowest['read']['cycle']}, "
+                  f"time step there {slowest['step'] * 1e12:.1f} ps")
             print(f"t_read_path_ns = {transistors:.4f}")
             print(f"t_control_ns = {control:.4f}")
             print(f"t_access_ns = {transistors + control:.4f}")
+        if args.latch:
+            tightest = latch_margin(wave, plan)
+            print(f"read_check: tightest latch is bit {tightest['bit']} in the read of cycle {tightest['read']['cycle']}, "
+                  f"{tightest['margin'] * 1e9:.4f} ns before len falls in the bench")
+            print(f"t_decide_path_ns = {(tightest['decision'] - tightest['start']) * 1e9:.4f}")
+            for name, value in tightest["stages"].items():
+                print(f"t_stage_{name}_ns = {value * 1e9:.4f}")
+            len_fall = sta_len_fall_ns(supply)
+            if len_fall is None:
+                print(f"read_check: no Liberty at {supply} V, so no latch margin with the control's delays")
+            else:
+                print(f"latch_margin_ns = {latch_margin_ns(tightest, control, len_fall):.4f}")
     except CheckError as error:
         print(f"read_check: {error}", file=sys.stderr)
         return 1

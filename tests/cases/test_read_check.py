@@ -23,13 +23,13 @@ def wave_file(tmp_path, reads, delays, stale=(), skip_rwlen=()):
     """Write a wrdata file for reads of (edge, previous, value) with Q arriving delays[bit] after rwlen."""
     end = reads[-1][0] + 5e-9
     times = np.arange(0, end + STEP, STEP)
-    columns = {"v(vdd)": np.full_like(times, VDD), "v(rwlen_b)": np.zeros_like(times)}
+    columns = {"v(vdd)": np.full_like(times, VDD), "v(rwlen_c)": np.zeros_like(times)}
     for bit in range(16):
         columns[f"v(q{bit})"] = np.full_like(times, VDD * ((reads[0][1] >> bit) & 1))
     for index, (edge, previous, value) in enumerate(reads):
         rise = edge + 0.1e-9
         if index not in skip_rwlen:
-            columns["v(rwlen_b)"] += ramp(times, rise, 0, VDD, 20e-12) - ramp(times, edge + 2.5e-9, 0, VDD, 20e-12)
+            columns["v(rwlen_c)"] += ramp(times, rise, 0, VDD, 20e-12) - ramp(times, edge + 2.5e-9, 0, VDD, 20e-12)
         for bit in range(16):
             old, new = VDD * ((previous >> bit) & 1), VDD * ((value >> bit) & 1)
             if (index, bit) in stale:
@@ -278,3 +278,134 @@ def test_access_without_a_readable_supply_fails(tmp_path, monkeypatch, capsys, s
     captured = capsys.readouterr()
     assert "t_access_ns" not in captured.out
     assert "SIGNOFF_VDD" in captured.err
+
+
+def latch_wave(tmp_path, stages, slow_bit=None, slow_by=0.0, undecided=None):
+    """One read of 0x3333 (the address pattern's word 3) after a read of 0x0000: rwlen, the row's RWL, each bit's sense output,
+    latch node and Q moving at the given stage delays after the read's rwlen edge, len falling
+    2.7 ns after the clock edge at the pin and 2.9 ns after it at the columns."""
+    edge, value, row = 10e-9, 0x3333, 3
+    times = np.arange(0, edge + 5e-9 + STEP, STEP)
+    rise = edge + 0.1e-9
+    columns = {"v(vdd)": np.full_like(times, VDD), "v(rwlen_c)": ramp(times, rise - 10e-12, 0, VDD, 20e-12)}
+    columns["v(len_c)"] = ramp(times, rise - 10e-12, 0, VDD, 20e-12) - ramp(times, edge + 2.7e-9 - 10e-12, 0, VDD, 20e-12)
+    columns["v(xcore.len)"] = ramp(times, rise - 10e-12, 0, VDD, 20e-12) - ramp(times, edge + 2.9e-9 - 10e-12, 0, VDD, 20e-12)
+    for word in range(16):
+        moves = word == row
+        columns[f"v(xcore.rwl{word})"] = ramp(times, rise + stages["rwl"] - 25e-12, 0, VDD) if moves else np.zeros_like(times)
+    for bit in range(16):
+        one = (value >> bit) & 1
+        extra = slow_by if bit == slow_bit else 0.0
+        trip = rise + stages["rwl"] + stages["trip"] + extra
+        decision = trip + stages["decide"]
+        arrival = decision + stages["q"]
+        columns[f"v(xcore.xarray.xcol{bit}.sns)"] = ramp(times, trip - 25e-12, 0, VDD) if one else np.zeros_like(times)
+        # the latch node rises as len opens the latch, then falls for a 1
+        latch = ramp(times, rise, 0.2, VDD, 100e-12)
+        if one and bit != undecided:
+            latch = latch - ramp(times, decision - 25e-12, 0, VDD - 0.2 + 0.0, 50e-12) * (times >= decision - 25e-12)
+        columns[f"v(xcore.xarray.xcol{bit}.xsense_x)"] = latch
+        columns[f"v(q{bit})"] = ramp(times, arrival - 25e-12, 0, VDD) if one and bit != undecided else np.zeros_like(times)
+    path = tmp_path / "latch.txt"
+    data = np.column_stack([times] + list(columns.values()))
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time"] + list(columns)) + "\n")
+        for line in data:
+            handle.write(" ".join(f"{number:.6e}" for number in line) + "\n")
+    plan = [{"cycle": 5, "word": row, "expected": value, "edge": edge, "sample": edge + 5e-9 - 50e-12}]
+    return read_check.load_wave(path), plan
+
+
+STAGES = {"rwl": 0.45e-9, "trip": 0.6e-9, "decide": 0.25e-9, "q": 0.3e-9}
+
+
+def test_latch_margin_known_answer(tmp_path):
+    wave, plan = latch_wave(tmp_path, STAGES)
+    tightest = read_check.latch_margin(wave, plan)
+    # len falls 2.9 ns after the edge; the decision is 0.1 + 0.45 + 0.6 + 0.25 = 1.4 ns after it
+    assert tightest["margin"] == pytest.approx(1.5e-9, abs=15e-12)
+    for name, value in STAGES.items():
+        assert tightest["stages"][name] == pytest.approx(value, abs=15e-12), name
+
+
+def test_latch_margin_takes_the_slowest_bit(tmp_path):
+    wave, plan = latch_wave(tmp_path, STAGES, slow_bit=13, slow_by=0.7e-9)
+    tightest = read_check.latch_margin(wave, plan)
+    assert tightest["bit"] == 13
+    assert tightest["margin"] == pytest.approx(0.8e-9, abs=15e-12)
+    assert tightest["stages"]["trip"] == pytest.approx(1.3e-9, abs=15e-12)
+
+
+def test_latch_that_never_decides_fails(tmp_path):
+    wave, plan = latch_wave(tmp_path, STAGES, undecided=1)
+    with pytest.raises(read_check.CheckError):
+        read_check.latch_margin(wave, plan)
+
+
+def test_latch_margin_without_its_columns_fails(tmp_path):
+    wave, plan = latch_wave(tmp_path, STAGES)
+    del wave["v(xcore.len)"]
+    with pytest.raises(read_check.CheckError):
+        read_check.latch_margin(wave, plan)
+    wave, plan = latch_wave(tmp_path, STAGES)
+    del wave["v(xcore.xarray.xcol3.sns)"]
+    with pytest.raises(read_check.CheckError):
+        read_check.latch_margin(wave, plan)
+
+
+def test_slowest_read_reports_its_time_step(tmp_path):
+    wave = read_check.load_wave(wave_file(tmp_path, READS, [0.5e-9] * 16))
+    assert read_check.slowest_read(wave, plan_rows(READS))["step"] == pytest.approx(STEP, rel=1e-3)
+
+
+def test_latch_margin_takes_the_control_delays(tmp_path):
+    wave, plan = latch_wave(tmp_path, STAGES)
+    tightest = read_check.latch_margin(wave, plan)
+    assert tightest["len_driver"] == pytest.approx(0.2e-9, abs=5e-12)
+    # decided 0.5 + 1.3 ns after the edge, closed 2.5 + 0.4 + 0.2 ns after it
+    assert read_check.latch_margin_ns(tightest, 0.5, 0.4) == pytest.approx(1.3, abs=0.015)
+    # a later rwlen from the control eats into the margin, a later len adds to it
+    assert read_check.latch_margin_ns(tightest, 0.7, 0.4) == pytest.approx(1.1, abs=0.015)
+    assert read_check.latch_margin_ns(tightest, 0.5, 0.6) == pytest.approx(1.5, abs=0.015)
+
+
+def test_sta_len_fall_by_supply(tmp_path):
+    path = tmp_path / "routed_delays.txt"
+    path.write_text("len_rise_slow_max_ns = 0.61\nlen_fall_slow_max_ns = 0.399\nlen_fall_typ_max_ns = 0.273\n")
+    assert read_check.sta_len_fall_ns(1.08, path) == pytest.approx(0.399)
+    assert read_check.sta_len_fall_ns(1.32, path) == pytest.approx(0.273)
+    assert read_check.sta_len_fall_ns(0.96, path) is None
+
+
+@pytest.mark.parametrize("text", [None, "len_fall_slow_max_ns = slow\n", "len_fall_slow_max_ns = -0.4\n",
+                                  "len_rise_slow_max_ns = 0.61\n"])
+def test_sta_len_fall_missing_or_garbled_fails(tmp_path, text):
+    path = tmp_path / "routed_delays.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(read_check.CheckError):
+        read_check.sta_len_fall_ns(1.08, path)
+
+
+def test_latch_option_needs_the_access(tmp_path, monkeypatch):
+    with pytest.raises(SystemExit):
+        read_check.main(access_run(tmp_path, monkeypatch, "1.08")[:-1] + ["--latch"])
+
+
+def test_main_prints_the_latch_margin_and_stages(tmp_path, monkeypatch, capsys):
+    wave, plan = latch_wave(tmp_path, STAGES)
+    plan_path = write_plan(tmp_path, plan)
+    (tmp_path / "control_path.txt").write_text("t_control_sim_ns = 0.47\n")
+    (tmp_path / "build" / "control").mkdir(parents=True)
+    (tmp_path / "build" / "control" / "sta_slow.txt").write_text("clk_to_rwlen_ns = 0.5\n")
+    (tmp_path / "build" / "control_flow").mkdir(parents=True)
+    (tmp_path / "build" / "control_flow" / "routed_delays.txt").write_text("len_fall_slow_max_ns = 0.4\n")
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    assert read_check.main([str(plan_path), "latch.txt", "--bits", "16", "--access", "--latch"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["errors"]) == 0
+    assert float(figures["t_read_path_ns"]) == pytest.approx(1.6, abs=0.015)
+    assert float(figures["latch_margin_ns"]) == pytest.approx(1.3, abs=0.015)
+    assert float(figures["t_stage_trip_ns"]) == pytest.approx(0.6, abs=0.015)
