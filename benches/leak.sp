@@ -460,7 +460,7 @@ XMN4 bot vss vss vss sg13_lv_nmos w=0.74u l=0.15u ng=1 as=0.2516p ad=0.2516p ps=
 * conductance is tiny at the start of the ramp, and took seconds on each iteration.
 * reltol 2e-3 with the 50 ps bridge ramps took 14% fewer time points than 1e-3 and 10 ps.
 .option method=gear reltol=2e-3 klu
-.save v(vdd) i(vvdd) v(vddl) i(vvddl) v(rwlen_b) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.save v(vdd) i(vvdd) v(vddl) i(vvddl) v(rwlen_c) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .tran 1n 9515.000n 0 10n
 
 .control
@@ -518,5 +518,5 @@ let leak_drift_pct = 100 * (i_checkerboard - ib_checkerboard) / i_checkerboard
 echo "leak_drift_pct = $&leak_drift_pct"
 
 * outputs for the read check after each wake
-wrdata leak_wave.txt v(vdd) v(rwlen_b) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+wrdata leak_wave.txt v(vdd) v(rwlen_c) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc

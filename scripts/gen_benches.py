@@ -14,6 +14,13 @@ ROWS = 16
 BITS = 16
 RAMP_NS = 5.0       # ns, supply ramp at power-up
 RAMP_POINT_NS = 0.2 # ns, breakpoint spacing along the ramp
+# Each read gets one breakpoint about 60 ps before Q of its slowest read crosses half supply at
+# the slowest corner of the run's supply. ngspice restarts there at a tenth of its step and
+# doubles it, so the crossing falls in a step of 60 to 120 ps, where a 0.25 ns step made the
+# read up to 50 ps late by linear interpolation. More breakpoints cost about four time points
+# each, and the ss_cold march is close to its 20 minutes.
+# breakpoint after the rising edge in ns, by supply: 0.96, 1.08, 1.2 and 1.32 V
+READ_BREAKPOINT_NS = {"low": 2.75, "slow": 1.9, "typ": 1.15, "fast": 0.85}
 # The standby current was flat from 2.1 us on, so the window starts 0.4 us later, which
 # leaves room for the line drivers' own switched rails to settle more slowly.
 STANDBY_NS = 3000.0  # ns with the clock stopped
@@ -140,6 +147,22 @@ def supply_pwl():
     return "pwl(" + " ".join(words) + ")"
 
 
+def read_breakpoint():
+    """Time of the read's breakpoint after its rising edge, chosen by the supply."""
+    start = {name: value * 1e-9 for name, value in READ_BREAKPOINT_NS.items()}
+    return (f"{{vdd < 1.0 ? {start['low']:.4g} : (vdd < 1.15 ? {start['slow']:.4g} : "
+            f"(vdd < 1.26 ? {start['typ']:.4g} : {start['fast']:.4g}))}}")
+
+
+def read_steps_pwl(cycles, edges):
+    """A level source whose corners are breakpoints where Q moves in every read."""
+    words = ["0 0"]
+    for index, cycle in enumerate(cycles):
+        if cycle["re"] and not cycle["we"] and cycle["rst_n"] and cycle["men"]:
+            words.append(f"{{{edges[index] * 1e-9:.4e}+qbreak}} 0")
+    return "pwl(" + " ".join(words) + ")"
+
+
 def clock_pwl(edges):
     words = ["0 0"]
     for edge in edges:
@@ -235,7 +258,16 @@ def delay_models(delays):
     return lines
 
 
-def deck(title, cycles, tail, with_control_path=False, shunt=False, delays=None):
+def latch_probes():
+    """Nodes that the read check times each read by: len at the pin and at the columns, every read
+    wordline, and the sense output and latch node of every column (extracted names)."""
+    probes = ["v(len_c)", "v(xcore.len)"] + [f"v(xcore.rwl{row})" for row in range(ROWS)]
+    probes += [f"v(xcore.xarray.xcol{bit}.sns)" for bit in range(BITS)]
+    probes += [f"v(xcore.xarray.xcol{bit}.xsense_x)" for bit in range(BITS)]
+    return probes
+
+
+def deck(title, cycles, tail, with_control_path=False, shunt=False, delays=None, read_probes=False):
     edges, stops, end = timeline(cycles)
     lines = [title, "* Written by scripts/gen_benches.py. Edit the script, not this file.", ""]
     lines += [
@@ -303,7 +335,15 @@ def deck(title, cycles, tail, with_control_path=False, shunt=False, delays=None)
     ]
     lines += [f"XCq{bit} q{bit} 0 cparasitic c=10f" for bit in range(BITS)]
     lines += [""]
-    saved = "v(vdd) i(vvdd) v(vddl) i(vvddl) v(rwlen_b) " + " ".join(f"v(q{bit})" for bit in range(BITS))
+    saved = "v(vdd) i(vvdd) v(vddl) i(vvddl) v(rwlen_c) " + " ".join(f"v(q{bit})" for bit in range(BITS))
+    if read_probes:
+        lines += [
+            "* a breakpoint in every read just before Q crosses half supply",
+            f".param qbreak={read_breakpoint()}",
+            wrap(f"Vread_steps read_steps 0 {read_steps_pwl(cycles, edges)}"),
+            "",
+        ]
+        saved += " " + " ".join(latch_probes())
     if with_control_path:
         lines += control_path()
         saved += " v(clk_src) v(rwlen_rep) v(vdd_rep)"
@@ -407,7 +447,8 @@ def march_tail(cycles):
             "echo \"t_control_sim_ns = $&t_control_sim_ns\" > control_path.txt",
             "",
             "* outputs for the read check",
-            "wrdata march_wave.txt v(vdd) v(rwlen_b) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
+            wrap("wrdata march_wave.txt v(vdd) v(rwlen_c) " + " ".join(f"v(q{bit})" for bit in range(BITS))
+                 + " " + " ".join(latch_probes())),
             ".endc",
         ]
     return tail
@@ -437,7 +478,7 @@ def leak_tail(edges, stops):
         ]
     lines += [
         "* outputs for the read check after each wake",
-        "wrdata leak_wave.txt v(vdd) v(rwlen_b) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
+        "wrdata leak_wave.txt v(vdd) v(rwlen_c) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
         ".endc",
     ]
     return lines
@@ -459,13 +500,15 @@ def main():
         target = Path(sys.argv[2])
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(deck("THURA march testbench with the routed control's delays", cycles,
-                               march_tail(cycles), with_control_path=True, shunt=True, delays=routed_delays()))
+                               march_tail(cycles), with_control_path=True, shunt=True, delays=routed_delays(),
+                               read_probes=True))
         print(f"gen_benches: {target}, the march with routed control delays")
         return
     folder = Path("benches")
     cycles = march_cycles()
     edges, _, _ = timeline(cycles)
-    (folder / "march.sp").write_text(deck("THURA march testbench", cycles, march_tail(cycles), with_control_path=True, shunt=True))
+    (folder / "march.sp").write_text(deck("THURA march testbench", cycles, march_tail(cycles), with_control_path=True, shunt=True,
+                                          read_probes=True))
     write_plan(folder / "march_plan.csv", plan(cycles, edges))
     print(f"gen_benches: march, {len(cycles)} cycles, {len(plan(cycles, edges))} reads")
 
