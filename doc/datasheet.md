@@ -197,7 +197,7 @@ the read wordline is still rising past its half-way point while the read current
 about 50 mV above the supply from the precharge turning off, and the read wordline sags by 60 to
 85 mV while sixteen bitlines fall under it. The keeper hold ratio is the keeper's current against
 fifteen leaking read ports and the selected cell's off port; it is lowest at ff_hot, where the
-keeper still carries 87 times the leakage. A keeper drawn as the precharge PMOS (1.0/0.5 um, one
+keeper still carries 87 times the leakage. A keeper drawn 1.0/0.5 um (one
 of the planted faults) carries 24.5 uA at sf_cold against the read port's 36.3 uA, and the model
 then predicts 2.905 ns, while Q never rises in the transistor read. The model averages the
 currents over the drop, so it cannot show a read that stalls before the trip, and it
