@@ -14,13 +14,13 @@ ROWS = 16
 BITS = 16
 RAMP_NS = 5.0       # ns, supply ramp at power-up
 RAMP_POINT_NS = 0.2 # ns, breakpoint spacing along the ramp
-# Each read gets one breakpoint about 60 ps before Q of its slowest read crosses half supply at
-# the slowest corner of the run's supply. ngspice restarts there at a tenth of its step and
-# doubles it, so the crossing falls in a step of 60 to 120 ps, where a 0.25 ns step made the
-# read up to 50 ps late by linear interpolation. More breakpoints cost about four time points
-# each, and the ss_cold march is close to its 20 minutes.
+# Each read gets one breakpoint just ahead of the Q crossings of the slowest corner at the run's
+# supply (1.97 to 2.06 ns after the edge at ss_cold and 1.08 V). ngspice restarts there at a tenth
+# of its step and doubles it, so the crossing falls in a step of about 30 to 130 ps, where a
+# 0.25 ns step made the read up to 50 ps late by linear interpolation. Each breakpoint costs
+# about four time points, and the ss_cold march is close to its 20 minutes.
 # breakpoint after the rising edge in ns, by supply: 0.96, 1.08, 1.2 and 1.32 V
-READ_BREAKPOINT_NS = {"low": 2.75, "slow": 1.9, "typ": 1.15, "fast": 0.85}
+READ_BREAKPOINT_NS = {"low": 2.75, "slow": 1.95, "typ": 1.15, "fast": 0.85}
 # The standby current was flat from 2.1 us on, so the window starts 0.4 us later, which
 # leaves room for the line drivers' own switched rails to settle more slowly.
 STANDBY_NS = 3000.0  # ns with the clock stopped

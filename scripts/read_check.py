@@ -310,15 +310,15 @@ def sta_len_fall_ns(supply, path=ROUTED_DELAYS):
 
 
 def latch_margin_ns(tightest, control, len_fall):
-    """Time from the latch decision to len falling at the columns, with the control's own delays.
+    """Time from the latch decision to len falling at the control's pin, with the control's delays.
 
-    The bench's rwlen and len edges come from its bridges, so the read from rwlen to the decision
-    and len's line driver are taken from the run, and the control's clock to rwlen and falling
-    clock to len from OpenSTA, as the access takes them.
+    The bench's rwlen edge comes from its bridge, so the read from rwlen to the decision is taken
+    from the run and the control's clock to rwlen from OpenSTA, as the access takes them. len is
+    taken at the control's pin, as the read-window budget counts it; the latch itself closes later
+    by len's line driver, which is printed apart.
     """
     decided = control + (tightest["decision"] - tightest["start"]) * 1e9
-    closed = PERIOD / 2 * 1e9 + len_fall + tightest["len_driver"] * 1e9
-    return closed - decided
+    return PERIOD / 2 * 1e9 + len_fall - decided
 
 
 def main(argv=None):
@@ -363,6 +363,7 @@ def main(argv=None):
             print(f"t_decide_path_ns = {(tightest['decision'] - tightest['start']) * 1e9:.4f}")
             for name, value in tightest["stages"].items():
                 print(f"t_stage_{name}_ns = {value * 1e9:.4f}")
+            print(f"t_len_driver_ns = {tightest['len_driver'] * 1e9:.4f}")
             len_fall = sta_len_fall_ns(supply)
             if len_fall is None:
                 print(f"read_check: no Liberty at {supply} V, so no latch margin with the control's delays")

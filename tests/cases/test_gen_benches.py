@@ -39,7 +39,7 @@ def window_start(text, supply):
 
 def test_breakpoint_follows_the_supply():
     text = gen_benches.read_breakpoint()
-    starts = {1.32: 0.85e-9, 1.2: 1.15e-9, 1.08: 1.9e-9, 0.96: 2.75e-9}
+    starts = {1.32: 0.85e-9, 1.2: 1.15e-9, 1.08: 1.95e-9, 0.96: 2.75e-9}
     for supply, start in starts.items():
         assert window_start(text, supply) == pytest.approx(start), supply
 

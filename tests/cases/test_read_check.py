@@ -362,11 +362,11 @@ def test_latch_margin_takes_the_control_delays(tmp_path):
     wave, plan = latch_wave(tmp_path, STAGES)
     tightest = read_check.latch_margin(wave, plan)
     assert tightest["len_driver"] == pytest.approx(0.2e-9, abs=5e-12)
-    # decided 0.5 + 1.3 ns after the edge, closed 2.5 + 0.4 + 0.2 ns after it
-    assert read_check.latch_margin_ns(tightest, 0.5, 0.4) == pytest.approx(1.3, abs=0.015)
+    # decided 0.5 + 1.3 ns after the edge, len down at the control's pin 2.5 + 0.4 ns after it
+    assert read_check.latch_margin_ns(tightest, 0.5, 0.4) == pytest.approx(1.1, abs=0.015)
     # a later rwlen from the control eats into the margin, a later len adds to it
-    assert read_check.latch_margin_ns(tightest, 0.7, 0.4) == pytest.approx(1.1, abs=0.015)
-    assert read_check.latch_margin_ns(tightest, 0.5, 0.6) == pytest.approx(1.5, abs=0.015)
+    assert read_check.latch_margin_ns(tightest, 0.7, 0.4) == pytest.approx(0.9, abs=0.015)
+    assert read_check.latch_margin_ns(tightest, 0.5, 0.6) == pytest.approx(1.3, abs=0.015)
 
 
 def test_sta_len_fall_by_supply(tmp_path):
@@ -407,5 +407,6 @@ def test_main_prints_the_latch_margin_and_stages(tmp_path, monkeypatch, capsys):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(figures["errors"]) == 0
     assert float(figures["t_read_path_ns"]) == pytest.approx(1.6, abs=0.015)
-    assert float(figures["latch_margin_ns"]) == pytest.approx(1.3, abs=0.015)
+    assert float(figures["latch_margin_ns"]) == pytest.approx(1.1, abs=0.015)
+    assert float(figures["t_len_driver_ns"]) == pytest.approx(0.2, abs=0.015)
     assert float(figures["t_stage_trip_ns"]) == pytest.approx(0.6, abs=0.015)
