@@ -2,7 +2,7 @@
 .subckt thura_precharge rbl pre_n slp sns vdd vss
 
 * precharge, small so that little channel charge lands on RBL when pre_n rises
-* It leaks about 2.3 nA against the parked RBL in standby at ff_hot.
+* It leaks about 1.0 nA against the parked RBL in standby at ff_hot.
 XMPRE rbl pre_n vdd vdd sg13_lv_pmos w=0.6u l=0.26u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * keeper, narrow and long: a few hundred nA is plenty against fifteen leaking cells,
