@@ -13,6 +13,8 @@ EDGE_NS = 0.5
 WINDOW_NS = 3.0
 MAX_STEP_PS = 25
 RAMP_NS = 0.05
+# top of the RBL sweeps against the supply, above the precharge release's overshoot
+SWEEP_TOP = 1.2
 # source impedance of every driven input, as a small gate's output
 SOURCE_OHMS = 200
 Q_LOAD = "10f"
@@ -123,7 +125,10 @@ def forced_cell(name, rbl, rwl, value, vdd):
 
 
 def blocks_deck(header, netlist, vdd, points=400):
-    """Read ports, keeper and sense inverter on one swept RBL, and the precharged level."""
+    """Read ports, keeper and sense inverter on one swept RBL, and the precharged level.
+
+    RBL is swept past the supply by the precharge release's overshoot.
+    """
     lines = head("* THURA model blocks: read ports, keeper, sense trip, precharge level", header, netlist)
     lines += [
         f"Vvdd vdd 0 {vdd}",
@@ -157,16 +162,46 @@ def blocks_deck(header, netlist, vdd, points=400):
     ]
     for row in range(ROWS):
         lines += forced_cell(f"hold{row}", "npre", "0", 1, vdd)
-    lines += ["", f".dc Vrbl 0 {vdd} {vdd / points:.6g}", ""]
+    lines += ["", f".dc Vrbl 0 {vdd * SWEEP_TOP:.6g} {vdd / points:.6g}", ""]
     lines += control_tail(["run"], "blocks.txt",
                           ["i(vmsel)", "i(vmleak)", "i(vmoff)", "i(vmkeep)", "v(sns)", "v(npre)"])
     return "\n".join(lines) + "\n"
 
 
-def column_ties(instance, subckt_name, rbl_free=True):
-    """One column with its controls held at the levels of a read, every RWL low, Q loaded."""
+def ports_deck(header, netlist, vdd, rbl_points=400, rwl_points=24):
+    """Selected read port on a swept RBL, for each level of its RWL."""
+    lines = head("* THURA model: read port against RBL and RWL", header, netlist)
+    lines += [
+        f"Vvdd vdd 0 {vdd}",
+        "Vrwl rwl 0 0",
+        "Vrbl nrbl 0 0",
+        "Vmsel nrbl nsel 0",
+        *forced_cell("sel", "nsel", "rwl", 1, vdd),
+        "",
+        "* RBL inside, RWL outside",
+        f".dc Vrbl 0 {vdd * SWEEP_TOP:.6g} {vdd / rbl_points:.6g} Vrwl 0 {vdd:.6g} {vdd / rwl_points:.6g}",
+        "",
+    ]
+    lines += control_tail(["run"], "ports.txt", ["i(vmsel)"])
+    return "\n".join(lines) + "\n"
+
+
+def pwl(name, plus, minus, times, values):
+    """A PWL source on continuation lines, times in seconds."""
+    pairs = [f"{time:.6e} {value:.6f}" for time, value in zip(times, values)]
+    lines = [f"{name} {plus} {minus} pwl("]
+    lines += ["+ " + " ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
+    return lines + ["+ )"]
+
+
+def column_ties(instance, subckt_name, rbl_free=True, driven=()):
+    """One column with its controls held at the levels of a read, every RWL low, Q loaded.
+
+    A port named in driven is left on its own node, for a source of the bench.
+    """
     ports = {name: "0" for name in COLUMN_PORTS}
     ports.update({"pre_n": "vdd", "wen_n": "vdd", "len": "vdd", "vdd": "vdd", "q": "q"})
+    ports.update({name: name for name in driven})
     return [
         f"X{instance} " + " ".join(ports[name] for name in COLUMN_PORTS) + f" {subckt_name}",
         f"XCq q 0 cparasitic c={Q_LOAD}",
@@ -215,21 +250,35 @@ def cap_deck(header, netlist, devices, separator, vdd, v_pre, v_low, ramps_ns):
     return "\n".join(lines) + "\n"
 
 
-def sense_deck(header, netlist, separator, vdd, v_pre, slope_v_per_ns, after_ns=2.5, start_ns=0.3):
-    """Extracted column's sense and latch, RBL pulled down at the model's slope through a resistor."""
-    fall_ns = v_pre / slope_v_per_ns
-    end = start_ns + fall_ns + after_ns
-    lines = head("* THURA model: sense and latch on a falling RBL", header, netlist)
-    lines += [f"Vvdd vdd 0 {vdd}", *column_ties("col", "thura_column")]
-    lines += [
-        "",
-        "* RBL ramp behind a small gate's output resistance",
-        f"Vramp ramp 0 pwl(0 {v_pre} {start_ns}n {v_pre} {start_ns + fall_ns:.4f}n 0)",
-        f"Rramp ramp xcol.rbl {SOURCE_OHMS}",
-    ]
-    lines += cell_states("xcol", separator, vdd)
-    lines += [".option method=gear reltol=1e-4", f".tran 1p {end:.4f}n 0 5p", ""]
-    lines += control_tail(["run"], "sense.txt", ["v(xcol.rbl)", "v(xcol.sns)", "v(q)"])
+def latch_states(prefix, separator, vdd):
+    """.ic of a precharged RBL and a latch holding a zero."""
+    return [f".ic v({prefix}.xsense{separator}x)={vdd} v({prefix}.xsense{separator}y)=0 "
+            f"v({prefix}.rbl)={vdd} v({prefix}.sns)=0"]
+
+
+def release_deck(header, netlist, separator, vdd, times, controls):
+    """Extracted column with every RWL low, pre_n, len and len_n as the reference drives them."""
+    lines = head("* THURA model: precharge release on the extracted RBL", header, netlist)
+    lines += [f"Vvdd vdd 0 {vdd}", *column_ties("col", "thura_column", driven=controls), ""]
+    for name, values in controls.items():
+        lines += pwl(f"V{name}", name, "0", times, values)
+    lines += cell_states("xcol", separator, vdd) + latch_states("xcol", separator, vdd)
+    lines += [".option method=gear reltol=1e-4", f".tran 1p {times[-1]:.6e} 0 5p", ""]
+    lines += control_tail(["run"], "release.txt", ["v(xcol.rbl)"])
+    return "\n".join(lines) + "\n"
+
+
+def sense_deck(header, netlist, separator, vdd, times, rbl, controls):
+    """Extracted column's sense and latch with RBL forced to the modelled discharge."""
+    lines = head("* THURA model: sense and latch on the modelled RBL", header, netlist)
+    lines += [f"Vvdd vdd 0 {vdd}", *column_ties("col", "thura_column", driven=controls), ""]
+    for name, values in controls.items():
+        lines += pwl(f"V{name}", name, "0", times, values)
+    lines += ["", "* RBL as the discharge integral predicts it"]
+    lines += pwl("Vrbl", "xcol.rbl", "0", times, rbl)
+    lines += cell_states("xcol", separator, vdd) + latch_states("xcol", separator, vdd)
+    lines += [".option method=gear reltol=1e-4", f".tran 1p {times[-1]:.6e} 0 5p", ""]
+    lines += control_tail(["run"], "sense.txt", ["v(xcol.rbl)", "v(xcol.sns)", f"v(xcol.xsense{separator}x)", "v(q)"])
     return "\n".join(lines) + "\n"
 
 
@@ -242,7 +291,7 @@ def level_pwl(name, level, rise, vdd):
 
 
 def reference_deck(header, netlist, march_text, separator, vdd, row=READ_ROW, column=BITS - 1):
-    """One read of row on the whole core, from the control outputs' bridge edge to Q."""
+    """One read of row on the whole core, from the control outputs' bridge edge to Q, timed from rwlen_c."""
     levels = {f"a_q{bit}": (row >> bit) & 1 for bit in range(4)}
     levels.update({f"d_q{bit}": 0 for bit in range(BITS)})
     levels.update({"wlen": 0, "wen": 0, "slp": 0, "rwlen": 0, "pre_n": 0, "len": 0})
@@ -283,8 +332,8 @@ def reference_deck(header, netlist, march_text, separator, vdd, row=READ_ROW, co
     for bit in range(BITS):
         prefix = f"xcore.xarray.xcol{bit}"
         lines += cell_states(prefix, separator, vdd)
-        lines.append(f".ic v({prefix}.xsense{separator}x)={vdd} v({prefix}.xsense{separator}y)=0 "
-                     f"v({prefix}.rbl)={vdd} v({prefix}.sns)=0 v({prefix}.wbl)={vdd} v({prefix}.wblb)={vdd}")
+        lines += latch_states(prefix, separator, vdd)
+        lines.append(f".ic v({prefix}.wbl)={vdd} v({prefix}.wblb)={vdd}")
     lines += [
         "",
         "* Skip the plain Newton start, which never converges on this core, and go straight to gmin",
@@ -295,8 +344,8 @@ def reference_deck(header, netlist, march_text, separator, vdd, row=READ_ROW, co
         "",
     ]
     probe = f"xcore.xarray.xcol{column}"
-    vectors = ["v(vdd)", "v(rwlen_b)", f"v(xcore.rwl{row})", "v(xcore.pre_n)", "v(xcore.len)",
-               f"v({probe}.rbl)", f"v({probe}.sns)"]
+    vectors = ["v(vdd)", "v(rwlen_c)", f"v(xcore.rwl{row})", "v(xcore.pre_n)", "v(xcore.len)", "v(xcore.len_n)",
+               f"v({probe}.rbl)", f"v({probe}.sns)", f"v({probe}.xsense{separator}x)"]
     vectors += [f"v(q{bit})" for bit in range(BITS)]
     vectors += [f"v({probe}.xcell{cell}{separator}q)" for cell in range(ROWS)]
     vectors += [f"v({probe}.xcell{cell}{separator}qb)" for cell in range(ROWS)]

@@ -20,8 +20,13 @@ import spice_output  # noqa: E402
 
 # ramp times of the two capacitance runs, whose difference cancels the DC currents on RBL
 CAP_RAMPS_NS = (0.4, 1.2)
-# share of the drop below the trip that the capacitance ramps go past it
-CAP_OVERSHOOT = 0.1
+# voltage steps of the capacitance curve, as shares of the supply
+CAP_STEPS = 20
+# time step of the discharge integral and of the waves handed to the block decks
+STEP_S = 1e-12
+WAVE_STEP_S = 5e-12
+# RWL levels of the port sweep, equal steps from 0 to the supply
+RWL_POINTS = 24
 # the state before the edge must be this close to the rails
 RAIL_SHARE = 0.1
 POINTS = 201
@@ -32,8 +37,9 @@ NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf
 FAILURES = re.compile(r"^\s*error|timestep too small|singular matrix|simulation\(s\) aborted|"
                       r"simulation interrupted|no simulations run|unable to find definition", re.IGNORECASE)
 
-FIGURES = ["t_model_ns", "t_ref_ns", "t_rwl_ns", "i_read_ua", "i_leak15_na", "i_keep_na", "v_drop_v",
-           "c_rbl_ff", "t_sense_ns", "keeper_hold_ratio", "t_read_error_pct"]
+FIGURES = ["t_model_ns", "t_ref_ns", "t_ctl_ns", "t_rwl_ns", "t_discharge_ns", "t_discharge_ref_ns", "t_sense_ns",
+           "t_sense_ref_ns", "v_start_v", "v_start_ref_v", "i_read_ua", "i_leak15_na", "i_keep_na", "v_drop_v",
+           "c_rbl_ff", "read_keeper_ratio", "keeper_hold_ratio", "t_read_error_pct"]
 
 
 class ModelError(Exception):
@@ -53,8 +59,11 @@ def parse_value(text):
     return float(match.group(1)) * scale
 
 
-def wiring_capacitance(netlist_text, net="rbl"):
-    """Sum of the extracted capacitors on one net of the column, in farads, and their count."""
+def wiring_capacitance(netlist_text, net="rbl", other=None):
+    """Sum of the extracted capacitors on one net of the column, in farads, and their count.
+
+    With other, only the capacitors between net and other are summed.
+    """
     total, count = 0.0, 0
     for line in decks.subckt(netlist_text, "thura_column")[1:-1]:
         words = line.split()
@@ -63,7 +72,7 @@ def wiring_capacitance(netlist_text, net="rbl"):
         if len(words) < 4:
             raise ModelError(f"capacitor line {line!r} has no value")
         nodes = [word.lower() for word in words[1:3]]
-        if net in nodes and nodes[0] != nodes[1]:
+        if net in nodes and nodes[0] != nodes[1] and (other is None or other in nodes):
             total += parse_value(words[3])
             count += 1
     return total, count
@@ -94,11 +103,67 @@ def crossing(times, values, level, start, rising):
 
 
 def read_time(t_ctl, t_rwl, c_rbl, v_drop, i_read, i_leak15, i_keep, t_sense):
-    """Modelled access in seconds, or None when the keeper holds RBL against the read."""
+    """Access with a constant current over the drop, in seconds, or None when the keeper holds RBL."""
     current = i_read + i_leak15 - i_keep
     if current <= 0:
         return None
     return t_ctl + t_rwl + c_rbl * v_drop / current + t_sense
+
+
+class PortTable:
+    """Read current of the selected port against RBL and RWL, from the nested sweep."""
+
+    def __init__(self, table, vdd, rwl_points):
+        sweep, current = table["scale"], table["i(vmsel)"]
+        rows = rwl_points + 1
+        if len(sweep) % rows:
+            raise ModelError(f"the port sweep has {len(sweep)} points, not a multiple of {rows} RWL levels")
+        self.rbl = sweep[:len(sweep) // rows]
+        if np.any(np.diff(self.rbl) <= 0) or not np.allclose(sweep.reshape(rows, -1), self.rbl):
+            raise ModelError("the port sweep's RBL levels do not repeat for each RWL level")
+        self.current = current.reshape(rows, -1)
+        self.rwl = np.linspace(0, vdd, rows)
+
+    def __call__(self, rbl, rwl):
+        position = np.clip(rwl, self.rwl[0], self.rwl[-1]) / (self.rwl[1] - self.rwl[0])
+        index = min(int(position), len(self.rwl) - 2)
+        share = position - index
+        lower = np.interp(rbl, self.rbl, self.current[index])
+        upper = np.interp(rbl, self.rbl, self.current[index + 1])
+        return lower + share * (upper - lower)
+
+
+def discharge(times, release, rwl, capacitance, read, other, coupling):
+    """RBL during the read, on the grid of times, from the precharge release's own wave.
+
+    The release run holds every RWL low, so RBL follows its slope, less the extra current that the
+    read draws beyond the release: read(V, RWL) plus the DC currents other(V) (leakage less
+    keeper) against their values on the release wave. RWL rising couples coupling farads onto RBL.
+    """
+    dt = times[1] - times[0]
+    slope_release = np.gradient(release, dt)
+    slope_rwl = np.gradient(rwl, dt)
+    base = np.array([read(level, 0.0) for level in release]) + other(release)
+    volts = np.empty_like(times)
+    volts[0] = release[0]
+
+    def slope(index, level):
+        total = capacitance(level)
+        extra = read(level, rwl[index]) + other(level) - base[index]
+        return slope_release[index] - extra / total + coupling / total * slope_rwl[index]
+
+    for index in range(len(times) - 1):
+        first = slope(index, volts[index])
+        guess = volts[index] + dt * first
+        volts[index + 1] = volts[index] + dt * (first + slope(index + 1, guess)) / 2
+    return volts
+
+
+def keeper_ratio(i_read, i_keep):
+    """Read port current against the keeper's, both averaged over the drop."""
+    if i_keep <= 0:
+        raise ModelError(f"the keeper carries {i_keep:.3e} A, so there is no read to keeper ratio")
+    return i_read / i_keep
 
 
 def hold_ratio(i_keep, i_leak15, i_off):
@@ -167,6 +232,36 @@ def device_capacitance(table, v_pre, trip, v_low, ramps_ns):
     return capacitance
 
 
+def capacitance_curve(table, v_top, v_low, ramps_ns, steps):
+    """Device capacitance on RBL against its voltage, from the charge of two ramps.
+
+    The same cancellation as device_capacitance, taken for the charge from v_top down to each
+    level, so that C(V) is the slope of that charge over each of steps equal intervals.
+    """
+    if len(ramps_ns) != 2 or ramps_ns[0] == ramps_ns[1]:
+        raise ModelError("two different ramp times are needed")
+    times, current = table["scale"], table["i(vrbl)"]
+    starts, _ = decks.cap_schedule(ramps_ns)
+    levels = np.linspace(v_top, v_low, steps + 1)
+    slopes, charges = [], []
+    for start, ramp in zip(starts, ramps_ns):
+        slope = (v_top - v_low) / (ramp * 1e-9)
+        begin = start * 1e-9
+        if begin + (v_top - v_low) / slope > times[-1]:
+            raise ModelError("the capacitance run ends before a ramp reaches its bottom")
+        grid = np.linspace(begin, begin + (v_top - v_low) / slope, POINTS * steps)
+        cumulative = np.concatenate([[0.0], np.cumsum(np.diff(grid) * (np.interp(grid[1:], times, current)
+                                                                       + np.interp(grid[:-1], times, current)) / 2)])
+        charges.append(np.interp(begin + (v_top - levels) / slope, grid, cumulative))
+        slopes.append(slope)
+    charge = (slopes[0] * charges[0] - slopes[1] * charges[1]) / (slopes[0] - slopes[1])
+    values = np.diff(charge) / (v_top - v_low) * steps
+    if np.any(values <= 0):
+        raise ModelError(f"device capacitance on RBL is not positive between {v_low:.3f} and {v_top:.3f} V")
+    middles = (levels[1:] + levels[:-1]) / 2
+    return middles[::-1], values[::-1]
+
+
 def sense_delay(table, trip, vdd):
     """RBL at the trip to Q at half supply, in seconds."""
     times = table["scale"]
@@ -181,8 +276,11 @@ def sense_delay(table, trip, vdd):
     return arrival - start
 
 
-def reference_figures(table, vdd, separator, row=decks.READ_ROW, column=decks.BITS - 1):
-    """State before the edge, then rwlen_b to RWL and to the slowest Q, in seconds."""
+def reference_figures(table, vdd, separator, trip, row=decks.READ_ROW, column=decks.BITS - 1):
+    """State before the edge, then rwlen_c to RWL, to RBL at the trip and to the slowest Q, in seconds.
+
+    A Q that never rises leaves t_read as None and names the bit in unfinished.
+    """
     times = table["scale"]
     probe = f"xcore.xarray.xcol{column}"
     before = (decks.EDGE_NS - 0.01) * 1e-9
@@ -209,20 +307,36 @@ def reference_figures(table, vdd, separator, row=decks.READ_ROW, column=decks.BI
     if wrong:
         raise ModelError("the reference read starts from the wrong state: " + ", ".join(wrong))
 
-    # time the read from the bridge edge
-    start = crossing(times, table["v(rwlen_b)"], vdd / 2, before, rising=True)
+    # time the read from the core's enable pin
+    start = crossing(times, table["v(rwlen_c)"], vdd / 2, before, rising=True)
     if start is None:
-        raise ModelError("rwlen_b never rises in the reference run")
+        raise ModelError("rwlen_c never rises in the reference run")
     wordline = crossing(times, table[f"v(xcore.rwl{row})"], vdd / 2, start, rising=True)
     if wordline is None:
         raise ModelError(f"RWL{row} never rises in the reference run")
-    arrivals = []
+    rbl = table[f"v({probe}.rbl)"]
+    tripped = crossing(times, rbl, trip, start, rising=False)
+    until = tripped if tripped is not None else times[-1]
+    arrivals, unfinished = [], []
     for bit in range(decks.BITS):
         arrival = crossing(times, table[f"v(q{bit})"], vdd / 2, start, rising=True)
         if arrival is None:
-            raise ModelError(f"Q{bit} never rises within the reference run")
-        arrivals.append(arrival)
-    return {"t_rwl": wordline - start, "t_read": max(arrivals) - start, "slowest_bit": int(np.argmax(arrivals))}
+            unfinished.append(bit)
+        else:
+            arrivals.append(arrival)
+    figures = {"start": start, "t_rwl": wordline - start, "unfinished": unfinished,
+               "v_start": float(np.max(rbl[(times >= start) & (times <= until)])),
+               "t_trip": None if tripped is None else tripped - start, "t_read": None, "slowest_bit": None}
+    if not unfinished:
+        figures["t_read"] = max(arrivals) - start
+        figures["slowest_bit"] = int(np.argmax(arrivals))
+    return figures
+
+
+def wave_grid(table, start, step):
+    """Uniform times from zero to the end of the reference, through start."""
+    end = table["scale"][-1]
+    return np.concatenate([np.arange(start, 0, -step)[::-1][:-1], np.arange(start, end, step)])
 
 
 def child_cpu():
@@ -296,45 +410,29 @@ def model_run(env):
 
     # wiring on RBL from the column's netlist
     wiring, count = wiring_capacitance(netlist_text)
+    coupling, _ = wiring_capacitance(netlist_text, net="rbl", other=f"rwl{decks.READ_ROW}")
     if count == 0:
         say("the column has no extracted capacitors, so RBL has no wiring load (schematic)")
-    say(f"RBL wiring {wiring * 1e15:.3f} fF from {count} capacitors")
+    say(f"RBL wiring {wiring * 1e15:.3f} fF from {count} capacitors, {coupling * 1e15:.3f} fF of it to RWL{decks.READ_ROW}")
 
     # read ports, keeper, trip and precharged level
     names = ["i(vmsel)", "i(vmleak)", "i(vmoff)", "i(vmkeep)", "v(sns)", "v(npre)"]
-    table, spent = run_deck(folder, "blocks", decks.blocks_deck(header, netlist, vdd), "blocks.txt", names)
+    blocks_table, spent = run_deck(folder, "blocks", decks.blocks_deck(header, netlist, vdd), "blocks.txt", names)
     cpu += spent
-    blocks = block_figures(table, vdd)
+    blocks = block_figures(blocks_table, vdd)
     v_drop = blocks["v_pre"] - blocks["trip"]
     say(f"trip {blocks['trip']:.4f} V, precharged RBL {blocks['v_pre']:.4f} V")
-
-    # device capacitance on RBL
-    v_low = blocks["trip"] - CAP_OVERSHOOT * v_drop
-    text = decks.cap_deck(header, netlist, decks.devices_only_column(netlist_text), separator, vdd,
-                          blocks["v_pre"], v_low, CAP_RAMPS_NS)
-    table, spent = run_deck(folder, "cap", text, "cap.txt", ["v(xcol.rbl)", "i(vrbl)"])
-    cpu += spent
-    devices = device_capacitance(table, blocks["v_pre"], blocks["trip"], v_low, CAP_RAMPS_NS)
-    c_rbl = wiring + devices
-    say(f"RBL devices {devices * 1e15:.3f} fF, total {c_rbl * 1e15:.3f} fF")
-
     figures = {"i_read_ua": blocks["i_read"] * 1e6, "i_leak15_na": blocks["i_leak15"] * 1e9,
-               "i_keep_na": blocks["i_keep"] * 1e9, "v_drop_v": v_drop, "c_rbl_ff": c_rbl * 1e15,
+               "i_keep_na": blocks["i_keep"] * 1e9, "v_drop_v": v_drop,
+               "read_keeper_ratio": keeper_ratio(blocks["i_read"], blocks["i_keep"]),
                "keeper_hold_ratio": hold_ratio(blocks["i_keep"], blocks["i_leak15"], blocks["i_off"])}
     say(f"selected port holding the other value leaks {blocks['i_off'] * 1e9:.3f} nA")
-    current = blocks["i_read"] + blocks["i_leak15"] - blocks["i_keep"]
-    if current <= 0:
-        print_figures(figures)
-        say(f"the read fails: the keeper's {blocks['i_keep'] * 1e9:.1f} nA holds RBL against the "
-            f"read port's {blocks['i_read'] * 1e9:.1f} nA and the leakage's {blocks['i_leak15'] * 1e9:.1f} nA")
-        return 1
 
-    # sense and latch at the modelled slope
-    slope = current / c_rbl
-    text = decks.sense_deck(header, netlist, separator, vdd, blocks["v_pre"], slope * 1e-9)
-    table, spent = run_deck(folder, "sense", text, "sense.txt", ["v(xcol.rbl)", "v(xcol.sns)", "v(q)"])
+    # read port against RBL and RWL
+    table, spent = run_deck(folder, "ports", decks.ports_deck(header, netlist, vdd, rwl_points=RWL_POINTS),
+                            "ports.txt", ["i(vmsel)"])
     cpu += spent
-    t_sense = sense_delay(table, blocks["trip"], vdd)
+    ports = PortTable(table, vdd, RWL_POINTS)
 
     # one read on the transistors of the whole core
     march = (ROOT / "benches" / "march.sp").read_text()
@@ -342,21 +440,86 @@ def model_run(env):
     vectors = re.search(r"^wrdata reference\.txt (.*)$", text, re.MULTILINE).group(1).split()
     table, spent = run_deck(folder, "reference", text, "reference.txt", vectors)
     cpu += spent
-    reference = reference_figures(table, vdd, separator)
-    say(f"slowest Q is bit {reference['slowest_bit']}")
+    reference = reference_figures(table, vdd, separator, blocks["trip"])
+    probe = f"xcore.xarray.xcol{decks.BITS - 1}"
+    times = wave_grid(table, reference["start"], WAVE_STEP_S)
+    controls = {name: np.interp(times, table["scale"], table[f"v(xcore.{name})"]) for name in ("pre_n", "len", "len_n")}
+    rwl = np.interp(times, table["scale"], table[f"v(xcore.rwl{decks.READ_ROW})"])
+
+    # precharge release on the extracted RBL, no read
+    text = decks.release_deck(header, netlist, separator, vdd, times, controls)
+    release_table, spent = run_deck(folder, "release", text, "release.txt", ["v(xcol.rbl)"])
+    cpu += spent
+    release = np.interp(times, release_table["scale"], release_table["v(xcol.rbl)"])
+    v_top = float(np.max(release))
+    say(f"RBL after the precharge release peaks at {v_top:.4f} V")
+
+    # device capacitance on RBL against its level
+    text = decks.cap_deck(header, netlist, decks.devices_only_column(netlist_text), separator, vdd,
+                          v_top, 0.0, CAP_RAMPS_NS)
+    table, spent = run_deck(folder, "cap", text, "cap.txt", ["v(xcol.rbl)", "i(vrbl)"])
+    cpu += spent
+    levels, devices = capacitance_curve(table, v_top, 0.0, CAP_RAMPS_NS, CAP_STEPS)
+    window = np.linspace(blocks["trip"], blocks["v_pre"], POINTS)
+    c_rbl = wiring + float(np.mean(np.interp(window, levels, devices)))
+    figures["c_rbl_ff"] = c_rbl * 1e15
+    say(f"RBL devices {(c_rbl - wiring) * 1e15:.3f} fF over the drop, total {c_rbl * 1e15:.3f} fF")
+
+    # discharge integral from the core's enable pin
+    sweep = blocks_table["scale"]
+    leak, keep = blocks_table["i(vmleak)"], -blocks_table["i(vmkeep)"]
+    fine = np.arange(reference["start"], times[-1], STEP_S)
+    rbl = discharge(fine, np.interp(fine, times, release), np.interp(fine, times, rwl),
+                    lambda level: wiring + np.interp(level, levels, devices), ports,
+                    lambda level: np.interp(level, sweep, leak) - np.interp(level, sweep, keep), coupling)
+    wave = np.where(times < reference["start"], release, np.interp(times, fine, rbl))
+    tripped = crossing(fine, rbl, blocks["trip"], fine[0], rising=False)
+    figures.update({"t_rwl_ns": reference["t_rwl"] * 1e9, "v_start_v": v_top, "v_start_ref_v": reference["v_start"]})
+    if reference["t_trip"] is not None:
+        figures["t_discharge_ref_ns"] = (reference["t_trip"] - reference["t_rwl"]) * 1e9
 
     # control delay as the march takes it
     try:
         t_ctl = read_check.sta_delay_ns(vdd) * 1e-9
     except read_check.CheckError as error:
         raise ModelError(str(error)) from None
+    figures["t_ctl_ns"] = t_ctl * 1e9
 
-    t_model = read_time(t_ctl, reference["t_rwl"], c_rbl, v_drop, blocks["i_read"], blocks["i_leak15"],
-                        blocks["i_keep"], t_sense)
-    t_ref = t_ctl + reference["t_read"]
-    say(f"discharge {c_rbl * v_drop / current * 1e9:.4f} ns, control {t_ctl * 1e9:.4f} ns")
-    figures.update({"t_model_ns": t_model * 1e9, "t_ref_ns": t_ref * 1e9, "t_rwl_ns": reference["t_rwl"] * 1e9,
-                    "t_sense_ns": t_sense * 1e9, "t_read_error_pct": error_pct(t_model, t_ref)})
+    if tripped is None:
+        print_figures(figures)
+        say(f"the read fails: the modelled RBL never falls through the trip {blocks['trip']:.4f} V within "
+            f"{(fine[-1] - fine[0]) * 1e9:.2f} ns, with the keeper's {blocks['i_keep'] * 1e9:.1f} nA against "
+            f"the read port's {blocks['i_read'] * 1e9:.1f} nA")
+        return 0
+    figures["t_discharge_ns"] = (tripped - reference["start"] - reference["t_rwl"]) * 1e9
+    say(f"modelled RBL falls through the trip {(tripped - reference['start']) * 1e9:.4f} ns after rwlen_c")
+
+    # sense and latch on the modelled RBL
+    text = decks.sense_deck(header, netlist, separator, vdd, times, wave, controls)
+    table, spent = run_deck(folder, "sense", text, "sense.txt",
+                            ["v(xcol.rbl)", "v(xcol.sns)", f"v(xcol.xsense{separator}x)", "v(q)"])
+    cpu += spent
+    arrival = crossing(table["scale"], table["v(q)"], vdd / 2, tripped, rising=True)
+    if arrival is not None:
+        figures["t_sense_ns"] = (arrival - tripped) * 1e9
+        figures["t_model_ns"] = (t_ctl + arrival - reference["start"]) * 1e9
+    if reference["t_trip"] is not None and reference["t_read"] is not None:
+        figures["t_sense_ref_ns"] = (reference["t_read"] - reference["t_trip"]) * 1e9
+
+    # agreement, or why there is none
+    finished = True
+    if reference["t_read"] is None:
+        say(f"the reference read did not finish: Q{', Q'.join(map(str, reference['unfinished']))} never "
+            f"rose within {decks.WINDOW_NS} ns of the edge, so there is no t_read_error_pct")
+        finished = False
+    else:
+        figures["t_ref_ns"] = (t_ctl + reference["t_read"]) * 1e9
+        say(f"slowest Q is bit {reference['slowest_bit']}")
+    if arrival is None:
+        say("the modelled read did not finish: Q never rose in the sense run, so there is no t_read_error_pct")
+        finished = False
+    if finished:
+        figures["t_read_error_pct"] = error_pct(figures["t_model_ns"], figures["t_ref_ns"])
     print_figures(figures)
     say(f"{cpu:.1f} s of CPU in ngspice")
     return 0
