@@ -96,7 +96,7 @@ Xdut wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 XCq q 0 cparasitic c=10f
 
 .option method=gear reltol=1e-4
-.save v(vdd) v(q) v(rwl0) v(wl0) v(len) v(pre_n) v(xdut.rbl) v(xdut.sns) v(xdut.wbl) v(xdut.xcell0_q)
+.save v(vdd) v(q) v(rwl0) v(wl0) v(len) v(pre_n) v(xdut.rbl) v(xdut.sns) v(xdut.wbl) v(xdut.xcell0_q) v(xdut.xsense_x)
 .tran 10p 137.500n 0 0.5n
 
 .control
@@ -129,6 +129,14 @@ echo "t_read1_ns = $&t_read1_ns"
 meas tran t_read0 trig v(rwl0) val=$&half td=35.000n rise=1 targ v(q) val=$&half td=35.000n fall=1
 let t_read0_ns = t_read0 * 1e9
 echo "t_read0_ns = $&t_read0_ns"
+
+* latch decision, RWL to the latch input at 50%, which falls for a 1
+meas tran t_decide1 trig v(rwl0) val=$&half td=20.000n rise=1 targ v(xdut.xsense_x) val=$&half td=20.000n fall=1
+let t_decide1_ns = t_decide1 * 1e9
+echo "t_decide1_ns = $&t_decide1_ns"
+meas tran t_decide0 trig v(rwl0) val=$&half td=35.000n rise=1 targ v(xdut.xsense_x) val=$&half td=35.000n rise=1
+let t_decide0_ns = t_decide0 * 1e9
+echo "t_decide0_ns = $&t_decide0_ns"
 
 * sense output after the read of a 1
 meas tran t_sense trig v(rwl0) val=$&half td=20.000n rise=1 targ v(xdut.sns) val=$&half td=20.000n rise=1

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import spice_output
 
-FIGURES = ["t_read1_ns", "t_read0_ns", "t_write1_ns", "t_write0_ns", "t_sense_ns", "t_precharge_ns"]
+FIGURES = ["t_read1_ns", "t_read0_ns", "t_decide1_ns", "t_decide0_ns", "t_write1_ns", "t_write0_ns", "t_sense_ns",
+           "t_precharge_ns"]
 RUN_FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+?)_sample_(?P<sample>\d+)$")
 
 

@@ -11,6 +11,8 @@ EDGE_NS = 0.08
 LINE_DELAY_NS = 0.1
 SAMPLE_BEFORE_NS = 0.05
 HOLD_NS = 100.0
+# read sense's latch input as the extracted column names it
+LATCH_INPUT = "xsense_x"
 
 # Let the step grow to 0.5 ns, so the 100 ns hold runs at a coarse step. Every edge is a
 # PWL breakpoint, and the read and write times moved by under 1% against a 10 ps limit.
@@ -159,7 +161,8 @@ def deck():
     emit("")
     sources(waves, emit)
     emit(".option method=gear reltol=1e-4")
-    emit(".save v(vdd) v(q) v(rwl0) v(wl0) v(len) v(pre_n) v(xdut.rbl) v(xdut.sns) v(xdut.wbl) v(xdut.xcell0_q)")
+    emit(".save v(vdd) v(q) v(rwl0) v(wl0) v(len) v(pre_n) v(xdut.rbl) v(xdut.sns) v(xdut.wbl) v(xdut.xcell0_q) "
+         f"v(xdut.{LATCH_INPUT})")
     emit(f".tran 10p {end:.3f}n 0 {TMAX_NS}n")
     emit("")
     emit(".control")
@@ -173,6 +176,15 @@ def deck():
         start = read["start"]
         name = f"t_read{read['data']}"
         emit(f"meas tran {name} trig v(rwl0) val=$&half td={start:.3f}n rise=1 targ v(q) val=$&half td={start:.3f}n {edge}=1")
+        emit(f"let {name}_ns = {name} * 1e9")
+        emit(f'echo "{name}_ns = $&{name}_ns"')
+    emit("")
+    emit("* latch decision, RWL to the latch input at 50%, which falls for a 1")
+    for read in reads[1:]:
+        edge = "fall" if read["data"] else "rise"
+        start = read["start"]
+        name = f"t_decide{read['data']}"
+        emit(f"meas tran {name} trig v(rwl0) val=$&half td={start:.3f}n rise=1 targ v(xdut.{LATCH_INPUT}) val=$&half td={start:.3f}n {edge}=1")
         emit(f"let {name}_ns = {name} * 1e9")
         emit(f'echo "{name}_ns = $&{name}_ns"')
     emit("")
