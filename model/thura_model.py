@@ -102,14 +102,6 @@ def crossing(times, values, level, start, rising):
     return None
 
 
-def read_time(t_ctl, t_rwl, c_rbl, v_drop, i_read, i_leak15, i_keep, t_sense):
-    """Access with a constant current over the drop, in seconds, or None when the keeper holds RBL."""
-    current = i_read + i_leak15 - i_keep
-    if current <= 0:
-        return None
-    return t_ctl + t_rwl + c_rbl * v_drop / current + t_sense
-
-
 class PortTable:
     """Read current of the selected port against RBL and RWL, from the nested sweep."""
 
@@ -206,32 +198,6 @@ def block_figures(table, vdd):
     return figures
 
 
-def device_capacitance(table, v_pre, trip, v_low, ramps_ns):
-    """Capacitance on RBL between the precharged level and the trip, from two ramps.
-
-    The charge of a ramp at slope s is Q = Q_cap + D / s, where D integrates the DC currents over
-    the drop, so two slopes give Q_cap = (s1 Q1 - s2 Q2) / (s1 - s2).
-    """
-    if len(ramps_ns) != 2 or ramps_ns[0] == ramps_ns[1]:
-        raise ModelError("two different ramp times are needed")
-    times, current = table["scale"], table["i(vrbl)"]
-    starts, _ = decks.cap_schedule(ramps_ns)
-    slopes, charges = [], []
-    for start, ramp in zip(starts, ramps_ns):
-        slope = (v_pre - v_low) / (ramp * 1e-9)
-        begin, end = start * 1e-9, start * 1e-9 + (v_pre - trip) / slope
-        if end > times[-1]:
-            raise ModelError("the capacitance run ends before a ramp reaches the trip")
-        grid = np.linspace(begin, end, POINTS)
-        charges.append(np.trapezoid(np.interp(grid, times, current), grid))
-        slopes.append(slope)
-    charge = (slopes[0] * charges[0] - slopes[1] * charges[1]) / (slopes[0] - slopes[1])
-    capacitance = charge / (v_pre - trip)
-    if capacitance <= 0:
-        raise ModelError(f"device capacitance {capacitance:.3e} F is not positive")
-    return capacitance
-
-
 def capacitance_curve(table, v_top, v_low, ramps_ns, steps):
     """Device capacitance on RBL against its voltage, from the charge of two ramps.
 
@@ -260,20 +226,6 @@ def capacitance_curve(table, v_top, v_low, ramps_ns, steps):
         raise ModelError(f"device capacitance on RBL is not positive between {v_low:.3f} and {v_top:.3f} V")
     middles = (levels[1:] + levels[:-1]) / 2
     return middles[::-1], values[::-1]
-
-
-def sense_delay(table, trip, vdd):
-    """RBL at the trip to Q at half supply, in seconds."""
-    times = table["scale"]
-    start = crossing(times, table["v(xcol.rbl)"], trip, times[0], rising=False)
-    if start is None:
-        raise ModelError("RBL never falls through the trip in the sense run")
-    if table["v(q)"][0] > RAIL_SHARE * vdd:
-        raise ModelError(f"Q starts at {table['v(q)'][0]:.3f} V in the sense run, not low")
-    arrival = crossing(times, table["v(q)"], vdd / 2, start, rising=True)
-    if arrival is None:
-        raise ModelError("Q never rises in the sense run")
-    return arrival - start
 
 
 def reference_figures(table, vdd, separator, trip, row=decks.READ_ROW, column=decks.BITS - 1):

@@ -24,21 +24,69 @@ def write_table(path, columns):
     return path
 
 
-def test_read_time_known_case():
-    # 20 fF over 0.5 V at 50 uA less 1 uA of keeper plus 1 uA of leakage is 0.2 ns
-    time = model.read_time(0.25e-9, 0.35e-9, 20e-15, 0.5, 50e-6, 1e-6, 1e-6, 0.55e-9)
-    assert time == pytest.approx(1.35e-9, rel=1e-9)
+def test_discharge_constant_current_is_a_ramp():
+    # 20 fF discharged by 40 uA once RWL is up falls 2 V/ns, with the release wave flat
+    times = np.arange(0, 1e-9, 1e-12)
+    rwl = np.where(times < 0.2e-9, 0.0, VDD)
+    volts = model.discharge(times, np.full_like(times, VDD), rwl, lambda level: 20e-15,
+                            lambda level, gate: 40e-6 * (gate > VDD / 2), lambda level: 0.0 * level, 0.0)
+    assert volts[times < 0.2e-9] == pytest.approx(VDD)
+    at = np.searchsorted(times, 0.5e-9)
+    assert volts[at] == pytest.approx(VDD - 2e9 * (times[at] - 0.2e-9), abs=5e-3)
 
 
-def test_read_time_keeper_slows_and_leakage_speeds():
-    base = model.read_time(0, 0, 20e-15, 0.5, 50e-6, 0, 0, 0)
-    assert model.read_time(0, 0, 20e-15, 0.5, 50e-6, 0, 25e-6, 0) == pytest.approx(2 * base)
-    assert model.read_time(0, 0, 20e-15, 0.5, 50e-6, 50e-6, 0, 0) == pytest.approx(base / 2)
+def test_discharge_keeper_slows_and_release_wave_shifts():
+    times = np.arange(0, 1e-9, 1e-12)
+    rwl = np.full_like(times, VDD)
+
+    def run(release, keeper, coupling=0.0, gate=rwl):
+        return model.discharge(times, release, gate, lambda level: 20e-15, lambda level, on: 40e-6 * on / VDD,
+                               lambda level: -keeper + 0.0 * level, coupling)
+
+    base = run(np.full_like(times, VDD), 0.0)
+    # a keeper current that stays the same on every level cancels against the release run
+    assert run(np.full_like(times, VDD), 20e-6) == pytest.approx(base, abs=1e-9)
+    # a release wave that rises 50 mV lifts the whole discharge with it
+    lifted = run(VDD + 0.05 * np.clip(times / 0.1e-9, 0, 1), 0.0)
+    assert lifted[-1] - base[-1] == pytest.approx(0.05, abs=1e-3)
+    # 2 fF of coupling to a gate rising 1.2 V onto 20 fF lifts RBL by 0.12 V
+    gate = np.clip(times / 0.1e-9, 0, 1) * VDD
+    coupled = run(np.full_like(times, VDD), 0.0, 2e-15, gate)
+    plain = run(np.full_like(times, VDD), 0.0, 0.0, gate)
+    assert coupled[-1] - plain[-1] == pytest.approx(0.12, abs=5e-3)
 
 
-def test_read_fails_when_keeper_holds():
-    assert model.read_time(0.2e-9, 0.3e-9, 20e-15, 0.5, 1e-6, 0.2e-6, 1.2e-6, 0.5e-9) is None
-    assert model.read_time(0.2e-9, 0.3e-9, 20e-15, 0.5, 1e-6, 0.2e-6, 2e-6, 0.5e-9) is None
+def port_columns(rbl_points=41, rwl_points=4):
+    rbl = np.linspace(0, 1.2 * VDD, rbl_points)
+    rows = [np.column_stack([rbl, 1e-5 * gate * rbl]) for gate in np.linspace(0, VDD, rwl_points + 1)]
+    data = np.vstack(rows)
+    return {"v-sweep": data[:, 0], "i(vmsel)": data[:, 1]}
+
+
+def test_port_table_interpolates_both_ways(tmp_path):
+    table = model.load_table(write_table(tmp_path / "ports.txt", port_columns()), ["i(vmsel)"])
+    ports = model.PortTable(table, VDD, 4)
+    assert ports(0.6, VDD) == pytest.approx(1e-5 * VDD * 0.6)
+    assert ports(0.6, 0.45) == pytest.approx(1e-5 * 0.45 * 0.6)
+    assert ports(0.3, 2 * VDD) == pytest.approx(1e-5 * VDD * 0.3)
+
+
+def test_port_table_of_the_wrong_shape_fails(tmp_path):
+    table = model.load_table(write_table(tmp_path / "ports.txt", port_columns()), ["i(vmsel)"])
+    with pytest.raises(model.ModelError):
+        model.PortTable(table, VDD, 3)
+    columns = port_columns()
+    columns["v-sweep"] = columns["v-sweep"][::-1].copy()
+    table = model.load_table(write_table(tmp_path / "back.txt", columns), ["i(vmsel)"])
+    with pytest.raises(model.ModelError):
+        model.PortTable(table, VDD, 4)
+
+
+def test_keeper_ratio():
+    assert model.keeper_ratio(36.3e-6, 1.33e-6) == pytest.approx(27.29, rel=1e-3)
+    assert model.keeper_ratio(36.3e-6, 24.5e-6) == pytest.approx(1.48, rel=1e-2)
+    with pytest.raises(model.ModelError):
+        model.keeper_ratio(36.3e-6, 0.0)
 
 
 def test_hold_ratio_and_error():
@@ -77,6 +125,9 @@ def test_wiring_capacitance_counts_rbl_only():
     total, count = model.wiring_capacitance(column_text())
     assert total == pytest.approx(2.5e-15)
     assert count == 2
+    total, count = model.wiring_capacitance(column_text(), other="len")
+    assert total == pytest.approx(0.5e-15)
+    assert count == 1
 
 
 def test_devices_only_column_drops_capacitors():
@@ -141,48 +192,44 @@ def test_block_current_of_wrong_sign_fails(tmp_path):
         model.block_figures(model.load_table(write_table(tmp_path / "b.txt", columns), BLOCK_NAMES), VDD)
 
 
-def cap_columns(capacitance, dc, v_pre, v_low, ramps_ns, step=1e-12):
-    """Current into a capacitor and a constant DC load under the PWL of the capacitance deck."""
+def cap_columns(capacitance, dc, v_top, v_low, ramps_ns, step=1e-12):
+    """Current into a capacitance C(V) and a constant DC load under the PWL of the capacitance deck."""
     starts, end = decks.cap_schedule(ramps_ns)
     times = np.arange(0, end * 1e-9, step)
-    voltage = np.full_like(times, v_pre)
+    voltage = np.full_like(times, v_top)
     slope = np.zeros_like(times)
     for start, ramp in zip(starts, ramps_ns):
         inside = (times >= start * 1e-9) & (times < (start + ramp) * 1e-9)
-        rate = (v_pre - v_low) / (ramp * 1e-9)
-        voltage[inside] = v_pre - rate * (times[inside] - start * 1e-9)
+        rate = (v_top - v_low) / (ramp * 1e-9)
+        voltage[inside] = v_top - rate * (times[inside] - start * 1e-9)
         slope[inside] = -rate
-    return {"time": times, "v(xcol.rbl)": voltage, "i(vrbl)": -capacitance * slope + dc}
+    return {"time": times, "v(xcol.rbl)": voltage, "i(vrbl)": -capacitance(voltage) * slope + dc}
 
 
-@pytest.mark.parametrize("capacitance,dc", [(7e-15, 0.0), (7e-15, 2e-6), (14e-15, -1e-6)])
-def test_device_capacitance_cancels_dc(tmp_path, capacitance, dc):
-    columns = cap_columns(capacitance, dc, VDD, 0.6, model.CAP_RAMPS_NS)
-    path = write_table(tmp_path / "cap.txt", columns)
-    table = model.load_table(path, ["v(xcol.rbl)", "i(vrbl)"])
-    found = model.device_capacitance(table, VDD, 0.65, 0.6, model.CAP_RAMPS_NS)
-    assert found == pytest.approx(capacitance, rel=0.01)
+@pytest.mark.parametrize("dc", [0.0, 2e-6, -1e-6])
+def test_capacitance_curve_cancels_dc(tmp_path, dc):
+    # 5 fF at 0 V rising to 9 fF at the supply
+    def capacitance(level):
+        return 5e-15 + 4e-15 * level / VDD
+
+    columns = cap_columns(capacitance, dc, 1.1 * VDD, 0.0, model.CAP_RAMPS_NS)
+    table = model.load_table(write_table(tmp_path / "cap.txt", columns), ["v(xcol.rbl)", "i(vrbl)"])
+    levels, values = model.capacitance_curve(table, 1.1 * VDD, 0.0, model.CAP_RAMPS_NS, 20)
+    assert np.all(np.diff(levels) > 0)
+    assert values == pytest.approx(capacitance(levels), rel=0.02)
 
 
-def sense_columns(trip_time, delay, rbl_first=True):
-    times = np.arange(0, 3e-9, 2e-12)
-    rbl = np.clip(VDD - (times - 0.3e-9) * 2e9, 0, VDD)
-    rbl[times < 0.3e-9] = VDD
-    q = np.clip((times - (trip_time + delay) + 50e-12) / 100e-12, 0, 1) * VDD
-    return {"time": times, "v(xcol.rbl)": rbl, "v(xcol.sns)": np.zeros_like(times), "v(q)": q}
-
-
-def test_sense_delay_known_case(tmp_path):
-    trip = 0.65
-    trip_time = 0.3e-9 + (VDD - trip) / 2e9
-    for delay in (0.4e-9, 0.6e-9):
-        path = write_table(tmp_path / "sense.txt", sense_columns(trip_time, delay))
-        table = model.load_table(path, ["v(xcol.rbl)", "v(xcol.sns)", "v(q)"])
-        assert model.sense_delay(table, trip, VDD) == pytest.approx(delay, abs=2e-12)
+def test_capacitance_curve_of_a_short_run_fails(tmp_path):
+    columns = cap_columns(lambda level: 7e-15 + 0 * level, 0.0, VDD, 0.0, model.CAP_RAMPS_NS)
+    keep = columns["time"] < 1.5e-9
+    columns = {name: values[keep] for name, values in columns.items()}
+    table = model.load_table(write_table(tmp_path / "cap.txt", columns), ["v(xcol.rbl)", "i(vrbl)"])
+    with pytest.raises(model.ModelError):
+        model.capacitance_curve(table, VDD, 0.0, model.CAP_RAMPS_NS, 20)
 
 
 def reference_columns(t_rwl, delays, states=None):
-    """Reference waveforms: rwlen_b rises at the edge, RWL t_rwl later, Q of each bit after its delay."""
+    """Reference waveforms: rwlen_c rises at the edge, RWL t_rwl later, Q of each bit after its delay."""
     times = np.arange(0, (decks.EDGE_NS + decks.WINDOW_NS) * 1e-9, 5e-12)
     edge = decks.EDGE_NS * 1e-9
 
@@ -190,10 +237,12 @@ def reference_columns(t_rwl, delays, states=None):
         return np.clip((times - at) / width + 0.5, 0, 1) * VDD
 
     probe = f"xcore.xarray.xcol{decks.BITS - 1}"
-    columns = {"time": times, "v(vdd)": np.full_like(times, VDD), "v(rwlen_b)": rise(edge + 25e-12),
+    # RBL starts at the supply, overshoots 50 mV and falls 2 V/ns from 0.3 ns after the edge
+    rbl = VDD + 0.05 * np.clip((times - edge) / 0.1e-9, 0, 1) - np.clip((times - edge - 0.3e-9) * 2e9, 0, None)
+    columns = {"time": times, "v(vdd)": np.full_like(times, VDD), "v(rwlen_c)": rise(edge + 25e-12),
                f"v(xcore.rwl{decks.READ_ROW})": rise(edge + 25e-12 + t_rwl),
-               "v(xcore.pre_n)": rise(edge), "v(xcore.len)": rise(edge),
-               f"v({probe}.rbl)": VDD - rise(edge + 0.5e-9), f"v({probe}.sns)": rise(edge + 0.6e-9)}
+               "v(xcore.pre_n)": rise(edge), "v(xcore.len)": rise(edge), "v(xcore.len_n)": VDD - rise(edge),
+               f"v({probe}.rbl)": np.clip(rbl, 0, None), f"v({probe}.sns)": rise(edge + 0.6e-9)}
     for bit, delay in enumerate(delays):
         columns[f"v(q{bit})"] = rise(edge + 25e-12 + delay)
     for cell in range(decks.ROWS):
@@ -213,12 +262,17 @@ def reference_table(tmp_path, columns):
 def test_reference_slowest_bit_either_order(tmp_path):
     delays = [1.0e-9] * decks.BITS
     delays[3] = 1.3e-9
-    figures = model.reference_figures(reference_table(tmp_path, reference_columns(0.35e-9, delays)), VDD, SEPARATOR)
+    figures = model.reference_figures(reference_table(tmp_path, reference_columns(0.35e-9, delays)), VDD, SEPARATOR,
+                                      0.65)
     assert figures["t_rwl"] == pytest.approx(0.35e-9, abs=1e-12)
     assert figures["t_read"] == pytest.approx(1.3e-9, abs=1e-12)
     assert figures["slowest_bit"] == 3
+    # RBL reaches 0.65 V 0.3 ns + 0.6 V / 2 V/ns after the edge, so 0.575 ns after rwlen_c
+    assert figures["t_trip"] == pytest.approx(0.575e-9, abs=3e-12)
+    assert figures["v_start"] == pytest.approx(VDD + 0.05, abs=1e-3)
     delays = [1.3e-9] + [1.0e-9] * (decks.BITS - 1)
-    figures = model.reference_figures(reference_table(tmp_path, reference_columns(0.35e-9, delays)), VDD, SEPARATOR)
+    figures = model.reference_figures(reference_table(tmp_path, reference_columns(0.35e-9, delays)), VDD, SEPARATOR,
+                                      0.65)
     assert figures["t_read"] == pytest.approx(1.3e-9, abs=1e-12)
     assert figures["slowest_bit"] == 0
 
@@ -226,14 +280,16 @@ def test_reference_slowest_bit_either_order(tmp_path):
 def test_reference_wrong_state_fails(tmp_path):
     columns = reference_columns(0.35e-9, [1e-9] * decks.BITS, states={5: (0.6, 0.6)})
     with pytest.raises(model.ModelError, match="cell 5"):
-        model.reference_figures(reference_table(tmp_path, columns), VDD, SEPARATOR)
+        model.reference_figures(reference_table(tmp_path, columns), VDD, SEPARATOR, 0.65)
 
 
-def test_reference_q_that_never_rises_fails(tmp_path):
+def test_reference_q_that_never_rises_leaves_no_read_time(tmp_path):
     columns = reference_columns(0.35e-9, [1e-9] * decks.BITS)
     columns["v(q7)"] = np.zeros_like(columns["v(q7)"])
-    with pytest.raises(model.ModelError, match="Q7"):
-        model.reference_figures(reference_table(tmp_path, columns), VDD, SEPARATOR)
+    figures = model.reference_figures(reference_table(tmp_path, columns), VDD, SEPARATOR, 0.65)
+    assert figures["t_read"] is None
+    assert figures["unfinished"] == [7]
+    assert figures["t_rwl"] == pytest.approx(0.35e-9, abs=1e-12)
 
 
 def test_missing_output_fails(tmp_path):
