@@ -3,7 +3,7 @@
 BITFAIL_SAMPLES ?= build/signoff
 BITFAIL_RUN ?= $(BITFAIL_SAMPLES)
 BITFAIL_OUT := build/bitfail
-BITFAIL_CORNERS := sf_cold,fs_hot
+BITFAIL_CORNERS := ss_cold,sf_cold,fs_hot
 BITFAIL_VDD := 0.9,0.96,1.02,1.04,1.06,1.08,1.2,1.32
 BITFAIL_JOBS := 2
 

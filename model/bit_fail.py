@@ -20,20 +20,21 @@ BITS = 256
 REFERENCE_VDD = 1.08
 LOW_VDD = 0.9
 SUPPLIES = [0.9, 0.96, 1.02, 1.04, 1.06, 1.08, 1.2, 1.32]
-CORNERS = ["sf_cold", "fs_hot"]
+CORNERS = ["ss_cold", "sf_cold", "fs_hot"]
 
 # read window
-# Q must cross half supply before the output latch closes, which is when len falls after the
-# falling edge (clock high half at 200 MHz). len falls 0.399 ns after CLK on the routed control
-# at the slow library, the latest of the two library corners. The latch setup is taken as 0 ns
-# against Q at half supply, which is pessimistic: the latch only needs the sense output in time,
-# and Q follows it through the latch.
+# A read fails when the latch input has not crossed half supply by the time the output latch
+# closes, which is when len falls after the falling edge (clock high half at 200 MHz). len falls
+# 0.399 ns after CLK on the routed control at the slow library, the later of the two library
+# corners.
 CLOCK_HIGH_NS = 2.5
 LEN_FALL_NS = 0.399
-LATCH_SETUP_NS = 0.0
 
 CELL_FIGURES = ["hold_snm", "write_wl"]
+# reads to Q, which place RWL against the march's access
 READ_FIGURES = ["t_read1_ns", "t_read0_ns"]
+# reads to the latch decision, which are judged against the window
+DECIDE_FIGURES = ["t_decide1_ns", "t_decide0_ns"]
 SAMPLE_FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+?)_vdd_(?P<vdd>[0-9.]+)_sample_(?P<sample>\d+)$")
 CORNER_SAMPLE_FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+?)_sample_(?P<sample>\d+)$")
 
@@ -54,12 +55,12 @@ def read_printed(log, names):
 
 
 def read_column_log(log):
-    """Read times of one column_tb run, through the column spread's own reader."""
+    """Read and decision times of one column_tb run, through the column spread's own reader."""
     try:
         figures = column_spread.read_figures(Path(log))
     except column_spread.SpreadError as error:
         raise ModelError(str(error)) from None
-    return {name: figures[name] for name in READ_FIGURES}
+    return {name: figures[name] for name in READ_FIGURES + DECIDE_FIGURES}
 
 
 def check_numbering(where, corner, numbers):
@@ -95,7 +96,7 @@ def cell_samples(folder):
 
 
 def column_samples(runs, vdd=None):
-    """Read times of every column sample in a column_tb folder: {corner: {figure: array}}.
+    """Decision times of every column sample in a column_tb folder: {corner: {figure: array}}.
 
     A sign-off run names its sample folders by corner alone, a run at a set supply adds it.
     """
@@ -108,8 +109,8 @@ def column_samples(runs, vdd=None):
         if not match or (vdd and float(match["vdd"]) != vdd):
             continue
         figures = read_column_log(run / "run.log")
-        values = corners.setdefault(match["corner"], {name: [] for name in READ_FIGURES})
-        for name in READ_FIGURES:
+        values = corners.setdefault(match["corner"], {name: [] for name in DECIDE_FIGURES})
+        for name in DECIDE_FIGURES:
             values[name].append(figures[name])
         numbers.setdefault(match["corner"], []).append(int(match["sample"]))
     if not corners:
@@ -215,26 +216,36 @@ def front_delay(access_at_reference, read_nominal, decoder_nominal, vdd):
     return at_reference * decoder_nominal[vdd]["t_rwl_ns"] / decoder_nominal[REFERENCE_VDD]["t_rwl_ns"]
 
 
+def read_window():
+    """Clock edge to the close of the output latch, in ns."""
+    return CLOCK_HIGH_NS + LEN_FALL_NS
+
+
 def bit_fail(cell_fit, read_fit, low_read_fit, cell_nominal, read_nominal, decoder_nominal, access_at_reference, vdd):
-    """Fail probability of one bit at a supply, as ln, with each mechanism's own."""
+    """Fail probability of one bit at a supply, as ln, with each mechanism's own.
+
+    read_fit and low_read_fit hold the decision times, read_nominal both the read and decision times.
+    """
     hold_mean = shifted_mean(cell_fit["hold_snm"][0], {v: f["hold_snm"] for v, f in cell_nominal.items()}, vdd)
     write_mean = shifted_mean(cell_fit["write_wl"][0], {v: f["write_wl"] for v, f in cell_nominal.items()}, vdd)
     front = front_delay(access_at_reference, read_nominal, decoder_nominal, vdd)
-    window = CLOCK_HIGH_NS + LEN_FALL_NS - LATCH_SETUP_NS
+    window = read_window()
 
     row = {"vdd": vdd, "window_ns": window, "front_ns": front,
            "hold_mean_v": hold_mean, "hold_sigma_v": cell_fit["hold_snm"][1],
            "write_mean_v": write_mean, "write_sigma_v": cell_fit["write_wl"][1]}
     logs = {"hold": log_tail_below(0.0, hold_mean, cell_fit["hold_snm"][1]),
             "write": log_tail_above(vdd, write_mean, cell_fit["write_wl"][1])}
-    read_logs = []
-    for name in READ_FIGURES:
+    read_logs, margins = [], []
+    for name in DECIDE_FIGURES:
         mean = front + shifted_mean(read_fit[name][0], {v: f[name] for v, f in read_nominal.items()}, vdd)
         sigma = read_sigma(read_fit[name][1], low_read_fit[name][1], vdd)
-        label = "access_" + name.removeprefix("t_").removesuffix("_ns")
+        label = "clock_to_" + name.removeprefix("t_").removesuffix("_ns")
         row[f"{label}_mean_ns"] = mean
         row[f"{label}_sigma_ns"] = sigma
         read_logs.append(log_tail_above(window, mean, sigma))
+        margins.append((window - mean) / sigma)
+    row["read_margin_sigma"] = min(margins)
     logs["read"] = log_any_fails(read_logs)
 
     for mechanism, value in logs.items():
@@ -244,6 +255,15 @@ def bit_fail(cell_fit, read_fit, low_read_fit, cell_nominal, read_nominal, decod
     row["log10_p_macro"] = log10(log_any_fails([log_bit], copies=BITS))
     row["dominant"] = worst(logs)[0]
     return row
+
+
+def farthest_sample(figures):
+    """Largest distance of any decision-time sample above its own mean, in its own sigma."""
+    distances = []
+    for name in DECIDE_FIGURES:
+        mean, sigma = gaussian_fit(figures[name])
+        distances.append(float(np.max((np.asarray(figures[name]) - mean) / sigma)))
+    return max(distances)
 
 
 def lowest_passing_supply(rows, target):
@@ -304,7 +324,7 @@ def run_model(samples, nominal, out, target, run_name, supplies):
     say(", ".join(f"{corner} {len(figures['hold_snm'])}" for corner, figures in cells.items()) + " cell samples")
     say(f"reading column samples under {samples}")
     columns = column_samples(Path(samples) / "column" / "spec" / "column_tb")
-    say(", ".join(f"{corner} {len(figures['t_read1_ns'])}" for corner, figures in columns.items()) + " column samples")
+    say(", ".join(f"{corner} {len(figures['t_decide1_ns'])}" for corner, figures in columns.items()) + " column samples")
     say(f"reading column samples at {LOW_VDD} V under {nominal}")
     low_columns = column_samples(Path(nominal) / "column_low" / "spec" / "column_tb", LOW_VDD)
 
@@ -317,7 +337,7 @@ def run_model(samples, nominal, out, target, run_name, supplies):
                          "failed_samples": int(np.count_nonzero(beyond(figures[name])))})
     for vdd, sampled in ((REFERENCE_VDD, columns), (LOW_VDD, low_columns)):
         for corner, figures in sampled.items():
-            for name in READ_FIGURES:
+            for name in DECIDE_FIGURES:
                 mean, sigma = gaussian_fit(figures[name])
                 fits.append({"corner": corner, "figure": name, "unit": "ns", "vdd": vdd,
                              "samples": len(figures[name]), "mean": mean, "sigma": sigma})
@@ -336,8 +356,9 @@ def run_model(samples, nominal, out, target, run_name, supplies):
         decoder_nominal = nominal_runs(Path(nominal) / "decoder", "decoder_tb", corner, ["t_rwl_ns"], supplies)
         access = march_access(samples, corner)
         cell_fit = {name: gaussian_fit(cells[corner][name]) for name in CELL_FIGURES}
-        read_fit = {name: gaussian_fit(columns[corner][name]) for name in READ_FIGURES}
-        low_read_fit = {name: gaussian_fit(low_columns[corner][name]) for name in READ_FIGURES}
+        read_fit = {name: gaussian_fit(columns[corner][name]) for name in DECIDE_FIGURES}
+        low_read_fit = {name: gaussian_fit(low_columns[corner][name]) for name in DECIDE_FIGURES}
+        sampled = farthest_sample(columns[corner])
         corner_rows = []
         for vdd in supplies:
             row = {"corner": corner}
@@ -346,14 +367,22 @@ def run_model(samples, nominal, out, target, run_name, supplies):
             say(f"{corner} {vdd:.2f} V: log10 P_bit {row['log10_p_bit']:.2f}, log10 P_macro {row['log10_p_macro']:.2f} "
                 f"({row['dominant']})")
         lowest = lowest_passing_supply(corner_rows, target)
+        reference_row = next(row for row in corner_rows if row["vdd"] == REFERENCE_VDD)
+        needed = float(norm.isf(-math.expm1(math.log1p(-target) / BITS)))
         results.append({"corner": corner, "target_p_macro": target,
-                        "lowest_vdd": lowest if lowest is not None else float("inf")})
+                        "lowest_vdd": lowest if lowest is not None else float("inf"),
+                        "read_margin_sigma_at_reference": reference_row["read_margin_sigma"],
+                        "farthest_sample_sigma": sampled, "sigma_for_target": needed,
+                        "sigma_beyond_samples": needed - sampled})
         rows += corner_rows
 
     governing, lowest = worst({result["corner"]: result["lowest_vdd"] for result in results})
-    results.append({"corner": "all", "target_p_macro": target, "lowest_vdd": lowest, "governing_corner": governing})
+    extrapolated = max(result["sigma_beyond_samples"] for result in results)
+    results.append({"corner": "all", "target_p_macro": target, "lowest_vdd": lowest, "governing_corner": governing,
+                    "sigma_beyond_samples": extrapolated})
     run = {"name": run_name or str(samples), "samples": str(samples), "nominal": str(nominal), "date": datetime.date.today().isoformat(),
-           "bits": BITS, "reference_vdd": REFERENCE_VDD, "clock_high_ns": CLOCK_HIGH_NS, "len_fall_ns": LEN_FALL_NS, "latch_setup_ns": LATCH_SETUP_NS,
+           "bits": BITS, "reference_vdd": REFERENCE_VDD, "clock_high_ns": CLOCK_HIGH_NS, "len_fall_ns": LEN_FALL_NS,
+           "read_judged": "latch input at half supply before len falls",
            "cell_sigma": "as sampled at 1.08 V, at every supply",
            "read_sigma": "log-linear between the samples at 0.90 and 1.08 V, as at 1.08 V above it"}
     write_record(out, run, fits, rows, results)
@@ -361,6 +390,11 @@ def run_model(samples, nominal, out, target, run_name, supplies):
     for result in results:
         where = "nowhere from 0.90 to 1.32 V" if not math.isfinite(result["lowest_vdd"]) else f"above {result['lowest_vdd']:.3f} V"
         say(f"P_macro < {target:g} at {result['corner']}: {where}")
+        if result["corner"] != "all":
+            say(f"{result['corner']}: the target needs a read margin of {result['sigma_for_target']:.2f} sigma, "
+                f"the farthest of the column samples lies {result['farthest_sample_sigma']:.2f} sigma out, so the "
+                f"Gaussian tail is extrapolated {result['sigma_beyond_samples']:.2f} sigma beyond them "
+                f"(margin at {REFERENCE_VDD} V: {result['read_margin_sigma_at_reference']:.2f} sigma)")
     say(f"wrote {out}")
 
 

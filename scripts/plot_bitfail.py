@@ -11,7 +11,7 @@ import tomllib
 from pathlib import Path
 
 FLOOR = -50
-COLORS = {"sf_cold": "tab:blue", "fs_hot": "tab:red"}
+COLORS = {"ss_cold": "tab:green", "sf_cold": "tab:blue", "fs_hot": "tab:red"}
 
 
 def load(path):
@@ -69,7 +69,7 @@ def main(argv=None):
     axis.legend(fontsize=7, loc="lower left")
     axis.set_title("Bit and macro fail probability against supply", fontsize=9)
     footer = (f"Model on the mismatch samples of {run['name']} (schematic cell, extracted column), fitted {run['date']}.\n"
-              f"A read fails when Q crosses half supply later than {run['clock_high_ns'] + run['len_fall_ns'] - run['latch_setup_ns']:g} ns after the clock edge, when len falls.\n"
+              f"A read fails when the latch input crosses half supply later than {run['clock_high_ns'] + run['len_fall_ns']:g} ns after the clock edge, when len falls.\n"
               f"Points below 1e{FLOOR} are drawn at the bottom edge.")
     figure.text(0.5, 0.01, footer, ha="center", fontsize=6.5)
     figure.tight_layout(rect=(0, 0.1, 1, 1))

@@ -120,8 +120,10 @@ HOLD = (0.3, 0.1)
 WRITE = (0.7, 0.1)
 READ1 = (1.0, 0.25)
 READ0 = (0.6, 0.1)
-LOW_SIGMA = {"t_read1_ns": 0.4, "t_read0_ns": 0.1}
-ACCESS = 1.5
+LOW_SIGMA = {"t_decide1_ns": 0.4, "t_decide0_ns": 0.1}
+# Q follows the latch decision this much later, in every run
+Q_LAG = 0.4
+ACCESS = 1.5 + Q_LAG
 
 
 def write_log(path, figures):
@@ -129,9 +131,9 @@ def write_log(path, figures):
     path.write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
 
 
-def column_figures(read1, read0):
+def column_figures(decide1, decide0):
     figures = {name: 0.5 for name in bit_fail.column_spread.FIGURES}
-    figures.update(t_read1_ns=read1, t_read0_ns=read0)
+    figures.update(t_decide1_ns=decide1, t_decide0_ns=decide0, t_read1_ns=decide1 + Q_LAG, t_read0_ns=decide0 + Q_LAG)
     return figures
 
 
@@ -148,8 +150,8 @@ def make_runs(root):
         write_log(samples / "thura/spec/march" / corner / "post.log", {"t_access_ns": ACCESS})
 
         # spread at 0.9 V: 1.6 times the read of a 1, the same read of a 0
-        lows1 = exact_samples(9.0, LOW_SIGMA["t_read1_ns"])
-        lows0 = exact_samples(9.0, LOW_SIGMA["t_read0_ns"])
+        lows1 = exact_samples(9.0, LOW_SIGMA["t_decide1_ns"])
+        lows0 = exact_samples(9.0, LOW_SIGMA["t_decide0_ns"])
         for index in range(COUNT):
             write_log(nominal / "column_low/spec/column_tb" / f"{corner}_vdd_0.9_sample_{index + 1}/run.log",
                       column_figures(lows1[index], lows0[index]))
@@ -165,7 +167,8 @@ def make_runs(root):
 def expected_bit(vdd):
     hold = closed_tail((HOLD[0] + 0.5 * (vdd - 1.08)) / HOLD[1])
     write = closed_tail((vdd - WRITE[0]) / WRITE[1])
-    front = ACCESS - READ1[0]
+    # the march's access less the column's slower read to Q places RWL
+    front = ACCESS - (READ1[0] + Q_LAG)
     share = max(0.0, (1.08 - vdd) / 0.18)
     read1 = closed_tail((bit_fail.CLOCK_HIGH_NS + bit_fail.LEN_FALL_NS - front - READ1[0]) / (READ1[1] * 1.6 ** share))
     read0 = closed_tail((bit_fail.CLOCK_HIGH_NS + bit_fail.LEN_FALL_NS - front - READ0[0]) / READ0[1])
@@ -188,7 +191,16 @@ def test_sweep_matches_closed_form(tmp_path, capsys):
     at_low = next(row for row in sweep if row["vdd"] == 0.9)
     assert at_low["dominant"] == "write"
     assert 10 ** at_low["log10_p_write"] == pytest.approx(closed_tail(2.0), rel=1e-4)
-    assert "wrote" in capsys.readouterr().out
+    assert {row["corner"] for row in sweep} == {"ss_cold", "sf_cold", "fs_hot"}
+    # the read of a 1 at 1.08 V sits 2.899 - 0.5 - 1.0 ns = 1.399 ns, 5.596 sigma, inside the window
+    at_reference = next(row for row in sweep if row["vdd"] == 1.08)
+    assert at_reference["read_margin_sigma"] == pytest.approx((2.899 - 1.5) / 0.25, rel=1e-5)
+    for result in written["result"][:-1]:
+        # 1e-6 over 256 bits is 3.906e-9 a bit, 5.773 sigma out
+        assert result["sigma_for_target"] == pytest.approx(5.773, abs=2e-3)
+        assert result["farthest_sample_sigma"] == pytest.approx(max(exact_samples(0.0, 1.0)), rel=1e-5)
+        assert result["sigma_beyond_samples"] == pytest.approx(5.773 - max(exact_samples(0.0, 1.0)), abs=2e-3)
+    assert "extrapolated" in capsys.readouterr().out
 
 
 def break_file(samples, how):
@@ -210,7 +222,7 @@ def break_file(samples, how):
     elif how == "empty column log":
         (samples / "column/spec/column_tb/fs_hot_sample_3/run.log").write_text("")
     elif how == "garbled column log":
-        (samples / "column/spec/column_tb/fs_hot_sample_3/run.log").write_text("t_read1_ns = 1.0.2\n")
+        (samples / "column/spec/column_tb/fs_hot_sample_3/run.log").write_text("t_decide1_ns = 1.0.2\n")
     elif how == "missing low sample":
         folder = samples.parent / "nominal/column_low/spec/column_tb/sf_cold_vdd_0.9_sample_7"
         (folder / "run.log").unlink()
