@@ -176,33 +176,66 @@ far tails are an extrapolation of a Gaussian.
 
 ## Read access model
 
-The model writes a read as the control delay, the read wordline's rise, the discharge of the RBL
-capacitance through the read stack against the keeper, and the sense and latch:
+The model follows RBL through the read and hands the predicted wave to the sense and latch. RBL
+starts from a block run of the precharge release: the extracted column with every read wordline
+low, its pre_n, len and len_n driven as they arrive at the column, which gives RBL's own wave
+V_rel(t) with the precharge device's channel charge and the keeper in it. The read then moves RBL
+away from that wave by the current that it adds:
 
-t_read = t_ctl + t_rwl + C_rbl V_drop / (I_read + I_leak,15 - I_keep) + t_sense
+C(V) dV/dt = C(V) dV_rel/dt - [I(V, V_RWL(t)) - I(V_rel(t), 0)] + C_RWL dV_RWL/dt
 
-Each term comes from a block simulation on the extracted column at the same corner, and t_rwl from
-one transistor read on the march's own path (run E, model bench).
+where I(V, V_RWL) = I_read(V, V_RWL) + I_leak,15(V) - I_keep(V), C(V) is the device capacitance on RBL
+against its level plus the extracted wiring, and C_RWL is the extracted capacitance between RBL and
+the selected read wordline. The integral starts at rwlen_c's edge and runs in 1 ps steps. The
+predicted RBL then drives the sense and latch of the extracted column, and the read ends when Q
+crosses half the supply:
 
-| Corner | Model (ns) | Transistors (ns) | Error | I_read (uA) | I_keep (uA) | I_leak,15 (nA) | C_rbl (fF) | V_drop (V) | Keeper hold ratio |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.481 | 1.623 | 8.79% | 58.7 | 1.382 | 0.071 | 20.66 | 0.514 | 1.8e+04 |
-| ss_cold | 2.396 | 2.652 | 9.64% | 31.8 | 1.194 | 0.0003 | 20.51 | 0.489 | 3.7e+06 |
-| ff_hot | 1.181 | 1.275 | 7.33% | 83.4 | 1.300 | 14.02 | 20.99 | 0.516 | 87 |
-| sf_cold | 2.042 | 2.235 | 8.65% | 36.3 | 1.332 | 0.0011 | 20.61 | 0.442 | 1.2e+06 |
-| fs_hot | 2.031 | 2.211 | 8.14% | 43.8 | 0.814 | 5.19 | 20.64 | 0.487 | 147 |
+t_read = t_ctl + (rwlen_c to Q in the sense run)
 
-The model is low by 7 to 10% at every corner because the discharge term is about a third short:
-the read wordline is still rising past its half-way point while the read current builds, RBL starts
-about 50 mV above the supply from the precharge turning off, and the read wordline sags by 60 to
-85 mV while sixteen bitlines fall under it. The keeper hold ratio is the keeper's current against
-fifteen leaking read ports and the selected cell's off port; it is lowest at ff_hot, where the
-keeper still carries 87 times the leakage. A keeper drawn as the precharge PMOS (1.0/0.5 um, one
-of the planted faults) carries 24.5 uA at sf_cold against the read port's 36.3 uA, and the model
-then predicts 2.905 ns, while Q never rises in the transistor read. The model averages the
-currents over the drop, so it cannot show a read that stalls before the trip, and it
-must be read with care wherever I_keep comes near I_read. These figures come from the model
-bench's block and reference runs on a copy of the project with the fault's patch.
+These terms are independent predictions, each from a block run on the extracted column at the same
+corner: C(V) from two ramps of RBL whose difference cancels the DC currents, I_read against RBL and
+the read wordline, I_leak,15, I_keep and the sense trip from DC sweeps, the release wave, and the
+sense and latch. t_ctl is OpenSTA's clock to rwlen on the routed control. These come from one
+transistor read of the whole core (the reference, on the march's own path): t_rwl, the read
+wordline's wave V_RWL(t), and the waves of pre_n, len and len_n at the column, all of which the
+line drivers and the decoder set. The reference read is timed from rwlen_c, the core's own pin.
+
+Run M is the model bench at the five corners on commit de29fa6 (`signoff sim signoff/thura.toml
+model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2`), with the precharge at 0.6/0.26 um and the
+wider output stage. Times are in ns. The discharge runs from the read wordline at half supply to RBL
+at the trip, the sense from RBL at the trip to Q at half supply.
+
+| Corner | Model | Transistors | Error | t_rwl (reference) | Discharge, model | Discharge, transistors | Sense, model | Sense, transistors |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.426 | 1.428 | 0.19% | 0.274 | 0.263 | 0.257 | 0.505 | 0.514 |
+| ss_cold | 2.335 | 2.350 | 0.63% | 0.442 | 0.469 | 0.455 | 0.826 | 0.855 |
+| ff_hot | 1.123 | 1.124 | 0.12% | 0.196 | 0.180 | 0.176 | 0.364 | 0.369 |
+| sf_cold | 1.977 | 1.989 | 0.60% | 0.336 | 0.365 | 0.354 | 0.678 | 0.701 |
+| fs_hot | 1.944 | 1.947 | 0.19% | 0.359 | 0.331 | 0.323 | 0.655 | 0.667 |
+
+| Corner | I_read (uA) | I_keep (uA) | I_read / I_keep | I_leak,15 (nA) | C_rbl (fF) | V_drop (V) | Keeper hold ratio |
+|---|---|---|---|---|---|---|---|
+| tt | 58.7 | 1.382 | 42.5 | 0.071 | 20.21 | 0.514 | 1.8e+04 |
+| ss_cold | 31.8 | 1.194 | 26.7 | 0.0003 | 20.12 | 0.489 | 3.7e+06 |
+| ff_hot | 83.4 | 1.300 | 64.1 | 14.02 | 20.36 | 0.516 | 87 |
+| sf_cold | 36.3 | 1.332 | 27.3 | 0.0011 | 20.18 | 0.442 | 1.2e+06 |
+| fs_hot | 43.8 | 0.814 | 53.8 | 5.19 | 20.20 | 0.487 | 147 |
+
+The currents are averaged over the drop from the precharged level to the trip, and C_rbl is the
+capacitance averaged over the same drop. The model's discharge is 4 to 14 ps slower than the
+transistors' and its sense 5 to 29 ps faster, so the two partly cancel, and every corner is within
+0.7%. The sense run forces RBL, so the 0.68 fF of wire between the sense output and RBL does not
+lift RBL as the sense output rises just after the trip, as it does in the core. That leaves the
+latch a slightly steeper RBL than the core's and fits the sense term's sign. The discharge's small
+excess was not traced further.
+
+The keeper hold ratio is the keeper's current against fifteen leaking read ports and the selected
+cell's off port; it is lowest at ff_hot, where the keeper still carries 87 times the leakage. The
+read to keeper ratio at sf_cold, where the read stack is slowest against the keeper, is a project
+row (read_keeper_ratio, at least 8). A keeper drawn as the precharge PMOS (1.0/0.5 um, one of the
+planted faults) carries 24.5 uA at sf_cold against the read port's 36.3 uA, a ratio of 1.48: the
+modelled RBL settles above the trip, so the model predicts no read, as the transistor read shows
+(Q never rises), and the bench prints no error figure, so model_agreement fails as well.
 
 ## Power
 
