@@ -131,9 +131,11 @@ Planted faults, run E. Each is a patch that a copy of the project takes, and eac
 | Address latch transparent while CLK is high | tests/faults/transparent_address_latch.patch | control_bench | 36,541 failures |
 
 Under the wide keeper the model's own terms at sf_cold move as well: the keeper carries 24.5 uA
-against the read port's 36.3 uA, where it carried 1.33 uA, and the model predicts a read of
-2.905 ns against its nominal 2.042 ns, while the transistors never finish the read (blocks of the
-model bench on a copy with the patch, the reference read stopping with Q never rising). Drawn
+against the read port's 36.3 uA, where it carried 1.33 uA, so the read to keeper ratio falls from
+27.3 to 1.48 against the read_keeper_ratio row's bound of 8 (run M and the model bench on a copy
+with the patch at sf_cold, `signoff sim signoff/thura.toml model --corner sf_cold`). The modelled
+RBL settles above the sense trip, and the transistors never finish the read either, so the bench
+prints no t_read_error_pct and says why. Drawn
 1.0 um wide at the keeper's own 2.0 um length, the keeper only slows the column's read of a 1 at
 sf_cold from 1.079 to 1.599 ns, and every read still comes out right, which is why the fault takes
 the precharge device's length as well.
@@ -145,6 +147,7 @@ Project rows of signoff/thura.toml, run E:
 | wake_wordlines | at most 0.1 V | 0.040 V (tt 0.038, ss_cold 0.038, fs_hot 0.031) | ff_hot | schematic decoder | met |
 | wake_retention | 0 bits | 0 of 560 bits | ff_hot | extracted column | met |
 | control_bit_order | 0 words | 0 words | tt | Verilator control through d_cosim | met |
+| read_keeper_ratio | at least 8 | 27.3 (run M; not in run E) | sf_cold | model blocks, extracted column | met |
 
 March at each corner, run E (1.2 V at tt, 1.32 V at ff_hot, 1.08 V elsewhere). The control delay is
 OpenSTA's from CLK to rwlen on the routed control with its wires (SPEF) and each output loaded by
