@@ -126,7 +126,7 @@ Planted faults, run E. Each is a patch that a copy of the project takes, and eac
 | Fault | Patch | Caught by | Figure under the fault |
 |---|---|---|---|
 | Tail NMOS gates of every cell tied to VDD, schematic and layout alike | tests/faults/tail_gates_to_vdd.patch | column_standby at ff_hot | 1.583 nA/bit against 1.01 |
-| Keeper drawn as wide as the precharge PMOS (its 1.0/0.5 um), schematic and layout alike | tests/faults/wide_keeper.patch | column_read_sf_cold | 2 wrong reads |
+| Keeper drawn as wide as the precharge PMOS (its 1.0/0.5 um), schematic and layout alike | tests/faults/wide_keeper.patch | column_read_sf_cold; read_keeper_ratio at sf_cold | 2 wrong reads; a ratio of 1.48 against at least 8 (the model bench on a copy of commit 98d8c8f with the patch) |
 | Via1 between each cell's read port and RBL left out | tests/faults/missing_read_via.patch | LVS of the column | LVS mismatch |
 | Address latch transparent while CLK is high | tests/faults/transparent_address_latch.patch | control_bench | 36,541 failures |
 
