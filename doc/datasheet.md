@@ -146,33 +146,46 @@ in each lobe (`make butterfly`, schematic cell).
 ## Bit-fail probability against supply
 
 The model fits Gaussians to the hold margin and the write voltage of the cell samples and to the
-read time of the column's 20 mismatch samples at sf_cold and fs_hot, and shifts their means with
-the supply as nominal block runs do. A bit fails when its hold margin is below zero, its write
-voltage is above the supply, or Q crosses half the supply after len falls, 2.899 ns after the
-clock edge. The delay from the clock to the read wordline is that of the march at 1.08 V, scaled
+latch decision time of the column's 20 mismatch samples at ss_cold, sf_cold and fs_hot, and shifts
+their means with the supply as nominal block runs do. The latch decides when its input node
+crosses half the supply, which Q follows about 0.2 to 0.3 ns later. A bit fails when its hold
+margin is below zero, its write voltage is above the supply, or its latch decides after len falls,
+2.899 ns after the clock edge (the 2.5 ns clock-high time and len's fall 0.399 ns after the falling
+edge on the routed control at the slow library, with nothing taken off). The delay from the clock
+to the read wordline is the march's access at 1.08 V less the column's slower read to Q, scaled
 with supply as the decoder's delay scales. The macro fails when any of its 256 bits does.
 
 ![Bit-fail probability](bitfail.png)
 
-| Supply | sf_cold, log10 P(bit) | sf_cold, log10 P(macro) | fs_hot, log10 P(bit) | fs_hot, log10 P(macro) |
-|---|---|---|---|---|
-| 0.90 V | 0 | 0 | 0 | 0 |
-| 0.96 V | 0 | 0 | 0 | 0 |
-| 1.02 V | -6.6 | -4.2 | -22.1 | -19.7 |
-| 1.04 V | -21.8 | -19.4 | -34.6 | -32.2 |
-| 1.06 V | -50.3 | -47.9 | -50.6 | -48.1 |
-| 1.08 V | -95.6 | -93.2 | -71.2 | -68.8 |
-| 1.20 V | -182.0 | -179.6 | -156.2 | -153.8 |
-| 1.32 V | -255.0 | -252.6 | -232.5 | -230.1 |
+Run B1 is `make bitfail` on commit ba5709a with BITFAIL_SAMPLES set to a folder of `signoff sim`
+runs of the same commit: 100 cell samples and 20 column samples at each of the three corners, and
+one march at each at 1.08 V (recorded in runs/bitfail.toml).
 
-The read time sets the figure at every supply below 1.2 V, and hold and write fail with far
-smaller probability. The macro fails with a probability under one in a million above about 1.02 V
-(`make bitfail` on the samples of run E, model, recorded in runs/bitfail.toml). ss_cold is
-not in the sweep because the column has no mismatch samples there. The sweep counts a read as
-failed when Q is late at the latch's closing, while the latch only needs the sense output in time
-and still captured the 0.96 V march's reads, whose Q crossed 3.52 ns after the edge, so the
-figures below 1.08 V are pessimistic. The read-time spread comes from 20 samples a corner, so the
-far tails are an extrapolation of a Gaussian.
+| Supply | ss_cold, log10 P(macro) | sf_cold, log10 P(macro) | fs_hot, log10 P(macro) |
+|---|---|---|---|
+| 0.90 V | 0 | 0 | -0.8 |
+| 0.96 V | 0 | -2.9 | -92.0 |
+| 1.02 V | -2.9 | -81.0 | -193.8 |
+| 1.04 V | -16.5 | -103.1 | -204.9 |
+| 1.06 V | -45.7 | -111.4 | -216.3 |
+| 1.08 V | -94.0 | -120.0 | -228.0 |
+| 1.20 V | -170.0 | -179.6 | -306.4 |
+| 1.32 V | -238.7 | -252.6 | -374.5 |
+
+| Corner | Lowest supply with P(macro) < 1e-6 | Clock to latch decision at 1.08 V (ns) | Sigma (ns) | Margin at 1.08 V |
+|---|---|---|---|---|
+| ss_cold | 1.025 V | 2.263 | 0.0305 | 20.9 sigma |
+| sf_cold | 0.962 V | 1.920 | 0.0228 | 43.0 sigma |
+| fs_hot | 0.903 V | 1.860 | 0.0144 | 72.2 sigma |
+
+ss_cold governs: the macro fails with a probability under one in a million above 1.025 V. The read
+sets the figure at every corner up to 1.02 V at sf_cold and fs_hot and up to 1.08 V at ss_cold,
+and the write voltage above that. A probability of 1e-6 for the macro asks a read margin of 5.77
+sigma, while the farthest of the 20 column samples lies 1.6 to 2.1 sigma above its mean, so the
+Gaussian tail is extrapolated 3.7 to 4.2 sigma beyond the samples (4.15 sigma at ss_cold). The
+read-time sigma at supplies between 0.9 and 1.08 V is interpolated from the samples at both. The
+march of run B1 still times the read from rwlen_b, so the clock to read wordline delay carries the
+stand-in stage twice (about 0.12 ns at ss_cold), which makes the figures pessimistic.
 
 ## Read access model
 
