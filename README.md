@@ -113,6 +113,7 @@ clean):
 |---|---|---|---|---|
 | column_function | 0 reads | 0 wrong reads at all five corners | extracted column | met |
 | column_function_mismatch | 0 reads in each of 20 samples | 0 in every sample at sf_cold and fs_hot | extracted column | met |
+| column_function_mismatch_ss_cold | 0 reads in each of 20 samples | 0 in every sample at ss_cold (run B1; not in run E) | extracted column | met |
 | column_read_sf_cold | 0 reads | 0 wrong reads, judged on Q alone | extracted column | met |
 | column_standby | at most 1.01 nA/bit | 0.928 nA/bit at ff_hot | extracted column | met |
 | substrate_tie_distance | at most 20 um (LU.b) | 2.135 um | drawn column, scripts/rule_checks.py | met |

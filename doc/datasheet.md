@@ -179,8 +179,8 @@ one march at each at 1.08 V (recorded in runs/bitfail.toml).
 | fs_hot | 0.903 V | 1.860 | 0.0144 | 72.2 sigma |
 
 ss_cold governs: the macro fails with a probability under one in a million above 1.025 V. The read
-sets the figure at every corner up to 1.02 V at sf_cold and fs_hot and up to 1.08 V at ss_cold,
-and the write voltage above that. A probability of 1e-6 for the macro asks a read margin of 5.77
+sets the figure up to 1.08 V at ss_cold, 1.02 V at sf_cold and 0.96 V at fs_hot, and the write
+voltage above that. A probability of 1e-6 for the macro asks a read margin of 5.77
 sigma, while the farthest of the 20 column samples lies 1.6 to 2.1 sigma above its mean, so the
 Gaussian tail is extrapolated 3.7 to 4.2 sigma beyond the samples (4.15 sigma at ss_cold). The
 read-time sigma at supplies between 0.9 and 1.08 V is interpolated from the samples at both. The
