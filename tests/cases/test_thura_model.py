@@ -325,3 +325,11 @@ def test_missing_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(key, raising=False)
     assert model.main([]) == 1
     assert "is not set" in capsys.readouterr().err
+
+
+def test_wave_grid_steps_through_the_start():
+    table = {"scale": np.array([0.0, 1e-9, 3.5e-9])}
+    grid = model.wave_grid(table, 0.52e-9, 5e-12)
+    assert np.any(np.isclose(grid, 0.52e-9, rtol=0, atol=1e-18))
+    assert np.allclose(np.diff(grid), 5e-12)
+    assert 0 < grid[0] <= 5e-12 and grid[-1] < 3.5e-9
