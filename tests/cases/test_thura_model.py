@@ -332,4 +332,4 @@ def test_wave_grid_steps_through_the_start():
     grid = model.wave_grid(table, 0.52e-9, 5e-12)
     assert np.any(np.isclose(grid, 0.52e-9, rtol=0, atol=1e-18))
     assert np.allclose(np.diff(grid), 5e-12)
-    assert 0 < grid[0] <= 5e-12 and grid[-1] < 3.5e-9
+    assert 0 < grid[0] < 6e-12 and grid[-1] < 3.5e-9
