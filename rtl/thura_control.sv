@@ -18,40 +18,37 @@ module thura_control (
     output logic        len
 );
 
-    logic we_q;
-    logic re_q;
     logic men_q;
-    logic awake_q;
     logic write_go;
     logic read_go;
+    logic read_off;
 
-    // Hold address and requests while the clock is high
-    // awake_q freezes the standby state of the low half, so that the access
-    // requested in the wake cycle stays off after slp falls at its rising edge.
+    // Hold address and decoded requests while the clock is high
+    // The access is decoded ahead of the latch, so that each clock gate below
+    // takes clk and one latched bit. slp is read while it is steady in the low
+    // half, so the access requested in the wake cycle stays off after slp falls.
+    // read_off is the inverse of read_go in a latch of its own. Synthesis can't
+    // merge the two, so pre_n gets its own gate from clk instead of following len.
     // The latch keeps nonblocking assignments, which the Verilator build runs
     // as blocking ones. Both give the same result because no latch output is
     // read inside this block.
     /* verilator lint_off COMBDLY */
     always_latch begin
         if (!rst_n) begin
-            a_q     <= 4'd0;
-            we_q    <= 1'b0;
-            re_q    <= 1'b0;
-            men_q   <= 1'b0;
-            awake_q <= 1'b0;
+            a_q      <= 4'd0;
+            men_q    <= 1'b0;
+            write_go <= 1'b0;
+            read_go  <= 1'b0;
+            read_off <= 1'b1;
         end else if (!clk) begin
-            a_q     <= a;
-            we_q    <= we;
-            re_q    <= re;
-            men_q   <= men;
-            awake_q <= !slp;
+            a_q      <= a;
+            men_q    <= men;
+            write_go <= men && !slp && we;
+            read_go  <= men && !slp && re && !we;
+            read_off <= !(men && !slp && re && !we);
         end
     end
     /* verilator lint_on COMBDLY */
-
-    // Decode the access, write first
-    assign write_go = men_q && awake_q && we_q;
-    assign read_go  = men_q && awake_q && re_q && !we_q;
 
     // Capture write data at the rising edge
     always_ff @(posedge clk or negedge rst_n) begin
@@ -77,6 +74,6 @@ module thura_control (
     assign wen   = clk && write_go;
     assign rwlen = clk && read_go;
     assign len   = clk && read_go;
-    assign pre_n = slp || (clk && read_go);
+    assign pre_n = slp || (clk && !read_off);
 
 endmodule

@@ -20,6 +20,8 @@ export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan and placement
+# No buffers on the ports: the clock-gated enables leave through their own gates.
+export DONT_BUFFER_PORTS = 1
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 
