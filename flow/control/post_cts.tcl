@@ -82,23 +82,13 @@ if {[llength $control_gate_feed] > 0} {
     remove_buffers {*}$control_gate_feed
 }
 
-# Give each gate that drives two enable ports its next drive strength
+# Give each gate of an enable its next drive strength
 # The enables drive the core's line drivers and their wires straight from the
 # gates, with no port buffer. The flow sizes no path from the clock pin, because
-# OpenSTA times the gated outputs as unconstrained data. The pre_n gate drives
-# one light pin and stays as it is, so that pre_n keeps its hold margin at fast.
+# OpenSTA times the gated outputs as unconstrained data.
 set control_resized 0
 foreach name $control_gates {
     set inst [$block findInst $name]
-    set ports 0
-    foreach term [$inst getITerms] {
-        if {[$term isOutputSignal] && [$term getNet] ne "NULL"} {
-            set ports [llength [[$term getNet] getBTerms]]
-        }
-    }
-    if {$ports < 2} {
-        continue
-    }
     set master [[$inst getMaster] getName]
     if {![regexp {^(.*)_1$} $master -> family]} {
         continue
