@@ -388,12 +388,12 @@ Xbuf_d_q3 d_q3_b d_q3_c vddl 0 bench_standin_inv
 Xbuf_d_q2 d_q2_b d_q2_c vddl 0 bench_standin_inv
 Xbuf_d_q1 d_q1_b d_q1_c vddl 0 bench_standin_inv
 Xbuf_d_q0 d_q0_b d_q0_c vddl 0 bench_standin_inv
-Xbuf_wlen wlen_b wlen_c vddl 0 bench_standin_nor2
-Xbuf_rwlen rwlen_b rwlen_c vddl 0 bench_standin_nor2
-Xbuf_wen wen_b wen_c vddl 0 bench_standin_nor2
-Xbuf_pre_n pre_n_b pre_n_c vddl 0 bench_standin_o21ai
+Xbuf_wlen wlen_b wlen_c vddl 0 bench_standin_and2
+Xbuf_rwlen rwlen_b rwlen_c vddl 0 bench_standin_and2
+Xbuf_wen wen_b wen_c vddl 0 bench_standin_and2
+Xbuf_pre_n pre_n_b pre_n_c vddl 0 bench_standin_inv
 Xbuf_slp slp_b slp_c vddl 0 bench_standin_inv
-Xbuf_len len_b len_c vddl 0 bench_standin_nor2
+Xbuf_len len_b len_c vddl 0 bench_standin_and2
 
 * macro core
 Xcore a_q3_c a_q2_c a_q1_c a_q0_c d_q0_c d_q1_c d_q2_c d_q3_c d_q4_c d_q5_c d_q6_c d_q7_c d_q8_c d_q9_c d_q10_c d_q11_c d_q12_c d_q13_c d_q14_c d_q15_c
@@ -433,24 +433,12 @@ XMN1 mid in vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48
 XMP2 out mid vddl vddl sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 XMN2 out mid vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 .ends bench_standin_inv
-.subckt bench_standin_nor2 in out vddl vss
+.subckt bench_standin_and2 in out vddl vss
 XMP1 mid in vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMN1 mid in vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMP2 top vss vddl vddl sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-XMP3 out mid top vddl sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-XMN2 out mid vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-XMN3 out vss vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-.ends bench_standin_nor2
-.subckt bench_standin_o21ai in out vddl vss
-XMP1 mid in vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMN1 mid in vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMP2 top vss vddl vddl sg13_lv_pmos w=1.12u l=0.15u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-XMP3 out mid top vddl sg13_lv_pmos w=1.12u l=0.15u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-XMP4 out vddl vddl vddl sg13_lv_pmos w=1.12u l=0.15u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-XMN2 out vddl bot vss sg13_lv_nmos w=0.74u l=0.15u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-XMN3 bot mid vss vss sg13_lv_nmos w=0.74u l=0.15u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-XMN4 bot vss vss vss sg13_lv_nmos w=0.74u l=0.15u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-.ends bench_standin_o21ai
+XMP2 out mid vddl vddl sg13_lv_pmos w=2.24u l=0.13u ng=2 as=0.7616p ad=0.4256p ps=5.84u pd=3u
+XMN2 out mid vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 as=0.5032p ad=0.2812p ps=4.32u pd=2.24u
+.ends bench_standin_and2
 
 .include $ROOT/cells/thura_core.sp
 

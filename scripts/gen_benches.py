@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 PERIOD = 5.0        # ns, 200 MHz
+HIGH = PERIOD / 2   # ns, clock high time
 FIRST_EDGE = 10.0   # ns, after the supply ramp
 EDGE = 0.1          # ns, clock and input edges
 LAUNCH = 0.3        # ns, inputs move this long after a rising edge, as a datapath register drives them
@@ -30,9 +31,9 @@ CONTROL_OUTPUTS = [f"a_q{bit}" for bit in (3, 2, 1, 0)] + [f"d_q{bit}" for bit i
 CONTROL_INPUTS = ["clk", "rst_n", "men", "we", "re"] + [f"a{bit}" for bit in (3, 2, 1, 0)] + [
     f"d{bit}" for bit in range(15, -1, -1)]
 
-# output stage of the standard cell that drives each control output in the synthesized netlist
-# (nor2_1, o21ai_1, and inv_1 for slp; dllrq_1 and dfrbpq_1 end in the same inverter as inv_1)
-STANDARD_CELLS = {"wlen": "nor2", "rwlen": "nor2", "wen": "nor2", "len": "nor2", "pre_n": "o21ai", "slp": "inv"}
+# output stage of the standard cell that drives each control output in the routed netlist
+# (and2_2 for the enables; a21o_1, inv_1, dllrq_1 and dfrbpq_1 end in the same inverter as inv_1)
+STANDARD_CELLS = {"wlen": "and2", "rwlen": "and2", "wen": "and2", "len": "and2", "pre_n": "inv", "slp": "inv"}
 STANDARD_CELLS.update({f"a_q{bit}": "inv" for bit in range(4)})
 STANDARD_CELLS.update({f"d_q{bit}": "inv" for bit in range(BITS)})
 
@@ -140,11 +141,11 @@ def supply_pwl():
     return "pwl(" + " ".join(words) + ")"
 
 
-def clock_pwl(edges):
+def clock_pwl(edges, high=HIGH):
     words = ["0 0"]
     for edge in edges:
         words.append(f"{edge - EDGE / 2:.3f}n 0 {edge + EDGE / 2:.3f}n {{vdd}}")
-        fall = edge + PERIOD / 2
+        fall = edge + high
         words.append(f"{fall - EDGE / 2:.3f}n {{vdd}} {fall + EDGE / 2:.3f}n 0")
     return "pwl(" + " ".join(words) + ")"
 
@@ -187,9 +188,8 @@ def control_path():
         "* The cells are those of the slowest OpenSTA path, with their side inputs at the levels of",
         "* a read, and the pins of a second set of line drivers load them as the core's pins do.",
         wrap(f"Vrep vdd_rep 0 {supply_pwl()}"),
-        "Xrep_nand clk_rep_n 0 vdd_rep clk_src vdd_rep 0 sg13g2_nand3b_1",
-        "Xrep_nor rwlen_rep 0 clk_rep_n vdd_rep 0 sg13g2_nor2_1",
-        "Xrep_pre pre_rep 0 clk_rep_n vdd_rep vdd_rep 0 sg13g2_o21ai_1",
+        "Xrep_and rwlen_rep clk_src vdd_rep vdd_rep 0 sg13g2_and2_2",
+        "Xrep_pre pre_rep clk_src vdd_rep 0 vdd_rep 0 sg13g2_a21o_1",
         "Xrep_pins 0 pre_rep rwlen_rep 0 0 rwlen_rep rep_wen rep_wen_n rep_pre_n rep_len rep_len_n rep_slp",
         "+ rep_wlen rep_rwlen vdd_rep 0 thura_line_drivers",
         "",
@@ -235,7 +235,7 @@ def delay_models(delays):
     return lines
 
 
-def deck(title, cycles, tail, with_control_path=False, shunt=False, delays=None):
+def deck(title, cycles, tail, with_control_path=False, shunt=False, delays=None, high=HIGH, probes=()):
     edges, stops, end = timeline(cycles)
     lines = [title, "* Written by scripts/gen_benches.py. Edit the script, not this file.", ""]
     lines += [
@@ -250,7 +250,7 @@ def deck(title, cycles, tail, with_control_path=False, shunt=False, delays=None)
         "XCvddl vddl 0 cparasitic c=1p",
         "",
         "* clock source behind 200 Ohm into the clock receiver",
-        wrap(f"Vclk clk_src 0 {clock_pwl(edges)}"),
+        wrap(f"Vclk clk_src 0 {clock_pwl(edges, high)}"),
         "Rclk clk_src clk_pin 200",
         "Xclkrx clk_pin clk_a vddl 0 bench_buffer_small",
         "",
@@ -304,6 +304,7 @@ def deck(title, cycles, tail, with_control_path=False, shunt=False, delays=None)
     lines += [f"XCq{bit} q{bit} 0 cparasitic c=10f" for bit in range(BITS)]
     lines += [""]
     saved = "v(vdd) i(vvdd) v(vddl) i(vvddl) v(rwlen_b) " + " ".join(f"v(q{bit})" for bit in range(BITS))
+    saved += "".join(f" v({node})" for node in probes)
     if with_control_path:
         lines += control_path()
         saved += " v(clk_src) v(rwlen_rep) v(vdd_rep)"
@@ -324,24 +325,12 @@ def deck(title, cycles, tail, with_control_path=False, shunt=False, delays=None)
         "XMP2 out mid vddl vddl sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u",
         "XMN2 out mid vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u",
         ".ends bench_standin_inv",
-        ".subckt bench_standin_nor2 in out vddl vss",
+        ".subckt bench_standin_and2 in out vddl vss",
         "XMP1 mid in vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u",
         "XMN1 mid in vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u",
-        "XMP2 top vss vddl vddl sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u",
-        "XMP3 out mid top vddl sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u",
-        "XMN2 out mid vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u",
-        "XMN3 out vss vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u",
-        ".ends bench_standin_nor2",
-        ".subckt bench_standin_o21ai in out vddl vss",
-        "XMP1 mid in vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u",
-        "XMN1 mid in vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u",
-        "XMP2 top vss vddl vddl sg13_lv_pmos w=1.12u l=0.15u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u",
-        "XMP3 out mid top vddl sg13_lv_pmos w=1.12u l=0.15u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u",
-        "XMP4 out vddl vddl vddl sg13_lv_pmos w=1.12u l=0.15u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u",
-        "XMN2 out vddl bot vss sg13_lv_nmos w=0.74u l=0.15u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u",
-        "XMN3 bot mid vss vss sg13_lv_nmos w=0.74u l=0.15u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u",
-        "XMN4 bot vss vss vss sg13_lv_nmos w=0.74u l=0.15u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u",
-        ".ends bench_standin_o21ai",
+        "XMP2 out mid vddl vddl sg13_lv_pmos w=2.24u l=0.13u ng=2 as=0.7616p ad=0.4256p ps=5.84u pd=3u",
+        "XMN2 out mid vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 as=0.5032p ad=0.2812p ps=4.32u pd=2.24u",
+        ".ends bench_standin_and2",
         "",
         ".include $ROOT/cells/thura_core.sp",
         "",
@@ -381,7 +370,7 @@ def control_start():
     ]
 
 
-def march_tail(cycles):
+def march_tail(cycles, probes=()):
     def tail(edges, stops):
         accesses = [index for index, cycle in enumerate(cycles) if cycle["rst_n"] and (cycle["we"] or cycle["re"])]
         start, stop = edges[accesses[0]], edges[accesses[-1] + 1]
@@ -407,7 +396,8 @@ def march_tail(cycles):
             "echo \"t_control_sim_ns = $&t_control_sim_ns\" > control_path.txt",
             "",
             "* outputs for the read check",
-            "wrdata march_wave.txt v(vdd) v(rwlen_b) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
+            "wrdata march_wave.txt v(vdd) v(rwlen_b) " + " ".join(f"v(q{bit})" for bit in range(BITS))
+            + "".join(f" v({node})" for node in probes),
             ".endc",
         ]
     return tail
@@ -454,13 +444,23 @@ def write_plan(path, rows):
 def main():
     # The march with the routed control's delays runs outside CI (make march-routed): its
     # staggered output edges take about 75% more time points than CI's time allows.
-    if len(sys.argv) == 3 and sys.argv[1] == "--routed":
+    # --high NS sets the clock's high time, and the core's len is kept for the latch margin.
+    if len(sys.argv) in (3, 5) and sys.argv[1] == "--routed":
+        high = HIGH
+        if len(sys.argv) == 5:
+            if sys.argv[3] != "--high":
+                raise SystemExit(f"gen_benches: unknown option {sys.argv[3]}")
+            high = float(sys.argv[4])
+            if not 0 < high < PERIOD:
+                raise SystemExit(f"gen_benches: a high time of {high} ns is not within the {PERIOD} ns period")
         cycles = march_cycles()
         target = Path(sys.argv[2])
         target.parent.mkdir(parents=True, exist_ok=True)
+        probes = ("xcore.len",)
         target.write_text(deck("THURA march testbench with the routed control's delays", cycles,
-                               march_tail(cycles), with_control_path=True, shunt=True, delays=routed_delays()))
-        print(f"gen_benches: {target}, the march with routed control delays")
+                               march_tail(cycles, probes), with_control_path=True, shunt=True,
+                               delays=routed_delays(), high=high, probes=probes))
+        print(f"gen_benches: {target}, the march with routed control delays, clock high {high:.3f} ns")
         return
     folder = Path("benches")
     cycles = march_cycles()
