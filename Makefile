@@ -12,7 +12,7 @@ netlists: cells/thura_core.sp
 cells/thura_core.sp: scripts/gen_core.py
 	$(PYTHON) scripts/gen_core.py $@
 
-benches: benches/march.sp benches/leak.sp benches/column_tb.sp benches/column_read.sp benches/column_leak.sp
+benches: benches/march.sp benches/leak.sp benches/column_tb.sp benches/column_read.sp benches/column_leak.sp benches/races.sp
 
 benches/march.sp benches/leak.sp benches/march_plan.csv benches/leak_plan.csv &: scripts/gen_benches.py
 	$(PYTHON) scripts/gen_benches.py

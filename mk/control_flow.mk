@@ -14,6 +14,10 @@ control-flow: $(CONTROL_FLOW_DIR)/routed_delays.txt
 $(CONTROL_FLOW_DIR)/routed_delays.txt: $(CONTROL_FLOW_SOURCES)
 	bash scripts/control_flow.sh $(CONTROL_FLOW_DIR)
 
+# the falling-edge races on the core with every routed output delay, the deck that CI runs
+benches/races.sp benches/races_plan.csv &: scripts/gen_races.py scripts/gen_benches.py $(CONTROL_FLOW_DIR)/routed_delays.txt
+	$(PYTHON) scripts/gen_races.py
+
 # standby current of the routed control at ff, 1.32 V and 105 C, an estimate for the datasheet
 .PHONY: control-leak
 control-leak: $(CONTROL_FLOW_DIR)/routed_delays.txt
@@ -27,3 +31,15 @@ march-routed: all $(CONTROL_FLOW_DIR)/routed_delays.txt
 	$(PYTHON) scripts/gen_benches.py --routed build/march_routed/march.sp
 	@echo "march-routed: live logs in build/march_routed/sim/spec/march_routed/*/run.log"
 	$(SIGNOFF) sim runs/march_routed.toml march_routed --corner $(MARCH_ROUTED_CORNERS) --out build/march_routed/sim
+
+# one routed march at ss_cold and 1.08 V with the clock high for 45% of the cycle, its errors,
+# its access and the output latch's margin (Q at half supply to len falling, slowest read)
+# Outside CI, about 27 minutes.
+MARCH_DUTY_HIGH ?= 2.25
+MARCH_DUTY_DIR := build/march_duty
+.PHONY: march-duty
+march-duty: all $(CONTROL_FLOW_DIR)/routed_delays.txt
+	$(PYTHON) scripts/gen_benches.py --routed $(MARCH_DUTY_DIR)/march.sp --high $(MARCH_DUTY_HIGH)
+	@echo "march-duty: live log in $(MARCH_DUTY_DIR)/sim/spec/march_duty/ss_cold_vdd_1.08/run.log"
+	$(SIGNOFF) sim runs/march_duty.toml march_duty --corner ss_cold --at vdd=1.08 --out $(MARCH_DUTY_DIR)/sim
+	$(PYTHON) scripts/latch_margin.py benches/march_plan.csv $(MARCH_DUTY_DIR)/sim/spec/march_duty/ss_cold_vdd_1.08/march_wave.txt
