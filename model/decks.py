@@ -18,7 +18,7 @@ SOURCE_OHMS = 200
 Q_LOAD = "10f"
 
 # stand-in of the standard cell that drives each control output, as in the march
-STANDINS = {"wlen": "nor2", "rwlen": "nor2", "wen": "nor2", "len": "nor2", "pre_n": "o21ai", "slp": "inv"}
+STANDINS = {"wlen": "and2", "rwlen": "and2", "wen": "and2", "len": "and2", "pre_n": "inv", "slp": "inv"}
 STANDINS.update({f"a_q{bit}": "inv" for bit in range(4)})
 STANDINS.update({f"d_q{bit}": "inv" for bit in range(BITS)})
 
