@@ -29,7 +29,8 @@ XCvddl vddl 0 cparasitic c=1p
 Vclk clk_src 0 pwl(0 0 9.950n 0 10.050n {vdd} 12.450n {vdd} 12.550n 0 14.950n 0 15.050n {vdd}
 + 17.450n {vdd} 17.550n 0 19.950n 0 20.050n {vdd} 22.450n {vdd} 22.550n 0 24.950n 0 25.050n {vdd}
 + 27.450n {vdd} 27.550n 0 29.950n 0 30.050n {vdd} 32.450n {vdd} 32.550n 0 34.950n 0 35.050n {vdd}
-+ 37.450n {vdd} 37.550n 0 39.950n 0 40.050n {vdd} 42.450n {vdd} 42.550n 0)
++ 37.450n {vdd} 37.550n 0 39.950n 0 40.050n {vdd} 42.450n {vdd} 42.550n 0 44.950n 0 45.050n {vdd}
++ 47.450n {vdd} 47.550n 0)
 Rclk clk_src clk_pin 200
 Xclkrx clk_pin clk_a vddl 0 bench_buffer_small
 
@@ -40,91 +41,76 @@ XCrst_n rst_n_a 0 cparasitic c=5f
 Vmen men_src 0 pwl(0 {vdd*1})
 Rmen men_src men_a 1k
 XCmen men_a 0 cparasitic c=5f
-Vwe we_src 0 pwl(0 {vdd*0} 15.300n {vdd*0} 15.400n {vdd*1} 25.300n {vdd*1} 25.400n {vdd*0} 35.300n
-+ {vdd*0} 35.400n {vdd*1})
+Vwe we_src 0 pwl(0 {vdd*0} 15.300n {vdd*0} 15.400n {vdd*1} 25.300n {vdd*1} 25.400n {vdd*0} 30.300n
++ {vdd*0} 30.400n {vdd*1} 35.300n {vdd*1} 35.400n {vdd*0})
 Rwe we_src we_a 1k
 XCwe we_a 0 cparasitic c=5f
-Vre re_src 0 pwl(0 {vdd*0} 25.300n {vdd*0} 25.400n {vdd*1} 35.300n {vdd*1} 35.400n {vdd*0})
+Vre re_src 0 pwl(0 {vdd*0} 25.300n {vdd*0} 25.400n {vdd*1} 30.300n {vdd*1} 30.400n {vdd*0} 35.300n
++ {vdd*0} 35.400n {vdd*1} 40.300n {vdd*1} 40.400n {vdd*0})
 Rre re_src re_a 1k
 XCre re_a 0 cparasitic c=5f
-Va3 a3_src 0 pwl(0 {vdd*0} 15.300n {vdd*0} 15.400n {vdd*1} 20.300n {vdd*1} 20.400n {vdd*0} 25.300n
-+ {vdd*0} 25.400n {vdd*1} 30.300n {vdd*1} 30.400n {vdd*0} 35.300n {vdd*0} 35.400n {vdd*1})
+Va3 a3_src 0 pwl(0 {vdd*0} 20.300n {vdd*0} 20.400n {vdd*1} 25.300n {vdd*1} 25.400n {vdd*0} 30.300n
++ {vdd*0} 30.400n {vdd*1})
 Ra3 a3_src a3_a 1k
 XCa3 a3_a 0 cparasitic c=5f
-Va2 a2_src 0 pwl(0 {vdd*0} 15.300n {vdd*0} 15.400n {vdd*1} 20.300n {vdd*1} 20.400n {vdd*0} 25.300n
-+ {vdd*0} 25.400n {vdd*1} 30.300n {vdd*1} 30.400n {vdd*0} 35.300n {vdd*0} 35.400n {vdd*1})
+Va2 a2_src 0 pwl(0 {vdd*0} 20.300n {vdd*0} 20.400n {vdd*1} 25.300n {vdd*1} 25.400n {vdd*0} 30.300n
++ {vdd*0} 30.400n {vdd*1})
 Ra2 a2_src a2_a 1k
 XCa2 a2_a 0 cparasitic c=5f
-Va1 a1_src 0 pwl(0 {vdd*0} 15.300n {vdd*0} 15.400n {vdd*1} 20.300n {vdd*1} 20.400n {vdd*0} 25.300n
-+ {vdd*0} 25.400n {vdd*1} 30.300n {vdd*1} 30.400n {vdd*0} 35.300n {vdd*0} 35.400n {vdd*1})
+Va1 a1_src 0 pwl(0 {vdd*0} 20.300n {vdd*0} 20.400n {vdd*1} 25.300n {vdd*1} 25.400n {vdd*0} 30.300n
++ {vdd*0} 30.400n {vdd*1})
 Ra1 a1_src a1_a 1k
 XCa1 a1_a 0 cparasitic c=5f
-Va0 a0_src 0 pwl(0 {vdd*0} 15.300n {vdd*0} 15.400n {vdd*1} 20.300n {vdd*1} 20.400n {vdd*0} 25.300n
-+ {vdd*0} 25.400n {vdd*1} 30.300n {vdd*1} 30.400n {vdd*0} 35.300n {vdd*0} 35.400n {vdd*1})
+Va0 a0_src 0 pwl(0 {vdd*0} 20.300n {vdd*0} 20.400n {vdd*1} 25.300n {vdd*1} 25.400n {vdd*0} 30.300n
++ {vdd*0} 30.400n {vdd*1})
 Ra0 a0_src a0_a 1k
 XCa0 a0_a 0 cparasitic c=5f
-Vd15 d15_src 0 pwl(0 {vdd*0} 15.300n {vdd*0} 15.400n {vdd*1} 20.300n {vdd*1} 20.400n {vdd*0} 30.300n
-+ {vdd*0} 30.400n {vdd*1})
+Vd15 d15_src 0 pwl(0 {vdd*0} 20.300n {vdd*0} 20.400n {vdd*1} 35.300n {vdd*1} 35.400n {vdd*0})
 Rd15 d15_src d15_a 1k
 XCd15 d15_a 0 cparasitic c=5f
-Vd14 d14_src 0 pwl(0 {vdd*0} 15.300n {vdd*0} 15.400n {vdd*1} 20.300n {vdd*1} 20.400n {vdd*0} 30.300n
-+ {vdd*0} 30.400n {vdd*1})
+Vd14 d14_src 0 pwl(0 {vdd*0} 20.300n {vdd*0} 20.400n {vdd*1} 35.300n {vdd*1} 35.400n {vdd*0})
 Rd14 d14_src d14_a 1k
 XCd14 d14_a 0 cparasitic c=5f
-Vd13 d13_src 0 pwl(0 {vdd*0} 15.300n {vdd*0} 15.400n {vdd*1} 20.300n {vdd*1} 20.400n {vdd*0} 30.300n
-+ {vdd*0} 30.400n {vdd*1})
+Vd13 d13_src 0 pwl(0 {vdd*0} 20.300n {vdd*0} 20.400n {vdd*1} 35.300n {vdd*1} 35.400n {vdd*0})
 Rd13 d13_src d13_a 1k
 XCd13 d13_a 0 cparasitic c=5f
-Vd12 d12_src 0 pwl(0 {vdd*0} 15.300n {vdd*0} 15.400n {vdd*1} 20.300n {vdd*1} 20.400n {vdd*0} 30.300n
-+ {vdd*0} 30.400n {vdd*1})
+Vd12 d12_src 0 pwl(0 {vdd*0} 20.300n {vdd*0} 20.400n {vdd*1} 35.300n {vdd*1} 35.400n {vdd*0})
 Rd12 d12_src d12_a 1k
 XCd12 d12_a 0 cparasitic c=5f
-Vd11 d11_src 0 pwl(0 {vdd*0} 15.300n {vdd*0} 15.400n {vdd*1} 20.300n {vdd*1} 20.400n {vdd*0} 30.300n
-+ {vdd*0} 30.400n {vdd*1})
+Vd11 d11_src 0 pwl(0 {vdd*0} 20.300n {vdd*0} 20.400n {vdd*1} 35.300n {vdd*1} 35.400n {vdd*0})
 Rd11 d11_src d11_a 1k
 XCd11 d11_a 0 cparasitic c=5f
-Vd10 d10_src 0 pwl(0 {vdd*0} 15.300n {vdd*0} 15.400n {vdd*1} 20.300n {vdd*1} 20.400n {vdd*0} 30.300n
-+ {vdd*0} 30.400n {vdd*1})
+Vd10 d10_src 0 pwl(0 {vdd*0} 20.300n {vdd*0} 20.400n {vdd*1} 35.300n {vdd*1} 35.400n {vdd*0})
 Rd10 d10_src d10_a 1k
 XCd10 d10_a 0 cparasitic c=5f
-Vd9 d9_src 0 pwl(0 {vdd*0} 15.300n {vdd*0} 15.400n {vdd*1} 20.300n {vdd*1} 20.400n {vdd*0} 30.300n
-+ {vdd*0} 30.400n {vdd*1})
+Vd9 d9_src 0 pwl(0 {vdd*0} 20.300n {vdd*0} 20.400n {vdd*1} 35.300n {vdd*1} 35.400n {vdd*0})
 Rd9 d9_src d9_a 1k
 XCd9 d9_a 0 cparasitic c=5f
-Vd8 d8_src 0 pwl(0 {vdd*0} 15.300n {vdd*0} 15.400n {vdd*1} 20.300n {vdd*1} 20.400n {vdd*0} 30.300n
-+ {vdd*0} 30.400n {vdd*1})
+Vd8 d8_src 0 pwl(0 {vdd*0} 20.300n {vdd*0} 20.400n {vdd*1} 35.300n {vdd*1} 35.400n {vdd*0})
 Rd8 d8_src d8_a 1k
 XCd8 d8_a 0 cparasitic c=5f
-Vd7 d7_src 0 pwl(0 {vdd*0} 15.300n {vdd*0} 15.400n {vdd*1} 20.300n {vdd*1} 20.400n {vdd*0} 30.300n
-+ {vdd*0} 30.400n {vdd*1})
+Vd7 d7_src 0 pwl(0 {vdd*0} 20.300n {vdd*0} 20.400n {vdd*1} 35.300n {vdd*1} 35.400n {vdd*0})
 Rd7 d7_src d7_a 1k
 XCd7 d7_a 0 cparasitic c=5f
-Vd6 d6_src 0 pwl(0 {vdd*0} 15.300n {vdd*0} 15.400n {vdd*1} 20.300n {vdd*1} 20.400n {vdd*0} 30.300n
-+ {vdd*0} 30.400n {vdd*1})
+Vd6 d6_src 0 pwl(0 {vdd*0} 20.300n {vdd*0} 20.400n {vdd*1} 35.300n {vdd*1} 35.400n {vdd*0})
 Rd6 d6_src d6_a 1k
 XCd6 d6_a 0 cparasitic c=5f
-Vd5 d5_src 0 pwl(0 {vdd*0} 15.300n {vdd*0} 15.400n {vdd*1} 20.300n {vdd*1} 20.400n {vdd*0} 30.300n
-+ {vdd*0} 30.400n {vdd*1})
+Vd5 d5_src 0 pwl(0 {vdd*0} 20.300n {vdd*0} 20.400n {vdd*1} 35.300n {vdd*1} 35.400n {vdd*0})
 Rd5 d5_src d5_a 1k
 XCd5 d5_a 0 cparasitic c=5f
-Vd4 d4_src 0 pwl(0 {vdd*0} 15.300n {vdd*0} 15.400n {vdd*1} 20.300n {vdd*1} 20.400n {vdd*0} 30.300n
-+ {vdd*0} 30.400n {vdd*1})
+Vd4 d4_src 0 pwl(0 {vdd*0} 20.300n {vdd*0} 20.400n {vdd*1} 35.300n {vdd*1} 35.400n {vdd*0})
 Rd4 d4_src d4_a 1k
 XCd4 d4_a 0 cparasitic c=5f
-Vd3 d3_src 0 pwl(0 {vdd*0} 15.300n {vdd*0} 15.400n {vdd*1} 20.300n {vdd*1} 20.400n {vdd*0} 30.300n
-+ {vdd*0} 30.400n {vdd*1})
+Vd3 d3_src 0 pwl(0 {vdd*0} 20.300n {vdd*0} 20.400n {vdd*1} 35.300n {vdd*1} 35.400n {vdd*0})
 Rd3 d3_src d3_a 1k
 XCd3 d3_a 0 cparasitic c=5f
-Vd2 d2_src 0 pwl(0 {vdd*0} 15.300n {vdd*0} 15.400n {vdd*1} 20.300n {vdd*1} 20.400n {vdd*0} 30.300n
-+ {vdd*0} 30.400n {vdd*1})
+Vd2 d2_src 0 pwl(0 {vdd*0} 20.300n {vdd*0} 20.400n {vdd*1} 35.300n {vdd*1} 35.400n {vdd*0})
 Rd2 d2_src d2_a 1k
 XCd2 d2_a 0 cparasitic c=5f
-Vd1 d1_src 0 pwl(0 {vdd*0} 15.300n {vdd*0} 15.400n {vdd*1} 20.300n {vdd*1} 20.400n {vdd*0} 30.300n
-+ {vdd*0} 30.400n {vdd*1})
+Vd1 d1_src 0 pwl(0 {vdd*0} 20.300n {vdd*0} 20.400n {vdd*1} 35.300n {vdd*1} 35.400n {vdd*0})
 Rd1 d1_src d1_a 1k
 XCd1 d1_a 0 cparasitic c=5f
-Vd0 d0_src 0 pwl(0 {vdd*0} 15.300n {vdd*0} 15.400n {vdd*1} 20.300n {vdd*1} 20.400n {vdd*0} 30.300n
-+ {vdd*0} 30.400n {vdd*1})
+Vd0 d0_src 0 pwl(0 {vdd*0} 20.300n {vdd*0} 20.400n {vdd*1} 35.300n {vdd*1} 35.400n {vdd*0})
 Rd0 d0_src d0_a 1k
 XCd0 d0_a 0 cparasitic c=5f
 
@@ -279,8 +265,8 @@ XMN2 out mid vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 as=0.5032p ad=0.2812p ps=
 * conductance is tiny at the start of the ramp, and took seconds on each iteration.
 * reltol 2e-3 with the 50 ps bridge ramps took 14% fewer time points than 1e-3 and 10 ps.
 .option method=gear reltol=2e-3 klu
-.save v(vdd) i(vvdd) v(vddl) i(vvddl) v(rwlen_b) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(rwlen_c) v(xcore.len) v(xcore.pre_n) v(xcore.rwl0) v(xcore.rwl15) v(xcore.wl0) v(xcore.wl15)
-.tran 1n 40.100n 0 10n
+.save v(vdd) i(vvdd) v(vddl) i(vvddl) v(rwlen_b) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(rwlen_c) v(xcore.len) v(xcore.pre_n) v(xcore.rwl15) v(xcore.wl0) v(xcore.wl15)
+.tran 1n 45.100n 0 10n
 
 .control
 * Keep trtol at its default of 7. ngspice drops it to 1 for the whole circuit when XSPICE
@@ -292,18 +278,15 @@ run
 rusage traniter tranpoints trantime
 
 * highest level of each wordline of the next row just after the falling edge
-meas tran peak_wl0_c2 max v(xcore.wl0) from=22.500n to=24.000n
-let glitch_wl0_c2_v = peak_wl0_c2
-echo "glitch_wl0_c2_v = $&glitch_wl0_c2_v"
-meas tran peak_wl15_c3 max v(xcore.wl15) from=27.500n to=29.000n
-let glitch_wl15_c3_v = peak_wl15_c3
-echo "glitch_wl15_c3_v = $&glitch_wl15_c3_v"
-meas tran peak_rwl0_c4 max v(xcore.rwl0) from=32.500n to=34.000n
-let glitch_rwl0_c4_v = peak_rwl0_c4
-echo "glitch_rwl0_c4_v = $&glitch_rwl0_c4_v"
-meas tran peak_rwl15_c5 max v(xcore.rwl15) from=37.500n to=39.000n
-let glitch_rwl15_c5_v = peak_rwl15_c5
-echo "glitch_rwl15_c5_v = $&glitch_rwl15_c5_v"
+meas tran peak_wl15_c2 max v(xcore.wl15) from=22.500n to=24.000n
+let glitch_wl15_c2_v = peak_wl15_c2
+echo "glitch_wl15_c2_v = $&glitch_wl15_c2_v"
+meas tran peak_wl0_c3 max v(xcore.wl0) from=27.500n to=29.000n
+let glitch_wl0_c3_v = peak_wl0_c3
+echo "glitch_wl0_c3_v = $&glitch_wl0_c3_v"
+meas tran peak_rwl15_c4 max v(xcore.rwl15) from=32.500n to=34.000n
+let glitch_rwl15_c4_v = peak_rwl15_c4
+echo "glitch_rwl15_c4_v = $&glitch_rwl15_c4_v"
 
 * time from the latch closing to the precharge starting, at the line drivers' outputs
 let half = 0.5 * v(vdd)[length(v(vdd)) - 1]
@@ -312,10 +295,10 @@ meas tran t_pre_c4 when v(xcore.pre_n)=$&half fall=1 td=32.400n
 let precharge_lead_c4_ns = (t_pre_c4 - t_len_c4) * 1e9
 echo "precharge_lead_c4_ns = $&precharge_lead_c4_ns"
 let half = 0.5 * v(vdd)[length(v(vdd)) - 1]
-meas tran t_len_c5 when v(xcore.len)=$&half fall=1 td=37.400n
-meas tran t_pre_c5 when v(xcore.pre_n)=$&half fall=1 td=37.400n
-let precharge_lead_c5_ns = (t_pre_c5 - t_len_c5) * 1e9
-echo "precharge_lead_c5_ns = $&precharge_lead_c5_ns"
+meas tran t_len_c6 when v(xcore.len)=$&half fall=1 td=42.400n
+meas tran t_pre_c6 when v(xcore.pre_n)=$&half fall=1 td=42.400n
+let precharge_lead_c6_ns = (t_pre_c6 - t_len_c6) * 1e9
+echo "precharge_lead_c6_ns = $&precharge_lead_c6_ns"
 
 * outputs for the read check
 wrdata races_wave.txt v(vdd) v(rwlen_b) v(rwlen_c) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

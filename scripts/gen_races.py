@@ -20,20 +20,21 @@ GLITCH_WINDOW = 1.5
 def race_cycles():
     """Accesses whose falling edges race the next address or the precharge.
 
-    Rows 0 and 15 differ in every address bit. Row 15, which a glitch would reach, holds ones,
-    the inverse of what a late WL would write there and what a late RWL would read in place of
-    row 0's zeros, and it is read afterwards.
+    Rows 0 and 15 differ in every address bit. Each row that a glitch would reach holds the
+    inverse of what the glitch would put there or read from it, and is read afterwards. Q
+    powers up high, so the read of zeros comes first and the read of ones then changes Q.
     """
     return start() + [
-        write(HIGH_ROW, ONES),
-        # a write then an access of another row: a WL 15 glitch writes zeros into ones
         write(LOW_ROW, ZEROS),
-        # every bit reads a one, so len must close before pre_n restores RBL
-        read(HIGH_ROW, ZEROS),
+        # a write then an access of another row: a WL 0 glitch writes ones into zeros
+        write(HIGH_ROW, ONES),
         # a read then a write of another row: an RWL 15 glitch would read ones
         read(LOW_ROW, ONES),
-        # simulated only up to the sample of the read before it
         write(HIGH_ROW, ONES),
+        # every bit reads a one, so len must close before pre_n restores RBL
+        read(HIGH_ROW, ZEROS),
+        # simulated only up to the sample of the read before it
+        idle(a=HIGH_ROW),
     ]
 
 

@@ -50,16 +50,19 @@ def test_every_race_has_a_victim_that_shows_in_every_bit():
     assert kinds == {"write", "read"}
 
 
-def test_a_read_of_ones_meets_the_precharge():
+def test_a_read_of_ones_follows_a_read_of_zeros():
+    # Q powers up high, so only a read of ones after a read of zeros moves every bit of Q
     cycles = gen_races.race_cycles()
-    assert any(cycle["re"] and stored(cycles, index)[cycle["a"]] == 0xFFFF for index, cycle in enumerate(cycles))
+    values = [stored(cycles, index)[cycle["a"]] for index, cycle in enumerate(cycles) if cycle["re"]]
+    assert values[0] == 0x0000
+    assert 0xFFFF in values[1:]
 
 
 def test_plan_reads_what_was_written():
     cycles = gen_races.race_cycles()
     edges, _, _ = gen_benches.timeline(cycles)
     rows = gen_benches.plan(cycles, edges)
-    assert [(row["word"], row["expected"]) for row in rows] == [(15, "ffff"), (0, "0000")]
+    assert [(row["word"], row["expected"]) for row in rows] == [(0, "0000"), (15, "ffff")]
     for row in rows:
         assert any(values[row["word"]] == int(row["expected"], 16) for values in read_check.PATTERNS.values())
 
@@ -77,10 +80,10 @@ def test_deck_watches_the_next_rows_and_stops_after_the_last_sample():
     assert "Written by scripts/gen_races.py" in text
     assert len(re.findall(r"^Adelay_\S+ ", text, re.MULTILINE)) == len(gen_benches.CONTROL_OUTPUTS)
 
-    # the WL 15 glitch window opens at the falling edge of the write of row 0
-    write_zero = next(index for index, cycle in enumerate(cycles) if cycle["we"] and cycle["a"] == 0)
-    fall = edges[write_zero] + gen_benches.HIGH
-    assert f"meas tran peak_wl15_c{write_zero} max v(xcore.wl15) from={fall:.3f}n" in text
+    # the WL 0 glitch window opens at the falling edge of the first write of row 15
+    write_ones = next(index for index, cycle in enumerate(cycles) if cycle["we"] and cycle["a"] == 15)
+    fall = edges[write_ones] + gen_benches.HIGH
+    assert f"meas tran peak_wl0_c{write_ones} max v(xcore.wl0) from={fall:.3f}n" in text
 
 
 def test_clock_high_time_moves_the_falling_edge():
