@@ -34,7 +34,7 @@ march-routed: all $(CONTROL_FLOW_DIR)/routed_delays.txt
 
 # one routed march at ss_cold and 1.08 V with the clock high for 45% of the cycle, its errors,
 # its access and the output latch's margin (Q at half supply to len falling, slowest read)
-# Outside CI, about 27 minutes.
+# Outside CI, about 20 minutes on one core.
 MARCH_DUTY_HIGH ?= 2.25
 MARCH_DUTY_DIR := build/march_duty
 .PHONY: march-duty
