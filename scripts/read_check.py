@@ -309,7 +309,7 @@ def sta_len_fall_ns(supply, path=ROUTED_DELAYS):
     raise CheckError(f"{path}: no line {figure}")
 
 
-def latch_margin_ns(tightest, control, len_fall):
+def latch_margin_ns(tightest, control, len_fall, high=PERIOD / 2 * 1e9):
     """Time from the latch decision to len falling at the control's pin, with the control's delays.
 
     The bench's rwlen edge comes from its bridge, so the read from rwlen to the decision is taken
@@ -318,7 +318,7 @@ def latch_margin_ns(tightest, control, len_fall):
     by len's line driver, which is printed apart.
     """
     decided = control + (tightest["decision"] - tightest["start"]) * 1e9
-    return PERIOD / 2 * 1e9 + len_fall - decided
+    return high + len_fall - decided
 
 
 def main(argv=None):
@@ -329,6 +329,7 @@ def main(argv=None):
     parser.add_argument("--bits", type=int, required=True, help="bits that the run must read correctly")
     parser.add_argument("--access", action="store_true", help="also print t_access_ns with the STA delay")
     parser.add_argument("--latch", action="store_true", help="also print the latch margin and the read's stages")
+    parser.add_argument("--high", type=float, default=PERIOD / 2 * 1e9, help="clock high time of the run, in ns")
     args = parser.parse_args(argv)
     if args.latch and not args.access:
         parser.error("--latch needs --access, whose control delay it takes")
@@ -368,7 +369,7 @@ def main(argv=None):
             if len_fall is None:
                 print(f"read_check: no Liberty at {supply} V, so no latch margin with the control's delays")
             else:
-                print(f"latch_margin_ns = {latch_margin_ns(tightest, control, len_fall):.4f}")
+                print(f"latch_margin_ns = {latch_margin_ns(tightest, control, len_fall, args.high):.4f}")
     except CheckError as error:
         print(f"read_check: {error}", file=sys.stderr)
         return 1
