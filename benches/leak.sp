@@ -442,14 +442,14 @@ XMN2 out mid vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 as=0.5032p ad=0.2812p ps=
 
 .include $ROOT/cells/thura_core.sp
 
-* Let the step grow to 10 ns when the clock is stopped. Edges are PWL breakpoints, so
+* Let the step grow to 100 ns when the clock is stopped. Edges are PWL breakpoints, so
 * they are still resolved, and the run takes about half as long as with a 50 ps limit.
 * Use KLU. The default sparse solver filled the matrix in at ss_cold, where nearly every
 * conductance is tiny at the start of the ramp, and took seconds on each iteration.
 * reltol 2e-3 with the 50 ps bridge ramps took 14% fewer time points than 1e-3 and 10 ps.
 .option method=gear reltol=2e-3 klu
 .save v(vdd) i(vvdd) v(vddl) i(vvddl) v(rwlen_c) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-.tran 1n 9515.000n 0 10n
+.tran 1n 9515.000n 0 100n
 
 .control
 * Keep trtol at its default of 7. ngspice drops it to 1 for the whole circuit when XSPICE

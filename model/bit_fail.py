@@ -14,6 +14,7 @@ from scipy.stats import norm
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import column_spread  # noqa: E402
+import read_check  # noqa: E402
 import spice_output  # noqa: E402
 
 BITS = 256
@@ -24,11 +25,9 @@ CORNERS = ["ss_cold", "sf_cold", "fs_hot"]
 
 # read window
 # A read fails when the latch input has not crossed half supply by the time the output latch
-# closes, which is when len falls after the falling edge (clock high half at 200 MHz). len falls
-# 0.399 ns after CLK on the routed control at the slow library, the later of the two library
-# corners.
+# closes, which is when len falls after the falling edge (clock high half at 200 MHz). len's fall
+# is OpenSTA's on the routed control at the slow library, the later of the two library corners.
 CLOCK_HIGH_NS = 2.5
-LEN_FALL_NS = 0.399
 
 CELL_FIGURES = ["hold_snm", "write_wl"]
 # reads to Q, which place RWL against the march's access
@@ -216,12 +215,13 @@ def front_delay(access_at_reference, read_nominal, decoder_nominal, vdd):
     return at_reference * decoder_nominal[vdd]["t_rwl_ns"] / decoder_nominal[REFERENCE_VDD]["t_rwl_ns"]
 
 
-def read_window():
+def read_window(len_fall):
     """Clock edge to the close of the output latch, in ns."""
-    return CLOCK_HIGH_NS + LEN_FALL_NS
+    return CLOCK_HIGH_NS + len_fall
 
 
-def bit_fail(cell_fit, read_fit, low_read_fit, cell_nominal, read_nominal, decoder_nominal, access_at_reference, vdd):
+def bit_fail(cell_fit, read_fit, low_read_fit, cell_nominal, read_nominal, decoder_nominal, access_at_reference, vdd,
+             len_fall):
     """Fail probability of one bit at a supply, as ln, with each mechanism's own.
 
     read_fit and low_read_fit hold the decision times, read_nominal both the read and decision times.
@@ -229,7 +229,7 @@ def bit_fail(cell_fit, read_fit, low_read_fit, cell_nominal, read_nominal, decod
     hold_mean = shifted_mean(cell_fit["hold_snm"][0], {v: f["hold_snm"] for v, f in cell_nominal.items()}, vdd)
     write_mean = shifted_mean(cell_fit["write_wl"][0], {v: f["write_wl"] for v, f in cell_nominal.items()}, vdd)
     front = front_delay(access_at_reference, read_nominal, decoder_nominal, vdd)
-    window = read_window()
+    window = read_window(len_fall)
 
     row = {"vdd": vdd, "window_ns": window, "front_ns": front,
            "hold_mean_v": hold_mean, "hold_sigma_v": cell_fit["hold_snm"][1],
@@ -318,7 +318,17 @@ def table(rows):
     return "\n".join(lines)
 
 
-def run_model(samples, nominal, out, target, run_name, supplies):
+def routed_len_fall(path):
+    """len's fall after the falling clock edge on the routed control at the slow library, in ns."""
+    try:
+        return read_check.sta_len_fall_ns(REFERENCE_VDD, path=path)
+    except read_check.CheckError as error:
+        raise ModelError(str(error)) from None
+
+
+def run_model(samples, nominal, out, target, run_name, supplies, routed=read_check.ROUTED_DELAYS):
+    len_fall = routed_len_fall(routed)
+    say(f"len falls {len_fall:.4f} ns after the falling edge on the routed control (slow library), {routed}")
     say(f"reading cell samples under {samples}")
     cells = cell_samples(samples)
     say(", ".join(f"{corner} {len(figures['hold_snm'])}" for corner, figures in cells.items()) + " cell samples")
@@ -362,7 +372,8 @@ def run_model(samples, nominal, out, target, run_name, supplies):
         corner_rows = []
         for vdd in supplies:
             row = {"corner": corner}
-            row.update(bit_fail(cell_fit, read_fit, low_read_fit, cell_nominal, read_nominal, decoder_nominal, access, vdd))
+            row.update(bit_fail(cell_fit, read_fit, low_read_fit, cell_nominal, read_nominal, decoder_nominal, access, vdd,
+                                len_fall))
             corner_rows.append(row)
             say(f"{corner} {vdd:.2f} V: log10 P_bit {row['log10_p_bit']:.2f}, log10 P_macro {row['log10_p_macro']:.2f} "
                 f"({row['dominant']})")
@@ -381,7 +392,7 @@ def run_model(samples, nominal, out, target, run_name, supplies):
     results.append({"corner": "all", "target_p_macro": target, "lowest_vdd": lowest, "governing_corner": governing,
                     "sigma_beyond_samples": extrapolated})
     run = {"name": run_name or str(samples), "samples": str(samples), "nominal": str(nominal), "date": datetime.date.today().isoformat(),
-           "bits": BITS, "reference_vdd": REFERENCE_VDD, "clock_high_ns": CLOCK_HIGH_NS, "len_fall_ns": LEN_FALL_NS,
+           "bits": BITS, "reference_vdd": REFERENCE_VDD, "clock_high_ns": CLOCK_HIGH_NS, "len_fall_ns": len_fall,
            "read_judged": "latch input at half supply before len falls",
            "cell_sigma": "as sampled at 1.08 V, at every supply",
            "read_sigma": "log-linear between the samples at 0.90 and 1.08 V, as at 1.08 V above it"}
@@ -405,6 +416,8 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="record to write")
     parser.add_argument("--target", type=float, default=1e-6, help="macro fail probability to meet")
     parser.add_argument("--name", default="", help="name of the sign-off run for the record and the plots")
+    parser.add_argument("--routed", default=str(read_check.ROUTED_DELAYS),
+                        help="routed control delays, for len's fall (make control-flow)")
     parser.add_argument("--supplies", default=",".join(f"{vdd:g}" for vdd in SUPPLIES),
                         help="supplies of the nominal runs, with commas between them")
     args = parser.parse_args(argv)
@@ -418,7 +431,7 @@ def main(argv=None):
             print(f"bit_fail: the supplies must include {needed} V", file=sys.stderr)
             return 1
     try:
-        run_model(args.samples, args.nominal, args.out, args.target, args.name, supplies)
+        run_model(args.samples, args.nominal, args.out, args.target, args.name, supplies, args.routed)
     except ModelError as error:
         print(f"bit_fail: {error}", file=sys.stderr)
         return 1

@@ -267,7 +267,8 @@ def latch_probes():
     return probes
 
 
-def deck(title, cycles, tail, with_control_path=False, shunt=False, delays=None, high=HIGH, read_probes=False):
+def deck(title, cycles, tail, with_control_path=False, shunt=False, delays=None, high=HIGH, read_probes=False,
+         max_step=10.0):
     edges, stops, end = timeline(cycles)
     lines = [title, "* Written by scripts/gen_benches.py. Edit the script, not this file.", ""]
     lines += [
@@ -373,7 +374,7 @@ def deck(title, cycles, tail, with_control_path=False, shunt=False, delays=None,
         "",
         ".include $ROOT/cells/thura_core.sp",
         "",
-        "* Let the step grow to 10 ns when the clock is stopped. Edges are PWL breakpoints, so",
+        f"* Let the step grow to {max_step:g} ns when the clock is stopped. Edges are PWL breakpoints, so",
         "* they are still resolved, and the run takes about half as long as with a 50 ps limit.",
         "* Use KLU. The default sparse solver filled the matrix in at ss_cold, where nearly every",
         "* conductance is tiny at the start of the ramp, and took seconds on each iteration.",
@@ -388,7 +389,7 @@ def deck(title, cycles, tail, with_control_path=False, shunt=False, delays=None,
         ]
     lines += [
         ".save " + saved,
-        f".tran 1n {end:.3f}n 0 10n",
+        f".tran 1n {end:.3f}n 0 {max_step:g}n",
         "",
     ]
     lines += tail(edges, stops)
@@ -510,7 +511,9 @@ def main():
 
     cycles = leak_cycles()
     edges, _, _ = timeline(cycles)
-    (folder / "leak.sp").write_text(deck("THURA standby leakage testbench", cycles, leak_tail))
+    # The standby windows take 100 ns steps. With 10 ns the three of them cost 800 time points, and
+    # the currents came out the same to four digits.
+    (folder / "leak.sp").write_text(deck("THURA standby leakage testbench", cycles, leak_tail, max_step=100.0))
     write_plan(folder / "leak_plan.csv", plan(cycles, edges))
     print(f"gen_benches: leak, {len(cycles)} cycles, {len(plan(cycles, edges))} reads")
 

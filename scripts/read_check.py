@@ -269,18 +269,17 @@ def sta_delay_ns(supply, folder="build/control", simulated=None):
         path, figure, source = Path(simulated), "t_control_sim_ns", "simulation of the standard cells"
     if not path.is_file():
         raise CheckError(f"no {source} delay file {path}")
-    for line in path.read_text().splitlines():
-        name, _, value = line.partition("=")
-        if name.strip() == figure:
-            try:
-                delay = float(value)
-            except ValueError:
-                raise CheckError(f"{path}: unreadable delay {value.strip()!r}") from None
-            if not math.isfinite(delay) or delay <= 0:
-                raise CheckError(f"{path}: delay {delay} is not a positive time")
-            print(f"read_check: control delay {delay:.4f} ns from {source}, {path}")
-            return delay
-    raise CheckError(f"{path}: no line {figure}")
+    delay = positive_delay(path, figure)
+    print(f"read_check: control delay {delay:.4f} ns from {source}, {path}")
+    return delay
+
+
+def positive_delay(path, figure):
+    """One delay printed as 'figure = value' in a file, which must be a positive time."""
+    delay = spice_output.printed(path, [figure], error=CheckError)[figure]
+    if delay <= 0:
+        raise CheckError(f"{path}: delay {delay} is not a positive time")
+    return delay
 
 
 ROUTED_DELAYS = Path("build/control_flow/routed_delays.txt")
@@ -295,18 +294,7 @@ def sta_len_fall_ns(supply, path=ROUTED_DELAYS):
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"no routed delays {path}")
-    figure = f"len_fall_{library}_max_ns"
-    for line in path.read_text().splitlines():
-        name, _, value = line.partition("=")
-        if name.strip() == figure:
-            try:
-                delay = float(value)
-            except ValueError:
-                raise CheckError(f"{path}: unreadable delay {value.strip()!r}") from None
-            if not math.isfinite(delay) or delay <= 0:
-                raise CheckError(f"{path}: delay {delay} is not a positive time")
-            return delay
-    raise CheckError(f"{path}: no line {figure}")
+    return positive_delay(path, f"len_fall_{library}_max_ns")
 
 
 def latch_margin_ns(tightest, control, len_fall, high=PERIOD / 2 * 1e9):

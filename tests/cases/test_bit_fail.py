@@ -124,6 +124,8 @@ LOW_SIGMA = {"t_decide1_ns": 0.4, "t_decide0_ns": 0.1}
 # Q follows the latch decision this much later, in every run
 Q_LAG = 0.4
 ACCESS = 1.5 + Q_LAG
+# len falls this long after the falling edge; unlike the routed figure, so a fixed value would show
+LEN_FALL = 0.27
 
 
 def write_log(path, figures):
@@ -161,6 +163,7 @@ def make_runs(root):
                       {"hold_snm": 0.4 + 0.5 * (vdd - 1.08), "write_wl": 0.6})
             write_log(nominal / "column/spec/column_tb" / f"{corner}_vdd_{vdd:g}/run.log", column_figures(1.0, 0.6))
             write_log(nominal / "decoder/spec/decoder_tb" / f"{corner}_vdd_{vdd:g}/run.log", {"t_rwl_ns": 0.1})
+    (root / "routed_delays.txt").write_text(f"len_fall_slow_max_ns = {LEN_FALL}\n")
     return samples, nominal
 
 
@@ -170,15 +173,15 @@ def expected_bit(vdd):
     # the march's access less the column's slower read to Q places RWL
     front = ACCESS - (READ1[0] + Q_LAG)
     share = max(0.0, (1.08 - vdd) / 0.18)
-    read1 = closed_tail((bit_fail.CLOCK_HIGH_NS + bit_fail.LEN_FALL_NS - front - READ1[0]) / (READ1[1] * 1.6 ** share))
-    read0 = closed_tail((bit_fail.CLOCK_HIGH_NS + bit_fail.LEN_FALL_NS - front - READ0[0]) / READ0[1])
+    read1 = closed_tail((bit_fail.CLOCK_HIGH_NS + LEN_FALL - front - READ1[0]) / (READ1[1] * 1.6 ** share))
+    read0 = closed_tail((bit_fail.CLOCK_HIGH_NS + LEN_FALL - front - READ0[0]) / READ0[1])
     return 1 - (1 - hold) * (1 - write) * (1 - read1) * (1 - read0)
 
 
 def test_sweep_matches_closed_form(tmp_path, capsys):
     samples, nominal = make_runs(tmp_path)
     record = tmp_path / "bitfail.toml"
-    assert bit_fail.main(["--samples", str(samples), "--nominal", str(nominal), "--out", str(record),
+    assert bit_fail.main(["--routed", str(tmp_path / "routed_delays.txt"), "--samples", str(samples), "--nominal", str(nominal), "--out", str(record),
                           "--name", "synthetic run"]) == 0
     written = tomllib.loads(record.read_text())
     assert written["run"]["name"] == "synthetic run"
@@ -194,7 +197,7 @@ def test_sweep_matches_closed_form(tmp_path, capsys):
     assert {row["corner"] for row in sweep} == {"ss_cold", "sf_cold", "fs_hot"}
     # the read of a 1 at 1.08 V sits 2.899 - 0.5 - 1.0 ns = 1.399 ns, 5.596 sigma, inside the window
     at_reference = next(row for row in sweep if row["vdd"] == 1.08)
-    assert at_reference["read_margin_sigma"] == pytest.approx((2.899 - 1.5) / 0.25, rel=1e-5)
+    assert at_reference["read_margin_sigma"] == pytest.approx((2.5 + LEN_FALL - 1.5) / 0.25, rel=1e-5)
     for result in written["result"][:-1]:
         # 1e-6 over 256 bits is 3.906e-9 a bit, 5.773 sigma out
         assert result["sigma_for_target"] == pytest.approx(5.773, abs=2e-3)
@@ -237,7 +240,7 @@ def test_bad_sample_file_fails(tmp_path, capsys, how):
     samples, nominal = make_runs(tmp_path)
     break_file(samples, how)
     record = tmp_path / "bitfail.toml"
-    assert bit_fail.main(["--samples", str(samples), "--nominal", str(nominal), "--out", str(record)]) == 1
+    assert bit_fail.main(["--routed", str(tmp_path / "routed_delays.txt"), "--samples", str(samples), "--nominal", str(nominal), "--out", str(record)]) == 1
     assert "bit_fail:" in capsys.readouterr().err
     assert not record.exists()
 
@@ -245,11 +248,19 @@ def test_bad_sample_file_fails(tmp_path, capsys, how):
 def test_missing_nominal_run_fails(tmp_path, capsys):
     samples, nominal = make_runs(tmp_path)
     (nominal / "decoder/spec/decoder_tb/fs_hot_vdd_1.2/run.log").unlink()
-    assert bit_fail.main(["--samples", str(samples), "--nominal", str(nominal), "--out", str(tmp_path / "r.toml")]) == 1
+    assert bit_fail.main(["--routed", str(tmp_path / "routed_delays.txt"), "--samples", str(samples), "--nominal", str(nominal), "--out", str(tmp_path / "r.toml")]) == 1
     assert "no log" in capsys.readouterr().err
 
 
 def test_missing_folder_fails(tmp_path, capsys):
-    assert bit_fail.main(["--samples", str(tmp_path / "absent"), "--nominal", str(tmp_path),
+    (tmp_path / "routed_delays.txt").write_text(f"len_fall_slow_max_ns = {LEN_FALL}\n")
+    assert bit_fail.main(["--routed", str(tmp_path / "routed_delays.txt"), "--samples", str(tmp_path / "absent"), "--nominal", str(tmp_path),
                           "--out", str(tmp_path / "r.toml")]) == 1
     assert "no cell runs" in capsys.readouterr().err
+
+
+def test_missing_routed_delays_fail(tmp_path):
+    samples, nominal = make_runs(tmp_path)
+    (tmp_path / "routed_delays.txt").unlink()
+    assert bit_fail.main(["--routed", str(tmp_path / "routed_delays.txt"), "--samples", str(samples),
+                          "--nominal", str(nominal), "--out", str(tmp_path / "r.toml")]) == 1
