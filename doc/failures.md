@@ -137,3 +137,69 @@ switch at 26 different times in each cycle where they switched at one, and the m
 13,300 time points against 7,500. Each run took 1474 to 1607 s and CI 193.0 CPU-minutes, over the
 20 minutes and 150 CPU-minutes allowed. CI's march keeps its 10 ps bridges, and `make
 march-routed` runs the delayed march outside CI.
+
+## Wide keeper no longer caught at the new precharge size
+
+The planted keeper fault drew the keeper as the precharge PMOS. With the precharge cut to
+0.6/0.26 um, a keeper of that size read every bit right at sf_cold (0 wrong reads in
+column_read_sf_cold, on a copy of the project), so the fault would have passed unseen. The patch
+keeps the old slip, a keeper drawn 1.0/0.5 um, which gives 2 wrong reads and a read to keeper
+current ratio of 1.48 at sf_cold, and its header says so.
+
+## Output PMOS of 1.0 um over its leakage share
+
+The read sense's output PMOS at 1.0/0.26 um leaked 1.39 nA with Q low at ff, 1.32 V and 105 C,
+over the 1.2 nA that the leakage budget gives the output driver. It is 0.8/0.26 um (1.18 nA).
+Widening it alone also slowed the read of a 0 at ss_cold from 0.995 to 1.151 ns, because the latch
+node then carried the larger gate. The latch input stage was widened with it (NMOS 0.4 to 0.6 um,
+PMOS 0.3 to 0.45 um), which brought the read of a 0 to 0.902 ns.
+
+## Output PMOS gate climb shorted the latch node to d
+
+The first Metal2 climb to the output PMOS gate at x = 6.3 um ran over the data line, which crosses
+the read sense on Metal2 at 6.16 to 6.36 um, and LVS merged the latch node with d. The second len
+strap moved from x = 5.2 to 2.1 um to make room, and the climb now runs at x = 5.2 um.
+
+## Metal1 notch and pSD spacing in the read sense
+
+A 0.21 um via pad beside the 0.2 um latch-node wire left a 5 nm step that broke M1.b, so the wire
+is drawn 0.21 um wide. The wider latch NMOS then came within 0.30 um of the pSD of the precharge's
+substrate tie (pSD.j). That tie was removed, and the farthest N+ point from a tie (LU.b) grew from
+2.135 to 4.272 um, against 20.
+
+## A dense step through every read was too costly
+
+Nine breakpoints 0.1 ns apart in each read of the march added about 35 time points a read, some
+1,700 in the march at about 0.1 s each, which would have put the ss_cold march over 1200 s. One
+breakpoint a read, placed by the supply just before the slowest Q crosses half the supply, adds
+about 160 points (2%) and holds the step at the crossing to 52 to 130 ps, where it was 213 to
+305 ps. A quadratic fit through the neighbouring points agrees with the linear crossing within 2 ps.
+The read check prints the step at the slowest crossing, so a moved read shows.
+
+## Duplicate request latch merged by synthesis
+
+A second copy of the latched read request, kept for pre_n alone with a keep attribute, was merged
+by Yosys, so pre_n stayed behind len through a nand2b and rose 0.15 ns after rwlen at the slow
+library. The control now latches the inverse of the read decode for pre_n, which cannot be merged,
+and pre_n rises 0.015 ns before rwlen.
+
+## Clock tree ahead of the new enable gates
+
+With the access decoded ahead of the low-phase latch and no port buffers, the flow's clock-tree
+step built a two-level tree and a dummy load in front of the enable gates, and clk to rwlen was
+0.491 ns at the slow library. The post-CTS hook only took out chains of single-fanout buffers. It
+now removes every buffer that feeds only gates or such buffers, deletes the open loads, sizes each
+enable gate to its _2 cell and places again. clk to rwlen is 0.207 ns.
+
+## First cuts of the race deck
+
+A race deck of 9 cycles with both write polarities took 83 to 88 s a run, about 8.6 CPU-minutes
+for the six conditions. A 7-cycle cut read ones while Q was already high from power-up, so the
+precharge race never moved Q. The deck of 8 cycles reads zeros first and then ones, so every bit of
+Q changes as it meets the precharge, and takes about 60 s a run.
+
+## Model bench merged two measures of the latch decision
+
+The column bench gained two measures of the same latch decision from separate changes, one for the
+read of a 1 only and one for each read. Only the pair t_decide1_ns and t_decide0_ns is kept, which
+the bit-fail sweep needs for both reads.
