@@ -198,7 +198,7 @@ for the six conditions. A 7-cycle cut read ones while Q was already high from po
 precharge race never moved Q. The deck of 8 cycles reads zeros first and then ones, so every bit of
 Q changes as it meets the precharge, and takes about 60 s a run.
 
-## Model bench merged two measures of the latch decision
+## Column bench gained two measures of the latch decision
 
 The column bench gained two measures of the same latch decision from separate changes, one for the
 read of a 1 only and one for each read. Only the pair t_decide1_ns and t_decide0_ns is kept, which
