@@ -15,13 +15,14 @@ ROWS = 16
 BITS = 16
 RAMP_NS = 5.0       # ns, supply ramp at power-up
 RAMP_POINT_NS = 0.2 # ns, breakpoint spacing along the ramp
-# Each read gets one breakpoint just ahead of the Q crossings of the slowest corner at the run's
-# supply (1.97 to 2.06 ns after the edge at ss_cold and 1.08 V). ngspice restarts there at a tenth
-# of its step and doubles it, so the crossing falls in a step of about 30 to 130 ps, where a
-# 0.25 ns step made the read up to 50 ps late by linear interpolation. Each breakpoint costs
-# about four time points, and the ss_cold march is close to its 20 minutes.
-# breakpoint after the rising edge in ns, by supply: 0.96, 1.08, 1.2 and 1.32 V
-READ_BREAKPOINT_NS = {"low": 2.75, "slow": 1.95, "typ": 1.15, "fast": 0.85}
+# Each read gets two breakpoints, each just ahead of the Q crossings of a corner at the run's
+# supply: at 1.08 V the skewed corners cross 1.5 to 1.65 ns after the edge and ss_cold 1.97 to
+# 2.06 ns. ngspice restarts at a breakpoint at a tenth of its step and doubles it, so the crossing
+# falls in a step of about 30 to 130 ps, where a 0.25 ns step made the read up to 50 ps late by
+# linear interpolation. Each breakpoint costs about four time points. At 0.96, 1.2 and 1.32 V
+# one corner runs, and the first point sits 0.1 ns ahead of the second.
+# breakpoints after the rising edge in ns, by supply: 0.96, 1.08, 1.2 and 1.32 V
+READ_BREAKPOINTS_NS = {"low": (2.65, 2.75), "slow": (1.45, 1.95), "typ": (1.05, 1.15), "fast": (0.75, 0.85)}
 # The standby current was flat from 2.1 us on, so the window starts 0.4 us later, which
 # leaves room for the line drivers' own switched rails to settle more slowly.
 STANDBY_NS = 3000.0  # ns with the clock stopped
@@ -148,9 +149,9 @@ def supply_pwl():
     return "pwl(" + " ".join(words) + ")"
 
 
-def read_breakpoint():
-    """Time of the read's breakpoint after its rising edge, chosen by the supply."""
-    start = {name: value * 1e-9 for name, value in READ_BREAKPOINT_NS.items()}
+def read_breakpoint(which):
+    """Time of one of the read's breakpoints after its rising edge, chosen by the supply."""
+    start = {name: values[which] * 1e-9 for name, values in READ_BREAKPOINTS_NS.items()}
     return (f"{{vdd < 1.0 ? {start['low']:.4g} : (vdd < 1.15 ? {start['slow']:.4g} : "
             f"(vdd < 1.26 ? {start['typ']:.4g} : {start['fast']:.4g}))}}")
 
@@ -160,7 +161,7 @@ def read_steps_pwl(cycles, edges):
     words = ["0 0"]
     for index, cycle in enumerate(cycles):
         if cycle["re"] and not cycle["we"] and cycle["rst_n"] and cycle["men"]:
-            words.append(f"{{{edges[index] * 1e-9:.4e}+qbreak}} 0")
+            words.append(f"{{{edges[index] * 1e-9:.4e}+qfirst}} 0 {{{edges[index] * 1e-9:.4e}+qbreak}} 0")
     return "pwl(" + " ".join(words) + ")"
 
 
@@ -339,8 +340,9 @@ def deck(title, cycles, tail, with_control_path=False, shunt=False, delays=None,
     saved = "v(vdd) i(vvdd) v(vddl) i(vvddl) v(rwlen_c) " + " ".join(f"v(q{bit})" for bit in range(BITS))
     if read_probes:
         lines += [
-            "* a breakpoint in every read just before Q crosses half supply",
-            f".param qbreak={read_breakpoint()}",
+            "* two breakpoints in every read just before Q crosses half supply",
+            f".param qfirst={read_breakpoint(0)}",
+            f".param qbreak={read_breakpoint(1)}",
             wrap(f"Vread_steps read_steps 0 {read_steps_pwl(cycles, edges)}"),
             "",
         ]

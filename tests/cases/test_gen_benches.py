@@ -38,10 +38,11 @@ def window_start(text, supply):
 
 
 def test_breakpoint_follows_the_supply():
-    text = gen_benches.read_breakpoint()
-    starts = {1.32: 0.85e-9, 1.2: 1.15e-9, 1.08: 1.95e-9, 0.96: 2.75e-9}
-    for supply, start in starts.items():
-        assert window_start(text, supply) == pytest.approx(start), supply
+    first, second = gen_benches.read_breakpoint(0), gen_benches.read_breakpoint(1)
+    starts = {1.32: (0.75e-9, 0.85e-9), 1.2: (1.05e-9, 1.15e-9), 1.08: (1.45e-9, 1.95e-9), 0.96: (2.65e-9, 2.75e-9)}
+    for supply, (early, late) in starts.items():
+        assert window_start(first, supply) == pytest.approx(early), supply
+        assert window_start(second, supply) == pytest.approx(late), supply
 
 
 def test_committed_march_writes_every_column_the_read_check_needs():
@@ -54,4 +55,4 @@ def test_committed_march_writes_every_column_the_read_check_needs():
     assert sorted(set(needed)) == sorted(names)
     saved = next(line for line in deck.splitlines() if line.startswith(".save"))
     assert all(name in saved.split() for name in names)
-    assert "qbreak" in deck
+    assert "qbreak" in deck and "qfirst" in deck
