@@ -219,3 +219,66 @@ the crossing runs in doc/crossings.md.
        runs do. The read-time sigma at low supply comes from 20 column samples at 0.90 V.
      - runs/bitfail.toml, on the samples of run E: the macro fails with a probability under
        1e-6 above 1.022 V at sf_cold and 0.978 V at fs_hot
+
+Review of the whole macro with its column extracted
+---------------------------------------------------
+
+Once every row of the specification stood, the macro was reviewed again by reading the cells,
+benches, scripts, model, faults and sign-off files, and by running short decks on the extracted
+column at one or two corners at a time. The march, the leak bench, the crossings and the layout
+checks were not rerun in that review. Run K is the CI run in a fresh clone that followed the
+fixes below (``bash .ci/run``, both configurations SIGNOFF PASS), and run B2 is ``make bitfail``
+on its samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Bit-fail claim at ss_cold, 1.08 V. The datasheet claimed a macro fail probability under
+       1e-6 above 1.02 V from sf_cold and fs_hot alone, while ss_cold had the tightest read
+       window (Q 0.169 ns before len fell). 20 column samples at ss_cold through the model's
+       formula gave P(macro) = 3.8e-4 at 1.08 V.
+     - major
+     - The column configuration takes 20 mismatch samples at ss_cold as well
+       (``column_function_mismatch_ss_cold``), the column bench times the latch decision (its
+       input node at half supply, ``t_decide1_ns`` and ``t_decide0_ns``), and the sweep covers
+       ss_cold, sf_cold and fs_hot and fails a read whose latch has not decided when len falls.
+       The read window also widened (next findings).
+     - runs/bitfail.toml, run B2 on the samples of run K: BITFAIL_SS_COLD
+   * - The read model was 9.63% low at ss_cold (2.396 against 2.652 ns). It left out RBL's start
+       53 mV above VDD, RWL's 0.215 ns rise while the read current builds, and the read stack
+       leaving saturation below the trip while the sense deck ramped RBL at a constant slope.
+     - major
+     - A block run of the precharge release gives RBL's start, the discharge is integrated as
+       C(V) dV / I(V_RBL, V_RWL) with RWL's wave from the reference read, and the sense deck is
+       driven by the RBL wave that the discharge predicts. No constant is fitted.
+     - ``model_agreement``, run K: 0.23, 0.78, 0.17, 0.76 and 0.25% at tt, ss_cold, ff_hot,
+       sf_cold and fs_hot (limit 10). The datasheet says which terms come from the reference read
+   * - RBL overshot to 1.460 V at ff_hot when pre_n turned the 1.0/0.5 um precharge PMOS off,
+       so every read started higher and lost 22 to 39 ps.
+     - minor
+     - Precharge PMOS 0.6/0.26 um in the schematic and the layout. At ss_cold a read now starts
+       29 mV above VDD in the core (1.109 V, the model bench's reference read), where the review
+       measured 53 mV.
+     - ``read_access`` and ``column_standby``: 0.956 nA/bit at ff_hot against 1.01 (0.928
+       before), run K
+   * - The access counted the control's output stage twice (OpenSTA's clk to rwlen ends in the
+       output cell, and the bench's stand-in repeats it, 0.123 ns at ss_cold), and the march's
+       10 ns step limit let Q's crossing fall in 0.25 ns steps, about 50 ps late.
+     - minor
+     - The read is timed from ``rwlen_c``, the core's pin, and every read has two breakpoints,
+       ahead of the skewed corners' and the slow corner's crossings, so Q crosses within a step
+       of 30 to 130 ps. The read check prints the step at the slowest crossing.
+     - ``read_access`` and ``read_access_stretch``, run K: ACCESS_SS_COLD ns at ss_cold
+   * - No planted fault moved a figure of the model, and under the wide keeper the model bench
+       stopped because its reference read never saw Q rise.
+     - minor
+     - The bench finishes such a read, says that Q never rose and prints no error figure, so
+       ``model_agreement`` fails as unmeasured. The read current over the keeper current at
+       sf_cold is a project row (``read_keeper_ratio``, at least 8), and the wide-keeper fault
+       is aimed at it as well as at ``column_read_sf_cold``.
+     - Run K: ``read_keeper_ratio`` 27.3 at sf_cold, and 1.48 under the wide-keeper fault
