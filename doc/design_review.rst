@@ -102,8 +102,11 @@ or run that covers it in this project. Severity is the reviewers' own.
        ``rwlen`` falls, and ``len`` falls at most 31 ps (slow) and 26 ps (fast) after ``pre_n``,
        well inside the 0.5 ns at which the latch still held its read. The march with every
        output's routed delays (``make march-routed``, run F) read every bit right at all five
-       corners and at 0.96 V, but it takes too long for CI, which stands in the pending list
-       (``control_skew``)
+       corners and at 0.96 V, but it takes too long for CI. Run K: the race bench in CI
+       (``control_races`` and ``control_races_low``) runs both races on the whole core with every
+       routed delay at the five corners and at 0.96 V with every bit right, and the routed
+       control moves the address at least 0.455 ns (slow) and 0.191 ns (fast) after the last
+       enable falls
 
 Review of the first cut
 -----------------------
@@ -248,7 +251,10 @@ on its samples.
        input node at half supply, ``t_decide1_ns`` and ``t_decide0_ns``), and the sweep covers
        ss_cold, sf_cold and fs_hot and fails a read whose latch has not decided when len falls.
        The read window also widened (next findings).
-     - runs/bitfail.toml, run B2 on the samples of run K: BITFAIL_SS_COLD
+     - runs/bitfail.toml, run B2 on the samples of run K: ss_cold now governs, and the macro
+       fails with a probability under 1e-6 above 0.970 V there (0.908 V at sf_cold, 0.90 V or
+       below at fs_hot), with the Gaussian tail extrapolated 4.15 sigma beyond the samples at
+       ss_cold
    * - The read model was 9.63% low at ss_cold (2.396 against 2.652 ns). It left out RBL's start
        53 mV above VDD, RWL's 0.215 ns rise while the read current builds, and the read stack
        leaving saturation below the trip while the sense deck ramped RBL at a constant slope.
@@ -273,7 +279,8 @@ on its samples.
      - The read is timed from ``rwlen_c``, the core's pin, and every read has two breakpoints,
        ahead of the skewed corners' and the slow corner's crossings, so Q crosses within a step
        of 30 to 130 ps. The read check prints the step at the slowest crossing.
-     - ``read_access`` and ``read_access_stretch``, run K: ACCESS_SS_COLD ns at ss_cold
+     - ``read_access`` and ``read_access_stretch``, run K: 1.992 ns at ss_cold (2.730 ns in run E),
+       with the step at the slowest crossing 16 to 117 ps
    * - No planted fault moved a figure of the model, and under the wide keeper the model bench
        stopped because its reference read never saw Q rise.
      - minor

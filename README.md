@@ -41,13 +41,13 @@ gates the line drivers. The first cycle after MEN rises restores the rails and i
 
 | Port | Direction | Function |
 |---|---|---|
-| CLK | in | Clock, 200 MHz, 50% duty cycle (the read must reach the output latch before it closes, 0.4 ns after the falling edge) |
+| CLK | in | Clock, 200 MHz. The clock must stay high for at least 2.25 ns (45%), so that the read reaches the output latch before it closes |
 | RST_N | in | Asynchronous reset, active low. Clock the macro while it is low. A reset during a write leaves that word undefined |
 | MEN | in | Macro enable. Low enters standby at the next rising edge |
 | WE, RE | in | Write and read requests, sampled at the rising edge. A write wins if both are set |
 | A[3:0] | in | Word address, sampled at the rising edge |
 | D[15:0] | in | Write data, sampled at the rising edge |
-| Q[15:0] | out | Read data, valid at most 2.73 ns after the rising edge of the read cycle (ss_cold) and held until the next read |
+| Q[15:0] | out | Read data, valid at most 1.99 ns after the rising edge of the read cycle (ss_cold) and held until the next read |
 | VDD, VSS | supply | Core supply 1.08 to 1.32 V |
 
 Inputs may move 0.3 ns after the rising edge, as a datapath register launches them, and a word may
@@ -62,7 +62,7 @@ that neighbours share their rails and the substrate-tie and N-tap strips under t
 7.6 um), the two halves of each cell are mirror images, and WL, RWL and the periphery's control
 lines run on Metal3 from edge to edge, so that 16 columns abut into the array. The column is
 7.2 by 77.4 um, with the periphery in the bottom 16 um, and LVS gives its area as 557.42 um2
-(run E). The picture below is KLayout's rendering (`make layout-png`).
+(run K). The picture below is KLayout's rendering (`make layout-png`).
 
 <img src="doc/thura_column.png" alt="Drawn THURA column" width="90">
 
@@ -72,134 +72,162 @@ schematic, with junction areas and estimated wire loads for the wires outside th
 
 ## Results
 
-Run E is `bash .ci/run` in a fresh clone of commit 1067d33 with `CI=true` and an empty HOME,
-made on 2026-12-24 on this machine with eight cores. Both configurations signed off:
-`signoff run signoff/column.toml` and `signoff run signoff/thura.toml` each ended in SIGNOFF PASS.
-`signoff run` runs every bench named here and prints the same tables, and only its SIGNOFF PASS
-signs a configuration off. "extracted" below means that every column of the macro is the
-extracted layout while the decoder and line drivers are schematic, which signoff prints as "met on
-the schematic". The datasheet, doc/datasheet.md, gives the same figures for a user of the macro,
-with the read-window budget, the area and the bit-fail probability against supply. Run G, the same
-run on commit 0852b6e, whose benches are those of run E, gave the same figures, both verdicts
-SIGNOFF PASS again.
+Run K is `bash .ci/run` in a fresh clone of commit 9ccc2f2 with `CI=true` and an empty HOME, made
+on 2026-12-25 on this machine with eight cores. Both configurations signed off:
+`signoff run signoff/column.toml` and `signoff run signoff/thura.toml` each ended in SIGNOFF PASS,
+and signoff/pending holds no item. `signoff run` runs every bench named here and prints the same
+tables, and only its SIGNOFF PASS signs a configuration off. "extracted" below means that every
+column of the macro is the extracted layout while the decoder and line drivers are schematic,
+which signoff prints as "met on the schematic". The datasheet, doc/datasheet.md, gives the same
+figures for a user of the macro, with the read-window budget, the area and the bit-fail
+probability against supply. The commits after 9ccc2f2 change only the documents and the
+read-worst plot.
 
-Specification rows, run E:
+Specification rows, run K:
 
 | Row | Limit | Figure | Worst corner | From | Status |
 |---|---|---|---|---|---|
 | function_tt | 0 bits | 0 bits | tt | extracted column | met |
 | function | 0 bits | 0 bits at all five corners | all | extracted column | met |
-| read_access | at most 3.5 ns | 2.730 ns (2.132 read path + 0.598 OpenSTA on the routed control) | ss_cold | extracted column + STA | met |
-| read_access_stretch | at most 2.5 ns | 2.730 ns | ss_cold | extracted column + STA | missed (stretch, listed in signoff/pending) |
+| read_access | at most 3.5 ns | 1.992 ns (1.785 read path from rwlen_c + 0.207 OpenSTA on the routed control) | ss_cold | extracted column + STA | met |
+| read_access_stretch | at most 2.5 ns | 1.992 ns | ss_cold | extracted column + STA | met (stretch) |
 | low_supply_stretch | 0 bits at 0.96 V | 0 bits | ss_cold 0.96 V | extracted column | met (stretch) |
-| energy | at most 2.0 pJ | 1.054 pJ on vdd (0.160 pJ on vddl beside it) | tt | extracted column | met |
-| standby_leakage | at most 1.5 nA/bit | 1.090 nA/bit (checkerboard; zeros 0.876, ones 0.941) | ff_hot | extracted column | met |
+| energy | at most 2.0 pJ | 1.066 pJ on vdd (0.163 pJ on vddl beside it) | tt | extracted column | met |
+| standby_leakage | at most 1.5 nA/bit | 1.132 nA/bit (checkerboard; zeros 0.931, ones 0.969) | ff_hot | extracted column | met |
 | hold_mean (five rows) | at least 0.12 V | 0.367 V | ff_hot | schematic cell, 100 samples | met |
 | hold_sigma (five rows) | no limit | 0.0105 V | fs_hot | schematic cell, 100 samples | measured (stretch) |
 | write_mean (five rows) | at most 0.85 V | 0.655 V | ss_cold | schematic cell, 100 samples | met |
 | write_sigma (five rows) | no limit | 0.0191 V | ff_hot | schematic cell, 100 samples | measured (stretch) |
 | hold mean - 4 sigma (five goals) | at least 0.12 V | 0.326 V | ff_hot | schematic cell | met |
 | write mean + 4 sigma (five goals) | at most 0.85 V | 0.729 V | ss_cold | schematic cell | met |
-| model_agreement | at most 10% | 9.64% (tt 8.79, ff_hot 7.33, sf_cold 8.65, fs_hot 8.14) | ss_cold | model against one transistor read, extracted column | met |
+| model_agreement | at most 10% | 0.78% (tt 0.23, ff_hot 0.17, sf_cold 0.76, fs_hot 0.25) | ss_cold | model against one transistor read, extracted column | met |
 | control_bench | 0 failures | 0 of 689,227 checks | - | Icarus | met |
 | control_reset | 0 unknown outputs | 0 | - | Icarus | met |
 | control_routing | 0 violations | 0 | - | the kit's OpenROAD flow | met |
-| control_slack | at least 0 ns | 0.111 ns (hold, slow; setup 0.987 slow, 1.843 fast, hold 0.161 fast) | slow | OpenSTA on the routed control, 5% derate | met |
+| control_slack | at least 0 ns | 0.0964 ns (hold, fast; setup 0.983 slow, 1.841 fast, hold 0.129 slow) | fast | OpenSTA on the routed control, 5% derate | met |
 
-Rows of the drawn column, signoff/column.toml, run E (DRC with the kit's KLayout deck and LVS both
-clean):
+The cell rows are those of run E to the last digit, because the cell did not change.
+
+Rows of the drawn column, signoff/column.toml, run K (DRC with the kit's KLayout deck and LVS both
+clean, area 557.42 um2 from LVS):
 
 | Row | Limit | Figure | From | Status |
 |---|---|---|---|---|
 | column_function | 0 reads | 0 wrong reads at all five corners | extracted column | met |
 | column_function_mismatch | 0 reads in each of 20 samples | 0 in every sample at sf_cold and fs_hot | extracted column | met |
-| column_function_mismatch_ss_cold | 0 reads in each of 20 samples | 0 in every sample at ss_cold (run B1; not in run E) | extracted column | met |
+| column_function_mismatch_ss_cold | 0 reads in each of 20 samples | 0 in every sample at ss_cold | extracted column | met |
 | column_read_sf_cold | 0 reads | 0 wrong reads, judged on Q alone | extracted column | met |
-| column_standby | at most 1.01 nA/bit | 0.928 nA/bit at ff_hot | extracted column | met |
-| substrate_tie_distance | at most 20 um (LU.b) | 2.135 um | drawn column, scripts/rule_checks.py | met |
+| column_standby | at most 1.01 nA/bit | 0.956 nA/bit at ff_hot | extracted column | met |
+| substrate_tie_distance | at most 20 um (LU.b) | 4.272 um | drawn column, scripts/rule_checks.py | met |
 | wide_metal_space | 0 pairs | 0 pairs; no line on Metal1 to Metal5 or TopMetal2 is wide enough for these rules | drawn column, scripts/rule_checks.py | met |
 
 The column_standby limit is the column's share of the plan's leakage budget: 16 cells at 0.7 nA
-and 5 nA of periphery, 16.2 nA for 16 bits.
+and 5 nA of periphery, 16.2 nA for 16 bits. column_function_mismatch_ss_cold is a project row
+beside the locked mismatch row, because the read window is tightest at ss_cold and the bit-fail
+sweep needs the spread of the latch decision there.
 
-Planted faults, run E. Each is a patch that a copy of the project takes, and each was caught:
+Planted faults, run K. Each is a patch that a copy of the project takes, and each was caught:
 
 | Fault | Patch | Caught by | Figure under the fault |
 |---|---|---|---|
-| Tail NMOS gates of every cell tied to VDD, schematic and layout alike | tests/faults/tail_gates_to_vdd.patch | column_standby at ff_hot | 1.583 nA/bit against 1.01 |
-| Keeper drawn 1.0/0.5 um instead of 0.15/2.0 um, schematic and layout alike | tests/faults/wide_keeper.patch | column_read_sf_cold; read_keeper_ratio at sf_cold | 2 wrong reads; a ratio of 1.48 against at least 8 (the model bench on a copy of commit 98d8c8f with the patch) |
+| Tail NMOS gates of every cell tied to VDD, schematic and layout alike | tests/faults/tail_gates_to_vdd.patch | column_standby at ff_hot | 1.611 nA/bit against 1.01 |
+| Keeper drawn 1.0/0.5 um instead of 0.15/2.0 um, schematic and layout alike | tests/faults/wide_keeper.patch | column_read_sf_cold; read_keeper_ratio at sf_cold | 2 wrong reads; a ratio of 1.48 against at least 8 |
 | Via1 between each cell's read port and RBL left out | tests/faults/missing_read_via.patch | LVS of the column | LVS mismatch |
 | Address latch transparent while CLK is high | tests/faults/transparent_address_latch.patch | control_bench | 36,541 failures |
 
 Under the wide keeper the model's own terms at sf_cold move as well: the keeper carries 24.5 uA
 against the read port's 36.3 uA, where it carried 1.33 uA, so the read to keeper ratio falls from
-27.3 to 1.48 against the read_keeper_ratio row's bound of 8 (run M and the model bench on a copy
-with the patch at sf_cold, `signoff sim signoff/thura.toml model --corner sf_cold`). The modelled
-RBL settles above the sense trip, and the transistors never finish the read either, so the bench
-prints no t_read_error_pct and says why. Drawn
-1.0 um wide at the keeper's own 2.0 um length, the keeper only slows the column's read of a 1 at
-sf_cold from 1.079 to 1.599 ns, and every read still comes out right, which is why the fault takes
-the precharge device's length as well.
+27.3 to 1.48 against the read_keeper_ratio row's bound of 8. The modelled RBL settles above the
+sense trip, and the transistors never finish the read either, so the model bench says so and
+prints no t_read_error_pct. The keeper was first drawn as the precharge PMOS, but at the precharge's
+new 0.6/0.26 um such a keeper still read every bit right at sf_cold (doc/failures.md), so the fault
+keeps the older slip of 1.0/0.5 um. Drawn 1.0 um wide at the keeper's own 2.0 um length, the keeper
+only slowed the column's read of a 1 at sf_cold from 1.079 to 1.599 ns in run E's column, and every
+read still came out right.
 
-Project rows of signoff/thura.toml, run E:
+Project rows of signoff/thura.toml, run K:
 
 | Row | Limit | Figure | Worst corner | From | Status |
 |---|---|---|---|---|---|
-| wake_wordlines | at most 0.1 V | 0.040 V (tt 0.038, ss_cold 0.038, fs_hot 0.031) | ff_hot | schematic decoder | met |
+| wake_wordlines | at most 0.1 V | 0.040 V | ff_hot | schematic decoder | met |
 | wake_retention | 0 bits | 0 of 560 bits | ff_hot | extracted column | met |
 | control_bit_order | 0 words | 0 words | tt | Verilator control through d_cosim | met |
-| read_keeper_ratio | at least 8 | 27.3 (run M; not in run E) | sf_cold | model blocks, extracted column | met |
+| control_races | 0 bits | 0 of 32 bits at all five corners | all | extracted column, routed control delays | met |
+| control_races_low | 0 bits at 0.96 V | 0 of 32 bits | ss_cold 0.96 V | extracted column, routed control delays | met |
+| read_keeper_ratio | at least 8 | 27.3 | sf_cold | model blocks, extracted column | met |
 
-March at each corner, run E (1.2 V at tt, 1.32 V at ff_hot, 1.08 V elsewhere). The control delay is
+The race bench (benches/races.sp, typed by scripts/gen_races.py) runs the whole core with every
+column extracted and every control output given its own routed rise and fall delay: the slow
+library's at 1.08 V, the typical one's at 1.2 and 1.32 V, and the slow ones stretched by 1.437 at
+0.96 V. It writes zeros to row 0 and ones to row 15, reads row 0 at once after the write of row 15
+and then writes row 15 again, and ends with a read of row 15 that changes every bit of Q. A
+wordline enable still high when the address moves would write ones into row 0 or read row 15 in
+place of row 0, and a latch still open when the precharged RBL reaches it would lose the read of
+ones. Every bit was right at all six conditions, each run took about a minute, and the highest
+glitch on a watched wordline was 0.0035 V. Inside the core the precharge starts 0.15 to
+0.54 ns before len falls at the columns (precharge_lead printed by the bench), because pre_n's line
+driver is faster than len's, and the latch still holds: the precharged RBL needs longer than that
+to pull the sense output back through the latch. Decks with a late enable, made outside CI on copies
+of the bench at tt, failed as they should: wordline enables 1 ns late gave 16 bit errors, and len,
+rwlen and pre_n 2 ns late gave 16 errors, while len alone 1 ns late still read every bit right.
+
+March at each corner, run K (1.2 V at tt, 1.32 V at ff_hot, 1.08 V elsewhere). The read path runs
+from rwlen at the core's pin (rwlen_c) to the slowest Q at half supply. The control delay is
 OpenSTA's from CLK to rwlen on the routed control with its wires (SPEF) and each output loaded by
 its pin of the macro, on the typical library at 1.2 and 1.32 V and on the slow one at 1.08 V. At
 0.96 V no Liberty applies, and it is the delay of the unrouted path simulated on the kit's
-standard-cell transistors in the march deck itself. The model's access comes from the model bench
-of the same run.
+standard-cell transistors in the march deck itself. The latch margin runs from the tightest read's
+latch decision (the latch input node at half supply) to len falling at the control's pin, 2.5 ns
+plus OpenSTA's len fall after the rising edge (0.180 ns slow, 0.130 ns typical); the latch itself
+closes later still, by len's line driver (last column). The model's access comes from the model
+bench of the same run.
 
-| Corner | Errors | Access (ns) | Read path (ns) | Control (ns) | Model access (ns) | Energy on vdd (pJ) | Energy on vddl (pJ) | ngspice run (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 1.659 | 1.276 | 0.383 | 1.481 | 1.054 | 0.160 | 1079 |
-| ss_cold | 0 | 2.730 | 2.132 | 0.598 | 2.396 | 0.857 | 0.118 | 1156 |
-| ss_cold at 0.96 V | 0 | 3.518 | 3.054 | 0.464 (simulated) | - | 0.670 | 0.088 | 1087 |
-| ff_hot | 0 | 1.316 | 0.933 | 0.383 | 1.181 | 1.314 | 0.197 | 1012 |
-| sf_cold | 0 | 2.310 | 1.712 | 0.598 | 2.042 | 0.871 | 0.123 | 1088 |
-| fs_hot | 0 | 2.325 | 1.727 | 0.598 | 2.031 | 0.872 | 0.128 | 1068 |
+| Corner | Errors | Access (ns) | Read path (ns) | Control (ns) | Latch margin (ns) | len line driver (ns) | Model access (ns) | Energy on vdd (pJ) | Energy on vddl (pJ) | ngspice run (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 1.144 | 0.999 | 0.145 | 1.668 | 0.409 | 1.174 | 1.066 | 0.163 | 821 |
+| ss_cold | 0 | 1.992 | 1.785 | 0.207 | 0.973 | 0.646 | 1.923 | 0.875 | 0.121 | 841 |
+| ss_cold at 0.96 V | 0 | 2.837 | 2.617 | 0.220 (simulated) | - | 0.914 | - | 0.697 | 0.093 | 797 |
+| ff_hot | 0 | 0.851 | 0.706 | 0.145 | 1.914 | 0.288 | 0.877 | 1.333 | 0.202 | 779 |
+| sf_cold | 0 | 1.592 | 1.385 | 0.207 | 1.308 | 0.497 | 1.573 | 0.879 | 0.127 | 860 |
+| fs_hot | 0 | 1.479 | 1.272 | 0.207 | 1.477 | 0.526 | 1.539 | 0.884 | 0.134 | 762 |
 
 The model is compared with one transistor read of its own on the march's path (model_agreement),
-which gave 1.623, 2.652, 1.275, 2.235 and 2.211 ns at the five corners, and it runs 7 to 10% low
-against it at every corner. The datasheet gives its terms.
+which gave 1.177, 1.938, 0.878, 1.585 and 1.542 ns at the five corners. That read
+starts from a single edge with every other bit idle, so it is a little faster than the slowest
+read of the march. The datasheet gives the model's terms.
 
-The march in CI gives every control output the same 10 ps bridge delay. Run F is the same CI run
-on commit e3d3494, whose march and leak benches gave each control output its routed rise and fall
-delay ahead of its bridge (slow library at 1.08 V, typical at 1.2 and 1.32 V, the slow delays
-stretched by 1.437 at 0.96 V), as `make march-routed` now does outside CI. Both configurations
-signed off and every bit was read right:
+The read access at ss_cold fell from 2.730 ns (run E) to 1.992 ns. The control's clk to rwlen fell
+from 0.598 to 0.207 ns at the slow library: the enables are gated from latched access bits with no
+port buffers and no clock tree ahead of the gates, each gate is the kit's _2 size, and pre_n has a
+latched bit of its own. The stand-in stage that the bench's access counted a second time
+(0.123 ns) is gone, because the read is timed from rwlen_c. The precharge PMOS is 0.6/0.26 um, so
+RBL starts closer to VDD. The read sense's output PMOS is 0.8/0.26 um and its latch input stage
+wider. Each read has two breakpoints ahead of Q's crossing, so the step where the slowest Q crosses
+is 16 to 117 ps in run K where it was about 0.25 ns. The latch now decides 0.973 ns before len
+falls at the pin at ss_cold, where Q crossed 0.169 ns before it in run E.
 
-| Corner | Errors | Access (ns) | Read path from the delayed rwlen (ns) | Energy on vdd (pJ) | ngspice run (s) |
+Run J, the CI run on commit 6b92128 with one breakpoint a read, gave 1.940 ns at ss_cold (bit 2 of
+cycle 82), and run K gives 1.992 ns (bit 14 of the same read). The circuit is the same, so the
+52 ps between them is the march's own numerical spread at reltol 2e-3, where the time steps fall
+differently; the other corners moved by 17 ps or less. The model's single reference read gives
+1.938 ns at ss_cold.
+
+Run F2 is `make march-routed` on commit 41b9793, the march with every control output's routed
+rise and fall delay in place of CI's 10 ps bridges, outside CI because its staggered edges take
+about 70% more time points (12,300 to 13,200 against about 7,600). Every bit was read right at the five corners, and at ss_cold the access
+was 2.004 ns with the latch deciding 0.979 ns before len falls at the pin. The same march at 0.96 V
+(ss_cold) is in doc/crossings.md with the crossings, and so is run D45 with the clock high for
+2.25 ns.
+
+| Corner | Errors | Access (ns) | Read path from the delayed rwlen_c (ns) | Latch margin (ns) | Energy on vdd (pJ) |
 |---|---|---|---|---|---|
-| tt | 0 | 1.654 | 1.271 | 1.072 | 1561 |
-| ss_cold | 0 | 2.581 | 1.982 | 0.865 | 1607 |
-| ss_cold at 0.96 V | 0 | 3.682 (0.463 simulated control) | 3.219 | 0.675 | 1474 |
-| ff_hot | 0 | 1.333 | 0.950 | 1.358 | 1516 |
-| sf_cold | 0 | 2.207 | 1.608 | 0.884 | 1599 |
-| fs_hot | 0 | 2.216 | 1.618 | 0.885 | 1508 |
+| tt | 0 | 1.185 | 1.040 | 1.644 | 1.092 |
+| ss_cold | 0 | 2.004 | 1.797 | 0.979 | 0.912 |
+| ff_hot | 0 | 0.896 | 0.751 | 1.884 | 1.408 |
+| sf_cold | 0 | 1.566 | 1.359 | 1.343 | 0.913 |
+| fs_hot | 0 | 1.516 | 1.309 | 1.437 | 0.918 |
 
-The leak bench of run F read all 560 bits right after each wake. With the routed delays the slowest
-read at ss_cold is 0.15 ns shorter from its rwlen edge, and at 0.96 V 0.17 ns longer, where pre_n
-rises after rwlen. Each access adds the control delay to the read from the bench's own rwlen edge,
-which now lies where the routed delay puts it. At 0.96 V the control delay added is the simulated
-unrouted path (0.463 ns) while the stretched routed one is 0.860 ns, which would make that access
-4.08 ns. Run F took 29.3 minutes and 193.0 CPU-minutes, with
-marches of 1474 to 1607 s, over what CI allows, which is why CI keeps the 10 ps bridges and the
-item stands in signoff/pending as control_skew.
-
-At 0.96 V the slowest Q crosses half the supply 3.05 ns after the rwlen edge, after len has
-fallen at the end of the 2.5 ns high phase, and every bit is still right before the next rising
-edge: the latch had passed its trip point when it closed and finished the flip on its own. That
-read has no margin left, and the 0.96 V row is a stretch row.
-
-Cell margins at 1.08 V over 100 mismatch samples a corner, run E (schematic cell, volts):
+Cell margins at 1.08 V over 100 mismatch samples a corner, run K (schematic cell, volts):
 
 | Corner | Hold mean | Hold sigma | Hold mean - 4 sigma | Write mean | Write sigma | Write mean + 4 sigma |
 |---|---|---|---|---|---|---|
@@ -209,29 +237,41 @@ Cell margins at 1.08 V over 100 mismatch samples a corner, run E (schematic cell
 | sf_cold | 0.4655 | 0.0061 | 0.4412 | 0.6384 | 0.0187 | 0.7133 |
 | fs_hot | 0.3820 | 0.0105 | 0.3402 | 0.4627 | 0.0190 | 0.5389 |
 
-Read and write times of the extracted column over its 20 mismatch samples, run E, from
+Read and write times of the extracted column over its 20 mismatch samples a corner, run K, from
 `python3 scripts/column_spread.py build/signoff/column` (CI prints it). Times run from RWL or WL
-at half supply to Q or the storage node at half supply; precharge runs from pre_n falling to RBL
-at 90%.
+at half supply to Q, the latch input node or the storage node at half supply; precharge runs from
+pre_n falling to RBL at 90%.
 
 | Corner | Figure | Mean (ns) | Sigma (ns) | Least (ns) | Greatest (ns) |
 |---|---|---|---|---|---|
-| sf_cold | read of a 1 | 1.0914 | 0.0277 | 1.0187 | 1.1454 |
-| sf_cold | read of a 0 | 0.7933 | 0.0401 | 0.7323 | 0.8779 |
-| sf_cold | write of a 1 | 0.9324 | 0.0126 | 0.9078 | 0.9555 |
-| sf_cold | write of a 0 | 0.6140 | 0.0219 | 0.5755 | 0.6518 |
-| sf_cold | sense output | 0.5423 | 0.0240 | 0.4997 | 0.6018 |
-| sf_cold | precharge | 0.5954 | 0.0059 | 0.5849 | 0.6081 |
-| fs_hot | read of a 1 | 1.0398 | 0.0178 | 0.9935 | 1.0727 |
-| fs_hot | read of a 0 | 0.8578 | 0.0421 | 0.7913 | 0.9422 |
-| fs_hot | write of a 1 | 1.1663 | 0.0151 | 1.1361 | 1.2009 |
-| fs_hot | write of a 0 | 0.7176 | 0.0262 | 0.6657 | 0.7612 |
-| fs_hot | sense output | 0.4721 | 0.0162 | 0.4434 | 0.5101 |
-| fs_hot | precharge | 0.8654 | 0.0084 | 0.8494 | 0.8798 |
+| ss_cold | read of a 1 | 1.1213 | 0.0298 | 1.0652 | 1.1661 |
+| ss_cold | read of a 0 | 0.9008 | 0.0442 | 0.8098 | 1.0024 |
+| ss_cold | latch decision, read of a 1 | 0.8566 | 0.0305 | 0.8030 | 0.9035 |
+| ss_cold | latch decision, read of a 0 | 0.4036 | 0.0083 | 0.3891 | 0.4171 |
+| ss_cold | write of a 1 | 1.1464 | 0.0221 | 1.1037 | 1.2038 |
+| ss_cold | write of a 0 | 0.6610 | 0.0342 | 0.6081 | 0.7208 |
+| ss_cold | sense output | 0.6402 | 0.0298 | 0.5939 | 0.6872 |
+| ss_cold | precharge | 0.6360 | 0.0128 | 0.6142 | 0.6555 |
+| sf_cold | read of a 1 | 0.9200 | 0.0224 | 0.8792 | 0.9597 |
+| sf_cold | read of a 0 | 0.7261 | 0.0349 | 0.6523 | 0.8066 |
+| sf_cold | latch decision, read of a 1 | 0.7059 | 0.0228 | 0.6671 | 0.7468 |
+| sf_cold | latch decision, read of a 0 | 0.3186 | 0.0058 | 0.3083 | 0.3280 |
+| sf_cold | write of a 1 | 0.9279 | 0.0171 | 0.8932 | 0.9678 |
+| sf_cold | write of a 0 | 0.5997 | 0.0277 | 0.5486 | 0.6509 |
+| sf_cold | sense output | 0.5122 | 0.0227 | 0.4783 | 0.5476 |
+| sf_cold | precharge | 0.5148 | 0.0066 | 0.5030 | 0.5262 |
+| fs_hot | read of a 1 | 0.8579 | 0.0148 | 0.8334 | 0.8853 |
+| fs_hot | read of a 0 | 0.7714 | 0.0347 | 0.6972 | 0.8512 |
+| fs_hot | latch decision, read of a 1 | 0.6061 | 0.0144 | 0.5836 | 0.6356 |
+| fs_hot | latch decision, read of a 0 | 0.4153 | 0.0074 | 0.4002 | 0.4276 |
+| fs_hot | write of a 1 | 1.1602 | 0.0225 | 1.1264 | 1.2146 |
+| fs_hot | write of a 0 | 0.7028 | 0.0254 | 0.6659 | 0.7515 |
+| fs_hot | sense output | 0.4496 | 0.0143 | 0.4305 | 0.4711 |
+| fs_hot | precharge | 0.7260 | 0.0108 | 0.7072 | 0.7466 |
 
 The crossings outside the five corners (slow and hot, fast at the low supply, slow at the high
 supply and cold, and each wire corner against the opposite device corner) are in
-doc/crossings.md. They were run before the march lost two reset cycles and an idle one, and
+doc/crossings.md, with the marches there given every routed control delay (runs X3 and X4), and
 nothing failed there.
 
 ## Supplies in the testbenches
@@ -260,7 +300,7 @@ Run the march bench at the typical corner (errors, energy and access time), buil
 python3 -m pip install -r requirements.txt && make march
 ```
 
-It runs one simulation, at tt and 1.2 V, which takes about 18 minutes. ngspice prints nothing
+It runs one simulation, at tt and 1.2 V, which takes about 14 minutes. ngspice prints nothing
 while it runs, so the command first names its live log,
 build/march/tt/spec/march/tt_vdd_1.2/run.log, which grows as the run goes.
 
@@ -280,27 +320,34 @@ configurations, and `.ci/run` does everything that CI does. Other targets:
 | `make read-model` | The read model against its transistor read at all five corners (about 5 CPU-minutes) |
 | `make bitfail` | Bit-fail probability against supply from a sign-off run's samples (BITFAIL_SAMPLES, default build/signoff), recorded in runs/bitfail.toml and plotted in doc/bitfail.png |
 | `make butterfly`, `make read-worst` | The datasheet's butterfly and worst-corner read |
-| `make march-routed` | The march with every control output's routed delays, at the five corners (MARCH_ROUTED_CORNERS), about 27 minutes a run |
+| `make march-routed` | The march with every control output's routed delays, at the five corners (MARCH_ROUTED_CORNERS), about 26 minutes a run |
+| `make march-duty` | The routed march at ss_cold with the clock high for 2.25 ns, with its latch margin |
+| `make control-leak` | The control's standby current on the kit's standard-cell transistors at ff and 105 C, an estimate |
 | `make crossings` | The runs outside the five corners |
 | `make pin-caps` | The pin capacitance of the core inputs, for the OpenSTA loads |
 | `make control-skew` | The falling-edge skew of the unrouted control |
 
 ## CI time
 
-Run H, the last clean CI run, is the same run on commit 30aa8fc. Both verdicts were SIGNOFF PASS
-with the same figures, and it took 21.7 minutes of wall time and 140.4 CPU-minutes (user 138.9,
-sys 1.6, as `time` prints them) on eight cores, within the 150 CPU-minutes allowed. Its longest
-simulation, a march, took 1148 s, within the 20 minutes allowed for one. Run G took 21.4 minutes
-and 139.4 CPU-minutes, and its march at ss_cold 1133 s.
-Run E took 22.0 minutes and 143.7 CPU-minutes with the same benches. In run G the six march runs
-took 969 to 1133 s each and the leak run 866 s, together about 105 CPU-minutes. The model bench
-takes about 5 CPU-minutes over its five corners, most of it in its one transistor read of the
-whole core, and the control's flow about 1.3. The 500 cell samples, the column configuration
-with its 40 samples and its short benches, the layout checks, the four faults, the build and the
-tests take the rest. The leak bench reads every word back only after the standby of all zeros
-and all ones, which brought it from 1008 s (run D) to about 870 s. A Newton iteration of the march
-costs about 32 ms here, most of it in the 3,300 PSP transistors, and the extracted column's 1,067
-capacitors add about 15%.
+Run K took 18.0 minutes of wall time and 106.5 CPU-minutes (user 105.3, sys 1.1, as
+`/usr/bin/time` prints them) on eight cores, within the 150 CPU-minutes allowed and about
+29 CPU-minutes short of the 135 that leave room for the drawn core. Its longest simulation, the
+march at sf_cold, spent 860 s in its transient analysis, within the 20 minutes allowed for one. The
+six march runs spent 4860 s in their transient analyses and the leak run 579 s, together about
+91 CPU-minutes. The race bench takes about 8.8 CPU-minutes over its six runs, the model bench
+about 4.8 over its five corners (most of it in its one transistor read of the whole core), and
+the control's flow about 1.3. The 500 cell samples, the column configuration with its 60 samples
+and short benches, the layout checks, the six faults, the build and the tests take the rest.
+
+Run J, the CI run on commit 6b92128 before the second read breakpoint, took 15.0 minutes and
+101.9 CPU-minutes with both configurations SIGNOFF PASS. Run H, the last CI run before these
+changes (commit 30aa8fc), took 21.7 minutes and 140.4 CPU-minutes, with marches of up to 1148 s.
+The same benches run faster on this machine today than in run H: the unchanged ss_cold march took
+7,896 time points in 849 s here, where run E's took 1156 s, and run K's took 7721 points in
+841 s. The leak bench now lets its step grow to 100 ns in standby, which saved about 800 time
+points (6233 in run K against 7,015 with 10 ns) with the same currents to four digits. A
+Newton iteration of the leak bench cost about 23 ms here today, most of it in the 3,300 PSP
+transistors.
 
 ## Layout of the project
 
@@ -308,12 +355,12 @@ capacitors add about 15%.
 |---|---|
 | cells/ | One SPICE subcircuit a file. thura_core.sp is written by scripts/gen_core.py |
 | rtl/ | Access control in SystemVerilog, and its wrapper for d_cosim |
-| benches/ | ngspice testbenches. march.sp, leak.sp and the three column decks are written by scripts |
+| benches/ | ngspice testbenches. march.sp, leak.sp, races.sp and the three column decks are written by scripts |
 | layout/ | The Magic script that draws the column |
 | runs/ | Configurations and records of the runs outside CI: the crossings, the pin capacitance and the bit-fail sweep |
 | model/ | The read access model with its decks, and the bit-fail model |
 | flow/ | The control's configuration and constraints for the kit's OpenROAD flow |
-| scripts/ | Netlist and bench generators, measurements, synthesis and STA scripts |
+| scripts/ | Netlist and bench generators, measurements, synthesis and STA scripts. spice_output.py reads every ngspice table and printed figure |
 | signoff/ | Sign-off configurations of the macro and the drawn column, the locked limits and the pending list |
 | tests/cases/ | Tests of the project's own measurements and models |
 | tests/control/ | The control's self-checking Icarus bench and its reset test |

@@ -19,52 +19,75 @@ item was added to signoff/pending.
 
 ## Blocks
 
-Run X1 is `make crossings-blocks`, made on 2026-12-24 on the committed netlists: the cell and the
-decoder from their schematics with nominal devices (no mismatch), the column extracted from its
-layout.
+Run X3 is `make crossings-blocks` on commit 41b9793, made on 2026-12-25: the cell and the decoder
+from their schematics with nominal devices (no mismatch), the column extracted from its layout,
+and the race bench with every routed control delay on the whole core, at each crossing's own supply
+and at 0.96 V.
 
-| Crossing | Cell hold margin (V) | Cell write voltage (V) | Cell read current (uA) | Decoder wake peak (V) | Decoder wlen to WL (ns) |
-|---|---|---|---|---|---|
-| ss_hot | 0.450 | 0.557 | 32.2 | 0.036 | 0.174 |
-| ff_low_hot | 0.374 | 0.435 | 50.6 | 0.037 | 0.108 |
-| ss_high_cold | 0.566 | 0.691 | 69.2 | 0.040 | 0.112 |
-| ff_hot_wcs_wires | 0.423 | 0.475 | 86.5 | 0.034 | 0.088 |
-| ss_cold_bcs_wires | 0.492 | 0.643 | 33.0 | 0.046 | 0.157 |
+| Crossing | Cell hold margin (V) | Cell write voltage (V) | Cell read current (uA) | Decoder wake peak (V) | Decoder wlen to WL (ns) | Race errors (own supply, 0.96 V) |
+|---|---|---|---|---|---|---|
+| ss_hot | 0.450 | 0.557 | 32.2 | 0.036 | 0.174 | 0, 0 |
+| ff_low_hot | 0.374 | 0.435 | 50.6 | 0.037 | 0.108 | 0, 0 |
+| ss_high_cold | 0.566 | 0.691 | 69.2 | 0.040 | 0.112 | 0, 0 |
+| ff_hot_wcs_wires | 0.423 | 0.475 | 86.5 | 0.034 | 0.088 | 0, 0 |
+| ss_cold_bcs_wires | 0.492 | 0.643 | 33.0 | 0.046 | 0.157 | 0, 0 |
 
 The cell runs at the crossing's own supply here, while its sign-off rows are at 1.08 V. Every
 hold margin stays above 0.12 V and every write voltage below 0.85 V, and every wake peak below
-the project's 0.1 V.
+the project's 0.1 V. In the race bench the precharge starts 0.16 to 0.38 ns before len falls at
+the core's lines, and the precharged RBL still reaches no latch before it closes.
 
-Column bench, extracted column, times in ns from RWL or WL to the output at 50%:
+Column bench, extracted column, times in ns from RWL or WL to the output at 50% (the latch decision
+to its input node at 50%):
 
-| Crossing | Wrong reads | Read of a 1 | Read of a 0 | Write of a 1 | Write of a 0 | Precharge | Lowest RBL in the held read (V) |
-|---|---|---|---|---|---|---|---|
-| ss_hot | 0 | 1.342 | 1.084 | 1.354 | 0.809 | 0.891 | 1.080 |
-| ff_low_hot | 0 | 0.820 | 0.639 | 0.904 | 0.642 | 0.732 | 1.077 |
-| ss_high_cold | 0 | 0.765 | 0.631 | 0.746 | 0.552 | 0.517 | 1.320 |
-| ff_hot_wcs_wires | 0 | 0.610 | 0.492 | 0.684 | 0.510 | 0.595 | 1.317 |
-| ss_cold_bcs_wires | 0 | 1.280 | 0.958 | 1.144 | 0.684 | 0.698 | 1.080 |
+| Crossing | Wrong reads | Read of a 1 | Latch decision, read of a 1 | Read of a 0 | Write of a 1 | Write of a 0 | Precharge | Lowest RBL in the held read (V) |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot | 0 | 1.113 | 0.827 | 0.978 | 1.359 | 0.809 | 0.766 | 1.080 |
+| ff_low_hot | 0 | 0.690 | 0.507 | 0.592 | 0.904 | 0.641 | 0.573 | 1.077 |
+| ss_high_cold | 0 | 0.642 | 0.479 | 0.582 | 0.746 | 0.551 | 0.451 | 1.320 |
+| ff_hot_wcs_wires | 0 | 0.502 | 0.354 | 0.463 | 0.685 | 0.511 | 0.456 | 1.317 |
+| ss_cold_bcs_wires | 0 | 1.091 | 0.850 | 0.867 | 1.144 | 0.689 | 0.637 | 1.080 |
 
-ss_hot is the slowest write of all, 1.354 ns for a 1 against 1.144 ns at ss_cold on the same
-extracted column, and its read of a 1 (1.342 ns) is slower than at ss_cold (1.320 ns). Both still
-end well inside the 2.5 ns high phase, which the march below confirms with the line drivers and
-the decoder in the path.
+ss_hot is still the slowest write of all, 1.359 ns for a 1 against 1.146 ns at ss_cold (run K),
+and its read of a 1 is about as slow as at ss_cold (1.113 against 1.121 ns). Both end well inside
+the 2.5 ns high phase, which the marches below confirm with the line drivers and the decoder in
+the path.
 
 ## Whole macro
 
-Run X2 is `make crossings-march`, three march runs, made on 2026-12-24 with every column of the
-array extracted and the line drivers as committed. The deck then still had reltol 1e-3 and 10 ps
-bridge ramps. It has since moved to reltol 2e-3, 50 ps ramps and breakpoints up to the first clock
-edge (see doc/failures.md), and the crossings were not run again on that deck.
+Run X4 is `make crossings-march` on commit 41b9793, made on 2026-12-25: three marches side by side
+with every column of the array extracted and every control output given its routed rise and fall
+delay (slow library at 1.08 V, typical at 1.32 V), so both falling-edge races run with the
+routed control's own skews. The access adds OpenSTA's clock to rwlen to the read from the delayed
+rwlen at the core's pin, and the latch margin runs from the latch decision of the tightest read to
+len falling at the control's pin.
 
-| Crossing | Errors (of 768 bits) | Access (ns) | Read path (ns) | Control (ns) | Energy (pJ) | ngspice run (s) |
-|---|---|---|---|---|---|---|
-| ff_hot_wcs_wires | 0 | 1.161 | 0.916 | 0.246 | 1.349 | 1126 |
-| ss_cold_bcs_wires | 0 | 2.349 | 1.973 | 0.376 | 0.843 | 1250 |
-| ss_hot | 0 | 2.399 | 2.024 | 0.376 | 0.861 | 1186 |
+| Crossing | Errors (of 768 bits) | Access (ns) | Read path (ns) | Control (ns) | Latch margin (ns) | Energy (pJ) | Time points | ngspice run (s) |
+|---|---|---|---|---|---|---|---|---|
+| ff_hot_wcs_wires | 0 | 0.916 | 0.771 | 0.145 | 1.880 | 1.432 | 12,581 | 1421 |
+| ss_cold_bcs_wires | 0 | 1.957 | 1.749 | 0.207 | 1.001 | 0.897 | 12,457 | 1451 |
+| ss_hot | 0 | 1.997 | 1.790 | 0.207 | 1.005 | 0.901 | 12,448 | 1407 |
 
-The control delay is OpenSTA's on the typical library at 1.32 V and on the slow one at 1.08 V.
 Every read and write was right with the wire-loaded enable lines against fast devices and the
-fast wires against slow devices, so neither falling-edge race (len against pre_n, the address
-against wlen and rwlen) showed at these crossings. The routed control's own skews are not in
-these runs, because the control has not been routed yet (control_skew in signoff/pending).
+fast wires against slow devices. The three runs shared eight cores with seven other marches, so
+their seconds are longer than alone.
+
+## Clock-high time of 45%
+
+Run D45 is `make march-duty` on commit 41b9793: the march at ss_cold and 1.08 V with the routed
+delays and the clock high for 2.25 ns of the 5 ns cycle, the duty error that a datapath clock can
+bring. Every one of the 768 bits was right, the access was 1.996 ns, and the tightest latch
+decided 0.729 ns before len falls at the control's pin (2.25 ns plus len's routed fall of
+0.180 ns), against 0.979 ns at a 50% duty cycle in run F2 (`make march-routed` on the same commit). The
+latch itself closes 0.647 ns later still, when len's line driver has passed the edge to the
+columns.
+
+## Routed march at 0.96 V
+
+Run F2 at 0.96 V is `signoff sim runs/march_routed.toml march_routed --corner ss_cold --at vdd=0.96`
+on commit 41b9793: the march at ss_cold and 0.96 V with every control output's routed delay, the
+slow library's stretched by 1.437. Every one of the 768 bits was right. The read from the delayed
+rwlen at the core's pin to the slowest Q took 2.688 ns, and the access is 2.910 ns with the
+unrouted control path simulated on the standard cells (0.221 ns) or about 2.99 ns with the
+stretched routed clk to rwlen (0.298 ns). The latch margin is not printed at 0.96 V, where the
+kit has no Liberty for len's fall.

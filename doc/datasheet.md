@@ -7,8 +7,8 @@ corner of that range. Each bit is a tail-gated cell with a decoupled read port, 
 disturbs the stored value and the standby leakage stays near 1 nA per bit at 1.32 V and 105 C.
 
 Every figure below names the run that made it and whether it comes from the model, the schematic
-or the extracted layout. Run E is `bash .ci/run` in a fresh clone of commit 1067d33 with an
-empty HOME on 2026-12-24. "Extracted" means that every column of the macro is the drawn column
+or the extracted layout. Run K is `bash .ci/run` in a fresh clone of commit 9ccc2f2 with an empty
+HOME on 2026-12-25. "Extracted" means that every column of the macro is the drawn column
 extracted with its capacitance, while the decoder and the line drivers are schematic with
 estimated wire loads.
 
@@ -16,13 +16,13 @@ estimated wire loads.
 
 | Port | Direction | Function |
 |---|---|---|
-| CLK | in | Clock, 200 MHz, 50% duty cycle. The read must reach the output latch before it closes, 0.4 ns after the falling edge |
+| CLK | in | Clock, 200 MHz. The clock must stay high for at least 2.25 ns (45%), so that the read reaches the output latch before it closes |
 | RST_N | in | Asynchronous reset, active low. Clock the macro while it is low. A reset during a write leaves that word undefined |
 | MEN | in | Macro enable. Low enters standby at the next rising edge |
 | WE, RE | in | Write and read requests, sampled at the rising edge. A write wins if both are set |
 | A[3:0] | in | Word address, held by a latch that is transparent while CLK is low |
 | D[15:0] | in | Write data, captured at the rising edge of a write |
-| Q[15:0] | out | Read data, valid at most 2.73 ns after the rising edge of the read cycle (ss_cold) and held until the next read |
+| Q[15:0] | out | Read data, valid at most 1.99 ns after the rising edge of the read cycle (ss_cold) and held until the next read |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 ## Operation
@@ -43,67 +43,79 @@ restores the rails, and any access requested in that cycle is ignored.
 Inputs may change 0.3 ns after the rising edge, as a datapath register launches them. The routed
 control was timed with OpenSTA on its own wires (SPEF from the flow) at the kit's slow (1.08 V,
 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate, the inputs arriving 0.3 ns after the
-edge and every output loaded with its macro pin (run E, control_flow).
+edge and every output loaded with its macro pin (run K, control_flow).
 
 | Parameter | Slow | Fast | Unit |
 |---|---|---|---|
-| Worst setup slack of the control, with the inputs at 0.3 ns | 0.987 | 1.843 | ns |
-| Worst hold slack, with the inputs at 0.3 ns | 0.111 | 0.161 | ns |
-| CLK to rwlen, the control's share of a read (typical library 0.383 ns) | 0.598 | 0.260 | ns |
-| Address change after the last wordline enable falls | 0.326 | 0.130 | ns |
-| len fall after pre_n fall at the end of a read | 0.031 | 0.026 | ns |
+| Worst setup slack of the control, with the inputs at 0.3 ns | 0.983 | 1.841 | ns |
+| Worst hold slack | 0.129 | 0.096 | ns |
+| CLK to rwlen, the control's share of a read (typical library 0.145 ns) | 0.207 | 0.107 | ns |
+| len fall after the falling clock edge | 0.180 | 0.095 | ns |
+| Address change after the last wordline enable falls | 0.455 | 0.191 | ns |
+| len fall after pre_n fall at the control's pins | -0.028 | -0.004 | ns |
 
-The march in sign-off gives every control output a 10 ps delay and adds the OpenSTA delay to the
-access. Run F gave each output its routed rise and fall delay in the march instead (`make
-march-routed`, outside CI because it takes about 75% longer), and every bit still read right at
-every corner and at 0.96 V, with the access at ss_cold at 2.58 ns.
+The worst hold path at the fast library is the pre_n gate's own delay from CLK against an output
+delay of 0, not an input, so the inputs hold with at least that much to spare. Each enable is CLK
+gated by one latched access bit in a _2 cell, with no buffer between CLK and the gate and none
+at the port.
 
-The hold slack means that the inputs may change from about 0.19 ns after the rising edge at the
-slow library. The latch still captured a read with len falling up to 0.5 ns after pre_n in runs of
-the column bench at tt and ff_hot, so the last row has 0.47 ns to spare.
+Both falling-edge races are simulated on the whole core with every control output's routed rise
+and fall delay (the race bench, rows control_races and control_races_low, run K): a write then a
+read of another row, a read then a write of another row, and a read that changes every bit of Q,
+at the five corners and at 0.96 V, with every bit right. Inside the core the precharge starts 0.15
+to 0.54 ns before len falls at the columns, because pre_n's line driver is faster than len's, and
+the latch still holds, since the precharged RBL takes longer than that to reach it. The march with
+every routed delay (run F2, outside CI) also read every bit right at the five corners, with the
+access at ss_cold at 2.004 ns.
 
 Read access from the rising edge of CLK to Q at half the supply, on transistors with the column
-extracted, plus the control's routed OpenSTA delay (run E, march). The slowest read of the three
-patterns is taken at each corner.
+extracted, plus the control's routed OpenSTA delay (run K, march). The read path runs from rwlen
+at the core's pin. The slowest read of the three patterns is taken at each corner.
 
 | Corner | Supply | Access | Read path | Control |
 |---|---|---|---|---|
-| tt, 27 C | 1.20 V | 1.659 | 1.276 | 0.383 |
-| ss_cold, -20 C | 1.08 V | 2.730 | 2.132 | 0.598 |
-| ff_hot, 105 C | 1.32 V | 1.316 | 0.933 | 0.383 |
-| sf_cold, -20 C | 1.08 V | 2.310 | 1.712 | 0.598 |
-| fs_hot, 105 C | 1.08 V | 2.325 | 1.727 | 0.598 |
-| ss_cold, -20 C | 0.96 V | 3.518 | 3.054 | 0.464 (simulated) |
+| tt, 27 C | 1.20 V | 1.144 | 0.999 | 0.145 |
+| ss_cold, -20 C | 1.08 V | 1.992 | 1.785 | 0.207 |
+| ff_hot, 105 C | 1.32 V | 0.851 | 0.706 | 0.145 |
+| sf_cold, -20 C | 1.08 V | 1.592 | 1.385 | 0.207 |
+| fs_hot, 105 C | 1.08 V | 1.479 | 1.272 | 0.207 |
+| ss_cold, -20 C | 0.96 V | 2.837 | 2.617 | 0.220 (simulated) |
 
 Times are in ns. The specification asks for at most 3.5 ns at the worst corner, and 2.5 ns as a
-stretch goal, which the routed control misses by 0.23 ns at ss_cold. At 0.96 V no Liberty applies,
-so the control delay is that of the unrouted clock-to-rwlen path simulated on the kit's
-standard-cell transistors in the march itself. Q may still be settling at the falling edge, so
-sample it at the next rising edge. Note that the clock-high time is a limit for you: the sense
-output must reach the output latch before len falls, 0.399 ns after the falling edge on the
-routed control at the slow library.
+stretch goal, which ss_cold meets with 0.508 ns to spare. At 0.96 V no Liberty applies, so the
+control delay is that of the unrouted clock-to-rwlen path simulated on the kit's standard-cell
+transistors in the march itself. Sample Q at the next rising edge.
 
 ### Read-window budget
 
-The read has the high half of the cycle, 2.5 ns, until the output latch closes when len falls
-0.399 ns later, 2.899 ns after the rising edge at the slow library. The precharge has the low
-half. The table splits the read at each corner into the control delay (OpenSTA, routed), the
-delay from the rwlen edge to the read wordline at half supply (the model bench's transistor read)
-and the rest of the march's read to Q, and gives the margin left before len falls, all from run E.
-The last three columns split the read in the column bench alone, whose read wordline is driven by
-the bench: the RBL discharge with the sense inverter (read wordline to the sense output), the
-latch to Q, and the precharge from pre_n falling to RBL at 90% of the supply after a read that
-emptied it, which has the 2.5 ns low half. Times are in ns. The margin takes len's fall at the
-slow library at every corner, and at tt and ff_hot len falls earlier on the faster library, so
-their margins are smaller than shown, by about 0.1 to 0.2 ns.
+The read has the high half of the cycle until the output latch closes. len falls 0.180 ns after
+the falling edge at the control's pin at the slow library, 2.680 ns after the rising edge at a 50%
+duty cycle, and its line driver takes it to the columns about 0.3 to 0.65 ns later. The budget
+below ends at len's fall at the pin, so the driver's delay is left as further margin. The
+precharge has the low half.
 
-| Corner | Control | rwlen to RWL | RWL to Q | Total | Left before len falls | Column: RWL to sense output | Column: sense output to Q | Precharge |
+The table splits one read of each corner's march (run K), the one whose latch decides last, into
+its stages, each to half supply: the control's clock to rwlen (OpenSTA, routed), rwlen at the core's pin to the read
+wordline, the wordline to the sense output (the RBL discharge through the sense trip), the sense
+output to the latch decision (the latch input node), and the decision to Q. The margin runs from
+that decision to len's fall at the pin (typical library at tt and ff_hot).
+The precharge, from pre_n falling to RBL at 90% after a read that emptied it, is the column
+bench's mean over its 20 samples (run K) where the column has them, and has the 2.5 ns low half.
+Times are in ns.
+
+| Corner | Control | rwlen to RWL | RWL to sense output | Sense output to latch decision | Decision to Q | Latch margin | len line driver | Precharge |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.383 | 0.357 | 0.919 | 1.659 | 1.240 | 0.380 | 0.415 | 0.621 |
-| ss_cold | 0.598 | 0.565 | 1.567 | 2.730 | 0.169 | 0.665 | 0.655 | 0.698 |
-| ff_hot | 0.383 | 0.257 | 0.675 | 1.316 | 1.583 | 0.275 | 0.310 | 0.595 |
-| sf_cold | 0.598 | 0.435 | 1.277 | 2.310 | 0.589 | 0.537 | 0.542 | 0.597 |
-| fs_hot | 0.598 | 0.462 | 1.265 | 2.325 | 0.574 | 0.471 | 0.566 | 0.867 |
+| tt | 0.145 | 0.266 | 0.426 | 0.125 | 0.182 | 1.668 | 0.409 | - |
+| ss_cold | 0.207 | 0.435 | 0.773 | 0.291 | 0.286 | 0.973 | 0.646 | 0.636 |
+| ff_hot | 0.145 | 0.188 | 0.283 | 0.101 | 0.135 | 1.914 | 0.288 | - |
+| sf_cold | 0.207 | 0.342 | 0.574 | 0.249 | 0.220 | 1.308 | 0.497 | 0.515 |
+| fs_hot | 0.207 | 0.357 | 0.511 | 0.127 | 0.264 | 1.477 | 0.526 | 0.726 |
+
+At ss_cold the latch decides 0.973 ns before len falls at the pin, and Q follows 0.286 ns after the
+decision. With the clock high for 2.25 ns (45% of the cycle) and every routed control delay, the
+march at ss_cold still read all 768 bits right, and its tightest latch decided 0.729 ns before
+len falls at the pin (run D45 in doc/crossings.md). That is the shortest clock-high time that
+THURA was run with, and the one that this datasheet allows.
 
 The model below splits the same read into its physical terms.
 
@@ -111,10 +123,10 @@ The model below splits the same read into its physical terms.
 
 | Part | Area (um2) | How it is known |
 |---|---|---|
-| One column: 16 cells, precharge, write driver, read sense | 557.42 | drawn, 7.2 by 77.4 um, area from LVS (run E) |
+| One column: 16 cells, precharge, write driver, read sense | 557.42 | drawn, 7.2 by 77.4 um, area from LVS (run K) |
 | Sixteen columns | 8,919 | drawn column times 16, abutted |
 | Decoder and line drivers | about 1,300 | estimated: 363 transistors at the 3.6 um2 a device of the drawn column periphery takes |
-| Control, placed and routed | 2,203 in cells, 4,736 core | the kit's OpenROAD flow (run E): 130 cells at 47% utilization |
+| Control, placed and routed | 2,001 in cells, at 41% utilization | the kit's OpenROAD flow (run K) |
 | Macro without the control | about 10,200 | estimate, the decoder as a 21 um strip beside the array |
 
 Only the column is drawn. The decoder, the line drivers and their wiring are estimates.
@@ -122,7 +134,7 @@ Only the column is drawn. The decoder, the line drivers and their wiring are est
 ## Cell margins and mismatch
 
 Each cell margin was measured at 1.08 V over 100 fixed-seed mismatch samples at each corner with
-the kit's mismatch models (schematic cell, run E, cell bench). The hold margin is the side of the
+the kit's mismatch models (schematic cell, run K, cell bench). The hold margin is the side of the
 largest square in the smaller lobe of the butterfly. The write voltage is the least wordline
 voltage that flips the cell against its bitlines, the larger of both directions.
 
@@ -149,43 +161,46 @@ The model fits Gaussians to the hold margin and the write voltage of the cell sa
 latch decision time of the column's 20 mismatch samples at ss_cold, sf_cold and fs_hot, and shifts
 their means with the supply as nominal block runs do. The latch decides when its input node
 crosses half the supply, which Q follows about 0.2 to 0.3 ns later. A bit fails when its hold
-margin is below zero, its write voltage is above the supply, or its latch decides after len falls,
-2.899 ns after the clock edge (the 2.5 ns clock-high time and len's fall 0.399 ns after the falling
-edge on the routed control at the slow library, with nothing taken off). The delay from the clock
-to the read wordline is the march's access at 1.08 V less the column's slower read to Q, scaled
-with supply as the decoder's delay scales. The macro fails when any of its 256 bits does.
+margin is below zero, its write voltage is above the supply, or its latch decides after len falls
+at the control's pin, 2.68 ns after the clock edge (the 2.5 ns clock-high time and len's routed
+fall of 0.180 ns at the slow library, read from the flow's delays, with nothing taken off and
+len's line driver left as margin). The delay from the clock to the read wordline is the march's
+access at 1.08 V less the column's slower read to Q, scaled with supply as the decoder's delay
+scales. The macro fails when any of its 256 bits does.
 
 ![Bit-fail probability](bitfail.png)
 
-Run B1 is `make bitfail` on commit ba5709a with BITFAIL_SAMPLES set to a folder of `signoff sim`
-runs of the same commit: 100 cell samples and 20 column samples at each of the three corners, and
-one march at each at 1.08 V (recorded in runs/bitfail.toml).
+Run B2 is `make bitfail` on the samples of run K (model/bit_fail.py with BITFAIL_SAMPLES naming
+run K's sign-off folder, recorded in runs/bitfail.toml): 100 cell samples and 20 column samples at
+each of the three corners, and run K's march at each at 1.08 V. The nominal cell, column and
+decoder runs at each supply come from `make bitfail-nominal` on commit 41b9793, whose blocks are
+those of run K.
 
 | Supply | ss_cold, log10 P(macro) | sf_cold, log10 P(macro) | fs_hot, log10 P(macro) |
 |---|---|---|---|
-| 0.90 V | 0 | 0 | -0.8 |
-| 0.96 V | 0 | -2.9 | -92.0 |
-| 1.02 V | -2.9 | -81.0 | -193.8 |
-| 1.04 V | -16.5 | -103.1 | -204.9 |
-| 1.06 V | -45.7 | -111.4 | -216.3 |
-| 1.08 V | -94.0 | -120.0 | -228.0 |
+| 0.90 V | 0 | -0.5 | -134.1 |
+| 0.96 V | 0 | -42.6 | -162.4 |
+| 1.02 V | -35.5 | -95.1 | -193.8 |
+| 1.04 V | -69.7 | -103.1 | -204.9 |
+| 1.06 V | -104.5 | -111.4 | -216.3 |
+| 1.08 V | -112.9 | -120.0 | -228.0 |
 | 1.20 V | -170.0 | -179.6 | -306.4 |
 | 1.32 V | -238.7 | -252.6 | -374.5 |
 
-| Corner | Lowest supply with P(macro) < 1e-6 | Clock to latch decision at 1.08 V (ns) | Sigma (ns) | Margin at 1.08 V |
+| Corner | Lowest supply with P(macro) < 1e-6 | Clock to latch decision, read of a 1, at 1.08 V (ns) | Sigma (ns) | Margin at 1.08 V |
 |---|---|---|---|---|
-| ss_cold | 1.025 V | 2.263 | 0.0305 | 20.9 sigma |
-| sf_cold | 0.962 V | 1.920 | 0.0228 | 43.0 sigma |
-| fs_hot | 0.903 V | 1.860 | 0.0144 | 72.2 sigma |
+| ss_cold | 0.970 V | 1.736 | 0.0305 | 31.0 sigma |
+| sf_cold | 0.908 V | 1.383 | 0.0228 | 56.9 sigma |
+| fs_hot | 0.90 V or below (the lowest supply swept) | 1.231 | 0.0144 | 100.7 sigma |
 
-ss_cold governs: the macro fails with a probability under one in a million above 1.025 V. The read
-sets the figure up to 1.08 V at ss_cold, 1.02 V at sf_cold and 0.96 V at fs_hot, and the write
-voltage above that. A probability of 1e-6 for the macro asks a read margin of 5.77
-sigma, while the farthest of the 20 column samples lies 1.6 to 2.1 sigma above its mean, so the
-Gaussian tail is extrapolated 3.7 to 4.2 sigma beyond the samples (4.15 sigma at ss_cold). The
-read-time sigma at supplies between 0.9 and 1.08 V is interpolated from the samples at both. The
-march of run B1 still times the read from rwlen_b, so the clock to read wordline delay carries the
-stand-in stage twice (about 0.12 ns at ss_cold), which makes the figures pessimistic.
+ss_cold governs: the macro fails with a probability under one in a million above 0.970 V, and at
+every supply of the specification's range. The read sets the figure below 1.06 V at ss_cold and
+below 1.02 V at sf_cold, and the write voltage above that. A probability of 1e-6 for the macro asks
+a read margin of 5.77 sigma, while the farthest of the 20 column samples lies 1.6 to 2.1 sigma
+above its mean, so the Gaussian tail is extrapolated 3.7 to 4.2 sigma beyond the samples
+(4.15 sigma at ss_cold). The read-time sigma at supplies between 0.9 and 1.08 V is interpolated
+from the samples at both. Below 1.08 V the whole delay from the clock to the read wordline, the
+control's included, is scaled as the decoder's delay scales, and len's fall is taken as at 1.08 V.
 
 ## Read access model
 
@@ -208,36 +223,34 @@ t_read = t_ctl + (rwlen_c to Q in the sense run)
 These terms are independent predictions, each from a block run on the extracted column at the same
 corner: C(V) from two ramps of RBL whose difference cancels the DC currents, I_read against RBL and
 the read wordline, I_leak,15, I_keep and the sense trip from DC sweeps, the release wave, and the
-sense and latch. t_ctl is OpenSTA's clock to rwlen on the routed control. These come from one
+sense and latch. t_ctl is OpenSTA's clock to rwlen on the routed control. The rest comes from one
 transistor read of the whole core (the reference, on the march's own path): t_rwl, the read
 wordline's wave V_RWL(t), and the waves of pre_n, len and len_n at the column, all of which the
 line drivers and the decoder set. The reference read is timed from rwlen_c, the core's own pin.
 
-Run M is the model bench at the five corners on commit de29fa6 (`signoff sim signoff/thura.toml
-model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2`), with the precharge at 0.6/0.26 um and the
-wider output stage. Times are in ns. The discharge runs from the read wordline at half supply to RBL
-at the trip, the sense from RBL at the trip to Q at half supply.
+Run K's model bench, at the five corners. Times are in ns. The discharge runs from the read
+wordline at half supply to RBL at the trip, the sense from RBL at the trip to Q at half supply.
 
 | Corner | Model | Transistors | Error | t_rwl (reference) | Discharge, model | Discharge, transistors | Sense, model | Sense, transistors |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.426 | 1.428 | 0.19% | 0.274 | 0.263 | 0.257 | 0.505 | 0.514 |
-| ss_cold | 2.335 | 2.350 | 0.63% | 0.442 | 0.469 | 0.455 | 0.826 | 0.855 |
-| ff_hot | 1.123 | 1.124 | 0.12% | 0.196 | 0.180 | 0.176 | 0.364 | 0.369 |
-| sf_cold | 1.977 | 1.989 | 0.60% | 0.336 | 0.365 | 0.354 | 0.678 | 0.701 |
-| fs_hot | 1.944 | 1.947 | 0.19% | 0.359 | 0.331 | 0.323 | 0.655 | 0.667 |
+| tt | 1.174 | 1.177 | 0.23% | 0.264 | 0.263 | 0.256 | 0.503 | 0.512 |
+| ss_cold | 1.923 | 1.938 | 0.78% | 0.423 | 0.468 | 0.454 | 0.825 | 0.854 |
+| ff_hot | 0.877 | 0.878 | 0.17% | 0.190 | 0.180 | 0.176 | 0.362 | 0.367 |
+| sf_cold | 1.573 | 1.585 | 0.76% | 0.325 | 0.364 | 0.353 | 0.677 | 0.700 |
+| fs_hot | 1.539 | 1.542 | 0.25% | 0.349 | 0.331 | 0.323 | 0.652 | 0.664 |
 
 | Corner | I_read (uA) | I_keep (uA) | I_read / I_keep | I_leak,15 (nA) | C_rbl (fF) | V_drop (V) | Keeper hold ratio |
 |---|---|---|---|---|---|---|---|
-| tt | 58.7 | 1.382 | 42.5 | 0.071 | 20.21 | 0.514 | 1.8e+04 |
+| tt | 58.7 | 1.382 | 42.5 | 0.0711 | 20.21 | 0.513 | 1.8e+04 |
 | ss_cold | 31.8 | 1.194 | 26.7 | 0.0003 | 20.12 | 0.489 | 3.7e+06 |
-| ff_hot | 83.4 | 1.300 | 64.1 | 14.02 | 20.36 | 0.516 | 87 |
+| ff_hot | 83.4 | 1.300 | 64.1 | 14 | 20.36 | 0.516 | 87 |
 | sf_cold | 36.3 | 1.332 | 27.3 | 0.0011 | 20.18 | 0.442 | 1.2e+06 |
 | fs_hot | 43.8 | 0.814 | 53.8 | 5.19 | 20.20 | 0.487 | 147 |
 
 The currents are averaged over the drop from the precharged level to the trip, and C_rbl is the
 capacitance averaged over the same drop. The model's discharge is 4 to 14 ps slower than the
 transistors' and its sense 5 to 29 ps faster, so the two partly cancel, and every corner is within
-0.7%. The sense run forces RBL, so the 0.68 fF of wire between the sense output and RBL does not
+0.8%. The sense run forces RBL, so the 0.68 fF of wire between the sense output and RBL does not
 lift RBL as the sense output rises just after the trip, as it does in the core. That leaves the
 latch a slightly steeper RBL than the core's and fits the sense term's sign. The discharge's small
 excess was not traced further.
@@ -254,17 +267,19 @@ modelled RBL settles above the trip, so the model predicts no read, as the trans
 
 | Figure | Value | Condition | From |
 |---|---|---|---|
-| Energy per access, average over the three patterns, on VDD | 1.054 pJ | tt, 1.2 V, 27 C | extracted, run E march |
-| Energy of the control's output stand-ins and the clock receiver (bench supply vddl) | 0.160 pJ | tt | extracted, run E march |
-| Standby leakage per bit, checkerboard | 1.090 nA | ff_hot, 1.32 V, 105 C | extracted, run E leak |
-| Standby leakage per bit, all zeros and all ones | 0.876 and 0.941 nA | ff_hot | extracted, run E leak |
-| One column alone with alternate values, per bit (cells, precharge, sense, write driver) | 0.928 nA | ff_hot | extracted, run E column_leak |
-| Control logic in standby | 2.59 uA | ff, 1.32 V, 105 C | estimate: the routed control on the kit's standard-cell transistors, `make control-leak` on the flow of run E |
+| Energy per access, average over the three patterns, on VDD | 1.066 pJ | tt, 1.2 V, 27 C | extracted, run K march |
+| Energy of the control's output stand-ins and the clock receiver (bench supply vddl) | 0.163 pJ | tt | extracted, run K march |
+| Standby leakage per bit, checkerboard | 1.132 nA | ff_hot, 1.32 V, 105 C | extracted, run K leak |
+| Standby leakage per bit, all zeros and all ones | 0.931 and 0.969 nA | ff_hot | extracted, run K leak |
+| One column alone with alternate values, per bit (cells, precharge, sense, write driver) | 0.956 nA | ff_hot | extracted, run K column_leak |
+| Control logic in standby | 2.27 uA | ff, 1.32 V, 105 C | estimate: the routed control on the kit's standard-cell transistors, `make control-leak` on the flow of commit 41b9793 |
 
 The energy row of the specification leaves the control logic out, and so does the leakage row.
-The control's own standby current is about 2.6 uA at ff and 105 C, nine times the whole array's
-(256 bits at 1.09 nA), because its standard cells are sized for speed and are not gated. A chip that must keep the bank's standby
-current low should gate the control's supply or clock it from a low-leakage library.
+The control's own standby current is about 2.3 uA at ff and 105 C, about eight times the whole
+array's (256 bits at 1.132 nA), because its standard cells are sized for speed and are not gated. A
+chip that must keep the bank's standby current low should gate the control's supply or clock it
+from a low-leakage library. The smaller precharge PMOS (0.6/0.26 um, where it was 1.0/0.5 um) and the wider output stage
+of the read sense raised the standby leakage from 1.090 to 1.132 nA per bit (run E against run K).
 
 ## A read at the worst corner
 
@@ -279,4 +294,4 @@ bench (`make read-worst`, extracted column).
 
 The drawn column, 7.2 by 77.4 um (`make layout-png`). Odd rows are mirrored so that neighbours share
 their rails and ties, and WL, RWL and the periphery's control lines cross the column on Metal3 so
-that 16 columns abut. DRC with the kit's deck and LVS are clean (run E).
+that 16 columns abut. DRC with the kit's deck and LVS are clean (run K).
