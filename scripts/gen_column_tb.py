@@ -170,24 +170,19 @@ def deck():
     emit("")
     count_errors(reads, emit)
     emit("")
-    emit("* read of a 1 and the held read of a 0, RWL to Q at 50%")
-    for read in reads[1:]:
-        edge = "rise" if read["data"] else "fall"
-        start = read["start"]
-        name = f"t_read{read['data']}"
-        emit(f"meas tran {name} trig v(rwl0) val=$&half td={start:.3f}n rise=1 targ v(q) val=$&half td={start:.3f}n {edge}=1")
-        emit(f"let {name}_ns = {name} * 1e9")
-        emit(f'echo "{name}_ns = $&{name}_ns"')
-    emit("")
-    emit("* latch decision, RWL to the latch input at 50%, which falls for a 1")
-    for read in reads[1:]:
-        edge = "fall" if read["data"] else "rise"
-        start = read["start"]
-        name = f"t_decide{read['data']}"
-        emit(f"meas tran {name} trig v(rwl0) val=$&half td={start:.3f}n rise=1 targ v(xdut.{LATCH_INPUT}) val=$&half td={start:.3f}n {edge}=1")
-        emit(f"let {name}_ns = {name} * 1e9")
-        emit(f'echo "{name}_ns = $&{name}_ns"')
-    emit("")
+    # Q rises for a 1, and the latch input falls for it
+    timed = [("t_read", "v(q)", "* read of a 1 and the held read of a 0, RWL to Q at 50%", True),
+             ("t_decide", f"v(xdut.{LATCH_INPUT})", "* latch decision, RWL to the latch input at 50%, which falls for a 1", False)]
+    for prefix, node, title, rises_for_one in timed:
+        emit(title)
+        for read in reads[1:]:
+            edge = "rise" if bool(read["data"]) == rises_for_one else "fall"
+            start = read["start"]
+            name = f"{prefix}{read['data']}"
+            emit(f"meas tran {name} trig v(rwl0) val=$&half td={start:.3f}n rise=1 targ {node} val=$&half td={start:.3f}n {edge}=1")
+            emit(f"let {name}_ns = {name} * 1e9")
+            emit(f'echo "{name}_ns = $&{name}_ns"')
+        emit("")
     one = next(read for read in reads[1:] if read["data"])
     zero = reads[-1]
     emit("* sense output after the read of a 1")

@@ -119,21 +119,27 @@ def correct_bits(wave, plan):
     return correct
 
 
-def first_crossing(times, values, level, start, stop):
-    """Time of the first crossing of level in [start, stop], by linear interpolation, or None."""
+def crossings(times, values, level, start, stop):
+    """Every crossing of level in [start, stop] as (time, rising), by linear interpolation."""
     inside = np.nonzero((times >= start) & (times <= stop))[0]
     if len(inside) < 2:
-        return None
+        return []
     lo, hi = max(inside[0] - 1, 0), inside[-1]
     above = values[lo:hi + 1] > level
-    changes = np.nonzero(above[1:] != above[:-1])[0]
-    for change in changes:
+    found = []
+    for change in np.nonzero(above[1:] != above[:-1])[0]:
         index = lo + change
         t0, t1, v0, v1 = times[index], times[index + 1], values[index], values[index + 1]
         crossing = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
         if start <= crossing <= stop:
-            return crossing
-    return None
+            found.append((crossing, bool(above[change + 1])))
+    return found
+
+
+def first_crossing(times, values, level, start, stop):
+    """Time of the first crossing of level in [start, stop], or None."""
+    found = crossings(times, values, level, start, stop)
+    return found[0][0] if found else None
 
 
 def access_time(wave, plan):
@@ -172,19 +178,8 @@ def slowest_read(wave, plan):
 
 def last_crossing(times, values, level, start, stop, falling):
     """Time of the last crossing of level in one direction in [start, stop], or None."""
-    inside = np.nonzero((times >= start) & (times <= stop))[0]
-    if len(inside) < 2:
-        return None
-    lo, hi = max(inside[0] - 1, 0), inside[-1]
-    above = values[lo:hi + 1] > level
-    moves = np.nonzero(above[:-1] & ~above[1:] if falling else ~above[:-1] & above[1:])[0]
-    for change in moves[::-1]:
-        index = lo + change
-        t0, t1, v0, v1 = times[index], times[index + 1], values[index], values[index + 1]
-        crossing = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-        if start <= crossing <= stop:
-            return crossing
-    return None
+    found = [time for time, rising in crossings(times, values, level, start, stop) if rising != falling]
+    return found[-1] if found else None
 
 
 def latch_column(bit):
