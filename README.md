@@ -168,7 +168,7 @@ glitch on a watched wordline was 0.0035 V. Inside the core the precharge starts 
 0.54 ns before len falls at the columns (precharge_lead printed by the bench), because pre_n's line
 driver is faster than len's, and the latch still holds: the precharged RBL needs longer than that
 to pull the sense output back through the latch. Decks with a late enable, made outside CI on copies
-of the bench at tt, failed as they should: wordline enables 1 ns late gave 16 bit errors, and len,
+of the bench at tt while it was written, failed as they should: wordline enables 1 ns late gave 16 bit errors, and len,
 rwlen and pre_n 2 ns late gave 16 errors, while len alone 1 ns late still read every bit right.
 
 March at each corner, run K (1.2 V at tt, 1.32 V at ff_hot, 1.08 V elsewhere). The read path runs
@@ -192,9 +192,9 @@ bench of the same run.
 | fs_hot | 0 | 1.479 | 1.272 | 0.207 | 1.477 | 0.526 | 1.539 | 0.884 | 0.134 | 762 |
 
 The model is compared with one transistor read of its own on the march's path (model_agreement),
-which gave 1.177, 1.938, 0.878, 1.585 and 1.542 ns at the five corners. That read
-starts from a single edge with every other bit idle, so it is a little faster than the slowest
-read of the march. The datasheet gives the model's terms.
+which gave 1.177, 1.938, 0.878, 1.585 and 1.542 ns at the five corners. The march's slowest read
+lies 0.063 ns below to 0.054 ns above that single read, from the numerical spread of the march
+noted below and the other bits switching beside it. The datasheet gives the model's terms.
 
 The read access at ss_cold fell from 2.730 ns (run E) to 1.992 ns. The control's clk to rwlen fell
 from 0.598 to 0.207 ns at the slow library: the enables are gated from latched access bits with no
@@ -214,8 +214,8 @@ differently; the other corners moved by 17 ps or less. The model's single refere
 
 Run F2 is `make march-routed` on commit 41b9793, the march with every control output's routed
 rise and fall delay in place of CI's 10 ps bridges, outside CI because its staggered edges take
-about 70% more time points (12,300 to 13,200 against about 7,600). Every bit was read right at the five corners, and at ss_cold the access
-was 2.004 ns with the latch deciding 0.979 ns before len falls at the pin. The same march at 0.96 V
+about 70% more time points (12,300 to 13,200 against about 7,600). Every bit was read right at
+the five corners, and at ss_cold the access was 2.004 ns with the latch deciding 0.979 ns before len falls at the pin. The same march at 0.96 V
 (ss_cold) is in doc/crossings.md with the crossings, and so is run D45 with the clock high for
 2.25 ns.
 
