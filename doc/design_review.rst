@@ -278,7 +278,7 @@ on its samples.
      - minor
      - The read is timed from ``rwlen_c``, the core's pin, and every read has two breakpoints,
        ahead of the skewed corners' and the slow corner's crossings, so Q crosses within a step
-       of 30 to 130 ps. The read check prints the step at the slowest crossing.
+       of about 15 to 120 ps. The read check prints the step at the slowest crossing.
      - ``read_access`` and ``read_access_stretch``, run K: 1.992 ns at ss_cold (2.730 ns in run E),
        with the step at the slowest crossing 16 to 117 ps
    * - No planted fault moved a figure of the model, and under the wide keeper the model bench
