@@ -80,8 +80,9 @@ tables, and only its SIGNOFF PASS signs a configuration off. "extracted" below m
 column of the macro is the extracted layout while the decoder and line drivers are schematic,
 which signoff prints as "met on the schematic". The datasheet, doc/datasheet.md, gives the same
 figures for a user of the macro, with the read-window budget, the area and the bit-fail
-probability against supply. The commits after 9ccc2f2 change only the documents and the
-read-worst plot.
+probability against supply. The commits after 9ccc2f2 change the documents, the read-worst plot
+and the code that finds crossings in the read check and types the column bench, and run L on
+commit 15b7ca9 gave every figure of run K again.
 
 Specification rows, run K:
 
@@ -329,25 +330,27 @@ configurations, and `.ci/run` does everything that CI does. Other targets:
 
 ## CI time
 
-Run K took 18.0 minutes of wall time and 106.5 CPU-minutes (user 105.3, sys 1.1, as
-`/usr/bin/time` prints them) on eight cores, within the 150 CPU-minutes allowed and about
-29 CPU-minutes short of the 135 that leave room for the drawn core. Its longest simulation, the
-march at sf_cold, spent 860 s in its transient analysis, within the 20 minutes allowed for one. The
-six march runs spent 4860 s in their transient analyses and the leak run 579 s, together about
-91 CPU-minutes. The race bench takes about 8.8 CPU-minutes over its six runs, the model bench
-about 4.8 over its five corners (most of it in its one transistor read of the whole core), and
-the control's flow about 1.3. The 500 cell samples, the column configuration with its 60 samples
-and short benches, the layout checks, the six faults, the build and the tests take the rest.
+Run L, the last clean CI run, is `bash .ci/run` in a fresh clone of commit 15b7ca9, made like
+run K, whose figures it reproduced to the last digit, both verdicts SIGNOFF PASS. It took
+15.9 minutes of wall time and 107.6 CPU-minutes (user 106.5, sys 1.1, as `/usr/bin/time` prints
+them) on eight cores, within the 150 CPU-minutes allowed and about 27 CPU-minutes short of the
+135 that leave room for the drawn core. Its longest simulation, the march at sf_cold, spent 796 s
+in its transient analysis, within the 20 minutes allowed for one. The six march runs spent
+4,512 s in their transient analyses and the leak run 572 s, together about 85 CPU-minutes. The
+race bench takes about 6.9 CPU-minutes over its six runs, the model bench about 4.9 over its five
+corners (most of it in its one transistor read of the whole core), and the control's flow about
+1.3. The 500 cell samples, the column configuration with its 60 samples and short benches, the
+layout checks, the six faults, the build and the tests take the rest. Run K took 18.0 minutes and
+106.5 CPU-minutes while one more march ran beside it.
 
 Run J, the CI run on commit 6b92128 before the second read breakpoint, took 15.0 minutes and
 101.9 CPU-minutes with both configurations SIGNOFF PASS. Run H, the last CI run before these
 changes (commit 30aa8fc), took 21.7 minutes and 140.4 CPU-minutes, with marches of up to 1148 s.
 The same benches run faster on this machine today than in run H: the unchanged ss_cold march took
-7,896 time points in 849 s here, where run E's took 1156 s, and run K's took 7721 points in
-841 s. The leak bench now lets its step grow to 100 ns in standby, which saved about 800 time
-points (6233 in run K against 7,015 with 10 ns) with the same currents to four digits. A
-Newton iteration of the leak bench cost about 23 ms here today, most of it in the 3,300 PSP
-transistors.
+7,896 time points in 849 s here, where run E's took 1156 s, and run L's took 7,721 points in
+773 s. The leak bench now lets its step grow to 100 ns in standby, which saved about 800 time
+points (6,233 in run L against 7,015 with 10 ns) with the same currents to four digits. A Newton
+iteration of the leak bench cost about 23 ms here today, most of it in the 3,300 PSP transistors.
 
 ## Layout of the project
 
