@@ -290,17 +290,16 @@ def level_pwl(name, level, rise, vdd):
     return f"V{name} {name}_src 0 pwl(0 0 {start}n 0 {end}n {vdd})"
 
 
-def reference_deck(header, netlist, march_text, separator, vdd, row=READ_ROW, column=BITS - 1):
-    """One read of row on the whole core, from the control outputs' bridge edge to Q, timed from rwlen_c."""
+def read_stimulus(march_text, vdd, row, core, outputs=STANDINS):
+    """Supplies, the control outputs of one read through their stand-ins, and the core instance.
+
+    Only the outputs named in outputs get a source and a stand-in.
+    """
     levels = {f"a_q{bit}": (row >> bit) & 1 for bit in range(4)}
     levels.update({f"d_q{bit}": 0 for bit in range(BITS)})
     levels.update({"wlen": 0, "wen": 0, "slp": 0, "rwlen": 0, "pre_n": 0, "len": 0})
     rising = {"rwlen", "pre_n", "len"}
-    end = EDGE_NS + WINDOW_NS
-
-    lines = head("* THURA model: reference read through the core", header, netlist)
-    lines += [f".include {ROOT / 'cells' / 'thura_core.sp'}", ""]
-    lines += standins(march_text) + [""]
+    lines = standins(march_text) + [""]
     lines += [
         "* core and logic supplies as in the march",
         f"Vvdd vdd_src 0 {vdd}",
@@ -312,7 +311,7 @@ def reference_deck(header, netlist, march_text, separator, vdd, row=READ_ROW, co
         "",
         "* control outputs with the bridges' 50 ps edges, through their stand-ins",
     ]
-    for name in STANDINS:
+    for name in outputs:
         lines += [
             level_pwl(name, levels[name], name in rising, vdd),
             f"R{name} {name}_src {name}_b {SOURCE_OHMS}",
@@ -323,9 +322,18 @@ def reference_deck(header, netlist, march_text, separator, vdd, row=READ_ROW, co
         "Xcore " + " ".join(f"a_q{bit}_c" for bit in (3, 2, 1, 0)) + " "
         + " ".join(f"d_q{bit}_c" for bit in range(BITS)),
         "+ wlen_c rwlen_c wen_c pre_n_c slp_c len_c " + " ".join(f"q{bit}" for bit in range(BITS))
-        + " vdd 0 thura_core",
+        + f" vdd 0 {core}",
         "",
     ]
+    return lines
+
+
+def reference_deck(header, netlist, march_text, separator, vdd, row=READ_ROW, column=BITS - 1):
+    """One read of row on the whole core, from the control outputs' bridge edge to Q, timed from rwlen_c."""
+    end = EDGE_NS + WINDOW_NS
+    lines = head("* THURA model: reference read through the core", header, netlist)
+    lines += [f".include {ROOT / 'cells' / 'thura_core.sp'}", ""]
+    lines += read_stimulus(march_text, vdd, row, "thura_core")
     lines += [f"XCq{bit} q{bit} 0 cparasitic c={Q_LOAD}" for bit in range(BITS)]
     lines += ["", "* every cell holds a one, so each RBL discharges and every unselected port leaks,",
               "* and every latch holds a zero behind a precharged RBL"]
@@ -352,3 +360,160 @@ def reference_deck(header, netlist, march_text, separator, vdd, row=READ_ROW, co
     lines += [".save " + " ".join(vectors), ""]
     lines += control_tail(["run", "rusage traniter tranpoints trantime"], "reference.txt", vectors)
     return "\n".join(lines) + "\n"
+
+
+# column ports that move in a read of READ_ROW, whose loads the line deck carries
+MOVING_PORTS = [f"rwl{READ_ROW}", "pre_n", "len", "len_n"]
+# column ports held high before the read's edge, the rest are low
+IDLE_HIGH = {"len_n", "wen_n", "vdd"}
+LOAD_NAME = "thura_column_lines"
+LINES_CORE = "thura_core_lines"
+TWO_NODES = {"c", "r", "l"}
+
+
+def element_nodes(words):
+    """Nodes of one element line and the subcircuit it instantiates, if any."""
+    letter = words[0][0].lower()
+    if letter in TWO_NODES:
+        return words[1:3], None
+    if letter != "x":
+        raise DeckError(f"element {words[0]} is of a kind that the line load can't take")
+    plain = [index for index, word in enumerate(words) if "=" not in word]
+    last = plain[-1]
+    return words[1:last], words[last].lower()
+
+
+def flat_elements(text, name):
+    """Leaf elements of one subcircuit, as (name, nodes, rest) with inner nodes named as ngspice does.
+
+    Instances of subcircuits defined in text are expanded, every other element is a leaf.
+    """
+    defined = {}
+    for line in spice_lines(text):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            defined[words[1].lower()] = True
+
+    def expand(subckt_name, mapping, path):
+        lines = subckt(text, subckt_name)
+        ports = [word.lower() for word in lines[0].split()[2:] if "=" not in word]
+        leaves = []
+        for line in lines[1:-1]:
+            words = line.split()
+            if not words or words[0].startswith("*") or words[0].startswith("."):
+                continue
+            nodes, child = element_nodes(words)
+            named = []
+            for node in (node.lower() for node in nodes):
+                if node in ports:
+                    named.append(mapping[node])
+                elif node in ("0", "gnd"):
+                    named.append("0")
+                else:
+                    named.append(".".join(path + [node]))
+            if child in defined:
+                child_ports = [word.lower() for word in subckt(text, child)[0].split()[2:] if "=" not in word]
+                if len(child_ports) != len(named):
+                    raise DeckError(f"{words[0]} has {len(named)} nodes for the {len(child_ports)} ports of {child}")
+                leaves += expand(child, dict(zip(child_ports, named)), path + [words[0].lower()])
+            else:
+                leaf = words[0] if not path else words[0][0] + "_".join(path + [words[0]])
+                leaves.append((leaf, named, words[1 + len(nodes):]))
+        return leaves
+
+    ports = [word.lower() for word in subckt(text, name)[0].split()[2:] if "=" not in word]
+    return expand(name, {port: port for port in ports}, [])
+
+
+def line_load(netlist_text, moving=MOVING_PORTS):
+    """The column's load on its moving ports: every element on one of them, from the column's netlist.
+
+    Every other net of those elements is held, so it becomes a port after the moving ones and
+    before vdd and vss. Returns the subcircuit's lines and the held nets.
+    """
+    supplies = ["vdd", "vss"]
+    kept, held = [], []
+    for leaf, nodes, rest in flat_elements(netlist_text, "thura_column"):
+        if not set(nodes) & set(moving):
+            continue
+        kept.append((leaf, nodes, rest))
+        held += [node for node in nodes if node not in moving and node not in supplies and node not in held]
+    missing = [port for port in moving if not any(port in nodes for _, nodes, _ in kept)]
+    if missing:
+        raise DeckError(f"no element of the column is on {' '.join(missing)}")
+    if "0" in held:
+        raise DeckError("the column ties an element to ground by name rather than to vss")
+    alias = {net: f"held{index}" for index, net in enumerate(held)}
+    lines = [f".subckt {LOAD_NAME} " + " ".join(moving + [alias[net] for net in held] + supplies)]
+    for leaf, nodes, rest in kept:
+        lines.append(" ".join([leaf] + [alias.get(node, node) for node in nodes] + rest))
+    return lines + [f".ends {LOAD_NAME}"], held
+
+
+def instance_ports(text, parent, child):
+    """For each instance of child inside parent, its ports against the parent's nets."""
+    ports = [word.lower() for word in subckt(text, child)[0].split()[2:] if "=" not in word]
+    found = []
+    for line in subckt(text, parent)[1:-1]:
+        words = line.split()
+        if not words or words[0][0].lower() != "x":
+            continue
+        nodes, name = element_nodes(words)
+        if name == child:
+            if len(nodes) != len(ports):
+                raise DeckError(f"{words[0]} has {len(nodes)} nodes for the {len(ports)} ports of {child}")
+            found.append((words[0], dict(zip(ports, (node.lower() for node in nodes)))))
+    if not found:
+        raise DeckError(f"{parent} holds no {child}")
+    return found
+
+
+def lines_core(core_text, moving=MOVING_PORTS, held_levels=()):
+    """The core with its array reduced to each column's load on the moving lines.
+
+    The line drivers, the decoder and the core's own wires stay as they are. The held nets of
+    every column share one source each at its level before the edge.
+    """
+    (array_instance, array_ports), = instance_ports(core_text, "thura_core", "thura_array")
+    columns = instance_ports(core_text, "thura_array", "thura_column")
+    core = subckt(core_text, "thura_core")
+    lines = [core[0].replace("thura_core", LINES_CORE, 1)]
+    lines += [line for line in core[1:-1] if line.split()[:1] != [array_instance]]
+    vss = array_ports[columns[0][1]["vss"]]
+    lines += ["", "* every column's load on the lines that move in a read"]
+    for index, (net, level) in enumerate(held_levels):
+        lines.append(f"Vheld{index} held{index} {vss} {level:.6f}")
+    for instance, ports in columns:
+        nets = [array_ports[ports[port]] for port in moving]
+        nets += [f"held{index}" for index in range(len(held_levels))]
+        nets += [array_ports[ports["vdd"]], array_ports[ports["vss"]]]
+        lines.append(f"Xload_{instance[1:].lower()} " + " ".join(nets) + f" {LOAD_NAME}")
+    return lines + [f".ends {LINES_CORE}"]
+
+
+def idle_deck(header, netlist, separator, vdd, held):
+    """One column as it stands before the read's edge, with the level of each held net at the end."""
+    lines = head("* THURA model: column before the read", header, netlist)
+    driven = [port for port in COLUMN_PORTS if port not in ("vdd", "vss", "q")]
+    lines += [f"Vvdd vdd 0 {vdd}", *column_ties("col", "thura_column", driven=driven), ""]
+    lines += [f"V{port} {port} 0 {vdd if port in IDLE_HIGH else 0}" for port in driven]
+    lines += cell_states("xcol", separator, vdd) + latch_states("xcol", separator, vdd)
+    lines += [".option method=gear reltol=1e-4", f".tran 1p {EDGE_NS}n 0 5p", ""]
+    vectors = [f"v({net})" if net in COLUMN_PORTS else f"v(xcol.{net})" for net in held]
+    lines += control_tail(["run"], "idle.txt", vectors)
+    return "\n".join(lines) + "\n", vectors
+
+
+def lines_deck(header, netlist, march_text, core_lines, load, vdd, row=READ_ROW):
+    """The read's edges through the line drivers and the decoder into the columns' line loads."""
+    end = EDGE_NS + WINDOW_NS
+    lines = head("* THURA model: line drivers and decoder into the extracted line loads", header, netlist)
+    lines += load + [""] + core_lines + [""]
+    outputs = [name for name in STANDINS if not name.startswith("d_q")]
+    lines += read_stimulus(march_text, vdd, row, LINES_CORE, outputs)
+    lines += [".option method=gear reltol=1e-4", f".tran 1p {end:.4f}n 0 {MAX_STEP_PS}p", ""]
+    vectors = ["v(rwlen_c)", "v(xcore.rwlen)", f"v(xcore.rwl{row})", "v(xcore.pre_n)", "v(xcore.len)",
+               "v(xcore.len_n)"]
+    lines += [".save " + " ".join(vectors), ""]
+    lines += control_tail(["run"], "lines.txt", vectors)
+    return "\n".join(lines) + "\n", vectors

@@ -37,8 +37,8 @@ NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf
 FAILURES = re.compile(r"^\s*error|timestep too small|singular matrix|simulation\(s\) aborted|"
                       r"simulation interrupted|no simulations run|unable to find definition", re.IGNORECASE)
 
-FIGURES = ["t_model_ns", "t_ref_ns", "t_ctl_ns", "t_rwl_ns", "t_discharge_ns", "t_discharge_ref_ns", "t_sense_ns",
-           "t_sense_ref_ns", "v_start_v", "v_start_ref_v", "i_read_ua", "i_leak15_na", "i_keep_na", "v_drop_v",
+FIGURES = ["t_model_ns", "t_ref_ns", "t_ctl_ns", "t_rwl_ns", "t_rwl_ref_ns", "t_discharge_ns", "t_discharge_ref_ns",
+           "t_sense_ns", "t_sense_ref_ns", "v_start_v", "v_start_ref_v", "i_read_ua", "i_leak15_na", "i_keep_na", "v_drop_v",
            "c_rbl_ff", "read_keeper_ratio", "keeper_hold_ratio", "t_read_error_pct"]
 
 
@@ -285,6 +285,26 @@ def reference_figures(table, vdd, separator, trip, row=decks.READ_ROW, column=de
     return figures
 
 
+def line_figures(table, vdd):
+    """rwlen_c's rise after the edge, and the delays from it to rwlen and to the read row's RWL, in seconds."""
+    times = table["scale"]
+    before = (decks.EDGE_NS - 0.01) * 1e-9
+    if not times[0] <= before <= times[-1]:
+        raise ModelError("the line run does not cover the time before its edge")
+    row = f"v(xcore.rwl{decks.READ_ROW})"
+    for name in ("v(rwlen_c)", "v(xcore.rwlen)", row):
+        if np.interp(before, times, table[name]) > RAIL_SHARE * vdd:
+            raise ModelError(f"{name} is not low before the edge in the line run")
+    start = crossing(times, table["v(rwlen_c)"], vdd / 2, before, rising=True)
+    if start is None:
+        raise ModelError("rwlen_c never rises in the line run")
+    enable = crossing(times, table["v(xcore.rwlen)"], vdd / 2, start, rising=True)
+    wordline = crossing(times, table[row], vdd / 2, start, rising=True)
+    if enable is None or wordline is None:
+        raise ModelError(f"rwlen or RWL{decks.READ_ROW} never rises in the line run")
+    return {"start": start, "t_rwlen": enable - start, "t_rwl": wordline - start}
+
+
 def wave_grid(table, start, step):
     """Uniform times from zero to the end of the reference, through start."""
     end = table["scale"][-1]
@@ -386,15 +406,24 @@ def model_run(env):
     cpu += spent
     ports = PortTable(table, vdd, RWL_POINTS)
 
-    # one read on the transistors of the whole core
-    march = (ROOT / "benches" / "march.sp").read_text()
-    text = decks.reference_deck(header, netlist, march, separator, vdd)
-    vectors = re.search(r"^wrdata reference\.txt (.*)$", text, re.MULTILINE).group(1).split()
-    table, spent = run_deck(folder, "reference", text, "reference.txt", vectors)
+    # levels before the edge of every net that the line loads hold
+    load, held = decks.line_load(netlist_text)
+    text, vectors = decks.idle_deck(header, netlist, separator, vdd, held)
+    table, spent = run_deck(folder, "idle", text, "idle.txt", vectors)
     cpu += spent
-    reference = reference_figures(table, vdd, separator, blocks["trip"])
-    probe = f"xcore.xarray.xcol{decks.BITS - 1}"
-    times = wave_grid(table, reference["start"], WAVE_STEP_S)
+    levels_held = [(net, float(table[vector][-1])) for net, vector in zip(held, vectors)]
+    say(f"{len(load) - 2} elements of the column on {' '.join(decks.MOVING_PORTS)}, {len(held)} nets held")
+
+    # control edges through the line drivers and the decoder into the line loads
+    march = (ROOT / "benches" / "march.sp").read_text()
+    core_text = (ROOT / "cells" / "thura_core.sp").read_text() + netlist_text
+    core_lines = decks.lines_core(core_text, held_levels=levels_held)
+    text, vectors = decks.lines_deck(header, netlist, march, core_lines, load, vdd)
+    table, spent = run_deck(folder, "lines", text, "lines.txt", vectors)
+    cpu += spent
+    edges = line_figures(table, vdd)
+    say(f"rwlen {edges['t_rwlen'] * 1e9:.4f} ns and RWL{decks.READ_ROW} {edges['t_rwl'] * 1e9:.4f} ns after rwlen_c")
+    times = wave_grid(table, edges["start"], WAVE_STEP_S)
     controls = {name: np.interp(times, table["scale"], table[f"v(xcore.{name})"]) for name in ("pre_n", "len", "len_n")}
     rwl = np.interp(times, table["scale"], table[f"v(xcore.rwl{decks.READ_ROW})"])
 
@@ -420,15 +449,13 @@ def model_run(env):
     # discharge integral from the core's enable pin
     sweep = blocks_table["scale"]
     leak, keep = blocks_table["i(vmleak)"], -blocks_table["i(vmkeep)"]
-    fine = np.arange(reference["start"], times[-1], STEP_S)
+    fine = np.arange(edges["start"], times[-1], STEP_S)
     rbl = discharge(fine, np.interp(fine, times, release), np.interp(fine, times, rwl),
                     lambda level: wiring + np.interp(level, levels, devices), ports,
                     lambda level: np.interp(level, sweep, leak) - np.interp(level, sweep, keep), coupling)
-    wave = np.where(times < reference["start"], release, np.interp(times, fine, rbl))
+    wave = np.where(times < edges["start"], release, np.interp(times, fine, rbl))
     tripped = crossing(fine, rbl, blocks["trip"], fine[0], rising=False)
-    figures.update({"t_rwl_ns": reference["t_rwl"] * 1e9, "v_start_v": v_top, "v_start_ref_v": reference["v_start"]})
-    if reference["t_trip"] is not None:
-        figures["t_discharge_ref_ns"] = (reference["t_trip"] - reference["t_rwl"]) * 1e9
+    figures.update({"t_rwl_ns": edges["t_rwl"] * 1e9, "v_start_v": v_top})
 
     # control delay as the march takes it
     try:
@@ -443,8 +470,8 @@ def model_run(env):
             f"{(fine[-1] - fine[0]) * 1e9:.2f} ns, with the keeper's {blocks['i_keep'] * 1e9:.1f} nA against "
             f"the read port's {blocks['i_read'] * 1e9:.1f} nA")
         return 0
-    figures["t_discharge_ns"] = (tripped - reference["start"] - reference["t_rwl"]) * 1e9
-    say(f"modelled RBL falls through the trip {(tripped - reference['start']) * 1e9:.4f} ns after rwlen_c")
+    figures["t_discharge_ns"] = (tripped - edges["start"] - edges["t_rwl"]) * 1e9
+    say(f"modelled RBL falls through the trip {(tripped - edges['start']) * 1e9:.4f} ns after rwlen_c")
 
     # sense and latch on the modelled RBL
     text = decks.sense_deck(header, netlist, separator, vdd, times, wave, controls)
@@ -454,9 +481,19 @@ def model_run(env):
     arrival = crossing(table["scale"], table["v(q)"], vdd / 2, tripped, rising=True)
     if arrival is not None:
         figures["t_sense_ns"] = (arrival - tripped) * 1e9
-        figures["t_model_ns"] = (t_ctl + arrival - reference["start"]) * 1e9
-    if reference["t_trip"] is not None and reference["t_read"] is not None:
-        figures["t_sense_ref_ns"] = (reference["t_read"] - reference["t_trip"]) * 1e9
+        figures["t_model_ns"] = (t_ctl + arrival - edges["start"]) * 1e9
+
+    # one read on the transistors of the whole core, compared with and feeding nothing
+    text = decks.reference_deck(header, netlist, march, separator, vdd)
+    vectors = re.search(r"^wrdata reference\.txt (.*)$", text, re.MULTILINE).group(1).split()
+    table, spent = run_deck(folder, "reference", text, "reference.txt", vectors)
+    cpu += spent
+    reference = reference_figures(table, vdd, separator, blocks["trip"])
+    figures.update({"t_rwl_ref_ns": reference["t_rwl"] * 1e9, "v_start_ref_v": reference["v_start"]})
+    if reference["t_trip"] is not None:
+        figures["t_discharge_ref_ns"] = (reference["t_trip"] - reference["t_rwl"]) * 1e9
+        if reference["t_read"] is not None:
+            figures["t_sense_ref_ns"] = (reference["t_read"] - reference["t_trip"]) * 1e9
 
     # agreement, or why there is none
     finished = True
