@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 ROWS = 16
 BITS = 16
@@ -18,6 +20,8 @@ SWEEP_TOP = 1.2
 # source impedance of every driven input, as a small gate's output
 SOURCE_OHMS = 200
 Q_LOAD = "10f"
+# largest step from a wave to its PWL, in volts
+PWL_TOLERANCE = 0.5e-3
 
 # stand-in of the standard cell that drives each control output, as in the march
 STANDINS = {"wlen": "and2", "rwlen": "and2", "wen": "and2", "len": "and2", "pre_n": "inv", "slp": "inv"}
@@ -186,12 +190,40 @@ def ports_deck(header, netlist, vdd, rbl_points=400, rwl_points=24):
     return "\n".join(lines) + "\n"
 
 
+def corners(times, values, tolerance=PWL_TOLERANCE):
+    """Indices of the points that a PWL needs to follow values within tolerance, ends included."""
+    kept, first = [0], 0
+    while first < len(times) - 1:
+        last = first + 1
+        while last + 1 < len(times):
+            span = slice(first + 1, last + 1)
+            line = values[first] + (values[last + 1] - values[first]) * (
+                (times[span] - times[first]) / (times[last + 1] - times[first]))
+            if np.max(np.abs(values[span] - line)) > tolerance:
+                break
+            last += 1
+        kept.append(last)
+        first = last
+    return kept
+
+
 def pwl(name, plus, minus, times, values):
-    """A PWL source on continuation lines, times in seconds."""
-    pairs = [f"{time:.6e} {value:.6f}" for time, value in zip(times, values)]
+    """A PWL source on continuation lines, times in seconds.
+
+    Only the corners of the wave are written, because every PWL point is a breakpoint of the run.
+    """
+    pairs = [f"{times[index]:.6e} {values[index]:.6f}" for index in corners(times, values)]
     lines = [f"{name} {plus} {minus} pwl("]
     lines += ["+ " + " ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
     return lines + ["+ )"]
+
+
+def tie_nodes(driven=()):
+    """Node of each column port at the levels of a read, every RWL low; driven ports on their own."""
+    ports = {name: "0" for name in COLUMN_PORTS}
+    ports.update({"pre_n": "vdd", "wen_n": "vdd", "len": "vdd", "vdd": "vdd", "q": "q"})
+    ports.update({name: name for name in driven})
+    return ports
 
 
 def column_ties(instance, subckt_name, rbl_free=True, driven=()):
@@ -199,9 +231,7 @@ def column_ties(instance, subckt_name, rbl_free=True, driven=()):
 
     A port named in driven is left on its own node, for a source of the bench.
     """
-    ports = {name: "0" for name in COLUMN_PORTS}
-    ports.update({"pre_n": "vdd", "wen_n": "vdd", "len": "vdd", "vdd": "vdd", "q": "q"})
-    ports.update({name: name for name in driven})
+    ports = tie_nodes(driven)
     return [
         f"X{instance} " + " ".join(ports[name] for name in COLUMN_PORTS) + f" {subckt_name}",
         f"XCq q 0 cparasitic c={Q_LOAD}",
@@ -268,18 +298,35 @@ def release_deck(header, netlist, separator, vdd, times, controls):
     return "\n".join(lines) + "\n"
 
 
-def sense_deck(header, netlist, separator, vdd, times, rbl, controls):
-    """Extracted column's sense and latch with RBL forced to the modelled discharge."""
+def sense_deck(header, netlist, march_text, core_lines, load, held, separator, vdd, times, rbl, row=READ_ROW):
+    """Extracted column's sense and latch on the modelled RBL, with the enables from their line drivers.
+
+    The column takes pre_n, len and len_n from the lines of the reduced core, whose sixteen loads
+    hold their nets where this column has its own, so every latch couples onto len and len_n as
+    this one does.
+    """
+    moving = ["pre_n", "len", "len_n"]
     lines = head("* THURA model: sense and latch on the modelled RBL", header, netlist)
-    lines += [f"Vvdd vdd 0 {vdd}", *column_ties("col", "thura_column", driven=controls), ""]
-    for name, values in controls.items():
-        lines += pwl(f"V{name}", name, "0", times, values)
+    lines += load + [""] + core_lines + [""]
+    outputs = [name for name in STANDINS if not name.startswith("d_q")]
+    lines += read_stimulus(march_text, vdd, row, LINES_CORE, outputs)
+    ports = tie_nodes(moving)
+    lines += ["* the column that senses, and the lines as the core drives them",
+              f"Xcol {' '.join(ports[name] for name in COLUMN_PORTS)} thura_column",
+              f"XCq {ports['q']} 0 cparasitic c={Q_LOAD}"]
+    lines += [f"E{name} {name} 0 xcore.{name} 0 1" for name in moving]
+    lines += ["", "* every load's held nets follow the column's own"]
+    for index, net in enumerate(held):
+        node = ports[net] if net in COLUMN_PORTS else f"xcol.{net}"
+        lines.append(f"Eheld{index} xcore.held{index} 0 {node} 0 1")
     lines += ["", "* RBL as the discharge integral predicts it"]
     lines += pwl("Vrbl", "xcol.rbl", "0", times, rbl)
     lines += cell_states("xcol", separator, vdd) + latch_states("xcol", separator, vdd)
     lines += [".option method=gear reltol=1e-4", f".tran 1p {times[-1]:.6e} 0 5p", ""]
-    lines += control_tail(["run"], "sense.txt", ["v(xcol.rbl)", "v(xcol.sns)", f"v(xcol.xsense{separator}x)", "v(q)"])
-    return "\n".join(lines) + "\n"
+    vectors = ["v(xcol.rbl)", "v(xcol.sns)", f"v(xcol.xsense{separator}x)", "v(q)", "v(len)", "v(len_n)"]
+    # end the run once Q is up, which halves it
+    lines += control_tail([f"stop when v(q) > {STOP_SHARE * vdd:.4f}", "run"], "sense.txt", vectors)
+    return "\n".join(lines) + "\n", vectors
 
 
 def level_pwl(name, level, rise, vdd):
@@ -363,6 +410,8 @@ def reference_deck(header, netlist, march_text, separator, vdd, row=READ_ROW, co
 
 
 # column ports that move in a read of READ_ROW, whose loads the line deck carries
+# Q's share of the supply that ends the sense run
+STOP_SHARE = 0.95
 MOVING_PORTS = [f"rwl{READ_ROW}", "pre_n", "len", "len_n"]
 # column ports held high before the read's edge, the rest are low
 IDLE_HIGH = {"len_n", "wen_n", "vdd"}
@@ -468,11 +517,12 @@ def instance_ports(text, parent, child):
     return found
 
 
-def lines_core(core_text, moving=MOVING_PORTS, held_levels=()):
+def lines_core(core_text, held, levels=None, moving=MOVING_PORTS):
     """The core with its array reduced to each column's load on the moving lines.
 
     The line drivers, the decoder and the core's own wires stay as they are. The held nets of
-    every column share one source each at its level before the edge.
+    every column meet on one node each, held at its level when levels are given and left to the
+    bench otherwise.
     """
     (array_instance, array_ports), = instance_ports(core_text, "thura_core", "thura_array")
     columns = instance_ports(core_text, "thura_array", "thura_column")
@@ -481,11 +531,11 @@ def lines_core(core_text, moving=MOVING_PORTS, held_levels=()):
     lines += [line for line in core[1:-1] if line.split()[:1] != [array_instance]]
     vss = array_ports[columns[0][1]["vss"]]
     lines += ["", "* every column's load on the lines that move in a read"]
-    for index, (net, level) in enumerate(held_levels):
-        lines.append(f"Vheld{index} held{index} {vss} {level:.6f}")
+    if levels is not None:
+        lines += [f"Vheld{index} held{index} {vss} {level:.6f}" for index, level in enumerate(levels)]
     for instance, ports in columns:
         nets = [array_ports[ports[port]] for port in moving]
-        nets += [f"held{index}" for index in range(len(held_levels))]
+        nets += [f"held{index}" for index in range(len(held))]
         nets += [array_ports[ports["vdd"]], array_ports[ports["vss"]]]
         lines.append(f"Xload_{instance[1:].lower()} " + " ".join(nets) + f" {LOAD_NAME}")
     return lines + [f".ends {LINES_CORE}"]

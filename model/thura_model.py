@@ -34,12 +34,13 @@ POINTS = 201
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
             "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
+STOPPED = re.compile(r"condition met: stop", re.IGNORECASE)
 FAILURES = re.compile(r"^\s*error|timestep too small|singular matrix|simulation\(s\) aborted|"
                       r"simulation interrupted|no simulations run|unable to find definition", re.IGNORECASE)
 
 FIGURES = ["t_model_ns", "t_ref_ns", "t_ctl_ns", "t_rwl_ns", "t_rwl_ref_ns", "t_discharge_ns", "t_discharge_ref_ns",
-           "t_sense_ns", "t_sense_ref_ns", "v_start_v", "v_start_ref_v", "i_read_ua", "i_leak15_na", "i_keep_na", "v_drop_v",
-           "c_rbl_ff", "read_keeper_ratio", "keeper_hold_ratio", "t_read_error_pct"]
+           "t_sense_ns", "t_sense_ref_ns", "v_start_v", "v_start_ref_v", "i_read_ua", "i_leak15_na", "i_keep_na",
+           "v_drop_v", "c_rbl_ff", "read_keeper_ratio", "keeper_hold_ratio", "t_read_error_pct"]
 
 
 class ModelError(Exception):
@@ -306,7 +307,7 @@ def line_figures(table, vdd):
 
 
 def wave_grid(table, start, step):
-    """Uniform times from zero to the end of the reference, through start."""
+    """Uniform times from zero to the end of a run, through start."""
     end = table["scale"][-1]
     return np.concatenate([np.arange(start, 0, -step)[::-1][:-1], np.arange(start, end, step)])
 
@@ -328,8 +329,11 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run_deck(folder, name, text, output, names):
-    """Run one deck in batch and return its table; any error of ngspice fails the model."""
+def run_deck(folder, name, text, output, names, stop=False):
+    """Run one deck in batch and return its table; any error of ngspice fails the model.
+
+    With stop, the run may end early on its own stop condition, and only then.
+    """
     folder = Path(folder)
     deck, log, table = folder / f"{name}.sp", folder / f"{name}.log", folder / output
     deck.write_text(text)
@@ -339,7 +343,10 @@ def run_deck(folder, name, text, output, names):
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT).returncode
     spent = child_cpu() - before
-    failures = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAILURES.search(line)]
+    lines = log.read_text(errors="replace").splitlines()
+    stopped = stop and any(STOPPED.search(line) for line in lines)
+    failures = [line.strip() for line in lines
+                if FAILURES.search(line) and not (stopped and "simulation interrupted" in line.lower())]
     if status != 0 or failures:
         detail = failures[0] if failures else f"exit status {status}"
         raise ModelError(f"{name}: ngspice failed ({detail}), see {log}")
@@ -411,13 +418,13 @@ def model_run(env):
     text, vectors = decks.idle_deck(header, netlist, separator, vdd, held)
     table, spent = run_deck(folder, "idle", text, "idle.txt", vectors)
     cpu += spent
-    levels_held = [(net, float(table[vector][-1])) for net, vector in zip(held, vectors)]
+    held_levels = [float(table[vector][-1]) for vector in vectors]
     say(f"{len(load) - 2} elements of the column on {' '.join(decks.MOVING_PORTS)}, {len(held)} nets held")
 
     # control edges through the line drivers and the decoder into the line loads
     march = (ROOT / "benches" / "march.sp").read_text()
     core_text = (ROOT / "cells" / "thura_core.sp").read_text() + netlist_text
-    core_lines = decks.lines_core(core_text, held_levels=levels_held)
+    core_lines = decks.lines_core(core_text, held, held_levels)
     text, vectors = decks.lines_deck(header, netlist, march, core_lines, load, vdd)
     table, spent = run_deck(folder, "lines", text, "lines.txt", vectors)
     cpu += spent
@@ -473,10 +480,10 @@ def model_run(env):
     figures["t_discharge_ns"] = (tripped - edges["start"] - edges["t_rwl"]) * 1e9
     say(f"modelled RBL falls through the trip {(tripped - edges['start']) * 1e9:.4f} ns after rwlen_c")
 
-    # sense and latch on the modelled RBL
-    text = decks.sense_deck(header, netlist, separator, vdd, times, wave, controls)
-    table, spent = run_deck(folder, "sense", text, "sense.txt",
-                            ["v(xcol.rbl)", "v(xcol.sns)", f"v(xcol.xsense{separator}x)", "v(q)"])
+    # sense and latch on the modelled RBL, with the enables' line drivers and loads
+    text, vectors = decks.sense_deck(header, netlist, march, decks.lines_core(core_text, held), load, held,
+                                     separator, vdd, times, wave)
+    table, spent = run_deck(folder, "sense", text, "sense.txt", vectors, stop=True)
     cpu += spent
     arrival = crossing(table["scale"], table["v(q)"], vdd / 2, tripped, rising=True)
     if arrival is not None:

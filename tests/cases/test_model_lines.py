@@ -101,8 +101,7 @@ def test_line_load_tied_to_ground_by_name_fails():
 
 
 def test_lines_core_puts_a_load_on_every_column():
-    held = [("rbl", VDD), ("xsense_x", VDD)]
-    lines = decks.lines_core(core_text() + FLAT, held_levels=held)
+    lines = decks.lines_core(core_text() + FLAT, ["rbl", "xsense_x"], [VDD, VDD])
     assert lines[0].split()[:2] == [".subckt", decks.LINES_CORE]
     assert not any(line.startswith("Xarray ") for line in lines)
     assert "Xdec rwlen rwl15 vdd vss thura_decoder" in lines
@@ -116,7 +115,27 @@ def test_lines_core_puts_a_load_on_every_column():
 def test_lines_core_without_an_array_fails():
     text = core_text().replace(" thura_array\n.ends thura_core", " other_array\n.ends thura_core") + FLAT
     with pytest.raises(decks.DeckError):
-        decks.lines_core(text)
+        decks.lines_core(text, ["rbl"])
+
+
+def test_lines_core_leaves_held_nets_to_the_bench_without_levels():
+    lines = decks.lines_core(core_text() + FLAT, ["rbl", "xsense_x"])
+    assert not any(line.startswith("Vheld") for line in lines)
+    assert sum(line.startswith("Xload_") for line in lines) == decks.BITS
+
+
+def test_sense_deck_follows_the_sensing_column():
+    march = "\n".join(f".subckt bench_standin_{kind} in out vddl vss\n.ends bench_standin_{kind}"
+                      for kind in ("and2", "inv"))
+    times = np.arange(0, 1e-9, 5e-12)
+    text, vectors = decks.sense_deck("h.spice", "n.spice", march, [".subckt core_x", ".ends core_x"],
+                                     [".subckt load_x", ".ends load_x"], ["xsense_x", "q", "wl15"], "_", VDD,
+                                     times, np.full_like(times, VDD))
+    assert "Elen len 0 xcore.len 0 1" in text and "Epre_n pre_n 0 xcore.pre_n 0 1" in text
+    assert "Eheld0 xcore.held0 0 xcol.xsense_x 0 1" in text
+    assert "Eheld1 xcore.held1 0 q 0 1" in text and "Eheld2 xcore.held2 0 0 0 1" in text
+    assert "Vrbl xcol.rbl 0 pwl(" in text
+    assert vectors[:4] == ["v(xcol.rbl)", "v(xcol.sns)", "v(xcol.xsense_x)", "v(q)"]
 
 
 def test_idle_deck_reads_ports_at_the_top_and_nets_inside():
@@ -205,3 +224,32 @@ def test_slow_decoder_record_of_a_broken_run_fails(tmp_path):
     assert record.main(["--design", str(design), "--slowed", str(broken), "--patch", "p.patch",
                         "--out", str(tmp_path / "record.toml")]) == 1
     assert not (tmp_path / "record.toml").exists()
+
+
+def fake_ngspice(monkeypatch, log_text, table_text):
+    """ngspice stand-in that writes a log and a table where the deck's run would."""
+
+    def run(command, cwd, stdout, stderr):
+        stdout.write(log_text)
+        (Path(cwd) / "out.txt").write_text(table_text)
+        return type("Done", (), {"returncode": 0})()
+
+    monkeypatch.setattr(model.subprocess, "run", run)
+
+
+TABLE = "time v(q)\n" + "".join(f"{index * 1e-12:.3e} {index * 0.1:.3e}\n" for index in range(4))
+
+
+def test_run_deck_takes_its_own_stop(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, "1 : condition met: stop  when v(q) > 1.14\nrun simulation interrupted\n", TABLE)
+    table, _ = model.run_deck(tmp_path, "sense", "* deck\n", "out.txt", ["v(q)"], stop=True)
+    assert len(table["v(q)"]) == 4
+
+
+def test_run_deck_interrupted_without_its_stop_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, "run simulation interrupted\n", TABLE)
+    with pytest.raises(model.ModelError, match="interrupted"):
+        model.run_deck(tmp_path, "sense", "* deck\n", "out.txt", ["v(q)"], stop=True)
+    fake_ngspice(monkeypatch, "1 : condition met: stop  when v(q) > 1.14\nrun simulation interrupted\n", TABLE)
+    with pytest.raises(model.ModelError, match="interrupted"):
+        model.run_deck(tmp_path, "lines", "* deck\n", "out.txt", ["v(q)"])
