@@ -486,12 +486,10 @@ def line_load(netlist_text, moving=MOVING_PORTS):
         if not set(nodes) & set(moving):
             continue
         kept.append((leaf, nodes, rest))
-        held += [node for node in nodes if node not in moving and node not in supplies and node not in held]
+        held += [node for node in nodes if node not in moving + supplies + ["0"] and node not in held]
     missing = [port for port in moving if not any(port in nodes for _, nodes, _ in kept)]
     if missing:
         raise DeckError(f"no element of the column is on {' '.join(missing)}")
-    if "0" in held:
-        raise DeckError("the column ties an element to ground by name rather than to vss")
     alias = {net: f"held{index}" for index, net in enumerate(held)}
     lines = [f".subckt {LOAD_NAME} " + " ".join(moving + [alias[net] for net in held] + supplies)]
     for leaf, nodes, rest in kept:

@@ -95,9 +95,11 @@ def test_line_load_without_a_moving_line_fails():
         decks.line_load(text)
 
 
-def test_line_load_tied_to_ground_by_name_fails():
-    with pytest.raises(decks.DeckError, match="ground"):
-        decks.line_load(HIERARCHICAL)
+def test_line_load_of_a_hierarchical_column():
+    load, held = decks.line_load(HIERARCHICAL)
+    assert held == ["rbl", "xcell15.rn"]
+    assert "Xxcell15_XMRA held0 rwl15 held1 vss sg13_lv_nmos w=0.3u l=0.13u" in load
+    assert "XCl len 0 cparasitic c=4f" in load
 
 
 def test_lines_core_puts_a_load_on_every_column():
