@@ -409,9 +409,9 @@ def reference_deck(header, netlist, march_text, separator, vdd, row=READ_ROW, co
     return "\n".join(lines) + "\n"
 
 
-# column ports that move in a read of READ_ROW, whose loads the line deck carries
 # Q's share of the supply that ends the sense run
 STOP_SHARE = 0.95
+# column ports that move in a read of READ_ROW, whose loads the line deck carries
 MOVING_PORTS = [f"rwl{READ_ROW}", "pre_n", "len", "len_n"]
 # column ports held high before the read's edge, the rest are low
 IDLE_HIGH = {"len_n", "wen_n", "vdd"}
@@ -432,20 +432,22 @@ def element_nodes(words):
     return words[1:last], words[last].lower()
 
 
+def subckt_ports(text, name):
+    """Port names of one subcircuit, parameters left out."""
+    return [word.lower() for word in subckt(text, name)[0].split()[2:] if "=" not in word]
+
+
 def flat_elements(text, name):
     """Leaf elements of one subcircuit, as (name, nodes, rest) with inner nodes named as ngspice does.
 
     Instances of subcircuits defined in text are expanded, every other element is a leaf.
     """
-    defined = {}
-    for line in spice_lines(text):
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt":
-            defined[words[1].lower()] = True
+    defined = {words[1].lower() for words in (line.split() for line in spice_lines(text))
+               if len(words) > 1 and words[0].lower() == ".subckt"}
 
     def expand(subckt_name, mapping, path):
         lines = subckt(text, subckt_name)
-        ports = [word.lower() for word in lines[0].split()[2:] if "=" not in word]
+        ports = subckt_ports(text, subckt_name)
         leaves = []
         for line in lines[1:-1]:
             words = line.split()
@@ -461,7 +463,7 @@ def flat_elements(text, name):
                 else:
                     named.append(".".join(path + [node]))
             if child in defined:
-                child_ports = [word.lower() for word in subckt(text, child)[0].split()[2:] if "=" not in word]
+                child_ports = subckt_ports(text, child)
                 if len(child_ports) != len(named):
                     raise DeckError(f"{words[0]} has {len(named)} nodes for the {len(child_ports)} ports of {child}")
                 leaves += expand(child, dict(zip(child_ports, named)), path + [words[0].lower()])
@@ -470,8 +472,7 @@ def flat_elements(text, name):
                 leaves.append((leaf, named, words[1 + len(nodes):]))
         return leaves
 
-    ports = [word.lower() for word in subckt(text, name)[0].split()[2:] if "=" not in word]
-    return expand(name, {port: port for port in ports}, [])
+    return expand(name, {port: port for port in subckt_ports(text, name)}, [])
 
 
 def line_load(netlist_text, moving=MOVING_PORTS):
@@ -499,7 +500,7 @@ def line_load(netlist_text, moving=MOVING_PORTS):
 
 def instance_ports(text, parent, child):
     """For each instance of child inside parent, its ports against the parent's nets."""
-    ports = [word.lower() for word in subckt(text, child)[0].split()[2:] if "=" not in word]
+    ports = subckt_ports(text, child)
     found = []
     for line in subckt(text, parent)[1:-1]:
         words = line.split()
