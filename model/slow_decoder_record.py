@@ -41,7 +41,8 @@ def slowdown(design, slowed):
 def write_record(path, run, cases, result):
     lines = ["# THURA read model on the slowed decoder",
              "# Written by model/slow_decoder_record.py (make model-slow-decoder); edit the script, not this file.",
-             "# Times in ns from the control's clock edge, the design's and the copy's runs at one corner.",
+             "# Times in ns, the design's and the copy's runs at one corner. t_model_ns and t_ref_ns run from",
+             "# the control's clock edge, and the other times are single terms of the read.",
              "", "[run]"]
     lines += [f"{key} = {toml_value(value)}" for key, value in run.items()]
     for case in cases:
