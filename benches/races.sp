@@ -127,34 +127,39 @@ Acontrol [clk_d rst_n_d men_d we_d re_d a3_d a2_d a1_d a0_d d15_d d14_d d13_d d1
 
 * routed delay of each control output from its clock edge, at the corner's library
 * The delays are OpenSTA's on the routed control with its wires and pin loads (make
-* control-flow): slow at 1.08 V, typ at 1.2 and 1.32 V. They count the output stage into
-* its pin, which the stand-ins below model again, so each edge arrives a little late.
-.model delay_a_q3 d_buffer(rise_delay={vdd < 1.0 ? 1.1329e-9 : (vdd < 1.15 ? 0.7884e-9 : 0.5179e-9)} fall_delay={vdd < 1.0 ? 1.0095e-9 : (vdd < 1.15 ? 0.7025e-9 : 0.4624e-9)})
-.model delay_a_q2 d_buffer(rise_delay={vdd < 1.0 ? 1.1122e-9 : (vdd < 1.15 ? 0.7740e-9 : 0.5087e-9)} fall_delay={vdd < 1.0 ? 0.9918e-9 : (vdd < 1.15 ? 0.6902e-9 : 0.4550e-9)})
-.model delay_a_q1 d_buffer(rise_delay={vdd < 1.0 ? 1.1270e-9 : (vdd < 1.15 ? 0.7843e-9 : 0.5152e-9)} fall_delay={vdd < 1.0 ? 1.0043e-9 : (vdd < 1.15 ? 0.6989e-9 : 0.4602e-9)})
-.model delay_a_q0 d_buffer(rise_delay={vdd < 1.0 ? 1.1191e-9 : (vdd < 1.15 ? 0.7788e-9 : 0.5116e-9)} fall_delay={vdd < 1.0 ? 0.9961e-9 : (vdd < 1.15 ? 0.6932e-9 : 0.4564e-9)})
-.model delay_d_q15 d_buffer(rise_delay={vdd < 1.0 ? 1.1760e-9 : (vdd < 1.15 ? 0.8184e-9 : 0.5336e-9)} fall_delay={vdd < 1.0 ? 1.1620e-9 : (vdd < 1.15 ? 0.8086e-9 : 0.5235e-9)})
-.model delay_d_q14 d_buffer(rise_delay={vdd < 1.0 ? 1.1673e-9 : (vdd < 1.15 ? 0.8123e-9 : 0.5297e-9)} fall_delay={vdd < 1.0 ? 1.1542e-9 : (vdd < 1.15 ? 0.8032e-9 : 0.5203e-9)})
-.model delay_d_q13 d_buffer(rise_delay={vdd < 1.0 ? 1.1786e-9 : (vdd < 1.15 ? 0.8202e-9 : 0.5350e-9)} fall_delay={vdd < 1.0 ? 1.1640e-9 : (vdd < 1.15 ? 0.8100e-9 : 0.5246e-9)})
-.model delay_d_q12 d_buffer(rise_delay={vdd < 1.0 ? 1.1687e-9 : (vdd < 1.15 ? 0.8133e-9 : 0.5304e-9)} fall_delay={vdd < 1.0 ? 1.1556e-9 : (vdd < 1.15 ? 0.8042e-9 : 0.5209e-9)})
-.model delay_d_q11 d_buffer(rise_delay={vdd < 1.0 ? 1.1772e-9 : (vdd < 1.15 ? 0.8192e-9 : 0.5343e-9)} fall_delay={vdd < 1.0 ? 1.1640e-9 : (vdd < 1.15 ? 0.8100e-9 : 0.5248e-9)})
-.model delay_d_q10 d_buffer(rise_delay={vdd < 1.0 ? 1.1753e-9 : (vdd < 1.15 ? 0.8179e-9 : 0.5335e-9)} fall_delay={vdd < 1.0 ? 1.1624e-9 : (vdd < 1.15 ? 0.8089e-9 : 0.5241e-9)})
-.model delay_d_q9 d_buffer(rise_delay={vdd < 1.0 ? 1.1645e-9 : (vdd < 1.15 ? 0.8104e-9 : 0.5286e-9)} fall_delay={vdd < 1.0 ? 1.1519e-9 : (vdd < 1.15 ? 0.8016e-9 : 0.5195e-9)})
-.model delay_d_q8 d_buffer(rise_delay={vdd < 1.0 ? 1.1760e-9 : (vdd < 1.15 ? 0.8184e-9 : 0.5339e-9)} fall_delay={vdd < 1.0 ? 1.1630e-9 : (vdd < 1.15 ? 0.8093e-9 : 0.5244e-9)})
-.model delay_d_q7 d_buffer(rise_delay={vdd < 1.0 ? 1.1752e-9 : (vdd < 1.15 ? 0.8178e-9 : 0.5335e-9)} fall_delay={vdd < 1.0 ? 1.1621e-9 : (vdd < 1.15 ? 0.8087e-9 : 0.5241e-9)})
-.model delay_d_q6 d_buffer(rise_delay={vdd < 1.0 ? 1.1793e-9 : (vdd < 1.15 ? 0.8207e-9 : 0.5353e-9)} fall_delay={vdd < 1.0 ? 1.1658e-9 : (vdd < 1.15 ? 0.8113e-9 : 0.5256e-9)})
-.model delay_d_q5 d_buffer(rise_delay={vdd < 1.0 ? 1.1913e-9 : (vdd < 1.15 ? 0.8290e-9 : 0.5406e-9)} fall_delay={vdd < 1.0 ? 1.1763e-9 : (vdd < 1.15 ? 0.8186e-9 : 0.5301e-9)})
-.model delay_d_q4 d_buffer(rise_delay={vdd < 1.0 ? 1.1940e-9 : (vdd < 1.15 ? 0.8309e-9 : 0.5422e-9)} fall_delay={vdd < 1.0 ? 1.1791e-9 : (vdd < 1.15 ? 0.8205e-9 : 0.5315e-9)})
-.model delay_d_q3 d_buffer(rise_delay={vdd < 1.0 ? 1.1887e-9 : (vdd < 1.15 ? 0.8272e-9 : 0.5398e-9)} fall_delay={vdd < 1.0 ? 1.1742e-9 : (vdd < 1.15 ? 0.8171e-9 : 0.5295e-9)})
-.model delay_d_q2 d_buffer(rise_delay={vdd < 1.0 ? 1.1664e-9 : (vdd < 1.15 ? 0.8117e-9 : 0.5297e-9)} fall_delay={vdd < 1.0 ? 1.1548e-9 : (vdd < 1.15 ? 0.8036e-9 : 0.5211e-9)})
-.model delay_d_q1 d_buffer(rise_delay={vdd < 1.0 ? 1.1654e-9 : (vdd < 1.15 ? 0.8110e-9 : 0.5291e-9)} fall_delay={vdd < 1.0 ? 1.1528e-9 : (vdd < 1.15 ? 0.8022e-9 : 0.5198e-9)})
-.model delay_d_q0 d_buffer(rise_delay={vdd < 1.0 ? 1.1701e-9 : (vdd < 1.15 ? 0.8143e-9 : 0.5313e-9)} fall_delay={vdd < 1.0 ? 1.1568e-9 : (vdd < 1.15 ? 0.8050e-9 : 0.5217e-9)})
-.model delay_wlen d_buffer(rise_delay={vdd < 1.0 ? 0.3002e-9 : (vdd < 1.15 ? 0.2089e-9 : 0.1458e-9)} fall_delay={vdd < 1.0 ? 0.2608e-9 : (vdd < 1.15 ? 0.1815e-9 : 0.1309e-9)})
-.model delay_rwlen d_buffer(rise_delay={vdd < 1.0 ? 0.2977e-9 : (vdd < 1.15 ? 0.2072e-9 : 0.1448e-9)} fall_delay={vdd < 1.0 ? 0.2587e-9 : (vdd < 1.15 ? 0.1800e-9 : 0.1301e-9)})
-.model delay_wen d_buffer(rise_delay={vdd < 1.0 ? 0.3002e-9 : (vdd < 1.15 ? 0.2089e-9 : 0.1458e-9)} fall_delay={vdd < 1.0 ? 0.2608e-9 : (vdd < 1.15 ? 0.1815e-9 : 0.1309e-9)})
-.model delay_pre_n d_buffer(rise_delay={vdd < 1.0 ? 0.2768e-9 : (vdd < 1.15 ? 0.1926e-9 : 0.1360e-9)} fall_delay={vdd < 1.0 ? 0.3288e-9 : (vdd < 1.15 ? 0.2288e-9 : 0.1585e-9)})
-.model delay_slp d_buffer(rise_delay={vdd < 1.0 ? 1.3485e-9 : (vdd < 1.15 ? 0.9384e-9 : 0.6053e-9)} fall_delay={vdd < 1.0 ? 1.3758e-9 : (vdd < 1.15 ? 0.9574e-9 : 0.6224e-9)})
-.model delay_len d_buffer(rise_delay={vdd < 1.0 ? 0.2977e-9 : (vdd < 1.15 ? 0.2072e-9 : 0.1448e-9)} fall_delay={vdd < 1.0 ? 0.2587e-9 : (vdd < 1.15 ? 0.1800e-9 : 0.1301e-9)})
+* control-flow): slow at 1.08 V, typ at tt and fast at ff_hot, told apart by the supply and
+* the kit's process parameters. The early side of a race takes its least delay and every
+* other edge its greatest. They count the output stage into its pin, which the stand-ins
+* below model again, so each edge arrives a little late.
+.param control_fast = {abs(vdd - 1.32) < 0.01 && sg13g2_lv_nmos_toxo < 0.99 && sg13g2_lv_pmos_toxo < 0.99}
+.param control_typ = {abs(vdd - 1.2) < 0.01 && abs(sg13g2_lv_nmos_toxo - 1) < 0.01 && abs(sg13g2_lv_pmos_toxo - 1) < 0.01}
+.param control_slow = {abs(vdd - 1.08) < 0.01 && (sg13g2_lv_nmos_toxo > 0.99 || sg13g2_lv_pmos_toxo > 0.99)}
+.model delay_a_q3 d_buffer(rise_delay={vdd < 1.0 ? 1.1173e-9 : control_fast ? 0.3464e-9 : control_typ ? 0.5102e-9 : control_slow ? 0.7775e-9 : 0.3464e-9} fall_delay={vdd < 1.0 ? 0.9935e-9 : control_fast ? 0.3109e-9 : control_typ ? 0.4547e-9 : control_slow ? 0.6914e-9 : 0.3109e-9})
+.model delay_a_q2 d_buffer(rise_delay={vdd < 1.0 ? 1.0964e-9 : control_fast ? 0.3404e-9 : control_typ ? 0.5010e-9 : control_slow ? 0.7630e-9 : 0.3404e-9} fall_delay={vdd < 1.0 ? 0.9760e-9 : control_fast ? 0.3059e-9 : control_typ ? 0.4473e-9 : control_slow ? 0.6792e-9 : 0.3059e-9})
+.model delay_a_q1 d_buffer(rise_delay={vdd < 1.0 ? 1.1112e-9 : control_fast ? 0.3446e-9 : control_typ ? 0.5075e-9 : control_slow ? 0.7733e-9 : 0.3446e-9} fall_delay={vdd < 1.0 ? 0.9885e-9 : control_fast ? 0.3094e-9 : control_typ ? 0.4525e-9 : control_slow ? 0.6879e-9 : 0.3094e-9})
+.model delay_a_q0 d_buffer(rise_delay={vdd < 1.0 ? 1.1022e-9 : control_fast ? 0.3418e-9 : control_typ ? 0.5035e-9 : control_slow ? 0.7670e-9 : 0.3418e-9} fall_delay={vdd < 1.0 ? 0.9790e-9 : control_fast ? 0.3064e-9 : control_typ ? 0.4483e-9 : control_slow ? 0.6813e-9 : 0.3064e-9})
+.model delay_d_q15 d_buffer(rise_delay={vdd < 1.0 ? 1.1589e-9 : control_fast ? 0.3606e-9 : control_typ ? 0.5250e-9 : control_slow ? 0.8065e-9 : 0.3606e-9} fall_delay={vdd < 1.0 ? 1.1454e-9 : control_fast ? 0.3570e-9 : control_typ ? 0.5155e-9 : control_slow ? 0.7971e-9 : 0.3570e-9})
+.model delay_d_q14 d_buffer(rise_delay={vdd < 1.0 ? 1.1502e-9 : control_fast ? 0.3581e-9 : control_typ ? 0.5211e-9 : control_slow ? 0.8004e-9 : 0.3581e-9} fall_delay={vdd < 1.0 ? 1.1377e-9 : control_fast ? 0.3547e-9 : control_typ ? 0.5123e-9 : control_slow ? 0.7917e-9 : 0.3547e-9})
+.model delay_d_q13 d_buffer(rise_delay={vdd < 1.0 ? 1.1612e-9 : control_fast ? 0.3615e-9 : control_typ ? 0.5261e-9 : control_slow ? 0.8081e-9 : 0.3615e-9} fall_delay={vdd < 1.0 ? 1.1472e-9 : control_fast ? 0.3576e-9 : control_typ ? 0.5162e-9 : control_slow ? 0.7983e-9 : 0.3576e-9})
+.model delay_d_q12 d_buffer(rise_delay={vdd < 1.0 ? 1.1516e-9 : control_fast ? 0.3586e-9 : control_typ ? 0.5218e-9 : control_slow ? 0.8014e-9 : 0.3586e-9} fall_delay={vdd < 1.0 ? 1.1391e-9 : control_fast ? 0.3552e-9 : control_typ ? 0.5128e-9 : control_slow ? 0.7927e-9 : 0.3552e-9})
+.model delay_d_q11 d_buffer(rise_delay={vdd < 1.0 ? 1.1605e-9 : control_fast ? 0.3613e-9 : control_typ ? 0.5259e-9 : control_slow ? 0.8076e-9 : 0.3613e-9} fall_delay={vdd < 1.0 ? 1.1477e-9 : control_fast ? 0.3579e-9 : control_typ ? 0.5168e-9 : control_slow ? 0.7987e-9 : 0.3579e-9})
+.model delay_d_q10 d_buffer(rise_delay={vdd < 1.0 ? 1.1585e-9 : control_fast ? 0.3608e-9 : control_typ ? 0.5250e-9 : control_slow ? 0.8062e-9 : 0.3608e-9} fall_delay={vdd < 1.0 ? 1.1462e-9 : control_fast ? 0.3575e-9 : control_typ ? 0.5162e-9 : control_slow ? 0.7976e-9 : 0.3575e-9})
+.model delay_d_q9 d_buffer(rise_delay={vdd < 1.0 ? 1.1477e-9 : control_fast ? 0.3577e-9 : control_typ ? 0.5202e-9 : control_slow ? 0.7987e-9 : 0.3577e-9} fall_delay={vdd < 1.0 ? 1.1358e-9 : control_fast ? 0.3545e-9 : control_typ ? 0.5116e-9 : control_slow ? 0.7904e-9 : 0.3545e-9})
+.model delay_d_q8 d_buffer(rise_delay={vdd < 1.0 ? 1.1594e-9 : control_fast ? 0.3611e-9 : control_typ ? 0.5254e-9 : control_slow ? 0.8068e-9 : 0.3611e-9} fall_delay={vdd < 1.0 ? 1.1469e-9 : control_fast ? 0.3577e-9 : control_typ ? 0.5165e-9 : control_slow ? 0.7981e-9 : 0.3577e-9})
+.model delay_d_q7 d_buffer(rise_delay={vdd < 1.0 ? 1.1584e-9 : control_fast ? 0.3608e-9 : control_typ ? 0.5250e-9 : control_slow ? 0.8061e-9 : 0.3608e-9} fall_delay={vdd < 1.0 ? 1.1460e-9 : control_fast ? 0.3574e-9 : control_typ ? 0.5161e-9 : control_slow ? 0.7975e-9 : 0.3574e-9})
+.model delay_d_q6 d_buffer(rise_delay={vdd < 1.0 ? 1.1627e-9 : control_fast ? 0.3620e-9 : control_typ ? 0.5268e-9 : control_slow ? 0.8091e-9 : 0.3620e-9} fall_delay={vdd < 1.0 ? 1.1497e-9 : control_fast ? 0.3585e-9 : control_typ ? 0.5177e-9 : control_slow ? 0.8001e-9 : 0.3585e-9})
+.model delay_d_q5 d_buffer(rise_delay={vdd < 1.0 ? 1.1745e-9 : control_fast ? 0.3654e-9 : control_typ ? 0.5321e-9 : control_slow ? 0.8173e-9 : 0.3654e-9} fall_delay={vdd < 1.0 ? 1.1601e-9 : control_fast ? 0.3615e-9 : control_typ ? 0.5221e-9 : control_slow ? 0.8073e-9 : 0.3615e-9})
+.model delay_d_q4 d_buffer(rise_delay={vdd < 1.0 ? 1.1766e-9 : control_fast ? 0.3664e-9 : control_typ ? 0.5333e-9 : control_slow ? 0.8188e-9 : 0.3664e-9} fall_delay={vdd < 1.0 ? 1.1621e-9 : control_fast ? 0.3624e-9 : control_typ ? 0.5232e-9 : control_slow ? 0.8087e-9 : 0.3624e-9})
+.model delay_d_q3 d_buffer(rise_delay={vdd < 1.0 ? 1.1712e-9 : control_fast ? 0.3648e-9 : control_typ ? 0.5308e-9 : control_slow ? 0.8150e-9 : 0.3648e-9} fall_delay={vdd < 1.0 ? 1.1574e-9 : control_fast ? 0.3610e-9 : control_typ ? 0.5211e-9 : control_slow ? 0.8054e-9 : 0.3610e-9})
+.model delay_d_q2 d_buffer(rise_delay={vdd < 1.0 ? 1.1490e-9 : control_fast ? 0.3582e-9 : control_typ ? 0.5208e-9 : control_slow ? 0.7996e-9 : 0.3582e-9} fall_delay={vdd < 1.0 ? 1.1378e-9 : control_fast ? 0.3552e-9 : control_typ ? 0.5128e-9 : control_slow ? 0.7918e-9 : 0.3552e-9})
+.model delay_d_q1 d_buffer(rise_delay={vdd < 1.0 ? 1.1482e-9 : control_fast ? 0.3578e-9 : control_typ ? 0.5204e-9 : control_slow ? 0.7990e-9 : 0.3578e-9} fall_delay={vdd < 1.0 ? 1.1361e-9 : control_fast ? 0.3546e-9 : control_typ ? 0.5117e-9 : control_slow ? 0.7906e-9 : 0.3546e-9})
+.model delay_d_q0 d_buffer(rise_delay={vdd < 1.0 ? 1.1529e-9 : control_fast ? 0.3592e-9 : control_typ ? 0.5226e-9 : control_slow ? 0.8023e-9 : 0.3592e-9} fall_delay={vdd < 1.0 ? 1.1403e-9 : control_fast ? 0.3558e-9 : control_typ ? 0.5136e-9 : control_slow ? 0.7935e-9 : 0.3558e-9})
+.model delay_wlen d_buffer(rise_delay={vdd < 1.0 ? 0.3002e-9 : control_fast ? 0.1077e-9 : control_typ ? 0.1458e-9 : control_slow ? 0.2089e-9 : 0.2089e-9} fall_delay={vdd < 1.0 ? 0.2608e-9 : control_fast ? 0.0952e-9 : control_typ ? 0.1309e-9 : control_slow ? 0.1815e-9 : 0.1815e-9})
+.model delay_rwlen d_buffer(rise_delay={vdd < 1.0 ? 0.2977e-9 : control_fast ? 0.1071e-9 : control_typ ? 0.1448e-9 : control_slow ? 0.2072e-9 : 0.2072e-9} fall_delay={vdd < 1.0 ? 0.2587e-9 : control_fast ? 0.0948e-9 : control_typ ? 0.1301e-9 : control_slow ? 0.1800e-9 : 0.1800e-9})
+.model delay_wen d_buffer(rise_delay={vdd < 1.0 ? 0.3002e-9 : control_fast ? 0.1077e-9 : control_typ ? 0.1458e-9 : control_slow ? 0.2089e-9 : 0.2089e-9} fall_delay={vdd < 1.0 ? 0.2608e-9 : control_fast ? 0.0952e-9 : control_typ ? 0.1309e-9 : control_slow ? 0.1815e-9 : 0.1815e-9})
+.model delay_pre_n d_buffer(rise_delay={vdd < 1.0 ? 0.2768e-9 : control_fast ? 0.1016e-9 : control_typ ? 0.1360e-9 : control_slow ? 0.1926e-9 : 0.1926e-9} fall_delay={vdd < 1.0 ? 0.3285e-9 : control_fast ? 0.1090e-9 : control_typ ? 0.1583e-9 : control_slow ? 0.2286e-9 : 0.1090e-9})
+.model delay_slp d_buffer(rise_delay={vdd < 1.0 ? 1.3485e-9 : control_fast ? 0.4173e-9 : control_typ ? 0.6053e-9 : control_slow ? 0.9384e-9 : 0.9384e-9} fall_delay={vdd < 1.0 ? 1.3758e-9 : control_fast ? 0.4233e-9 : control_typ ? 0.6224e-9 : control_slow ? 0.9574e-9 : 0.9574e-9})
+.model delay_len d_buffer(rise_delay={vdd < 1.0 ? 0.2977e-9 : control_fast ? 0.1071e-9 : control_typ ? 0.1448e-9 : control_slow ? 0.2072e-9 : 0.2072e-9} fall_delay={vdd < 1.0 ? 0.2587e-9 : control_fast ? 0.0948e-9 : control_typ ? 0.1301e-9 : control_slow ? 0.1800e-9 : 0.1800e-9})
 Adelay_a_q3 a_q3_o a_q3_r delay_a_q3
 Adelay_a_q2 a_q2_o a_q2_r delay_a_q2
 Adelay_a_q1 a_q1_o a_q1_r delay_a_q1
@@ -265,7 +270,7 @@ XMN2 out mid vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 as=0.5032p ad=0.2812p ps=
 * conductance is tiny at the start of the ramp, and took seconds on each iteration.
 * reltol 2e-3 with the 50 ps bridge ramps took 14% fewer time points than 1e-3 and 10 ps.
 .option method=gear reltol=2e-3 klu
-.save v(vdd) i(vvdd) v(vddl) i(vvddl) v(rwlen_c) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xcore.len) v(xcore.pre_n) v(xcore.rwl15) v(xcore.wl0) v(xcore.wl15)
+.save v(vdd) i(vvdd) v(vddl) i(vvddl) v(rwlen_c) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(a_q0_c) v(a_q1_c) v(a_q2_c) v(a_q3_c) v(wlen_c) v(xcore.len) v(xcore.len_n) v(xcore.pre_n) v(xcore.rwl0) v(xcore.rwl15) v(xcore.wl0) v(xcore.wl15)
 .tran 1n 45.100n 0 10n
 
 .control
@@ -288,17 +293,58 @@ meas tran peak_rwl15_c4 max v(xcore.rwl15) from=32.500n to=34.000n
 let glitch_rwl15_c4_v = peak_rwl15_c4
 echo "glitch_rwl15_c4_v = $&glitch_rwl15_c4_v"
 
-* time from the latch closing to the precharge starting, at the line drivers' outputs
+* time from the wordline enable falling to the first address bit moving, at the core's pins
+let half = 0.5 * v(vdd)[length(v(vdd)) - 1]
+meas tran t_enable_c2 when v(wlen_c)=$&half fall=1 td=22.400n
+meas tran t_a_q0_c2 when v(a_q0_c)=$&half cross=1 td=22.400n
+meas tran t_a_q1_c2 when v(a_q1_c)=$&half cross=1 td=22.400n
+meas tran t_a_q2_c2 when v(a_q2_c)=$&half cross=1 td=22.400n
+meas tran t_a_q3_c2 when v(a_q3_c)=$&half cross=1 td=22.400n
+compose address_c2 values $&t_a_q0_c2 $&t_a_q1_c2 $&t_a_q2_c2 $&t_a_q3_c2
+let address_margin_c2_ns = (vecmin(address_c2) - t_enable_c2) * 1e9
+echo "address_margin_c2_ns = $&address_margin_c2_ns"
+let half = 0.5 * v(vdd)[length(v(vdd)) - 1]
+meas tran t_enable_c3 when v(wlen_c)=$&half fall=1 td=27.400n
+meas tran t_a_q0_c3 when v(a_q0_c)=$&half cross=1 td=27.400n
+meas tran t_a_q1_c3 when v(a_q1_c)=$&half cross=1 td=27.400n
+meas tran t_a_q2_c3 when v(a_q2_c)=$&half cross=1 td=27.400n
+meas tran t_a_q3_c3 when v(a_q3_c)=$&half cross=1 td=27.400n
+compose address_c3 values $&t_a_q0_c3 $&t_a_q1_c3 $&t_a_q2_c3 $&t_a_q3_c3
+let address_margin_c3_ns = (vecmin(address_c3) - t_enable_c3) * 1e9
+echo "address_margin_c3_ns = $&address_margin_c3_ns"
+let half = 0.5 * v(vdd)[length(v(vdd)) - 1]
+meas tran t_enable_c4 when v(rwlen_c)=$&half fall=1 td=32.400n
+meas tran t_a_q0_c4 when v(a_q0_c)=$&half cross=1 td=32.400n
+meas tran t_a_q1_c4 when v(a_q1_c)=$&half cross=1 td=32.400n
+meas tran t_a_q2_c4 when v(a_q2_c)=$&half cross=1 td=32.400n
+meas tran t_a_q3_c4 when v(a_q3_c)=$&half cross=1 td=32.400n
+compose address_c4 values $&t_a_q0_c4 $&t_a_q1_c4 $&t_a_q2_c4 $&t_a_q3_c4
+let address_margin_c4_ns = (vecmin(address_c4) - t_enable_c4) * 1e9
+echo "address_margin_c4_ns = $&address_margin_c4_ns"
+
+* precharge start against the latch enables and RWL, at the line drivers' outputs
 let half = 0.5 * v(vdd)[length(v(vdd)) - 1]
 meas tran t_len_c4 when v(xcore.len)=$&half fall=1 td=32.400n
 meas tran t_pre_c4 when v(xcore.pre_n)=$&half fall=1 td=32.400n
 let precharge_lead_c4_ns = (t_pre_c4 - t_len_c4) * 1e9
 echo "precharge_lead_c4_ns = $&precharge_lead_c4_ns"
+meas tran t_len_n_c4 when v(xcore.len_n)=$&half rise=1 td=32.400n
+let len_n_lead_c4_ns = (t_pre_c4 - t_len_n_c4) * 1e9
+echo "len_n_lead_c4_ns = $&len_n_lead_c4_ns"
+meas tran t_rwl_c4 when v(xcore.rwl0)=$&half fall=1 td=32.400n
+let rwl_lag_c4_ns = (t_rwl_c4 - t_pre_c4) * 1e9
+echo "rwl_lag_c4_ns = $&rwl_lag_c4_ns"
 let half = 0.5 * v(vdd)[length(v(vdd)) - 1]
 meas tran t_len_c6 when v(xcore.len)=$&half fall=1 td=42.400n
 meas tran t_pre_c6 when v(xcore.pre_n)=$&half fall=1 td=42.400n
 let precharge_lead_c6_ns = (t_pre_c6 - t_len_c6) * 1e9
 echo "precharge_lead_c6_ns = $&precharge_lead_c6_ns"
+meas tran t_len_n_c6 when v(xcore.len_n)=$&half rise=1 td=42.400n
+let len_n_lead_c6_ns = (t_pre_c6 - t_len_n_c6) * 1e9
+echo "len_n_lead_c6_ns = $&len_n_lead_c6_ns"
+meas tran t_rwl_c6 when v(xcore.rwl15)=$&half fall=1 td=42.400n
+let rwl_lag_c6_ns = (t_rwl_c6 - t_pre_c6) * 1e9
+echo "rwl_lag_c6_ns = $&rwl_lag_c6_ns"
 
 * outputs for the read check
 wrdata races_wave.txt v(vdd) v(rwlen_c) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

@@ -243,18 +243,37 @@ def routed_delays(path=ROUTED_DELAYS):
     return delays
 
 
-def delay_models(delays):
-    """One digital buffer a control output with its routed delays, chosen by the supply."""
-    lines = []
+# The kit's corner sections scale each device type's oxide thickness (toxo): 0.96 at ff, 1.00 at
+# tt, 1.04 at ss, 1.02 and 0.98 at the skewed corners. A deck reads the process from them,
+# because numparam can't read .temp and the supply alone takes ff_hot for tt.
+LIBRARY_CONDITIONS = [
+    ".param control_fast = {abs(vdd - 1.32) < 0.01 && sg13g2_lv_nmos_toxo < 0.99 && sg13g2_lv_pmos_toxo < 0.99}",
+    ".param control_typ = {abs(vdd - 1.2) < 0.01 && abs(sg13g2_lv_nmos_toxo - 1) < 0.01"
+    " && abs(sg13g2_lv_pmos_toxo - 1) < 0.01}",
+    ".param control_slow = {abs(vdd - 1.08) < 0.01 && (sg13g2_lv_nmos_toxo > 0.99 || sg13g2_lv_pmos_toxo > 0.99)}",
+]
+
+
+def delay_models(delays, early=()):
+    """One digital buffer a control output with its routed delays at the corner's own library.
+
+    Each (signal, edge) in early takes its least delay and every other edge its greatest. A
+    condition with no library of its own (ff at 1.08 V, ss at 1.32 V) takes the fast library's
+    least delay and the slow library's greatest, which bound it on either side.
+    """
+    lines = LIBRARY_CONDITIONS[:]
     for signal in CONTROL_OUTPUTS:
         edges = []
         for edge in ("rise", "fall"):
+            kind = "min" if (signal, edge) in early else "max"
             try:
-                slow, typ = (delays[f"{signal}_{edge}_{library}_max_ns"] for library in ("slow", "typ"))
+                fast, typ, slow = (delays[f"{signal}_{edge}_{library}_{kind}_ns"] for library in ("fast", "typ", "slow"))
+                bound = delays[f"{signal}_{edge}_fast_min_ns"] if kind == "min" else slow
             except KeyError as error:
                 raise SystemExit(f"gen_benches: no routed delay {error.args[0]}") from None
             low = slow * LOW_SUPPLY_STRETCH
-            edges.append(f"{edge}_delay={{vdd < 1.0 ? {low:.4f}e-9 : (vdd < 1.15 ? {slow:.4f}e-9 : {typ:.4f}e-9)}}")
+            edges.append(f"{edge}_delay={{vdd < 1.0 ? {low:.4f}e-9 : control_fast ? {fast:.4f}e-9 : "
+                         f"control_typ ? {typ:.4f}e-9 : control_slow ? {slow:.4f}e-9 : {bound:.4f}e-9}}")
         lines.append(f".model delay_{signal} d_buffer({' '.join(edges)})")
     return lines
 
@@ -269,7 +288,7 @@ def latch_probes():
 
 
 def deck(title, cycles, tail, with_control_path=False, shunt=False, delays=None, high=HIGH, read_probes=False,
-         max_step=10.0):
+         max_step=10.0, early=()):
     edges, stops, end = timeline(cycles)
     lines = [title, "* Written by scripts/gen_benches.py. Edit the script, not this file.", ""]
     lines += [
@@ -313,10 +332,12 @@ def deck(title, cycles, tail, with_control_path=False, shunt=False, delays=None,
             "",
             "* routed delay of each control output from its clock edge, at the corner's library",
             "* The delays are OpenSTA's on the routed control with its wires and pin loads (make",
-            "* control-flow): slow at 1.08 V, typ at 1.2 and 1.32 V. They count the output stage into",
-            "* its pin, which the stand-ins below model again, so each edge arrives a little late.",
+            "* control-flow): slow at 1.08 V, typ at tt and fast at ff_hot, told apart by the supply and",
+            "* the kit's process parameters. The early side of a race takes its least delay and every",
+            "* other edge its greatest. They count the output stage into its pin, which the stand-ins",
+            "* below model again, so each edge arrives a little late.",
         ]
-        lines += delay_models(delays)
+        lines += delay_models(delays, early)
         lines += [f"Adelay_{signal} {signal}_o {signal}_r delay_{signal}" for signal in CONTROL_OUTPUTS]
         bridged = "r"
     lines += [

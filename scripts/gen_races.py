@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gen_benches import (EDGE, HIGH, ROWS, control_start, deck, idle, plan, read,  # noqa: E402
+from gen_benches import (CONTROL_OUTPUTS, EDGE, HIGH, ROWS, control_start, deck, idle, plan, read,  # noqa: E402
                          routed_delays, start, timeline, write, write_plan)
 
 ZEROS = 0x0000
@@ -15,6 +15,15 @@ LOW_ROW = 0
 HIGH_ROW = ROWS - 1
 # ns after the falling edge in which a wordline glitch is looked for
 GLITCH_WINDOW = 1.5
+
+# Control output edges that take their least routed delay, the early side of a falling-edge race.
+# address against wlen and rwlen: a_q moves when its latch opens at the falling edge, both ways
+# precharge against len: pre_n falls at the same edge and must find the latch shut
+# data against wen: d_q moves at the rising edge, half a period after wen fell
+# wlen, rwlen, wen and len must fall first and take their greatest delay, as does every rise.
+EARLY = {(signal, edge) for signal in CONTROL_OUTPUTS if signal.startswith(("a_q", "d_q"))
+         for edge in ("rise", "fall")} | {("pre_n", "fall")}
+ADDRESS_PINS = [f"a_q{bit}_c" for bit in range(4)]
 
 
 def race_cycles():
@@ -65,8 +74,24 @@ def race_tail(cycles, high):
                 f"echo \"glitch_{name}_v = $&glitch_{name}_v\"",
             ]
 
-        # len against pre_n inside the core, at the end of every read
-        lines += ["", "* time from the latch closing to the precharge starting, at the line drivers' outputs"]
+        # address against the wordline enable at the core's pins, after each access that changes row
+        lines += ["", "* time from the wordline enable falling to the first address bit moving, at the core's pins"]
+        for name, _, index in glitches(cycles):
+            window = f"td={edges[index] + high - EDGE:.3f}n"
+            enable = "wlen_c" if name.startswith("wl") else "rwlen_c"
+            lines.append("let half = 0.5 * v(vdd)[length(v(vdd)) - 1]")
+            lines.append(f"meas tran t_enable_c{index} when v({enable})=$&half fall=1 {window}")
+            for pin in ADDRESS_PINS:
+                lines.append(f"meas tran t_{pin}{index} when v({pin})=$&half cross=1 {window}")
+            lines += [
+                f"compose address_c{index} values " + " ".join(f"$&t_{pin}{index}" for pin in ADDRESS_PINS),
+                f"let address_margin_c{index}_ns = (vecmin(address_c{index}) - t_enable_c{index}) * 1e9",
+                f"echo \"address_margin_c{index}_ns = $&address_margin_c{index}_ns\"",
+            ]
+
+        # pre_n against len, len_n and the read wordline inside the core, at the end of every read
+        # len_n shuts the latch's input PMOS, so it is len_n that the precharge races.
+        lines += ["", "* precharge start against the latch enables and RWL, at the line drivers' outputs"]
         reads = [index for index, cycle in enumerate(cycles) if cycle["re"] and cycle["rst_n"]]
         for index in reads:
             fall = edges[index] + high
@@ -77,6 +102,12 @@ def race_tail(cycles, high):
                 f"meas tran t_pre_c{index} when v(xcore.pre_n)=$&half fall=1 {window}",
                 f"let precharge_lead_c{index}_ns = (t_pre_c{index} - t_len_c{index}) * 1e9",
                 f"echo \"precharge_lead_c{index}_ns = $&precharge_lead_c{index}_ns\"",
+                f"meas tran t_len_n_c{index} when v(xcore.len_n)=$&half rise=1 {window}",
+                f"let len_n_lead_c{index}_ns = (t_pre_c{index} - t_len_n_c{index}) * 1e9",
+                f"echo \"len_n_lead_c{index}_ns = $&len_n_lead_c{index}_ns\"",
+                f"meas tran t_rwl_c{index} when v(xcore.rwl{cycles[index]['a']})=$&half fall=1 {window}",
+                f"let rwl_lag_c{index}_ns = (t_rwl_c{index} - t_pre_c{index}) * 1e9",
+                f"echo \"rwl_lag_c{index}_ns = $&rwl_lag_c{index}_ns\"",
             ]
         return lines + [
             "",
@@ -90,11 +121,13 @@ def race_tail(cycles, high):
 def race_deck(cycles, delays, high=HIGH):
     """The core with every routed control delay, saved and run only as far as the last read's sample."""
     edges, _, _ = timeline(cycles)
-    text = deck("THURA falling-edge race testbench", cycles, race_tail(cycles, high), delays=delays, high=high)
+    text = deck("THURA falling-edge race testbench", cycles, race_tail(cycles, high), delays=delays, high=high,
+                early=EARLY)
     text = text.replace("Written by scripts/gen_benches.py.", "Written by scripts/gen_races.py.", 1)
 
     # wordlines and enables for the figures above
-    nodes = {node for _, node, _ in glitches(cycles)} | {"xcore.len", "xcore.pre_n"}
+    nodes = {node for _, node, _ in glitches(cycles)} | {"xcore.len", "xcore.len_n", "xcore.pre_n", "wlen_c"}
+    nodes |= set(ADDRESS_PINS) | {f"xcore.rwl{cycle['a']}" for cycle in cycles if cycle["re"] and cycle["rst_n"]}
     saved = " ".join(f"v({node})" for node in sorted(nodes))
     text, count = re.subn(r"^(\.save .*)$", lambda match: f"{match.group(1)} {saved}", text,
                           count=1, flags=re.MULTILINE)
