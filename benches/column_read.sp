@@ -10,13 +10,13 @@ XCdec vdd 0 cparasitic c=1p
 * inputs through 200 Ohm with 80 ps edges, complements as opposite PWL
 Vwen wen_s 0 pwl(0 0 2n 0 5.000n 0 5.080n {vdd} 7.500n {vdd} 7.580n 0 15.000n 0 15.080n {vdd} 17.500n {vdd} 17.580n 0 25.000n 0 25.080n {vdd} 27.500n {vdd} 27.580n 0 30.000n 0 30.080n {vdd} 32.500n {vdd} 32.580n 0)
 Rwen wen_s wen 200
-Vlen len_s 0 pwl(0 0 2n 0 10.100n 0 10.180n {vdd} 12.500n {vdd} 12.580n 0 20.100n 0 20.180n {vdd} 22.500n {vdd} 22.580n 0 35.100n 0 35.180n {vdd} 37.500n {vdd} 37.580n 0)
+Vlen len_s 0 pwl(0 0 2n 0 10.100n 0 10.180n {vdd} 13.050n {vdd} 13.130n 0 20.100n 0 20.180n {vdd} 23.050n {vdd} 23.130n 0 35.100n 0 35.180n {vdd} 38.050n {vdd} 38.130n 0)
 Rlen len_s len 200
 Vd d_s 0 pwl(0 0 2n 0 15.100n 0 15.180n {vdd} 30.100n {vdd} 30.180n 0)
 Rd d_s d 200
 Vslp slp_s 0 pwl(0 0 2n {vdd} 3.000n {vdd} 3.080n 0)
 Rslp slp_s slp 200
-Vpre_n pre_n_s 0 pwl(0 0 2n {vdd} 3.000n {vdd} 3.080n 0 10.000n 0 10.080n {vdd} 12.550n {vdd} 12.630n 0 20.000n 0 20.080n {vdd} 22.550n {vdd} 22.630n 0 35.000n 0 35.080n {vdd} 37.550n {vdd} 37.630n 0)
+Vpre_n pre_n_s 0 pwl(0 0 2n {vdd} 3.000n {vdd} 3.080n 0 10.000n 0 10.080n {vdd} 12.500n {vdd} 12.580n 0 20.000n 0 20.080n {vdd} 22.500n {vdd} 22.580n 0 35.000n 0 35.080n {vdd} 37.500n {vdd} 37.580n 0)
 Rpre_n pre_n_s pre_n 200
 Vwl0 wl0_s 0 pwl(0 0 2n 0 5.100n 0 5.180n {vdd} 7.500n {vdd} 7.580n 0 15.100n 0 15.180n {vdd} 17.500n {vdd} 17.580n 0 30.100n 0 30.180n {vdd} 32.500n {vdd} 32.580n 0)
 Rwl0 wl0_s wl0 200
@@ -84,7 +84,7 @@ Vrwl15 rwl15_s 0 pwl(0 0 2n 0)
 Rrwl15 rwl15_s rwl15 200
 Vwen_n wen_n_s 0 pwl(0 0 2n {vdd} 5.000n {vdd} 5.080n 0 7.500n 0 7.580n {vdd} 15.000n {vdd} 15.080n 0 17.500n 0 17.580n {vdd} 25.000n {vdd} 25.080n 0 27.500n 0 27.580n {vdd} 30.000n {vdd} 30.080n 0 32.500n 0 32.580n {vdd})
 Rwen_n wen_n_s wen_n 200
-Vlen_n len_n_s 0 pwl(0 0 2n {vdd} 10.100n {vdd} 10.180n 0 12.500n 0 12.580n {vdd} 20.100n {vdd} 20.180n 0 22.500n 0 22.580n {vdd} 35.100n {vdd} 35.180n 0 37.500n 0 37.580n {vdd})
+Vlen_n len_n_s 0 pwl(0 0 2n {vdd} 10.100n {vdd} 10.180n 0 13.050n 0 13.130n {vdd} 20.100n {vdd} 20.180n 0 23.050n 0 23.130n {vdd} 35.100n {vdd} 35.180n 0 38.050n 0 38.130n {vdd})
 Rlen_n len_n_s len_n 200
 
 Xdut wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
