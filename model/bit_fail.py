@@ -328,7 +328,7 @@ def routed_len_fall(path):
 
 def run_model(samples, nominal, out, target, run_name, supplies, routed=read_check.ROUTED_DELAYS):
     len_fall = routed_len_fall(routed)
-    say(f"len falls {len_fall:.4f} ns after the falling edge on the routed control (slow library), {routed}")
+    say(f"len falls {len_fall:.4f} ns after the falling edge on the routed control (least delay at the slow library), {routed}")
     say(f"reading cell samples under {samples}")
     cells = cell_samples(samples)
     say(", ".join(f"{corner} {len(figures['hold_snm'])}" for corner, figures in cells.items()) + " cell samples")

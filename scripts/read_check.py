@@ -280,16 +280,21 @@ def positive_delay(path, figure):
 ROUTED_DELAYS = Path("build/control_flow/routed_delays.txt")
 
 
+# Liberty of len's fall at each supply
+# An early len shortens the latch margin, so 1.32 V takes the fast library, whose len falls first.
+LEN_LIBERTY_BY_SUPPLY = {1.08: "slow", 1.2: "typ", 1.32: "fast"}
+
+
 def sta_len_fall_ns(supply, path=ROUTED_DELAYS):
-    """OpenSTA's delay from the falling clock edge to len falling on the routed control, in ns, at
-    the Liberty of the supply, or None where the kit has no Liberty."""
-    library = next((name for volts, name in LIBERTY_BY_SUPPLY.items() if abs(supply - volts) < 1e-6), None)
+    """OpenSTA's least delay from the falling clock edge to len falling on the routed control, in
+    ns, at the Liberty of the supply, or None where the kit has no Liberty."""
+    library = next((name for volts, name in LEN_LIBERTY_BY_SUPPLY.items() if abs(supply - volts) < 1e-6), None)
     if library is None:
         return None
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"no routed delays {path}")
-    return positive_delay(path, f"len_fall_{library}_max_ns")
+    return positive_delay(path, f"len_fall_{library}_min_ns")
 
 
 def latch_margin_ns(tightest, control, len_fall, high=PERIOD / 2 * 1e9):

@@ -163,7 +163,7 @@ def make_runs(root):
                       {"hold_snm": 0.4 + 0.5 * (vdd - 1.08), "write_wl": 0.6})
             write_log(nominal / "column/spec/column_tb" / f"{corner}_vdd_{vdd:g}/run.log", column_figures(1.0, 0.6))
             write_log(nominal / "decoder/spec/decoder_tb" / f"{corner}_vdd_{vdd:g}/run.log", {"t_rwl_ns": 0.1})
-    (root / "routed_delays.txt").write_text(f"len_fall_slow_max_ns = {LEN_FALL}\n")
+    (root / "routed_delays.txt").write_text(f"len_fall_slow_min_ns = {LEN_FALL}\n")
     return samples, nominal
 
 
@@ -253,7 +253,7 @@ def test_missing_nominal_run_fails(tmp_path, capsys):
 
 
 def test_missing_folder_fails(tmp_path, capsys):
-    (tmp_path / "routed_delays.txt").write_text(f"len_fall_slow_max_ns = {LEN_FALL}\n")
+    (tmp_path / "routed_delays.txt").write_text(f"len_fall_slow_min_ns = {LEN_FALL}\n")
     assert bit_fail.main(["--routed", str(tmp_path / "routed_delays.txt"), "--samples", str(tmp_path / "absent"), "--nominal", str(tmp_path),
                           "--out", str(tmp_path / "r.toml")]) == 1
     assert "no cell runs" in capsys.readouterr().err

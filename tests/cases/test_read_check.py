@@ -371,14 +371,17 @@ def test_latch_margin_takes_the_control_delays(tmp_path):
 
 def test_sta_len_fall_by_supply(tmp_path):
     path = tmp_path / "routed_delays.txt"
-    path.write_text("len_rise_slow_max_ns = 0.61\nlen_fall_slow_max_ns = 0.399\nlen_fall_typ_max_ns = 0.273\n")
+    path.write_text("len_rise_slow_min_ns = 0.61\nlen_fall_slow_max_ns = 0.41\nlen_fall_slow_min_ns = 0.399\n"
+                    "len_fall_typ_min_ns = 0.273\nlen_fall_fast_min_ns = 0.151\nlen_fall_fast_max_ns = 0.16\n")
     assert read_check.sta_len_fall_ns(1.08, path) == pytest.approx(0.399)
-    assert read_check.sta_len_fall_ns(1.32, path) == pytest.approx(0.273)
+    assert read_check.sta_len_fall_ns(1.2, path) == pytest.approx(0.273)
+    # the hot high-supply run takes the earliest len, the fast library's
+    assert read_check.sta_len_fall_ns(1.32, path) == pytest.approx(0.151)
     assert read_check.sta_len_fall_ns(0.96, path) is None
 
 
-@pytest.mark.parametrize("text", [None, "len_fall_slow_max_ns = slow\n", "len_fall_slow_max_ns = -0.4\n",
-                                  "len_rise_slow_max_ns = 0.61\n"])
+@pytest.mark.parametrize("text", [None, "len_fall_slow_min_ns = slow\n", "len_fall_slow_min_ns = -0.4\n",
+                                  "len_rise_slow_min_ns = 0.61\n", "len_fall_slow_max_ns = 0.41\n"])
 def test_sta_len_fall_missing_or_garbled_fails(tmp_path, text):
     path = tmp_path / "routed_delays.txt"
     if text is not None:
@@ -399,7 +402,7 @@ def test_main_prints_the_latch_margin_and_stages(tmp_path, monkeypatch, capsys):
     (tmp_path / "build" / "control").mkdir(parents=True)
     (tmp_path / "build" / "control" / "sta_slow.txt").write_text("clk_to_rwlen_ns = 0.5\n")
     (tmp_path / "build" / "control_flow").mkdir(parents=True)
-    (tmp_path / "build" / "control_flow" / "routed_delays.txt").write_text("len_fall_slow_max_ns = 0.4\n")
+    (tmp_path / "build" / "control_flow" / "routed_delays.txt").write_text("len_fall_slow_min_ns = 0.4\n")
     monkeypatch.chdir(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.08")
