@@ -1,7 +1,7 @@
 # THURA column layout
 
 set pitch 7.2
-set height 3.8
+set height 2.08
 set rows 16
 set base 0.4
 set gds build/thura_column.gds
@@ -19,142 +19,170 @@ proc rect {layer x1 y1 x2 y2 {mirror 0}} {
     paint $layer
 }
 
-# Place a kit device centred on (x, y), flipped or turned as asked
-proc device {name type w l x y {turn none}} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$type $name w $w l $l nf 1 topc 0 botc 0 \
-        viasrc 0 viadrn 0 viagate 0 doports 0
-    select cell $name
-    switch $turn {
-        mirror { sideways }
-        rotate { clockwise 90 }
-    }
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [expr {$x - ($x2 - $x1) / 2.0}] [expr {$y - ($y2 - $y1) / 2.0}]
-}
-
-# Climb from Metal1 to Metal3 at (x, y)
-proc via_stack {x y} {
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    rect m2 [expr {$x - 0.2}] [expr {$y - 0.19}] [expr {$x + 0.2}] [expr {$y + 0.19}]
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# Climb from poly to Metal3 at (x, y)
-proc poly_stack {x y} {
-    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.15}] [expr {$x + 0.16}] [expr {$y + 0.15}]
-    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
-    via_stack $x $y
+# Paint a 0.2 um via centred on (x, y)
+proc cut {layer x y {mirror 0}} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] $mirror
 }
 
 # Draw one latch half; the right half is the mirror image of the left
+# The NMOS strip runs along the row from the shared rail contact to the shared bitline contact,
+# and the pull-up runs along the row above it with its source contact on the upper row edge.
 proc cell_half {side} {
     set m [expr {$side eq "right"}]
+    set h $::height
 
-    # place access, stacked pull-down and pull-up
-    foreach {left right type w l x y} {
-        MAL MAR sg13_lv_nmos 0.2 0.13 2.175 0.6
-        MNL1 MNR1 sg13_lv_nmos 0.2 0.13 2.745 0.6
-        MNL2 MNR2 sg13_lv_nmos 0.2 0.13 3.315 0.6
-        MPL MPR sg13_lv_pmos 0.15 1.5 1.49 3.06
-    } {
-        if {$m} {
-            device $right $type $w $l [expr {$::pitch - $x}] $y mirror
-        } else {
-            device $left $type $w $l $x $y
-        }
-    }
+    # tail, pull-down and access on one strip, inner node left uncontacted
+    rect ndiff 0.20 0.27 1.95 0.47 $m
+    rect ndiff 0.20 -0.15 0.50 0.27 $m
+    rect ndiff 1.65 -0.15 1.95 0.27 $m
+    rect ndiff 1.08 0.22 1.38 0.52 $m
+    rect ndc 0.27 -0.08 0.43 0.08 $m
+    rect ndc 1.72 -0.08 1.88 0.08 $m
+    rect ndc 1.15 0.29 1.31 0.45 $m
 
-    # join the write bitline
-    rect m1 1.65 0.48 2.06 0.72 $m
-    rect via1 1.70 0.50 1.90 0.70 $m
+    # pull-up along the row
+    rect pdiff 0.31 1.315 2.55 1.465 $m
+    rect pdiff 0.31 1.315 0.61 [expr {$h + 0.15}] $m
+    rect pdiff 2.25 1.24 2.55 1.54 $m
+    rect pdc 0.38 [expr {$h - 0.08}] 0.54 [expr {$h + 0.08}] $m
+    rect pdc 2.32 1.31 2.48 1.47 $m
 
-    # widen the tail node pad
-    rect m1 2.80 0.45 3.26 0.68 $m
+    # join the tail and pull-down gates to the pull-up gate
+    rect poly 0.57 0.09 0.70 0.65 $m
+    rect poly 0.88 0.09 1.01 0.65 $m
+    rect poly 0.57 0.65 1.01 1.135 $m
+    rect poly 0.68 1.135 2.18 1.645 $m
+    rect pc 0.71 0.72 0.87 0.88 $m
 
-    # tie both pull-down gates and the pull-up gate together
-    rect poly 2.60 0.88 3.38 1.01 $m
-    rect poly 2.60 1.01 2.73 2.805 $m
-    rect poly 1.20 2.675 2.73 2.805 $m
+    # bring the access gate up to its contact
+    rect poly 1.45 0.09 1.58 0.65 $m
+    rect poly 1.45 0.65 1.85 0.95 $m
+    rect pc 1.62 0.72 1.78 0.88 $m
 
-    # bring the access gate out to the word line
-    rect poly 1.30 0.84 2.24 0.97 $m
-    poly_stack [expr {$m ? $::pitch - 1.28 : 1.28}] 0.75
+    # rail and bitline pads on the shared row edge
+    rect m1 0.19 -0.15 0.51 0.15 $m
+    rect m1 1.64 -0.15 1.96 0.15 $m
+    cut via1 1.80 0.0 $m
 
-    # run the storage node up to the pull-up, and the pull-up source to the rail
-    rect m1 2.33 0.52 2.59 3.14 $m
-    rect m1 0.39 2.98 0.65 3.8 $m
+    # run the storage node up to the pull-up drain
+    rect m1 1.10 0.29 1.36 0.45 $m
+    rect m1 1.15 0.29 1.31 1.495 $m
+    rect m1 1.15 1.285 2.56 1.495 $m
+
+    # lift the gate of the opposite node to Metal2
+    rect m1 0.66 0.65 0.97 0.95 $m
+    cut via1 0.82 0.80 $m
+
+    # lift the access gate to the word line
+    rect m1 1.55 0.695 2.45 0.905 $m
+    cut via1 2.30 0.80 $m
+    rect m2 2.11 0.57 2.50 0.94 $m
+    cut via2 2.30 0.82 $m
+
+    # tap the N well on the upper row edge
+    rect nsd 1.10 [expr {$h - 0.155}] 1.50 [expr {$h + 0.155}] $m
+    rect nsc 1.22 [expr {$h - 0.08}] 1.38 [expr {$h + 0.08}] $m
 }
 
 # Draw the bit cell
 proc draw_cell {} {
     load thura_cell -silent
     puts "layout: drawing thura_cell"
+    set h $::height
 
-    # paint the rails, ties and N well that the mirrored neighbours share
-    rect m1 0 -0.14 $::pitch 0.14
-    box values 0.40 -0.08 6.80 0.08
-    sg13g2::subconn_draw
-    rect m1 0 3.66 $::pitch 3.94
-    rect nwell 0 2.6 $::pitch 4.2
-    rect nsd 0.33 3.65 6.87 3.95
-    rect nsc 0.40 3.72 6.80 3.88
-    rect via1 0.25 -0.1 0.45 0.1
-    rect via1 6.75 3.7 6.95 3.9
-
-    # run the vertical Metal2 lines
-    foreach {x1 x2} {0.2 0.5 1.7 1.9 3.5 3.7 5.3 5.5 6.7 7.0} {
-        rect m2 $x1 -0.15 $x2 3.95
-    }
+    # cover both pull-ups with N well, clear of the read stack below it
+    rect nwell 0 0.88 2.95 $h
+    rect nwell 4.25 0.88 $::pitch $h
+    rect nwell 2.95 1.34 4.25 $h
 
     cell_half left
     cell_half right
 
-    # share the pull-down source contact and drop it to the rail
-    rect m1 3.47 0 3.73 0.52
-
-    # stand the read stack in the middle, under the read bitline
-    device MRD sg13_lv_nmos 0.3 0.13 3.6 1.37 rotate
-    device MRA sg13_lv_nmos 0.3 0.13 3.6 1.88 rotate
-    rect m1 3.52 0.68 3.68 0.985
-    rect m1 3.44 1.495 3.80 1.755
-    rect poly 3.93 1.305 4.60 1.435
-    rect poly 3.24 1.815 3.27 1.945
-    poly_stack 3.09 1.88
+    # stand the read stack under RBL on the shared VSS contact
+    rect ndiff 3.45 -0.15 3.75 1.03
+    rect ndc 3.52 -0.08 3.68 0.08
+    rect ndc 3.52 0.80 3.68 0.96
+    rect poly 3.27 0.22 4.45 0.35
+    rect poly 4.15 0.15 4.45 0.45
+    rect pc 4.22 0.22 4.38 0.38
+    rect poly 2.75 0.53 3.93 0.66
+    rect poly 2.75 0.50 3.05 0.80
+    rect pc 2.82 0.57 2.98 0.73
 
     # drop the read port onto the read bitline
-    rect m1 3.45 1.98 3.75 2.29
-    rect via1 3.50 2.035 3.70 2.235
+    rect m1 3.44 0.73 3.76 1.03
+    cut via1 3.60 0.88
 
-    # cross-couple the halves
-    # Metal3 carries both links because the read stack and the bitlines fill the middle below it.
-    via_stack 2.46 2.45
-    poly_stack 4.27 2.45
-    rect poly 4.42 2.30 4.47 2.60
-    rect m3 2.30 2.35 4.43 2.55
-    via_stack 4.74 1.2
-    poly_stack 2.93 1.2
-    rect poly 2.73 1.01 3.08 1.05
-    rect poly 2.73 1.05 2.78 1.35
-    rect m3 2.78 1.10 4.89 1.30
+    # tie the substrate beside the read stack and join both to the VSS line
+    rect psd 2.55 -0.25 3.05 0.25
+    box values 2.72 -0.08 2.88 0.08
+    sg13g2::subconn_draw
+    rect m1 2.14 -0.15 3.76 0.15
+    cut via1 2.30 0.0
+    rect m2 2.11 -0.19 2.49 0.19
+    cut via2 2.30 0.0
+
+    # carry the right rail contact over to its climb
+    rect m1 5.75 -0.105 6.75 0.105
+    cut via1 6.05 0.0
+    rect m2 5.86 -0.19 6.24 0.19
+    cut via2 6.05 0.0
+
+    # join the left rail contact to both VSS lines
+    cut via1 0.35 0.0
+    cut via2 0.35 0.0
+    rect m3 0.2 -0.1 6.2 0.1
+
+    # lift the read word line gate
+    rect m1 2.74 0.50 3.06 0.80
+    cut via1 2.90 0.65
+    rect m2 2.71 0.31 3.09 0.75
+    cut via2 2.90 0.41
+
+    # cross-couple the halves on Metal3
+    # Q climbs at the left pull-up drain and lands on the read gate and the right gates;
+    # QB climbs at the right pull-up drain and lands on the left gates.
+    cut via1 2.40 1.39
+    rect m2 2.15 1.15 2.60 1.49
+    cut via2 2.40 1.25
+    rect m1 4.10 0.15 4.45 0.41
+    cut via1 4.25 0.30
+    rect m2 4.15 0.15 4.35 1.40
+    cut via2 4.25 1.25
+    rect m2 6.28 0.65 6.48 1.40
+    cut via2 6.38 1.25
+    rect m3 2.25 1.15 6.53 1.35
+    cut via1 4.80 1.39
+    rect m2 4.60 1.29 5.04 1.81
+    cut via2 4.80 1.66
+    rect m2 0.72 0.65 0.92 1.81
+    cut via2 0.82 1.66
+    rect m3 0.67 1.56 4.95 1.76
+
+    # run the supply rail on the upper row edge
+    rect m1 0 [expr {$h - 0.12}] $::pitch [expr {$h + 0.12}]
+    cut via1 6.85 $h
+
+    # run the vertical Metal2 lines
+    foreach {x1 x2} {0.2 0.5 1.7 1.9 3.5 3.7 5.3 5.5 6.7 7.0} {
+        rect m2 $x1 -0.15 $x2 [expr {$h + 0.15}]
+    }
 
     # run the word lines across the full pitch
-    rect m3 0 0.65 $::pitch 0.85
-    rect m3 0 1.78 $::pitch 1.98
+    rect m3 0 0.31 $::pitch 0.51
+    rect m3 0 0.72 $::pitch 0.92
 
     # label the ports
     foreach {name x y layer} {
-        wbl 1.8 2.0 m2  wblb 5.4 2.0 m2  rbl 3.6 3.0 m2  vss 0.35 2.0 m2  vdd 6.85 2.0 m2
-        wl 0.5 0.75 m3  rwl 0.5 1.88 m3
+        wbl 1.8 1.0 m2  wblb 5.4 1.0 m2  rbl 3.6 1.5 m2  vss 0.35 1.0 m2  vdd 6.85 1.0 m2
+        wl 0.1 0.82 m3  rwl 0.1 0.41 m3
     } {
         box values $x $y $x $y
         label $name n $layer
     }
 }
 
-# Tile the rows, odd rows mirrored so that neighbours share rails and taps
+# Tile the rows, odd rows mirrored so that neighbours share contacts, rails and taps
 proc draw_array {} {
     load thura_column -silent
     puts "layout: tiling $::rows rows"
@@ -163,13 +191,13 @@ proc draw_array {} {
         if {$row % 2} {
             set y [expr {$::base + ($row + 1) * $::height}]
             getcell thura_cell v child 0 0 parent 0 $y
-            set wl [expr {$y - 0.75}]
-            set rwl [expr {$y - 1.88}]
+            set wl [expr {$y - 0.82}]
+            set rwl [expr {$y - 0.41}]
         } else {
             set y [expr {$::base + $row * $::height}]
             getcell thura_cell child 0 0 parent 0 $y
-            set wl [expr {$y + 0.75}]
-            set rwl [expr {$y + 1.88}]
+            set wl [expr {$y + 0.82}]
+            set rwl [expr {$y + 0.41}]
         }
         foreach {name y} [list wl$row $wl rwl$row $rwl] {
             rect m3 0 [expr {$y - 0.1}] 1.0 [expr {$y + 0.1}]
