@@ -20,3 +20,8 @@ $(LAYOUT_GDS): layout/thura_column.tcl
 .PHONY: layout-png
 layout-png: $(LAYOUT_GDS)
 	$(PYTHON) scripts/render_layout.py $(LAYOUT_GDS) doc/thura_column.png --width 180 --height 1000
+
+# close view of rows 0 and 1, two mirrored cells that share their upper edge, as doc/thura_cells.png
+.PHONY: layout-cells-png
+layout-cells-png: $(LAYOUT_GDS)
+	$(PYTHON) scripts/render_layout.py $(LAYOUT_GDS) doc/thura_cells.png --width 500 --height 330 --window -0.1 0.1 7.3 4.86

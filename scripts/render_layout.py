@@ -6,6 +6,7 @@ import os
 import sys
 from pathlib import Path
 
+import klayout.db as kdb
 import klayout.lay as klay
 
 LAYER_PROPERTIES = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
@@ -17,6 +18,8 @@ def main(argv=None):
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=360, help="picture width in pixels")
     parser.add_argument("--height", type=int, default=900, help="picture height in pixels")
+    parser.add_argument("--window", type=float, nargs=4, metavar=("X1", "Y1", "X2", "Y2"),
+                        help="show only this window, in um, instead of the whole layout")
     args = parser.parse_args(argv)
     properties = Path(os.path.expandvars(LAYER_PROPERTIES))
     if not Path(args.gds).is_file():
@@ -34,7 +37,10 @@ def main(argv=None):
     view.set_config("grid-visible", "false")
     view.set_config("background-color", "#ffffff")
     view.max_hier()
-    view.zoom_fit()
+    if args.window:
+        view.zoom_box(kdb.DBox(*args.window))
+    else:
+        view.zoom_fit()
     view.save_image(args.png, args.width, args.height)
     print(f"render_layout: wrote {args.png} from {args.gds}")
     return 0
