@@ -274,12 +274,18 @@ modelled RBL settles above the trip, so the model predicts no read, as the trans
 | One column alone with alternate values, per bit (cells, precharge, sense, write driver) | 0.956 nA | ff_hot | extracted, run K column_leak |
 | Control logic in standby | 2.27 uA | ff, 1.32 V, 105 C | estimate: the routed control on the kit's standard-cell transistors, `make control-leak` on the flow of commit 41b9793 |
 
-The energy row of the specification leaves the control logic out, and so does the leakage row.
-The control's own standby current is about 2.3 uA at ff and 105 C, about eight times the whole
-array's (256 bits at 1.132 nA), because its standard cells are sized for speed and are not gated. A
-chip that must keep the bank's standby current low should gate the control's supply or clock it
-from a low-leakage library. The smaller precharge PMOS (0.6/0.26 um, where it was 1.0/0.5 um) and the wider output stage
-of the read sense raised the standby leakage from 1.090 to 1.132 nA per bit (run E against run K).
+The standby figure holds every transistor of the core on VDD: the 256 cells, the precharge, read
+sense, latch and write driver of each of the 16 columns, the decoder with its row header and
+wordline clamps, and the line drivers of wlen, rwlen, pre_n, wen, len and slp. That is the
+specification's periphery. The control logic is not in it. It is a standard-cell block on the same
+supply in a chip, and its own standby current is given in the table above as the estimate that it
+is: about 2.3 uA at ff and 105 C, about eight times the core's (256 bits at 1.132 nA), because its
+standard cells are sized for speed and are not gated. The stand-ins for the control's output
+stages, which the leak bench puts on a supply of their own, draw a further 1.176 nA per bit there.
+A bank in standby with this control therefore draws about 10 nA per bit. Until the control is
+gated, a chip that must keep the bank's standby current low should switch the control's supply
+off in standby or build it from a low-leakage library. The energy row of the specification, unlike
+the standby row, leaves the access-control logic out, and the energy figure above does too.
 
 ## A read at the worst corner
 
