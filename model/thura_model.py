@@ -38,6 +38,10 @@ STOPPED = re.compile(r"condition met: stop", re.IGNORECASE)
 FAILURES = re.compile(r"^\s*error|timestep too small|singular matrix|simulation\(s\) aborted|"
                       r"simulation interrupted|no simulations run|unable to find definition", re.IGNORECASE)
 
+SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
+STEPPING_START = re.compile(r"starting (dynamic gmin|true gmin|gmin|source) stepping", re.IGNORECASE)
+STEPPING_DONE = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
+
 FIGURES = ["t_model_ns", "t_ref_ns", "t_ctl_ns", "t_rwl_ns", "t_rwl_ref_ns", "t_discharge_ns", "t_discharge_ref_ns",
            "t_sense_ns", "t_sense_ref_ns", "v_start_v", "v_start_ref_v", "i_read_ua", "i_leak15_na", "i_keep_na",
            "v_drop_v", "c_rbl_ff", "read_keeper_ratio", "keeper_hold_ratio", "t_read_error_pct"]
@@ -329,6 +333,31 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def log_failures(lines):
+    """Lines of an ngspice log that mark a failed run.
+
+    A singular matrix met inside a gmin or source stepping that ngspice then reports completed is
+    the stepping at work, not a failure: a read stack's inner node floats between two off devices
+    at the operating point.
+    """
+    failures, stepping = [], []
+    for line in lines:
+        text = line.strip()
+        if STEPPING_START.search(text):
+            stepping = stepping or []
+            continue
+        if STEPPING_DONE.search(text):
+            stepping = None
+            continue
+        if not FAILURES.search(text):
+            continue
+        if SINGULAR.search(text) and stepping is not None:
+            stepping.append(text)
+            continue
+        failures.append(text)
+    return failures + (stepping or [])
+
+
 def run_deck(folder, name, text, output, names, stop=False):
     """Run one deck in batch and return its table; any error of ngspice fails the model.
 
@@ -345,8 +374,8 @@ def run_deck(folder, name, text, output, names, stop=False):
     spent = child_cpu() - before
     lines = log.read_text(errors="replace").splitlines()
     stopped = stop and any(STOPPED.search(line) for line in lines)
-    failures = [line.strip() for line in lines
-                if FAILURES.search(line) and not (stopped and "simulation interrupted" in line.lower())]
+    failures = [line for line in log_failures(lines)
+                if not (stopped and "simulation interrupted" in line.lower())]
     if status != 0 or failures:
         detail = failures[0] if failures else f"exit status {status}"
         raise ModelError(f"{name}: ngspice failed ({detail}), see {log}")

@@ -333,3 +333,22 @@ def test_wave_grid_steps_through_the_start():
     assert np.any(np.isclose(grid, 0.52e-9, rtol=0, atol=1e-18))
     assert np.allclose(np.diff(grid), 5e-12)
     assert 0 < grid[0] < 6e-12 and grid[-1] < 3.5e-9
+
+
+def test_singular_matrix_inside_completed_gmin_stepping_passes():
+    lines = ["Note: Starting dynamic gmin stepping", "Warning: singular matrix:  check node x.rn", "",
+             "Note: Dynamic gmin stepping completed", "Doing analysis at TEMP = 27.000000"]
+    assert model.log_failures(lines) == []
+
+
+def test_singular_matrix_outside_stepping_or_left_open_fails():
+    assert model.log_failures(["Warning: singular matrix:  check node x.rn"]) == [
+        "Warning: singular matrix:  check node x.rn"]
+    open_stepping = ["Note: Starting dynamic gmin stepping", "Warning: singular matrix:  check node x.rn",
+                     "Warning: Dynamic gmin stepping failed"]
+    assert model.log_failures(open_stepping) == ["Warning: singular matrix:  check node x.rn"]
+
+
+def test_other_failures_stand_inside_stepping():
+    lines = ["Note: Starting dynamic gmin stepping", "Error: timestep too small", "Note: Dynamic gmin stepping completed"]
+    assert model.log_failures(lines) == ["Error: timestep too small"]
