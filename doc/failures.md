@@ -203,3 +203,77 @@ Q changes as it meets the precharge, and takes about 60 s a run.
 The column bench gained two measures of the same latch decision from separate changes, one for the
 read of a 1 only and one for each read. Only the pair t_decide1_ns and t_decide0_ns is kept, which
 the bit-fail sweep needs for both reads.
+
+## First DRC of the dense cell
+
+The first drawing of the 7.2 by 2.08 um cell broke three rules. The substrate tie and the N-well
+taps had 0.09 um2 of active against the 0.122 um2 of Act.d, and the tie's P+ implant was under the
+0.25 um2 of pSD.k, so the tie is now a 0.5 by 0.5 um square and the taps are longer. The wordline
+vias sat 0.045 um from the edge of their Metal2 pads (M2.c1, V2.c1), and moved to x = 2.30 and
+4.90 um. A second run found the top row's WBL and WBLB vias with their Metal2 lines ending only
+5 nm past them (M2.c1), so every vertical line now runs 0.15 um past the cell and the array.
+
+## Tail fault drawn under the Metal1 and Metal2 area rules
+
+The first drawing of the re-made tail fault, which gives each tail gate its own contact and a
+Metal1 run to the VDD rail, left a Metal1 landing and a Metal2 pad under their least areas (M1.d,
+M2.d). Both were enlarged, and the faulted column passes DRC and LVS, so that only column_standby
+sees the fault.
+
+## Dense array slowed the read wordline
+
+The dense cell puts five Metal3 tracks in 2.08 um (a VSS line, RWL, WL and the two cross-couple
+links), each 0.21 um from the next, so WL and RWL couple to their neighbours along the whole row.
+The extracted RWL rose from 1.36 to 3.51 fF a column and WL from 1.85 to 3.92 fF, while RBL fell
+from 13.70 to 9.82 fF. The model bench's reference read at tt slowed from 1.177 to 1.266 ns, most
+of it in the read wordline's rise, and the march at tt from 1.144 to 1.193 ns with 1.106 pJ
+against 1.066 pJ an access. The read wordline driver's PMOS went from 2.0 to 4.0 um and the row
+header from 4.0 to 8.0 um, which brought the reference read back to 1.180 ns. On copies of commit
+a269db5, the model bench at tt gave 1.220 ns with a 3.0 um driver and 1.207 ns with a 3.0 um
+driver behind a 6 um header, and the 4.0 um driver behind the 4 um header gave 1.202 ns, because
+the row rail sagged under the larger driver's charge. The header costs about 15 nA more in standby
+at ff_hot. The write wordline keeps its 2.0 um driver, since a write has the whole high phase.
+
+## Model bench failed on a resolved singular matrix
+
+With the 3 um read wordline driver tried above, the model bench's reference read stopped with
+"singular matrix: check node xcell10_rn", although ngspice's gmin stepping then completed and the
+run went on. The read stack's inner node has no contact in the dense cell and floats between two
+off devices at the operating point. The model now fails a run on a singular matrix only where no
+gmin or source stepping that ngspice reports completed follows it, and its tests hold both cases.
+
+## Model of the read waves fast by up to 4.8%
+
+The first model that drew its own read wordline and enables from block decks read 2.6 to 4.8% fast
+(4.77% at ss_cold), with its sense term up to 91 ps short. Its sense deck took ideal len and len_n
+waves from the line deck, while in the core all 16 latches flip together and pull len down by about
+0.1 V and len_n to -0.09 V at tt. The sense deck now drives the enables through their own line
+drivers with all 16 columns' loads, whose latch nodes follow the sensing column.
+
+## Model sense deck took 50 s of CPU
+
+A predicted RBL wave written every 5 ps to a PWL source is a breakpoint at every point, and the run
+went on 1.9 ns past Q. Each wave is now written only at its corners (within 0.5 mV), and the run
+stops once Q passes 0.95 of the supply. The deck takes 10 to 15 s. A trial sense deck without the
+decoder stopped on a singular matrix because its wordlines floated, so the decoder stays in it.
+
+## Race deck could not read the temperature
+
+Choosing a library by corner needs more than the supply, since tt and ff_hot differ in process and
+temperature. ngspice stopped on "Undefined parameter [temper]" in a parameter expression, so the race
+deck tells the corner by the kit's oxide-thickness factors of the corner sections (0.96 at ff,
+1.00 at tt, 1.04 at ss, and 1.02 and 0.98 for the skewed corners) together with the supply.
+
+## Wordline tracks re-spaced around the links, not kept
+
+A second track plan put RWL between the VSS line and the q link and WL between the two links, with
+0.245 to 0.265 um between tracks (branch of commit 69307b5, extracted and signed off with
+`signoff run signoff/column.toml`, SIGNOFF PASS with its three faults caught). RWL fell from 3.51
+to 2.67 fF a column and WL from 3.92 to 3.43 fF, WL coupled 1.19 fF to q and 1.21 fF to qb, and the
+model bench's reference read at tt took 1.132 ns against 1.180 ns. But RWL then coupled 1.03 fF
+into q, against 0.06 fF, so every read wordline edge would kick the selected row's storage node,
+and q at 1 recovers only through its 0.15/1.5 um pull-up. The write bitlines also grew by 0.6 to
+0.9 fF and the storage nodes by 0.4 to 0.9 fF. The plan was not kept, because a read port that
+couples into the cell gives up what the decoupled port is for. The drawn plan keeps RWL between
+the VSS line and WL, and WL's coupling to q (1.19 fF against 0.34 fF to qb) acts only in the row
+being written.
