@@ -6,6 +6,13 @@ set rows 16
 set base 0.4
 set gds build/thura_column.gds
 
+# Metal3 track centres in the cell
+# WL goes no higher because its Metal2 landing then couples more into the QB climb above it.
+set rwl_line 0.45
+set wl_line 0.97
+set q_line 1.415
+set qb_line 1.825
+
 units microns
 drc off
 
@@ -76,8 +83,8 @@ proc cell_half {side} {
     # lift the access gate to the word line
     rect m1 1.55 0.695 2.45 0.905 $m
     cut via1 2.30 0.80 $m
-    rect m2 2.11 0.57 2.50 0.94 $m
-    cut via2 2.30 0.82 $m
+    rect m2 2.11 0.57 2.50 [expr {$::wl_line + 0.1}] $m
+    cut via2 2.30 $::wl_line $m
 
     # tap the N well on the upper row edge
     rect nsd 1.10 [expr {$h - 0.155}] 1.50 [expr {$h + 0.155}] $m
@@ -137,27 +144,32 @@ proc draw_cell {} {
     rect m1 2.74 0.50 3.06 0.80
     cut via1 2.90 0.65
     rect m2 2.71 0.31 3.09 0.75
-    cut via2 2.90 0.41
+    cut via2 2.90 $::rwl_line
 
     # cross-couple the halves on Metal3
     # Q climbs at the left pull-up drain and lands on the read gate and the right gates;
     # QB climbs at the right pull-up drain and lands on the left gates.
-    cut via1 2.40 1.39
-    rect m2 2.15 1.15 2.60 1.49
-    cut via2 2.40 1.25
+    # Both climbs start on a Metal1 stub above the drain, to keep their Metal2 clear of the WL landings.
+    set q_top [expr {$::q_line + 0.15}]
+    set qb_top [expr {$::qb_line + 0.15}]
+    rect m1 2.25 1.285 2.55 1.71
+    cut via1 2.40 1.60
+    rect m2 2.15 [expr {$::q_line - 0.1}] 2.60 1.70
+    cut via2 2.40 $::q_line
     rect m1 4.10 0.15 4.45 0.41
     cut via1 4.25 0.30
-    rect m2 4.15 0.15 4.35 1.40
-    cut via2 4.25 1.25
-    rect m2 6.28 0.65 6.48 1.40
-    cut via2 6.38 1.25
-    rect m3 2.25 1.15 6.53 1.35
-    cut via1 4.80 1.39
-    rect m2 4.60 1.29 5.04 1.81
-    cut via2 4.80 1.66
-    rect m2 0.72 0.65 0.92 1.81
-    cut via2 0.82 1.66
-    rect m3 0.67 1.56 4.95 1.76
+    rect m2 4.15 0.15 4.35 $q_top
+    cut via2 4.25 $::q_line
+    rect m2 6.28 0.65 6.48 $q_top
+    cut via2 6.38 $::q_line
+    rect m3 2.25 [expr {$::q_line - 0.1}] 6.53 [expr {$::q_line + 0.1}]
+    rect m1 4.65 1.285 4.95 1.71
+    cut via1 4.80 1.60
+    rect m2 4.60 1.50 5.04 $qb_top
+    cut via2 4.80 $::qb_line
+    rect m2 0.72 0.65 0.92 $qb_top
+    cut via2 0.82 $::qb_line
+    rect m3 0.67 [expr {$::qb_line - 0.1}] 4.95 [expr {$::qb_line + 0.1}]
 
     # run the supply rail on the upper row edge
     rect m1 0 [expr {$h - 0.12}] $::pitch [expr {$h + 0.12}]
@@ -169,14 +181,14 @@ proc draw_cell {} {
     }
 
     # run the word lines across the full pitch
-    rect m3 0 0.31 $::pitch 0.51
-    rect m3 0 0.72 $::pitch 0.92
+    rect m3 0 [expr {$::rwl_line - 0.1}] $::pitch [expr {$::rwl_line + 0.1}]
+    rect m3 0 [expr {$::wl_line - 0.1}] $::pitch [expr {$::wl_line + 0.1}]
 
     # label the ports
-    foreach {name x y layer} {
-        wbl 1.8 1.0 m2  wblb 5.4 1.0 m2  rbl 3.6 1.5 m2  vss 0.35 1.0 m2  vdd 6.85 1.0 m2
-        wl 0.1 0.82 m3  rwl 0.1 0.41 m3
-    } {
+    foreach {name x y layer} [list \
+        wbl 1.8 1.0 m2  wblb 5.4 1.0 m2  rbl 3.6 1.5 m2  vss 0.35 1.0 m2  vdd 6.85 1.0 m2 \
+        wl 0.1 $::wl_line m3  rwl 0.1 $::rwl_line m3 \
+    ] {
         box values $x $y $x $y
         label $name n $layer
     }
@@ -191,13 +203,13 @@ proc draw_array {} {
         if {$row % 2} {
             set y [expr {$::base + ($row + 1) * $::height}]
             getcell thura_cell v child 0 0 parent 0 $y
-            set wl [expr {$y - 0.82}]
-            set rwl [expr {$y - 0.41}]
+            set wl [expr {$y - $::wl_line}]
+            set rwl [expr {$y - $::rwl_line}]
         } else {
             set y [expr {$::base + $row * $::height}]
             getcell thura_cell child 0 0 parent 0 $y
-            set wl [expr {$y + 0.82}]
-            set rwl [expr {$y + 0.41}]
+            set wl [expr {$y + $::wl_line}]
+            set rwl [expr {$y + $::rwl_line}]
         }
         foreach {name y} [list wl$row $wl rwl$row $rwl] {
             rect m3 0 [expr {$y - 0.1}] 1.0 [expr {$y + 0.1}]
