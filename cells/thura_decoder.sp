@@ -21,7 +21,7 @@ XMSP2 sel high_n selp vddr sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.17p ad=0.34p ps
 XMSN1 sel low_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSN2 sel high_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* write wordline gate and driver, about 65 fF of line over 16 columns
+* write wordline gate and driver, about 55 fF of line over 16 columns
 XMWP1 wlb sel vddr vddr sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMWP2 wlb wlen vddr vddr sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMWN1 wlb wlen wmid vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.136p ps=2.28u pd=1.14u
@@ -29,7 +29,7 @@ XMWN2 wmid sel vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.136p ad=0.272p ps=1
 XMWDP wl wlb vddr vddr sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMWDN wl wlb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
-* read wordline gate and driver, about 60 fF of line over 16 columns
+* read wordline gate and driver, about 45 fF of line over 16 columns
 * The PMOS is twice the write driver's, because the read wordline's rise is part of the access.
 XMRP1 rwlb sel vddr vddr sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMRP2 rwlb rwlen vddr vddr sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -51,9 +51,8 @@ XCSEL sel vss cparasitic c=1f
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd vss
 
 * standby header over the whole row periphery
-* L 0.2 um keeps its off-current near 30 nA at ff_hot, and 8 um holds the row rail up under
-* the read wordline driver's charge.
-XMH vddr slp vdd vdd sg13_lv_pmos w=8.0u l=0.2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* L 0.2 um keeps its off-current near 15 nA at ff_hot, and 4 um still feeds one WL or RWL driver
+XMH vddr slp vdd vdd sg13_lv_pmos w=4.0u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCR vddr vss cparasitic c=20f
 
 * address inputs, one small inverter each so that every address pin is a single gate load
