@@ -289,3 +289,67 @@ on its samples.
        sf_cold is a project row (``read_keeper_ratio``, at least 8), and the wide-keeper fault
        is aimed at it as well as at ``column_read_sf_cold``.
      - Run K: ``read_keeper_ratio`` 27.3 at sf_cold, and 1.48 under the wide-keeper fault
+
+Review of the read window, the routed races and the predicting model
+--------------------------------------------------------------------
+
+Once the read window at ss_cold had been widened and the routed control's delays brought into CI,
+the macro was reviewed again on a clean clone of commit 9c4e4e0 (both configurations SIGNOFF PASS,
+every figure of run K reproduced). The review read the cells, the control, the benches, the model
+and the sign-off files, and ran the race bench at ff_hot on edited copies, the model bench at tt on
+the project and on a copy with a slowed decoder, and about twenty cut-down column decks. The
+marches, the leak bench and the crossings were not rerun in that review. Run @RUN@ is the CI run
+in a fresh clone that followed the fixes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Standby at ff_hot, 1.32 V, 105 C. The datasheet said that the specification's leakage row
+       leaves the control logic out, as its energy row does. The leakage row counts the
+       periphery and says nothing of the control. The core drew 1.132 nA a bit, the stand-ins for
+       the control's output stages 1.176 nA a bit, and the routed control about 2.27 uA, so a bank
+       in standby draws about 10 nA a bit.
+     - major
+     - The datasheet says what the standby figure holds (every transistor of the core on VDD:
+       cells, column periphery, decoder with its header and clamps, line drivers) and gives the
+       control's own current beside it as the estimate that it is. The gated control that puts
+       the whole macro on a standby row is later work, planned in the architecture's section on
+       standby with the control counted, and is not built yet.
+     - The datasheet's power section, with ``standby_leakage`` @LEAK@ nA/bit at ff_hot (run @RUN@)
+       and the control's estimate from ``make control-leak``. Still open for the whole macro: the
+       macro's standby row with the control on transistors does not exist yet
+   * - The read model took the RWL wave, rwlen_c's edge and the pre_n, len and len_n waves from the
+       reference read that model_agreement compares it with. With the RWL driver and rwlen's last
+       PMOS narrowed, the transistor read at tt rose from 1.177 to 1.634 ns and the model followed
+       only through the copied wave.
+     - major
+     - A line deck of the model's own runs the march's stand-in edge into rwlen_c, the line
+       drivers and the decoder with the core's wires, and 16 copies of the column's extracted load
+       on the selected RWL, pre_n, len and len_n. Its waves feed the release, discharge and sense
+       decks, and the sense deck drives len and len_n through their drivers with all 16 latches on
+       them. The reference read is compared with and feeds nothing. The bench prints its own
+       ``t_rwl_ns`` beside the reference's ``t_rwl_ref_ns``.
+     - ``model_agreement``, run @RUN@: @MODEL@. ``make model-slow-decoder`` (runs/model_slow_decoder.toml):
+       with the RWL driver narrowed from 4.0 to 0.4 um and rwlen's last PMOS from 4.0 to 1.0 um,
+       the transistor read at tt rose by @SLOWREF@ and the model by @SLOWMODEL@, through its own
+       t_rwl, and the model stayed within @SLOWERR@
+   * - The race bench picked each control output's delay by supply alone, so at ff_hot both sides
+       of a hold race took the typical library's greatest delays: the address moved 0.326 ns after
+       wlen fell, where the fast library's least address delay and greatest wlen delay give
+       0.211 ns. The column bench dropped len 50 ps before pre_n, the opposite of the core's order.
+     - minor
+     - The race deck tells the corner by the kit's process factors and the supply and takes that
+       corner's library (fast at ff_hot, typical at tt, slow at 1.08 V, the slow one stretched at
+       0.96 V), with the least delay on the address, the data and pre_n's fall and the greatest on
+       the enables that must fall first. It prints the address margin after each enable and when
+       len_n rises against pre_n. The column bench drops pre_n and RWL at the edge and len 0.55 ns
+       later, beyond the largest lead measured in the core. The latch margin of the march takes
+       len's earliest routed fall, the fast library's at 1.32 V. The README and the datasheet name
+       len_n, which shuts the latch's input PMOS, as what the precharge races.
+     - ``control_races`` and ``control_races_low``, run @RUN@: @RACES@. ``column_function`` and the
+       mismatch rows with the new order, run @RUN@: 0 wrong reads at every corner and in every sample

@@ -7,7 +7,7 @@ corner of that range. Each bit is a tail-gated cell with a decoupled read port, 
 disturbs the stored value and the standby leakage stays near 1 nA per bit at 1.32 V and 105 C.
 
 Every figure below names the run that made it and whether it comes from the model, the schematic
-or the extracted layout. Run K is `bash .ci/run` in a fresh clone of commit 9ccc2f2 with an empty
+or the extracted layout. Run M is `bash .ci/run` in a fresh clone of commit 69307b5 with an empty
 HOME on 2026-12-25. "Extracted" means that every column of the macro is the drawn column
 extracted with its capacitance, while the decoder and the line drivers are schematic with
 estimated wire loads.
@@ -22,7 +22,7 @@ estimated wire loads.
 | WE, RE | in | Write and read requests, sampled at the rising edge. A write wins if both are set |
 | A[3:0] | in | Word address, held by a latch that is transparent while CLK is low |
 | D[15:0] | in | Write data, captured at the rising edge of a write |
-| Q[15:0] | out | Read data, valid at most 1.99 ns after the rising edge of the read cycle (ss_cold) and held until the next read |
+| Q[15:0] | out | Read data, valid at most 1.98 ns after the rising edge of the read cycle (ss_cold) and held until the next read |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 ## Operation
@@ -43,7 +43,7 @@ restores the rails, and any access requested in that cycle is ignored.
 Inputs may change 0.3 ns after the rising edge, as a datapath register launches them. The routed
 control was timed with OpenSTA on its own wires (SPEF from the flow) at the kit's slow (1.08 V,
 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate, the inputs arriving 0.3 ns after the
-edge and every output loaded with its macro pin (run K, control_flow).
+edge and every output loaded with its macro pin (run M, control_flow).
 
 | Parameter | Slow | Fast | Unit |
 |---|---|---|---|
@@ -60,58 +60,66 @@ gated by one latched access bit in a _2 cell, with no buffer between CLK and the
 at the port.
 
 Both falling-edge races are simulated on the whole core with every control output's routed rise
-and fall delay (the race bench, rows control_races and control_races_low, run K): a write then a
-read of another row, a read then a write of another row, and a read that changes every bit of Q,
-at the five corners and at 0.96 V, with every bit right. Inside the core the precharge starts 0.15
-to 0.54 ns before len falls at the columns, because pre_n's line driver is faster than len's, and
-the latch still holds, since the precharged RBL takes longer than that to reach it. The march with
-every routed delay (run F2, outside CI) also read every bit right at the five corners, with the
-access at ss_cold at 2.004 ns.
+and fall delay (the race bench, rows control_races and control_races_low, run M): a write then an
+access of another row, a read then a write of another row, and a read that changes every bit of Q, at the five corners and at 0.96 V, with every bit right. Each
+corner takes its own library (slow at 1.08 V, typical at tt, fast at ff_hot, the slow one stretched
+by 1.437 at 0.96 V), the address and the data take their least delays and the enables their
+greatest. The address then moves at least 0.197 ns after the last wordline enable falls at the
+core's pins (ff_hot), and at least 0.300, 0.465, 0.481 and 0.475 ns at tt, ss_cold, sf_cold and
+fs_hot.
+
+Inside the core the precharge starts 0.16 to 0.38 ns before len falls at the columns (0.52 to
+0.54 ns at 0.96 V), because pre_n's line driver is faster than len's. What the precharge races is
+len_n. A latched 1 can be lost only through the latch's input PMOS, which len_n shuts, and len_n
+rises 0.019 to 0.101 ns before pre_n falls at every corner (0.086 to 0.088 ns at 0.96 V). The
+column bench runs the same order with a larger lead: pre_n and RWL fall at the edge and len 0.55 ns
+later with len_n, so the latch's input PMOS stays open for the whole lead, and every latched 1
+held in every mismatch sample (run M).
 
 Read access from the rising edge of CLK to Q at half the supply, on transistors with the column
-extracted, plus the control's routed OpenSTA delay (run K, march). The read path runs from rwlen
+extracted, plus the control's routed OpenSTA delay (run M, march). The read path runs from rwlen
 at the core's pin. The slowest read of the three patterns is taken at each corner.
 
 | Corner | Supply | Access | Read path | Control |
 |---|---|---|---|---|
-| tt, 27 C | 1.20 V | 1.144 | 0.999 | 0.145 |
-| ss_cold, -20 C | 1.08 V | 1.992 | 1.785 | 0.207 |
-| ff_hot, 105 C | 1.32 V | 0.851 | 0.706 | 0.145 |
-| sf_cold, -20 C | 1.08 V | 1.592 | 1.385 | 0.207 |
-| fs_hot, 105 C | 1.08 V | 1.479 | 1.272 | 0.207 |
-| ss_cold, -20 C | 0.96 V | 2.837 | 2.617 | 0.220 (simulated) |
+| tt, 27 C | 1.20 V | 1.189 | 1.044 | 0.145 |
+| ss_cold, -20 C | 1.08 V | 1.975 | 1.768 | 0.207 |
+| ff_hot, 105 C | 1.32 V | 0.855 | 0.710 | 0.145 |
+| sf_cold, -20 C | 1.08 V | 1.559 | 1.352 | 0.207 |
+| fs_hot, 105 C | 1.08 V | 1.563 | 1.356 | 0.207 |
+| ss_cold, -20 C | 0.96 V | 2.809 | 2.589 | 0.220 (simulated) |
 
 Times are in ns. The specification asks for at most 3.5 ns at the worst corner, and 2.5 ns as a
-stretch goal, which ss_cold meets with 0.508 ns to spare. At 0.96 V no Liberty applies, so the
+stretch goal, which ss_cold meets with 0.525 ns to spare. At 0.96 V no Liberty applies, so the
 control delay is that of the unrouted clock-to-rwlen path simulated on the kit's standard-cell
 transistors in the march itself. Sample Q at the next rising edge.
 
 ### Read-window budget
 
 The read has the high half of the cycle until the output latch closes. len falls 0.180 ns after
-the falling edge at the control's pin at the slow library, 2.680 ns after the rising edge at a 50%
-duty cycle, and its line driver takes it to the columns about 0.3 to 0.65 ns later. The budget
+the falling edge at the control's pin at the slow library (0.130 ns typical, 0.095 ns fast), 2.680 ns
+after the rising edge at a 50% duty cycle and the slow library, and its line driver takes it to the columns about 0.3 to 0.65 ns later. The budget
 below ends at len's fall at the pin, so the driver's delay is left as further margin. The
 precharge has the low half.
 
-The table splits one read of each corner's march (run K), the one whose latch decides last, into
+The table splits one read of each corner's march (run M), the one whose latch decides last, into
 its stages, each to half supply: the control's clock to rwlen (OpenSTA, routed), rwlen at the core's pin to the read
 wordline, the wordline to the sense output (the RBL discharge through the sense trip), the sense
 output to the latch decision (the latch input node), and the decision to Q. The margin runs from
-that decision to len's fall at the pin (typical library at tt and ff_hot).
+that decision to len's earliest fall at the pin (typical library at tt, fast at ff_hot).
 The precharge, from pre_n falling to RBL at 90% after a read that emptied it, is the column
-bench's mean over its 20 samples (run K) where the column has them, and has the 2.5 ns low half.
+bench's mean over its 20 samples (run M) where the column has them, and has the 2.5 ns low half.
 Times are in ns.
 
 | Corner | Control | rwlen to RWL | RWL to sense output | Sense output to latch decision | Decision to Q | Latch margin | len line driver | Precharge |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.145 | 0.266 | 0.426 | 0.125 | 0.182 | 1.668 | 0.409 | - |
-| ss_cold | 0.207 | 0.435 | 0.773 | 0.291 | 0.286 | 0.973 | 0.646 | 0.636 |
-| ff_hot | 0.145 | 0.188 | 0.283 | 0.101 | 0.135 | 1.914 | 0.288 | - |
-| sf_cold | 0.207 | 0.342 | 0.574 | 0.249 | 0.220 | 1.308 | 0.497 | 0.515 |
-| fs_hot | 0.207 | 0.357 | 0.511 | 0.127 | 0.264 | 1.477 | 0.526 | 0.726 |
+| tt | 0.145 | 0.300 | 0.398 | 0.161 | 0.184 | 1.626 | 0.409 | - |
+| ss_cold | 0.207 | 0.492 | 0.708 | 0.286 | 0.282 | 0.987 | 0.645 | 0.522 |
+| ff_hot | 0.145 | 0.212 | 0.261 | 0.104 | 0.133 | 1.873 | 0.287 | - |
+| sf_cold | 0.207 | 0.380 | 0.569 | 0.184 | 0.218 | 1.340 | 0.495 | 0.433 |
+| fs_hot | 0.207 | 0.397 | 0.517 | 0.177 | 0.265 | 1.382 | 0.526 | 0.606 |
 
-At ss_cold the latch decides 0.973 ns before len falls at the pin, and Q follows 0.286 ns after the
+At ss_cold the latch decides 0.987 ns before len falls at the pin, and Q follows 0.282 ns after the
 decision. With the clock high for 2.25 ns (45% of the cycle) and every routed control delay, the
 march at ss_cold still read all 768 bits right, and its tightest latch decided 0.729 ns before
 len falls at the pin (run D45 in doc/crossings.md). That is the shortest clock-high time that
@@ -123,18 +131,33 @@ The model below splits the same read into its physical terms.
 
 | Part | Area (um2) | How it is known |
 |---|---|---|
-| One column: 16 cells, precharge, write driver, read sense | 557.42 | drawn, 7.2 by 77.4 um, area from LVS (run K) |
-| Sixteen columns | 8,919 | drawn column times 16, abutted |
-| Decoder and line drivers | about 1,300 | estimated: 363 transistors at the 3.6 um2 a device of the drawn column periphery takes |
-| Control, placed and routed | 2,001 in cells, at 41% utilization | the kit's OpenROAD flow (run K) |
-| Macro without the control | about 10,200 | estimate, the decoder as a 21 um strip beside the array |
+| Bit cell | 14.98 | drawn, 7.2 by 2.08 um (the layout of run M) |
+| One column: 16 cells, precharge, write driver, read sense | 360 | drawn, 7.2 by 49.94 um, area from LVS (run M) |
+| Array of sixteen columns | 5,760 | drawn column times 16, abutted, 115.2 by 49.94 um |
+| Decoder and line drivers | about 1,300 | estimate: 363 transistors at the 3.6 um2 a device that the drawn column periphery takes |
+| Control, placed and routed | 2,001 in cells, at 41% utilization | the kit's OpenROAD flow (run M) |
+| Macro without the control | about 7,060, 27.6 a bit | estimate, the decoder and line drivers as strips beside and below the array |
+| Macro with the control's cells | about 9,060, 35.4 a bit | estimate, the control's cell area added |
 
-Only the column is drawn. The decoder, the line drivers and their wiring are estimates.
+Only the column is drawn. The decoder, the line drivers and their wiring are estimates. For scale:
+
+| Reference | Area a bit (um2) | Source |
+|---|---|---|
+| The kit's dual-port SRAM cell | 11.8 (5.475 by 2.15 um) | the kit's layout, drawn under SRAM rules |
+| The kit's sg13g2_dlhq_1 latch | 30.8 (8.16 by 3.78 um) | the kit's LEF |
+| A standard-cell register file of 16 by 16 bits | about 43 in cells alone | estimate: 256 sg13g2_dlhq_1 latches and 80 sg13g2_mux4_1 for the 16-to-1 read, before routing |
+| The kit's RM_IHPSG13_1P_256x16 macro | 6.9 | its LEF, 236.8 by 118.78 um |
+| The kit's RM_IHPSG13_2P_256x16 macro | 14.0 | its LEF, 419.95 by 136.97 um |
+| The kit's RM_IHPSG13_2P_64x32 macro | 25.7 | its LEF, 702.83 by 74.87 um |
+
+THURA's cell, drawn under ordinary logic rules, is 1.27 times the kit's dual-port cell and half a
+standard-cell latch. The kit's macros spread their periphery over 2,048 to 4,096 bits, where
+THURA's 256 bits carry a whole decoder, 16 sense paths and their control.
 
 ## Cell margins and mismatch
 
 Each cell margin was measured at 1.08 V over 100 fixed-seed mismatch samples at each corner with
-the kit's mismatch models (schematic cell, run K, cell bench). The hold margin is the side of the
+the kit's mismatch models (schematic cell, run M, cell bench). The hold margin is the side of the
 largest square in the smaller lobe of the butterfly. The write voltage is the least wordline
 voltage that flips the cell against its bitlines, the larger of both directions.
 
@@ -204,74 +227,92 @@ control's included, is scaled as the decoder's delay scales, and len's fall is t
 
 ## Read access model
 
-The model follows RBL through the read and hands the predicted wave to the sense and latch. RBL
-starts from a block run of the precharge release: the extracted column with every read wordline
-low, its pre_n, len and len_n driven as they arrive at the column, which gives RBL's own wave
-V_rel(t) with the precharge device's channel charge and the keeper in it. The read then moves RBL
-away from that wave by the current that it adds:
+The model predicts the read from block decks of its own, each on the extracted column at the same
+corner, and compares the result with one transistor read of the whole core (the reference) that
+feeds it nothing. A line deck drives the stand-in edge of the control's rwlen output into rwlen_c,
+through the rwlen, pre_n, len and len_n line drivers and the decoder with the core's own wires, into
+16 copies of the column's extracted load on the selected RWL, pre_n, len and len_n. Its waves of
+RWL and the enables at the column are the model's own, and t_rwl runs from rwlen_c to RWL at half
+supply. RBL starts from a block run of the precharge release driven by those enable waves, which
+gives RBL's own wave V_rel(t) with the precharge device's channel charge and the keeper in it. The
+read then moves RBL away from that wave by the current that it adds:
 
 C(V) dV/dt = C(V) dV_rel/dt - [I(V, V_RWL(t)) - I(V_rel(t), 0)] + C_RWL dV_RWL/dt
 
 where I(V, V_RWL) = I_read(V, V_RWL) + I_leak,15(V) - I_keep(V), C(V) is the device capacitance on RBL
 against its level plus the extracted wiring, and C_RWL is the extracted capacitance between RBL and
 the selected read wordline. The integral starts at rwlen_c's edge and runs in 1 ps steps. The
-predicted RBL then drives the sense and latch of the extracted column, and the read ends when Q
+predicted RBL then drives the sense and latch of the extracted column, whose len and len_n come
+through their own line drivers with all 16 columns' latches on them, and the read ends when Q
 crosses half the supply:
 
 t_read = t_ctl + (rwlen_c to Q in the sense run)
 
-These terms are independent predictions, each from a block run on the extracted column at the same
-corner: C(V) from two ramps of RBL whose difference cancels the DC currents, I_read against RBL and
-the read wordline, I_leak,15, I_keep and the sense trip from DC sweeps, the release wave, and the
-sense and latch. t_ctl is OpenSTA's clock to rwlen on the routed control. The rest comes from one
-transistor read of the whole core (the reference, on the march's own path): t_rwl, the read
-wordline's wave V_RWL(t), and the waves of pre_n, len and len_n at the column, all of which the
-line drivers and the decoder set. The reference read is timed from rwlen_c, the core's own pin.
+| Term | Where it comes from |
+|---|---|
+| t_rwl and the waves of RWL, pre_n, len and len_n | the model's line deck: the line drivers and the decoder into 16 extracted column loads |
+| RBL's start and release wave | block run of the precharge release, driven by the line deck's enables |
+| C(V), I_read, I_leak,15, I_keep, sense trip | block runs: two RBL ramps, DC sweeps of the port, the leaking cells and the keeper |
+| discharge | the integral above, on the line deck's RWL wave |
+| sense, latch and Q | block run of the sense and latch, driven by the predicted RBL |
+| t_ctl | OpenSTA's clock to rwlen on the routed control, added to the model and the reference alike |
 
-Run K's model bench, at the five corners. Times are in ns. The discharge runs from the read
-wordline at half supply to RBL at the trip, the sense from RBL at the trip to Q at half supply.
+Every term but t_ctl is a block prediction, and t_ctl is not simulated by the model. The march's
+stand-in output cell and its 50 ps bridge edge are shared by the model and the reference, because
+both start from the same control output.
 
-| Corner | Model | Transistors | Error | t_rwl (reference) | Discharge, model | Discharge, transistors | Sense, model | Sense, transistors |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.174 | 1.177 | 0.23% | 0.264 | 0.263 | 0.256 | 0.503 | 0.512 |
-| ss_cold | 1.923 | 1.938 | 0.78% | 0.423 | 0.468 | 0.454 | 0.825 | 0.854 |
-| ff_hot | 0.877 | 0.878 | 0.17% | 0.190 | 0.180 | 0.176 | 0.362 | 0.367 |
-| sf_cold | 1.573 | 1.585 | 0.76% | 0.325 | 0.364 | 0.353 | 0.677 | 0.700 |
-| fs_hot | 1.539 | 1.542 | 0.25% | 0.349 | 0.331 | 0.323 | 0.652 | 0.664 |
+Run M's model bench, at the five corners. Times are in ns. t_rwl runs from rwlen_c to RWL at half
+supply, the discharge from RWL at half supply to RBL at the trip, and the sense from RBL at the
+trip to Q at half supply.
+
+| Corner | Model | Transistors | Error | t_rwl, model | t_rwl, transistors | Discharge, model | Discharge, transistors | Sense, model | Sense, transistors |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.163 | 1.180 | 1.44% | 0.293 | 0.292 | 0.238 | 0.244 | 0.487 | 0.500 |
+| ss_cold | 1.888 | 1.933 | 2.35% | 0.471 | 0.469 | 0.420 | 0.435 | 0.789 | 0.822 |
+| ff_hot | 0.870 | 0.880 | 1.11% | 0.210 | 0.211 | 0.160 | 0.163 | 0.354 | 0.361 |
+| sf_cold | 1.548 | 1.584 | 2.23% | 0.363 | 0.362 | 0.327 | 0.337 | 0.651 | 0.678 |
+| fs_hot | 1.528 | 1.548 | 1.28% | 0.390 | 0.386 | 0.298 | 0.305 | 0.633 | 0.649 |
 
 | Corner | I_read (uA) | I_keep (uA) | I_read / I_keep | I_leak,15 (nA) | C_rbl (fF) | V_drop (V) | Keeper hold ratio |
 |---|---|---|---|---|---|---|---|
-| tt | 58.7 | 1.382 | 42.5 | 0.0711 | 20.21 | 0.513 | 1.8e+04 |
-| ss_cold | 31.8 | 1.194 | 26.7 | 0.0003 | 20.12 | 0.489 | 3.7e+06 |
-| ff_hot | 83.4 | 1.300 | 64.1 | 14 | 20.36 | 0.516 | 87 |
-| sf_cold | 36.3 | 1.332 | 27.3 | 0.0011 | 20.18 | 0.442 | 1.2e+06 |
-| fs_hot | 43.8 | 0.814 | 53.8 | 5.19 | 20.20 | 0.487 | 147 |
+| tt | 58.7 | 1.382 | 42.5 | 0.0711 | 16.46 | 0.514 | 1.8e+04 |
+| ss_cold | 31.8 | 1.194 | 26.7 | 0.0003 | 16.38 | 0.489 | 3.7e+06 |
+| ff_hot | 83.4 | 1.300 | 64.1 | 14.0 | 16.60 | 0.516 | 87 |
+| sf_cold | 36.3 | 1.332 | 27.3 | 0.0011 | 16.44 | 0.442 | 1.2e+06 |
+| fs_hot | 43.8 | 0.814 | 53.8 | 5.19 | 16.45 | 0.487 | 147 |
 
 The currents are averaged over the drop from the precharged level to the trip, and C_rbl is the
-capacitance averaged over the same drop. The model's discharge is 4 to 14 ps slower than the
-transistors' and its sense 5 to 29 ps faster, so the two partly cancel, and every corner is within
-0.8%. The sense run forces RBL, so the 0.68 fF of wire between the sense output and RBL does not
-lift RBL as the sense output rises just after the trip, as it does in the core. That leaves the
-latch a slightly steeper RBL than the core's and fits the sense term's sign. The discharge's small
-excess was not traced further.
+capacitance averaged over the same drop. The model is 1.1 to 2.4% fast at every corner, and the
+gap splits into three terms. t_rwl is within 5 ps, since the line deck holds the other nets of the
+16 loads at their levels from just before the edge, so RWL does not feel RBL falling under it. The
+discharge is 3 to 15 ps short. The sense is 7 to 34 ps short, because the reference's slowest Q is
+that of one of 16 columns sensing together, while the model senses one column on one predicted RBL.
+
+The model follows a slowed decoder by its own terms. `make model-slow-decoder` narrows the read
+wordline driver's PMOS from 4.0 to 0.4 um and rwlen's last PMOS from 4.0 to 1.0 um on a copy of
+the project and runs the model bench at tt on both (runs/model_slow_decoder.toml, on commit
+69307b5): the transistor read rose from 1.180 to 1.994 ns (68.9%) and the model from 1.163 to
+1.955 ns (68.1%), with its own t_rwl from 0.293 to 0.849 ns against the reference's 0.292 to
+0.847 ns, and it stayed within 1.93%.
 
 The keeper hold ratio is the keeper's current against fifteen leaking read ports and the selected
 cell's off port; it is lowest at ff_hot, where the keeper still carries 87 times the leakage. The
 read to keeper ratio at sf_cold, where the read stack is slowest against the keeper, is a project
-row (read_keeper_ratio, at least 8). A keeper drawn 1.0/0.5 um (one of the
-planted faults) carries 24.5 uA at sf_cold against the read port's 36.3 uA, a ratio of 1.48: the
-modelled RBL settles above the trip, so the model predicts no read, as the transistor read shows
-(Q never rises), and the bench prints no error figure, so model_agreement fails as well.
+row (read_keeper_ratio, at least 8). A keeper drawn 1.0/0.5 um (one of the planted faults) carries
+about 24.5 uA at sf_cold against the read port's 36.3 uA, a ratio of 1.48 (run M): the modelled
+RBL settles above the trip, so the model predicts no read, as the transistor read shows (Q never
+rises), and the bench prints no error figure, so model_agreement fails as well.
 
 ## Power
 
 | Figure | Value | Condition | From |
 |---|---|---|---|
-| Energy per access, average over the three patterns, on VDD | 1.066 pJ | tt, 1.2 V, 27 C | extracted, run K march |
-| Energy of the control's output stand-ins and the clock receiver (bench supply vddl) | 0.163 pJ | tt | extracted, run K march |
-| Standby leakage per bit, checkerboard | 1.132 nA | ff_hot, 1.32 V, 105 C | extracted, run K leak |
-| Standby leakage per bit, all zeros and all ones | 0.931 and 0.969 nA | ff_hot | extracted, run K leak |
-| One column alone with alternate values, per bit (cells, precharge, sense, write driver) | 0.956 nA | ff_hot | extracted, run K column_leak |
+| Energy per access, average over the three patterns, on VDD | 1.114 pJ | tt, 1.2 V, 27 C | extracted, run M march |
+| Energy of the control's output stand-ins and the clock receiver (bench supply vddl) | 0.163 pJ | tt | extracted, run M march |
+| Standby leakage per bit, checkerboard, every transistor of the core | 1.152 nA | ff_hot, 1.32 V, 105 C | extracted, run M leak |
+| Standby leakage per bit, all zeros and all ones | 0.948 and 0.987 nA | ff_hot | extracted, run M leak |
+| Stand-ins for the control's output stages, per bit (bench supply vddl), checkerboard | 1.176 nA | ff_hot | extracted, run M leak |
+| One column alone with alternate values, per bit (cells, precharge, sense, write driver) | 0.959 nA | ff_hot | extracted, run M column_leak |
 | Control logic in standby | 2.27 uA | ff, 1.32 V, 105 C | estimate: the routed control on the kit's standard-cell transistors, `make control-leak` on the flow of commit 41b9793 |
 
 The standby figure holds every transistor of the core on VDD: the 256 cells, the precharge, read
@@ -279,9 +320,10 @@ sense, latch and write driver of each of the 16 columns, the decoder with its ro
 wordline clamps, and the line drivers of wlen, rwlen, pre_n, wen, len and slp. That is the
 specification's periphery. The control logic is not in it. It is a standard-cell block on the same
 supply in a chip, and its own standby current is given in the table above as the estimate that it
-is: about 2.3 uA at ff and 105 C, about eight times the core's (256 bits at 1.132 nA), because its
+is: about 2.3 uA at ff and 105 C, about eight times the core's (256 bits at 1.152 nA), because its
 standard cells are sized for speed and are not gated. The stand-ins for the control's output
-stages, which the leak bench puts on a supply of their own, draw a further 1.176 nA per bit there.
+stages, which the leak bench puts on a supply of their own, draw a further 1.176 nA per bit there
+(run M).
 A bank in standby with this control therefore draws about 10 nA per bit. Until the control is
 gated, a chip that must keep the bank's standby current low should switch the control's supply
 off in standby or build it from a low-leakage library. The energy row of the specification, unlike
@@ -296,8 +338,28 @@ bench (`make read-worst`, extracted column).
 
 ## Layout
 
-<img src="thura_column.png" alt="Drawn THURA column" width="90">
+<img src="thura_column.png" alt="Drawn THURA column" width="90"> <img src="thura_cells.png" alt="Two mirrored THURA cells" width="400">
 
-The drawn column, 7.2 by 77.4 um (`make layout-png`). Odd rows are mirrored so that neighbours share
-their rails and ties, and WL, RWL and the periphery's control lines cross the column on Metal3 so
-that 16 columns abut. DRC with the kit's deck and LVS are clean (run K).
+The drawn column, 7.2 by 49.94 um (`make layout-png`), and rows 0 and 1 of it, which share their
+upper edge (`make layout-cells-png`). Each half's access, pull-down and tail devices lie on one
+active strip along the row with no contact on the tail node, the read stack stands under RBL on one
+strip, the 1.5 um pull-ups lie along the row above, and the two halves are mirror images. Odd rows
+are mirrored so that neighbours share the VSS, WBL and WBLB contacts and the substrate tie at one
+edge and the pull-up sources, N-well taps and VDD rail at the other. WL, RWL and the periphery's
+control lines cross the column on Metal3 so that 16 columns abut. Each cell carries five Metal3
+tracks (a VSS line, RWL, WL and the two cross-couple links). RWL couples 0.06 fF to q, so the read
+port stays decoupled from the cell, while WL couples 1.19 fF to q and 0.34 fF to qb, which acts only
+in the row being written. DRC with the kit's deck and LVS are clean (run M).
+
+Extracted wire capacitance of one column (run M, capacitance only, no corner), against the previous
+7.2 by 3.8 um cell's column (commit 9c4e4e0):
+
+| Net | Dense cell (fF) | Previous cell (fF) |
+|---|---|---|
+| RBL | 9.82 | 13.70 |
+| WBL, WBLB | 9.60, 9.37 | 11.67, 11.61 |
+| WL, row 0 | 3.92 | 1.85 |
+| RWL, row 0 | 3.51 | 1.36 |
+| storage node q, row 0 | 3.62 | 2.04 |
+| storage node qb, row 0 | 2.82 | 2.27 |
+| pre_n, len, len_n | 1.12, 4.32, 4.22 | 1.12, 4.32, 4.22 |

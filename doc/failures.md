@@ -222,17 +222,30 @@ sees the fault.
 
 ## Dense array slowed the read wordline
 
-The dense cell puts five Metal3 tracks in 2.08 um (a VSS line, RWL, WL and the two cross-couple
-links), each 0.21 um from the next, so WL and RWL couple to their neighbours along the whole row.
-The extracted RWL rose from 1.36 to 3.51 fF a column and WL from 1.85 to 3.92 fF, while RBL fell
-from 13.70 to 9.82 fF. The model bench's reference read at tt slowed from 1.177 to 1.266 ns, most
-of it in the read wordline's rise, and the march at tt from 1.144 to 1.193 ns with 1.106 pJ
-against 1.066 pJ an access. The read wordline driver's PMOS went from 2.0 to 4.0 um and the row
-header from 4.0 to 8.0 um, which brought the reference read back to 1.180 ns. On copies of commit
-a269db5, the model bench at tt gave 1.220 ns with a 3.0 um driver and 1.207 ns with a 3.0 um
-driver behind a 6 um header, and the 4.0 um driver behind the 4 um header gave 1.202 ns, because
-the row rail sagged under the larger driver's charge. The header costs about 15 nA more in standby
-at ff_hot. The write wordline keeps its 2.0 um driver, since a write has the whole high phase.
+The first drawing of the dense cell put five Metal3 tracks in 2.08 um (a VSS line, RWL, WL and the
+two cross-couple links), each 0.21 um from the next, so WL and RWL coupled to their neighbours
+along the whole row. The extracted RWL rose from 1.36 to 3.51 fF a column and WL from 1.85 to
+3.92 fF, while RBL fell from 13.70 to 9.82 fF. The model bench's reference read at tt slowed from
+1.177 to 1.266 ns, most of it in the read wordline's rise, and the march at tt from 1.144 to
+1.193 ns with 1.106 pJ against 1.066 pJ an access.
+
+The read wordline driver's PMOS went from 2.0 to 4.0 um and the row header from 4.0 to 8.0 um,
+which brought the reference read back to 1.180 ns (run M, commit 69307b5). On copies of commit
+a269db5 the model bench at tt gave 1.220 ns with a 3.0 um driver, 1.207 ns with a 3.0 um driver
+behind a 6 um header and 1.202 ns with the 4.0 um driver behind the 4 um header, because the row
+rail sagged under the larger driver's charge. Run M then showed the cost: the wake glitch on the
+clamped wordlines rose from 0.040 to 0.077 V at ff_hot (limit 0.1 V), and the standby current from
+1.132 to 1.152 nA a bit.
+
+The tracks were then spread over the free Metal3 at the pull-up edge in the same order (see
+"Wordline tracks spread over the free Metal3" below), which cut RWL to 2.65 fF and WL to
+3.32 fF a column. With that layout, on copies of commit db54586 at tt and ff_hot, the 4.0 um driver gave 1.173 and 0.874 ns behind the 4 um
+header (wake glitch 0.067 and 0.068 V) and 1.163 and 0.869 ns behind a 6 um header (0.069 and
+0.073 V), and a 3.0 um driver behind the 4 um header 1.184 and 0.880 ns (0.053 and 0.054 V).
+The glitch follows the driver's width, since its gate-drain capacitance carries the returning
+rail onto the clamped line. The header went back to 4.0 um and the driver stays at 4.0 um, which
+reads as fast as the 7.2 by 3.8 um cell did (1.177 and 0.878 ns in run K). The write wordline
+keeps its 2.0 um driver, since a write has the whole high phase.
 
 ## Model bench failed on a resolved singular matrix
 
@@ -277,3 +290,18 @@ and q at 1 recovers only through its 0.15/1.5 um pull-up. The write bitlines als
 couples into the cell gives up what the decoupled port is for. The drawn plan keeps RWL between
 the VSS line and WL, and WL's coupling to q (1.19 fF against 0.34 fF to qb) acts only in the row
 being written.
+
+## Wordline tracks spread over the free Metal3
+
+The tracks of the first dense drawing sat 0.21 to 0.23 um apart with 0.64 um of Metal3 unused
+between the mirrored qb links. Spread in the same order (VSS, RWL, WL, q link, qb link) with gaps
+of 0.25, 0.32, 0.245, 0.21 and 0.31 um, they cut RWL from 3.51 to 2.65 fF and WL from 3.92 to
+3.32 fF a column, with RWL's coupling to q and qb kept at 0.06 and 0.01 fF and WL's at 1.13 and
+0.33 fF. WL stops at y = 0.97 um because its Metal2 landing approaches the node climbs: with the
+climbs starting on Metal1 stubs above the pull-up drains, WL to qb stays at 0.334 fF there and
+would pass today's 0.337 fF above 0.98 um. Moving the q via2 first shrank the q climb's Metal2 to
+0.10 um2 (M2.d, 16 hits), and the first Metal1 stubs ended flush with their raised Via1 (V1.c,
+32 hits); the stubs now run 0.01 um past it. The tail fault's patch was re-made for the moved
+lines, and its layout still passes DRC and LVS. The taller climbs add 0.25 fF to RBL, 0.57 and
+0.43 fF to WBL and WBLB and 0.50 fF to qb.
+
