@@ -298,7 +298,7 @@ the macro was reviewed again on a clean clone of commit 9c4e4e0 (both configurat
 every figure of run K reproduced). The review read the cells, the control, the benches, the model
 and the sign-off files, and ran the race bench at ff_hot on edited copies, the model bench at tt on
 the project and on a copy with a slowed decoder, and about twenty cut-down column decks. The
-marches, the leak bench and the crossings were not rerun in that review. Run @RUN@ is the CI run
+marches, the leak bench and the crossings were not rerun in that review. Run N is the CI run
 in a fresh clone that followed the fixes below.
 
 .. list-table::
@@ -320,7 +320,7 @@ in a fresh clone that followed the fixes below.
        control's own current beside it as the estimate that it is. The gated control that puts
        the whole macro on a standby row is later work, planned in the architecture's section on
        standby with the control counted, and is not built yet.
-     - The datasheet's power section, with ``standby_leakage`` @LEAK@ nA/bit at ff_hot (run @RUN@)
+     - The datasheet's power section, with ``standby_leakage`` 1.129 nA/bit at ff_hot (run N)
        and the control's estimate from ``make control-leak``. Still open for the whole macro: the
        macro's standby row with the control on transistors does not exist yet
    * - The read model took the RWL wave, rwlen_c's edge and the pre_n, len and len_n waves from the
@@ -334,10 +334,11 @@ in a fresh clone that followed the fixes below.
        decks, and the sense deck drives len and len_n through their drivers with all 16 latches on
        them. The reference read is compared with and feeds nothing. The bench prints its own
        ``t_rwl_ns`` beside the reference's ``t_rwl_ref_ns``.
-     - ``model_agreement``, run @RUN@: @MODEL@. ``make model-slow-decoder`` (runs/model_slow_decoder.toml):
+     - ``model_agreement``, run N: 1.75, 2.69, 1.47, 2.56 and 1.59% at tt, ss_cold, ff_hot,
+       sf_cold and fs_hot (limit 10). ``make model-slow-decoder`` (runs/model_slow_decoder.toml):
        with the RWL driver narrowed from 4.0 to 0.4 um and rwlen's last PMOS from 4.0 to 1.0 um,
-       the transistor read at tt rose by @SLOWREF@ and the model by @SLOWMODEL@, through its own
-       t_rwl, and the model stayed within @SLOWERR@
+       the transistor read at tt rose by 57.9% and the model by 57.2% through its own t_rwl, and
+       the model stayed within 2.19%
    * - The race bench picked each control output's delay by supply alone, so at ff_hot both sides
        of a hold race took the typical library's greatest delays: the address moved 0.326 ns after
        wlen fell, where the fast library's least address delay and greatest wlen delay give
@@ -351,5 +352,7 @@ in a fresh clone that followed the fixes below.
        later, beyond the largest lead measured in the core. The latch margin of the march takes
        len's earliest routed fall, the fast library's at 1.32 V. The README and the datasheet name
        len_n, which shuts the latch's input PMOS, as what the precharge races.
-     - ``control_races`` and ``control_races_low``, run @RUN@: @RACES@. ``column_function`` and the
-       mismatch rows with the new order, run @RUN@: 0 wrong reads at every corner and in every sample
+     - ``control_races`` and ``control_races_low``, run N: 0 errors at the five corners and at
+       0.96 V, with the least address margin 0.197 ns at ff_hot on the fast library and len_n
+       rising 0.019 to 0.101 ns before pre_n falls. ``column_function`` and the mismatch rows with
+       the new order, run N: 0 wrong reads at every corner and in every sample

@@ -33,9 +33,10 @@ enables. A write raises `wlen` and `wen`, so the selected WL opens the cells ont
 bitlines. A read raises `pre_n`, `rwlen` and `len`, so the selected RWL discharges each read
 bitline (RBL) whose cell holds a one on its read driver, the skewed sense inverter flips, and the
 output latch follows it. At the falling edge every enable drops, `len_n` shuts the output latch's
-input PMOS, and the precharge starts again, so a latched 1 is held while RBL returns to the supply. MEN low puts the macro in standby at the next rising edge: `slp` parks every
-RBL at 0 V, switches off the row periphery behind one PMOS header, clamps every wordline low and
-gates the line drivers. The first cycle after MEN rises restores the rails and ignores any access.
+input PMOS, and the precharge starts again, so a latched 1 is held while RBL returns to the
+supply. MEN low puts the macro in standby at the next rising edge: `slp` parks every RBL at 0 V,
+switches off the row periphery behind one PMOS header, clamps every wordline low and gates the
+line drivers. The first cycle after MEN rises restores the rails and ignores any access.
 
 ## Ports
 
@@ -64,7 +65,7 @@ row above the strips, and the two halves are mirror images. Odd rows are mirrore
 share the VSS, WBL and WBLB contacts and the substrate tie at one edge and the pull-up sources, the
 N-well tap and the VDD rail at the other. WL, RWL and the periphery's control lines run on Metal3
 from edge to edge, so 16 columns abut into the array. The column is 7.2 by 49.94 um with the
-periphery in the bottom 16 um, and LVS gives its area as 360 um2 (run M). The pictures are
+periphery in the bottom 16 um, and LVS gives its area as 360 um2 (run N). The pictures are
 KLayout's renderings (`make layout-png`, `make layout-cells-png`): the column, and rows 0 and 1
 sharing their upper edge.
 
@@ -74,40 +75,42 @@ The column is extracted with capacitance only, and every column of the array in 
 race and model benches is that extracted netlist. The decoder, the line drivers and the cell bench
 stay schematic, with junction areas and estimated wire loads for the wires outside the column.
 
-The dense cell shortens the bitlines, but it packs five Metal3 tracks (a VSS
-line, RWL, WL and the two cross-couple links) into 2.08 um, so each wordline runs at the least
-space beside two others along the whole row. The extracted wire capacitance of one column, from
-the netlist that signoff extracted in run M against that of the previous 7.2 by 3.8 um cell
+The dense cell shortens the bitlines, but it carries five Metal3 tracks in 2.08 um (a VSS line,
+RWL, WL and the two cross-couple links), 0.21 to 0.32 um apart, so each wordline runs beside two
+others along the whole row. RWL lies between the VSS line and WL, away from both links, so it
+couples no more than 0.06 fF into the storage nodes. The extracted wire capacitance of one column,
+from the netlist that signoff extracted in run N, against that of the previous 7.2 by 3.8 um cell
 (commit 9c4e4e0):
 
 | Net | 7.2 by 3.8 um cell (fF) | Dense cell (fF) | What moved it |
 |---|---|---|---|
-| RBL | 13.70 | 9.82 | the column is 27.5 um shorter |
-| WBL, WBLB | 11.67, 11.61 | 9.60, 9.37 | the column is 27.5 um shorter |
-| WL (row 0, row 7) | 1.85, 1.91 | 3.92, 3.93 | RWL 0.21 um away (1.68 fF) and the q link (1.19 fF) |
-| RWL (row 0, row 7) | 1.36, 1.36 | 3.51, 3.57 | WL (1.68 fF) and the VSS line (1.52 fF), each 0.21 um away |
+| RBL | 13.70 | 10.07 | the column is 27.5 um shorter |
+| WBL, WBLB | 11.67, 11.61 | 10.18, 9.81 | the column is 27.5 um shorter |
+| WL (row 0, row 7) | 1.85, 1.91 | 3.32, 3.33 | the q link (1.13 fF) and RWL (1.06 fF) beside it |
+| RWL (row 0, row 7) | 1.36, 1.36 | 2.65, 2.70 | the VSS line (1.29 fF) and WL (1.06 fF) beside it |
+| q, qb (row 0) | 2.04, 2.27 | 3.72, 3.32 | each carries its cross-couple link along the row |
 
-The read bitline now carries 16.4 fF with its devices, where it carried 20.2 fF (the model's
-C_rbl at tt), so the discharge from RWL to the sense trip is shorter (0.708 against 0.773 ns at
-ss_cold in the march). Across 16 columns each wordline carries about 35 fF more, which slowed the
-read wordline's rise, so its driver PMOS went from 2.0 to 4.0 um and the row header from 4.0 to
-8.0 um (doc/failures.md). With both, the slowest read at ss_cold came to 1.975 ns against
-1.992 ns before (run M against run K), while at tt it rose from 1.144 to 1.189 ns, where the
-shorter discharge gains less than the wordline loses.
+The read bitline now carries 16.7 fF with its devices, where it carried 20.2 fF (the model's
+C_rbl at tt), so the discharge from RWL to the sense trip is shorter. Across 16 columns each
+wordline carries 21 to 24 fF more, which would slow the read wordline's rise, so its driver PMOS
+went from 2.0 to 4.0 um (doc/failures.md). The slowest read at ss_cold then came to 1.974 ns
+against 1.992 ns before and at tt to 1.174 against 1.144 ns (run N against run K), within the
+march's own spread of about 50 ps between runs, and the model bench's single reads took 1.173 and
+1.932 ns against 1.177 and 1.938 ns.
 
 The write, which has the whole high phase, keeps its 2.0 um driver. In the column bench, which
-drives the wordlines itself, the write of a 1 at ss_cold takes 1.295 ns on average against
-1.146 ns, because the storage node q carries its cross-couple link along the row (3.62 fF of wire
-against 2.04 fF) and the 0.15/1.5 um pull-up finishes a write of a 1.
+drives the wordlines itself, the write of a 1 at ss_cold takes 1.320 ns on average against
+1.146 ns, because the heavier storage nodes must be pulled through the trip by the 0.15/1.5 um
+pull-up, which finishes a write of a 1.
 
-The extra wordline charge and the larger driver cost about 0.05 pJ an access (1.114 against
-1.066 pJ at tt), and the larger header 0.02 nA a bit of standby (1.152 against 1.132 nA at
-ff_hot). The faster row rail also raises the wake glitch on the wordlines from 0.040 to 0.077 V
-at ff_hot, against the 0.1 V of the wake_wordlines row.
+The extra wordline charge and the wider driver cost about 0.04 pJ an access (1.108 against
+1.066 pJ at tt). The wider driver also carries more of the returning row rail onto its clamped
+wordline after standby, a wake glitch of 0.068 V against 0.040 V at ff_hot, under the 0.1 V of
+the wake_wordlines row. The standby current is 1.129 against 1.132 nA a bit at ff_hot.
 
 ## Results
 
-Run M is `bash .ci/run` in a fresh clone of commit 69307b5 with `CI=true` and an empty HOME, made
+Run N is `bash .ci/run` in a fresh clone of commit 4f5996e with `CI=true` and an empty HOME, made
 on 2026-12-25 on this machine with eight cores. Both configurations signed off:
 `signoff run signoff/column.toml` and `signoff run signoff/thura.toml` each ended in SIGNOFF PASS,
 and signoff/pending holds no item. "Extracted" means that every column of the macro is the drawn
@@ -116,22 +119,22 @@ column extracted, while the decoder and the line drivers are schematic, which si
 faults and the runs before this one, and doc/datasheet.md gives the figures for a user of the
 macro.
 
-| Row | Limit | Figure, run M | Worst corner | From |
+| Row | Limit | Figure, run N | Worst corner | From |
 |---|---|---|---|---|
 | function_tt, function | 0 bits | 0 bits at all five corners | all | extracted column |
-| read_access | at most 3.5 ns (stretch 2.5 ns) | 1.975 ns (1.768 ns read path from rwlen_c + 0.207 ns OpenSTA on the routed control) | ss_cold | extracted column + STA |
+| read_access | at most 3.5 ns (stretch 2.5 ns) | 1.974 ns (1.767 ns read path from rwlen_c + 0.207 ns OpenSTA on the routed control) | ss_cold | extracted column + STA |
 | low_supply_stretch | 0 bits at 0.96 V | 0 bits | ss_cold 0.96 V | extracted column |
-| energy | at most 2.0 pJ | 1.114 pJ on vdd | tt | extracted column |
-| standby_leakage | at most 1.5 nA/bit | 1.152 nA/bit (every transistor of the core on vdd, the control not included) | ff_hot | extracted column |
+| energy | at most 2.0 pJ | 1.108 pJ on vdd | tt | extracted column |
+| standby_leakage | at most 1.5 nA/bit | 1.129 nA/bit (every transistor of the core on vdd, the control not included) | ff_hot | extracted column |
 | hold margin, mean - 4 sigma | at least 0.12 V | 0.326 V | ff_hot | schematic cell, 100 samples |
 | write voltage, mean + 4 sigma | at most 0.85 V | 0.729 V | ss_cold | schematic cell, 100 samples |
-| model_agreement | at most 10% | 2.35% | ss_cold | model blocks against one transistor read, extracted column |
+| model_agreement | at most 10% | 2.69% | ss_cold | model blocks against one transistor read, extracted column |
 | control_bench, control_reset | 0 | 0 failures, 0 unknown outputs | - | Icarus |
 | control_routing, control_slack | 0 violations, at least 0 ns | 0, 0.096 ns (hold, fast) | fast | the kit's OpenROAD flow and OpenSTA |
 | column_function and its mismatch rows | 0 reads | 0 at all five corners and in 60 samples | all | extracted column alone |
 | column_standby | at most 1.01 nA/bit | 0.959 nA/bit | ff_hot | extracted column alone |
 | control_races | 0 bits | 0 at all five corners and at 0.96 V, each corner on its own library | all | extracted column, routed control delays |
-| latch margin (printed) | - | 0.987 ns from the latch decision to len's fall at the control's pin | ss_cold | extracted column + STA |
+| latch margin (printed) | - | 0.984 ns from the latch decision to len's fall at the control's pin | ss_cold | extracted column + STA |
 
 The standby figure is the core's. The control logic draws about 2.3 uA more at ff and 105 C on
 the kit's standard-cell transistors, an estimate (`make control-leak`), which the datasheet gives
@@ -193,9 +196,9 @@ configurations, and `.ci/run` does everything that CI does. Other targets:
 
 ## CI time
 
-Run M took 17.9 minutes of wall time and 115.3 CPU-minutes (user 114.0, sys 1.3, as
+Run N took 18.4 minutes of wall time and 126.5 CPU-minutes (user 125.0, sys 1.5, as
 `/usr/bin/time` prints them) on eight cores, within the 150 CPU-minutes allowed. Its longest
-simulation, the march at sf_cold, spent 899 s in its transient analysis, within the 20 minutes
+simulation, the march at sf_cold, spent 921 s in its transient analysis, within the 20 minutes
 allowed for one. doc/results.md splits the time by bench.
 
 ## Layout of the project

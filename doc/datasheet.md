@@ -7,7 +7,7 @@ corner of that range. Each bit is a tail-gated cell with a decoupled read port, 
 disturbs the stored value and the standby leakage stays near 1 nA per bit at 1.32 V and 105 C.
 
 Every figure below names the run that made it and whether it comes from the model, the schematic
-or the extracted layout. Run M is `bash .ci/run` in a fresh clone of commit 69307b5 with an empty
+or the extracted layout. Run N is `bash .ci/run` in a fresh clone of commit 4f5996e with an empty
 HOME on 2026-12-25. "Extracted" means that every column of the macro is the drawn column
 extracted with its capacitance, while the decoder and the line drivers are schematic with
 estimated wire loads.
@@ -43,7 +43,7 @@ restores the rails, and any access requested in that cycle is ignored.
 Inputs may change 0.3 ns after the rising edge, as a datapath register launches them. The routed
 control was timed with OpenSTA on its own wires (SPEF from the flow) at the kit's slow (1.08 V,
 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate, the inputs arriving 0.3 ns after the
-edge and every output loaded with its macro pin (run M, control_flow).
+edge and every output loaded with its macro pin (run N, control_flow).
 
 | Parameter | Slow | Fast | Unit |
 |---|---|---|---|
@@ -60,7 +60,7 @@ gated by one latched access bit in a _2 cell, with no buffer between CLK and the
 at the port.
 
 Both falling-edge races are simulated on the whole core with every control output's routed rise
-and fall delay (the race bench, rows control_races and control_races_low, run M): a write then an
+and fall delay (the race bench, rows control_races and control_races_low, run N): a write then an
 access of another row, a read then a write of another row, and a read that changes every bit of Q, at the five corners and at 0.96 V, with every bit right. Each
 corner takes its own library (slow at 1.08 V, typical at tt, fast at ff_hot, the slow one stretched
 by 1.437 at 0.96 V), the address and the data take their least delays and the enables their
@@ -74,23 +74,23 @@ len_n. A latched 1 can be lost only through the latch's input PMOS, which len_n 
 rises 0.019 to 0.101 ns before pre_n falls at every corner (0.086 to 0.088 ns at 0.96 V). The
 column bench runs the same order with a larger lead: pre_n and RWL fall at the edge and len 0.55 ns
 later with len_n, so the latch's input PMOS stays open for the whole lead, and every latched 1
-held in every mismatch sample (run M).
+held in every mismatch sample (run N).
 
 Read access from the rising edge of CLK to Q at half the supply, on transistors with the column
-extracted, plus the control's routed OpenSTA delay (run M, march). The read path runs from rwlen
+extracted, plus the control's routed OpenSTA delay (run N, march). The read path runs from rwlen
 at the core's pin. The slowest read of the three patterns is taken at each corner.
 
 | Corner | Supply | Access | Read path | Control |
 |---|---|---|---|---|
-| tt, 27 C | 1.20 V | 1.189 | 1.044 | 0.145 |
-| ss_cold, -20 C | 1.08 V | 1.975 | 1.768 | 0.207 |
-| ff_hot, 105 C | 1.32 V | 0.855 | 0.710 | 0.145 |
-| sf_cold, -20 C | 1.08 V | 1.559 | 1.352 | 0.207 |
-| fs_hot, 105 C | 1.08 V | 1.563 | 1.356 | 0.207 |
-| ss_cold, -20 C | 0.96 V | 2.809 | 2.589 | 0.220 (simulated) |
+| tt, 27 C | 1.20 V | 1.174 | 1.029 | 0.145 |
+| ss_cold, -20 C | 1.08 V | 1.974 | 1.767 | 0.207 |
+| ff_hot, 105 C | 1.32 V | 0.848 | 0.703 | 0.145 |
+| sf_cold, -20 C | 1.08 V | 1.549 | 1.342 | 0.207 |
+| fs_hot, 105 C | 1.08 V | 1.551 | 1.344 | 0.207 |
+| ss_cold, -20 C | 0.96 V | 2.775 | 2.555 | 0.220 (simulated) |
 
 Times are in ns. The specification asks for at most 3.5 ns at the worst corner, and 2.5 ns as a
-stretch goal, which ss_cold meets with 0.525 ns to spare. At 0.96 V no Liberty applies, so the
+stretch goal, which ss_cold meets with 0.526 ns to spare. At 0.96 V no Liberty applies, so the
 control delay is that of the unrouted clock-to-rwlen path simulated on the kit's standard-cell
 transistors in the march itself. Sample Q at the next rising edge.
 
@@ -102,24 +102,24 @@ after the rising edge at a 50% duty cycle and the slow library, and its line dri
 below ends at len's fall at the pin, so the driver's delay is left as further margin. The
 precharge has the low half.
 
-The table splits one read of each corner's march (run M), the one whose latch decides last, into
+The table splits one read of each corner's march (run N), the one whose latch decides last, into
 its stages, each to half supply: the control's clock to rwlen (OpenSTA, routed), rwlen at the core's pin to the read
 wordline, the wordline to the sense output (the RBL discharge through the sense trip), the sense
 output to the latch decision (the latch input node), and the decision to Q. The margin runs from
 that decision to len's earliest fall at the pin (typical library at tt, fast at ff_hot).
 The precharge, from pre_n falling to RBL at 90% after a read that emptied it, is the column
-bench's mean over its 20 samples (run M) where the column has them, and has the 2.5 ns low half.
+bench's mean over its 20 samples (run N) where the column has them, and has the 2.5 ns low half.
 Times are in ns.
 
 | Corner | Control | rwlen to RWL | RWL to sense output | Sense output to latch decision | Decision to Q | Latch margin | len line driver | Precharge |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.145 | 0.300 | 0.398 | 0.161 | 0.184 | 1.626 | 0.409 | - |
-| ss_cold | 0.207 | 0.492 | 0.708 | 0.286 | 0.282 | 0.987 | 0.645 | 0.522 |
-| ff_hot | 0.145 | 0.212 | 0.261 | 0.104 | 0.133 | 1.873 | 0.287 | - |
-| sf_cold | 0.207 | 0.380 | 0.569 | 0.184 | 0.218 | 1.340 | 0.495 | 0.433 |
-| fs_hot | 0.207 | 0.397 | 0.517 | 0.177 | 0.265 | 1.382 | 0.526 | 0.606 |
+| tt | 0.145 | 0.287 | 0.410 | 0.144 | 0.178 | 1.644 | 0.406 | - |
+| ss_cold | 0.207 | 0.474 | 0.731 | 0.285 | 0.278 | 0.984 | 0.646 | 0.534 |
+| ff_hot | 0.145 | 0.203 | 0.263 | 0.103 | 0.132 | 1.881 | 0.287 | - |
+| sf_cold | 0.207 | 0.367 | 0.574 | 0.184 | 0.217 | 1.348 | 0.500 | 0.434 |
+| fs_hot | 0.207 | 0.381 | 0.525 | 0.175 | 0.264 | 1.393 | 0.527 | 0.613 |
 
-At ss_cold the latch decides 0.987 ns before len falls at the pin, and Q follows 0.282 ns after the
+At ss_cold the latch decides 0.984 ns before len falls at the pin, and Q follows 0.278 ns after the
 decision. With the clock high for 2.25 ns (45% of the cycle) and every routed control delay, the
 march at ss_cold still read all 768 bits right, and its tightest latch decided 0.729 ns before
 len falls at the pin (run D45 in doc/crossings.md). That is the shortest clock-high time that
@@ -131,11 +131,11 @@ The model below splits the same read into its physical terms.
 
 | Part | Area (um2) | How it is known |
 |---|---|---|
-| Bit cell | 14.98 | drawn, 7.2 by 2.08 um (the layout of run M) |
-| One column: 16 cells, precharge, write driver, read sense | 360 | drawn, 7.2 by 49.94 um, area from LVS (run M) |
+| Bit cell | 14.98 | drawn, 7.2 by 2.08 um (the layout of run N) |
+| One column: 16 cells, precharge, write driver, read sense | 360 | drawn, 7.2 by 49.94 um, area from LVS (run N) |
 | Array of sixteen columns | 5,760 | drawn column times 16, abutted, 115.2 by 49.94 um |
 | Decoder and line drivers | about 1,300 | estimate: 363 transistors at the 3.6 um2 a device that the drawn column periphery takes |
-| Control, placed and routed | 2,001 in cells, at 41% utilization | the kit's OpenROAD flow (run M) |
+| Control, placed and routed | 2,001 in cells, at 41% utilization | the kit's OpenROAD flow (run N) |
 | Macro without the control | about 7,060, 27.6 a bit | estimate, the decoder and line drivers as strips beside and below the array |
 | Macro with the control's cells | about 9,060, 35.4 a bit | estimate, the control's cell area added |
 
@@ -157,7 +157,7 @@ THURA's 256 bits carry a whole decoder, 16 sense paths and their control.
 ## Cell margins and mismatch
 
 Each cell margin was measured at 1.08 V over 100 fixed-seed mismatch samples at each corner with
-the kit's mismatch models (schematic cell, run M, cell bench). The hold margin is the side of the
+the kit's mismatch models (schematic cell, run N, cell bench). The hold margin is the side of the
 largest square in the smaller lobe of the butterfly. The write voltage is the least wordline
 voltage that flips the cell against its bitlines, the larger of both directions.
 
@@ -261,45 +261,45 @@ Every term but t_ctl is a block prediction, and t_ctl is not simulated by the mo
 stand-in output cell and its 50 ps bridge edge are shared by the model and the reference, because
 both start from the same control output.
 
-Run M's model bench, at the five corners. Times are in ns. t_rwl runs from rwlen_c to RWL at half
+Run N's model bench, at the five corners. Times are in ns. t_rwl runs from rwlen_c to RWL at half
 supply, the discharge from RWL at half supply to RBL at the trip, and the sense from RBL at the
 trip to Q at half supply.
 
 | Corner | Model | Transistors | Error | t_rwl, model | t_rwl, transistors | Discharge, model | Discharge, transistors | Sense, model | Sense, transistors |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.163 | 1.180 | 1.44% | 0.293 | 0.292 | 0.238 | 0.244 | 0.487 | 0.500 |
-| ss_cold | 1.888 | 1.933 | 2.35% | 0.471 | 0.469 | 0.420 | 0.435 | 0.789 | 0.822 |
-| ff_hot | 0.870 | 0.880 | 1.11% | 0.210 | 0.211 | 0.160 | 0.163 | 0.354 | 0.361 |
-| sf_cold | 1.548 | 1.584 | 2.23% | 0.363 | 0.362 | 0.327 | 0.337 | 0.651 | 0.678 |
-| fs_hot | 1.528 | 1.548 | 1.28% | 0.390 | 0.386 | 0.298 | 0.305 | 0.633 | 0.649 |
+| tt | 1.152 | 1.173 | 1.75% | 0.278 | 0.281 | 0.237 | 0.242 | 0.493 | 0.505 |
+| ss_cold | 1.880 | 1.932 | 2.69% | 0.448 | 0.451 | 0.425 | 0.438 | 0.800 | 0.835 |
+| ff_hot | 0.861 | 0.874 | 1.47% | 0.199 | 0.203 | 0.160 | 0.163 | 0.357 | 0.363 |
+| sf_cold | 1.544 | 1.584 | 2.56% | 0.346 | 0.349 | 0.331 | 0.341 | 0.659 | 0.687 |
+| fs_hot | 1.511 | 1.535 | 1.59% | 0.369 | 0.371 | 0.295 | 0.302 | 0.640 | 0.655 |
 
 | Corner | I_read (uA) | I_keep (uA) | I_read / I_keep | I_leak,15 (nA) | C_rbl (fF) | V_drop (V) | Keeper hold ratio |
 |---|---|---|---|---|---|---|---|
-| tt | 58.7 | 1.382 | 42.5 | 0.0711 | 16.46 | 0.514 | 1.8e+04 |
-| ss_cold | 31.8 | 1.194 | 26.7 | 0.0003 | 16.38 | 0.489 | 3.7e+06 |
-| ff_hot | 83.4 | 1.300 | 64.1 | 14.0 | 16.60 | 0.516 | 87 |
-| sf_cold | 36.3 | 1.332 | 27.3 | 0.0011 | 16.44 | 0.442 | 1.2e+06 |
-| fs_hot | 43.8 | 0.814 | 53.8 | 5.19 | 16.45 | 0.487 | 147 |
+| tt | 58.7 | 1.382 | 42.5 | 0.0711 | 16.71 | 0.514 | 1.8e+04 |
+| ss_cold | 31.8 | 1.194 | 26.7 | 0.0003 | 16.63 | 0.489 | 3.7e+06 |
+| ff_hot | 83.4 | 1.300 | 64.1 | 14.0 | 16.85 | 0.516 | 87 |
+| sf_cold | 36.3 | 1.332 | 27.3 | 0.0011 | 16.69 | 0.442 | 1.2e+06 |
+| fs_hot | 43.8 | 0.814 | 53.8 | 5.19 | 16.69 | 0.487 | 147 |
 
 The currents are averaged over the drop from the precharged level to the trip, and C_rbl is the
-capacitance averaged over the same drop. The model is 1.1 to 2.4% fast at every corner, and the
-gap splits into three terms. t_rwl is within 5 ps, since the line deck holds the other nets of the
+capacitance averaged over the same drop. The model is 1.5 to 2.7% fast at every corner, and the
+gap splits into three terms. t_rwl is 2 to 4 ps short, since the line deck holds the other nets of the
 16 loads at their levels from just before the edge, so RWL does not feel RBL falling under it. The
-discharge is 3 to 15 ps short. The sense is 7 to 34 ps short, because the reference's slowest Q is
+discharge is 3 to 13 ps short. The sense is 6 to 35 ps short, because the reference's slowest Q is
 that of one of 16 columns sensing together, while the model senses one column on one predicted RBL.
 
 The model follows a slowed decoder by its own terms. `make model-slow-decoder` narrows the read
 wordline driver's PMOS from 4.0 to 0.4 um and rwlen's last PMOS from 4.0 to 1.0 um on a copy of
 the project and runs the model bench at tt on both (runs/model_slow_decoder.toml, on commit
-69307b5): the transistor read rose from 1.180 to 1.994 ns (68.9%) and the model from 1.163 to
-1.955 ns (68.1%), with its own t_rwl from 0.293 to 0.849 ns against the reference's 0.292 to
-0.847 ns, and it stayed within 1.93%.
+854fc42, whose circuit is that of run N): the transistor read rose from 1.173 to 1.852 ns (57.9%)
+and the model from 1.152 to 1.811 ns (57.2%), with its own t_rwl from 0.278 to 0.739 ns against
+the reference's 0.281 to 0.741 ns, and it stayed within 2.19%.
 
 The keeper hold ratio is the keeper's current against fifteen leaking read ports and the selected
 cell's off port; it is lowest at ff_hot, where the keeper still carries 87 times the leakage. The
 read to keeper ratio at sf_cold, where the read stack is slowest against the keeper, is a project
 row (read_keeper_ratio, at least 8). A keeper drawn 1.0/0.5 um (one of the planted faults) carries
-about 24.5 uA at sf_cold against the read port's 36.3 uA, a ratio of 1.48 (run M): the modelled
+about 24.5 uA at sf_cold against the read port's 36.3 uA, a ratio of 1.48 (run N): the modelled
 RBL settles above the trip, so the model predicts no read, as the transistor read shows (Q never
 rises), and the bench prints no error figure, so model_agreement fails as well.
 
@@ -307,12 +307,12 @@ rises), and the bench prints no error figure, so model_agreement fails as well.
 
 | Figure | Value | Condition | From |
 |---|---|---|---|
-| Energy per access, average over the three patterns, on VDD | 1.114 pJ | tt, 1.2 V, 27 C | extracted, run M march |
-| Energy of the control's output stand-ins and the clock receiver (bench supply vddl) | 0.163 pJ | tt | extracted, run M march |
-| Standby leakage per bit, checkerboard, every transistor of the core | 1.152 nA | ff_hot, 1.32 V, 105 C | extracted, run M leak |
-| Standby leakage per bit, all zeros and all ones | 0.948 and 0.987 nA | ff_hot | extracted, run M leak |
-| Stand-ins for the control's output stages, per bit (bench supply vddl), checkerboard | 1.176 nA | ff_hot | extracted, run M leak |
-| One column alone with alternate values, per bit (cells, precharge, sense, write driver) | 0.959 nA | ff_hot | extracted, run M column_leak |
+| Energy per access, average over the three patterns, on VDD | 1.108 pJ | tt, 1.2 V, 27 C | extracted, run N march |
+| Energy of the control's output stand-ins and the clock receiver (bench supply vddl) | 0.163 pJ | tt | extracted, run N march |
+| Standby leakage per bit, checkerboard, every transistor of the core | 1.129 nA | ff_hot, 1.32 V, 105 C | extracted, run N leak |
+| Standby leakage per bit, all zeros and all ones | 0.924 and 0.964 nA | ff_hot | extracted, run N leak |
+| Stand-ins for the control's output stages, per bit (bench supply vddl), checkerboard | 1.176 nA | ff_hot | extracted, run N leak |
+| One column alone with alternate values, per bit (cells, precharge, sense, write driver) | 0.959 nA | ff_hot | extracted, run N column_leak |
 | Control logic in standby | 2.27 uA | ff, 1.32 V, 105 C | estimate: the routed control on the kit's standard-cell transistors, `make control-leak` on the flow of commit 41b9793 |
 
 The standby figure holds every transistor of the core on VDD: the 256 cells, the precharge, read
@@ -320,10 +320,10 @@ sense, latch and write driver of each of the 16 columns, the decoder with its ro
 wordline clamps, and the line drivers of wlen, rwlen, pre_n, wen, len and slp. That is the
 specification's periphery. The control logic is not in it. It is a standard-cell block on the same
 supply in a chip, and its own standby current is given in the table above as the estimate that it
-is: about 2.3 uA at ff and 105 C, about eight times the core's (256 bits at 1.152 nA), because its
+is: about 2.3 uA at ff and 105 C, about eight times the core's (256 bits at 1.129 nA), because its
 standard cells are sized for speed and are not gated. The stand-ins for the control's output
 stages, which the leak bench puts on a supply of their own, draw a further 1.176 nA per bit there
-(run M).
+(run N).
 A bank in standby with this control therefore draws about 10 nA per bit. Until the control is
 gated, a chip that must keep the bank's standby current low should switch the control's supply
 off in standby or build it from a low-leakage library. The energy row of the specification, unlike
@@ -347,19 +347,20 @@ strip, the 1.5 um pull-ups lie along the row above, and the two halves are mirro
 are mirrored so that neighbours share the VSS, WBL and WBLB contacts and the substrate tie at one
 edge and the pull-up sources, N-well taps and VDD rail at the other. WL, RWL and the periphery's
 control lines cross the column on Metal3 so that 16 columns abut. Each cell carries five Metal3
-tracks (a VSS line, RWL, WL and the two cross-couple links). RWL couples 0.06 fF to q, so the read
-port stays decoupled from the cell, while WL couples 1.19 fF to q and 0.34 fF to qb, which acts only
-in the row being written. DRC with the kit's deck and LVS are clean (run M).
+tracks, 0.21 to 0.32 um apart, in the order VSS line, RWL, WL, q link and qb link. RWL lies between
+the VSS line and WL, so it couples 0.06 fF to q and 0.01 fF to qb and the read port stays
+decoupled from the cell, while WL couples 1.13 fF to q and 0.33 fF to qb, which acts only in the
+row being written. DRC with the kit's deck and LVS are clean (run N).
 
-Extracted wire capacitance of one column (run M, capacitance only, no corner), against the previous
+Extracted wire capacitance of one column (run N, capacitance only, no corner), against the previous
 7.2 by 3.8 um cell's column (commit 9c4e4e0):
 
 | Net | Dense cell (fF) | Previous cell (fF) |
 |---|---|---|
-| RBL | 9.82 | 13.70 |
-| WBL, WBLB | 9.60, 9.37 | 11.67, 11.61 |
-| WL, row 0 | 3.92 | 1.85 |
-| RWL, row 0 | 3.51 | 1.36 |
-| storage node q, row 0 | 3.62 | 2.04 |
-| storage node qb, row 0 | 2.82 | 2.27 |
+| RBL | 10.07 | 13.70 |
+| WBL, WBLB | 10.18, 9.81 | 11.67, 11.61 |
+| WL, row 0 | 3.32 | 1.85 |
+| RWL, row 0 | 2.65 | 1.36 |
+| storage node q, row 0 | 3.72 | 2.04 |
+| storage node qb, row 0 | 3.32 | 2.27 |
 | pre_n, len, len_n | 1.12, 4.32, 4.22 | 1.12, 4.32, 4.22 |
