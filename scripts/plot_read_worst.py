@@ -19,7 +19,7 @@ LABELS = {"v(rwl0)": "RWL0", "v(xdut.rbl)": "RBL", "v(xdut.sns)": "sns", "v(q)":
 
 # read of a 1 after cell 0 was written to 1
 READ_START_NS = 19.8
-READ_END_NS = 23.0
+READ_END_NS = 23.4
 
 CONFIG = """# THURA column bench with its read waves written out, for the datasheet
 include = "signoff/column.toml"

@@ -121,7 +121,7 @@ Times are in ns.
 
 At ss_cold the latch decides 0.984 ns before len falls at the pin, and Q follows 0.278 ns after the
 decision. With the clock high for 2.25 ns (45% of the cycle) and every routed control delay, the
-march at ss_cold still read all 768 bits right, and its tightest latch decided 0.729 ns before
+march at ss_cold still read all 768 bits right, and its tightest latch decided 0.739 ns before
 len falls at the pin (run D45 in doc/crossings.md). That is the shortest clock-high time that
 THURA was run with, and the one that this datasheet allows.
 
@@ -185,26 +185,26 @@ latch decision time of the column's 20 mismatch samples at ss_cold, sf_cold and 
 their means with the supply as nominal block runs do. The latch decides when its input node
 crosses half the supply, which Q follows about 0.2 to 0.3 ns later. A bit fails when its hold
 margin is below zero, its write voltage is above the supply, or its latch decides after len falls
-at the control's pin, 2.68 ns after the clock edge (the 2.5 ns clock-high time and len's routed
-fall of 0.180 ns at the slow library, read from the flow's delays, with nothing taken off and
+at the control's pin, 2.68 ns after the clock edge (the 2.5 ns clock-high time and len's earliest
+routed fall of 0.180 ns at the slow library, read from the flow's delays, with nothing taken off and
 len's line driver left as margin). The delay from the clock to the read wordline is the march's
 access at 1.08 V less the column's slower read to Q, scaled with supply as the decoder's delay
 scales. The macro fails when any of its 256 bits does.
 
 ![Bit-fail probability](bitfail.png)
 
-Run B2 is `make bitfail` on the samples of run K (model/bit_fail.py with BITFAIL_SAMPLES naming
-run K's sign-off folder, recorded in runs/bitfail.toml): 100 cell samples and 20 column samples at
-each of the three corners, and run K's march at each at 1.08 V. The nominal cell, column and
-decoder runs at each supply come from `make bitfail-nominal` on commit 41b9793, whose blocks are
-those of run K.
+Run B3 is `make bitfail` on the samples of run N (model/bit_fail.py with BITFAIL_SAMPLES naming
+run N's sign-off folder, recorded in runs/bitfail.toml): 100 cell samples and 20 column samples at
+each of the three corners, and run N's march at each at 1.08 V. The nominal cell, column and
+decoder runs at each supply come from `make bitfail-nominal` on commit 4f5996e, whose circuit is
+that of run N.
 
 | Supply | ss_cold, log10 P(macro) | sf_cold, log10 P(macro) | fs_hot, log10 P(macro) |
 |---|---|---|---|
-| 0.90 V | 0 | -0.5 | -134.1 |
-| 0.96 V | 0 | -42.6 | -162.4 |
-| 1.02 V | -35.5 | -95.1 | -193.8 |
-| 1.04 V | -69.7 | -103.1 | -204.9 |
+| 0.90 V | 0 | -2.5 | -77.9 |
+| 0.96 V | 0 | -73.1 | -162.4 |
+| 1.02 V | -54.9 | -95.1 | -193.8 |
+| 1.04 V | -96.4 | -103.1 | -204.9 |
 | 1.06 V | -104.5 | -111.4 | -216.3 |
 | 1.08 V | -112.9 | -120.0 | -228.0 |
 | 1.20 V | -170.0 | -179.6 | -306.4 |
@@ -212,18 +212,19 @@ those of run K.
 
 | Corner | Lowest supply with P(macro) < 1e-6 | Clock to latch decision, read of a 1, at 1.08 V (ns) | Sigma (ns) | Margin at 1.08 V |
 |---|---|---|---|---|
-| ss_cold | 0.970 V | 1.736 | 0.0305 | 31.0 sigma |
-| sf_cold | 0.908 V | 1.383 | 0.0228 | 56.9 sigma |
-| fs_hot | 0.90 V or below (the lowest supply swept) | 1.231 | 0.0144 | 100.7 sigma |
+| ss_cold | 0.967 V | 1.705 | 0.0249 | 39.2 sigma |
+| sf_cold | 0.903 V | 1.333 | 0.0197 | 68.4 sigma |
+| fs_hot | 0.90 V or below (the lowest supply swept) | 1.299 | 0.0126 | 109.8 sigma |
 
-ss_cold governs: the macro fails with a probability under one in a million above 0.970 V, and at
-every supply of the specification's range. The read sets the figure below 1.06 V at ss_cold and
-below 1.02 V at sf_cold, and the write voltage above that. A probability of 1e-6 for the macro asks
-a read margin of 5.77 sigma, while the farthest of the 20 column samples lies 1.6 to 2.1 sigma
-above its mean, so the Gaussian tail is extrapolated 3.7 to 4.2 sigma beyond the samples
-(4.15 sigma at ss_cold). The read-time sigma at supplies between 0.9 and 1.08 V is interpolated
+ss_cold governs: the macro fails with a probability under one in a million above 0.967 V, and at
+every supply of the specification's range. The read sets the figure below 1.04 V at ss_cold and at
+0.90 V at sf_cold and fs_hot, and the write voltage above that. A probability of 1e-6 for the
+macro asks a read margin of 5.77 sigma, while the farthest of the 20 column samples lies 2.6 to
+2.8 sigma from its mean, so the Gaussian tail is extrapolated 3.0 to 3.2 sigma beyond the samples
+(3.12 sigma at ss_cold). The read-time sigma at supplies between 0.9 and 1.08 V is interpolated
 from the samples at both. Below 1.08 V the whole delay from the clock to the read wordline, the
 control's included, is scaled as the decoder's delay scales, and len's fall is taken as at 1.08 V.
+Run B2, on run K's samples of the previous cell, gave 0.970 V at ss_cold.
 
 ## Read access model
 
@@ -334,7 +335,8 @@ the standby row, leaves the access-control logic out, and the energy figure abov
 ![Read of a 1 at ss_cold](read_worst.png)
 
 One read of a 1 at ss_cold, 1.08 V, from the column bench with its read wordline driven by the
-bench (`make read-worst`, extracted column).
+bench (`make read-worst` on commit 4f5996e, extracted column). As in the core, the read wordline
+and pre_n fall first and len 0.55 ns later, and the latch keeps Q high while RBL returns.
 
 ## Layout
 

@@ -305,3 +305,10 @@ would pass today's 0.337 fF above 0.98 um. Moving the q via2 first shrank the q 
 lines, and its layout still passes DRC and LVS. The taller climbs add 0.25 fF to RBL, 0.57 and
 0.43 fF to WBL and WBLB and 0.50 fF to qb.
 
+
+## Read plot missed len's fall
+
+`make read-worst` stopped with "len falls 0 times in the read shown", because the column bench now
+drops len 0.55 ns after the read wordline, at 23.09 ns, past the plot's window that ended at
+23.0 ns. The window runs to 23.4 ns, and the plot still fails when len does not fall exactly once
+inside it.

@@ -197,6 +197,12 @@ driver behind an 8 um row header. Both configurations signed off, with 1.975 ns 
 minutes and 115.3 CPU-minutes. The tracks were then spread and the header returned to 4 um
 (doc/failures.md).
 
+Outside CI, on the circuit of run N (commit 4f5996e): the crossing runs X5 (every block's shortest
+bench and the race bench at the five crossings) and X6 (three routed marches) and run D45 (the
+routed march with the clock high for 2.25 ns) read every bit right (doc/crossings.md), and run B3
+(`make bitfail` on run N's samples) puts the macro's fail probability under 1e-6 above 0.967 V at
+ss_cold (doc/datasheet.md).
+
 Run K (commit 9ccc2f2, the 7.2 by 3.8 um cell, both configurations SIGNOFF PASS, 18.0 minutes and
 106.5 CPU-minutes) and run L (commit 15b7ca9, the same figures) are the last runs on the previous
 cell. Run F2 (`make march-routed` on commit 41b9793) read every bit right at the five corners with
