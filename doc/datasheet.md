@@ -61,20 +61,23 @@ at the port.
 
 Both falling-edge races are simulated on the whole core with every control output's routed rise
 and fall delay (the race bench, rows control_races and control_races_low, run N): a write then an
-access of another row, a read then a write of another row, and a read that changes every bit of Q, at the five corners and at 0.96 V, with every bit right. Each
+access of another row, a read then a write of another row, and a read that changes every bit of
+Q, at the five corners and at 0.96 V, with every bit right. Each
 corner takes its own library (slow at 1.08 V, typical at tt, fast at ff_hot, the slow one stretched
 by 1.437 at 0.96 V), the address and the data take their least delays and the enables their
 greatest. The address then moves at least 0.197 ns after the last wordline enable falls at the
-core's pins (ff_hot), and at least 0.300, 0.465, 0.481 and 0.475 ns at tt, ss_cold, sf_cold and
+core's pins (ff_hot), and at least 0.300, 0.466, 0.481 and 0.476 ns at tt, ss_cold, sf_cold and
 fs_hot.
 
 Inside the core the precharge starts 0.16 to 0.38 ns before len falls at the columns (0.52 to
 0.54 ns at 0.96 V), because pre_n's line driver is faster than len's. What the precharge races is
 len_n. A latched 1 can be lost only through the latch's input PMOS, which len_n shuts, and len_n
-rises 0.019 to 0.101 ns before pre_n falls at every corner (0.086 to 0.088 ns at 0.96 V). The
-column bench runs the same order with a larger lead: pre_n and RWL fall at the edge and len 0.55 ns
-later with len_n, so the latch's input PMOS stays open for the whole lead, and every latched 1
-held in every mismatch sample (run N).
+rises 0.019 to 0.101 ns before pre_n falls at every corner (0.085 to 0.088 ns at 0.96 V). At
+the crossings ff_low_hot and ss_high_cold, where the race bench puts the fast library's pre_n
+against the slow library's len, len_n rose 0.07 to 0.08 ns after pre_n fell and every latched 1
+still held (run X5 in doc/crossings.md). The column bench runs the same order with a larger lead:
+pre_n and RWL fall at the edge and len 0.55 ns later with len_n, so the latch's input PMOS stays
+open for the whole lead, and every latched 1 held in every mismatch sample (run N).
 
 Read access from the rising edge of CLK to Q at half the supply, on transistors with the column
 extracted, plus the control's routed OpenSTA delay (run N, march). The read path runs from rwlen
