@@ -220,6 +220,7 @@ budgets for them. The race bench took about 9 CPU-minutes over its six runs (518
 against 420 s in run M), over the 8 that the plan budgets, and the model bench about 5.4 over its
 five corners (324 s in ngspice, 208 s of it in the five reference reads). The 500 cell samples, the
 column configuration with its 60 samples and short benches, the layout checks, the five faults,
-the control's flow, the build and the tests take the rest. Run M took 17.9 minutes and 115.3
-CPU-minutes, run L 15.9 minutes and 107.6 CPU-minutes, and run K 18.0 minutes and 106.5
+the control's flow, the build and the tests take the rest. Run P, a fresh clone of commit 8ddeb4a,
+reproduced every figure of run N to the last digit in 16.7 minutes and 117.5 CPU-minutes, with the
+marches at 774 to 866 s. Run M took 17.9 minutes and 115.3 CPU-minutes, run L 15.9 minutes and 107.6 CPU-minutes, and run K 18.0 minutes and 106.5
 CPU-minutes.
