@@ -222,5 +222,5 @@ five corners (324 s in ngspice, 208 s of it in the five reference reads). The 50
 column configuration with its 60 samples and short benches, the layout checks, the five faults,
 the control's flow, the build and the tests take the rest. Run P, a fresh clone of commit 8ddeb4a,
 reproduced every figure of run N to the last digit in 16.7 minutes and 117.5 CPU-minutes, with the
-marches at 774 to 866 s. Run M took 17.9 minutes and 115.3 CPU-minutes, run L 15.9 minutes and 107.6 CPU-minutes, and run K 18.0 minutes and 106.5
-CPU-minutes.
+marches at 774 to 866 s. Run M took 17.9 minutes and 115.3 CPU-minutes, run L 15.9 minutes and
+107.6 CPU-minutes, and run K 18.0 minutes and 106.5 CPU-minutes.
