@@ -349,7 +349,7 @@ in a fresh clone that followed the fixes below.
        0.96 V), with the least delay on the address, the data and pre_n's fall and the greatest on
        the enables that must fall first. It prints the address margin after each enable and when
        len_n rises against pre_n. The column bench drops pre_n and RWL at the edge and len 0.55 ns
-       later, beyond the largest lead measured in the core. The latch margin of the march takes
+       later, beyond the largest head start measured in the core. The latch margin of the march takes
        len's earliest routed fall, the fast library's at 1.32 V. The README and the datasheet name
        len_n, which shuts the latch's input PMOS, as what the precharge races.
      - ``control_races`` and ``control_races_low``, run N: 0 errors at the five corners and at

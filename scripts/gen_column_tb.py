@@ -12,9 +12,9 @@ LINE_DELAY_NS = 0.1
 SAMPLE_BEFORE_NS = 0.05
 HOLD_NS = 100.0
 # At the end of a read the core starts the precharge before len falls, 0.16 to 0.54 ns at its
-# line drivers in the race bench. The largest lead (ss_cold at 0.96 V) is the latch's hardest
+# line drivers in the race bench. The largest head start (ss_cold at 0.96 V) is the latch's hardest
 # case, so pre_n and RWL fall at the edge and len falls this long after. len_n moves with len, so
-# the latch's input PMOS stays open for the whole lead, where the core's len_n shuts it a little
+# the latch's input PMOS stays open for the whole head start, where the core's len_n shuts it a little
 # before pre_n falls.
 PRECHARGE_LEAD_NS = 0.55
 # read sense's latch input as the extracted column names it

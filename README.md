@@ -199,10 +199,11 @@ configurations, and `.ci/run` does everything that CI does. Other targets:
 Run N took 18.4 minutes of wall time and 126.5 CPU-minutes (user 125.0, sys 1.5, as
 `/usr/bin/time` prints them) on eight cores, within the 150 CPU-minutes allowed. Its longest
 simulation, the march at sf_cold, spent 921 s in its transient analysis, within the 20 minutes
-allowed for one. Run P, the same command in a fresh clone of commit 8ddeb4a, whose later commits
-change only the documents, the bit-fail record and the read plot's window, reproduced every figure
-of run N to the last digit, both verdicts SIGNOFF PASS, in 16.7 minutes and 117.5 CPU-minutes
-(user 116.3, sys 1.3), its longest simulation 866 s. doc/results.md splits the time by bench.
+allowed for one. Run P, the same command in a fresh clone of commit 8ddeb4a, reproduced every figure of run N to
+the last digit, both verdicts SIGNOFF PASS, in 16.7 minutes and 117.5 CPU-minutes (user 116.3,
+sys 1.3), its longest simulation 866 s. Between run N and run P the commits change only the
+documents, the bit-fail record and the read plot's window, and after run P only the documents and
+one comment. doc/results.md splits the time by bench.
 
 ## Layout of the project
 

@@ -75,9 +75,9 @@ len_n. A latched 1 can be lost only through the latch's input PMOS, which len_n 
 rises 0.019 to 0.101 ns before pre_n falls at every corner (0.085 to 0.088 ns at 0.96 V). At
 the crossings ff_low_hot and ss_high_cold, where the race bench puts the fast library's pre_n
 against the slow library's len, len_n rose 0.07 to 0.08 ns after pre_n fell and every latched 1
-still held (run X5 in doc/crossings.md). The column bench runs the same order with a larger lead:
+still held (run X5 in doc/crossings.md). The column bench runs the same order with a larger head start:
 pre_n and RWL fall at the edge and len 0.55 ns later with len_n, so the latch's input PMOS stays
-open for the whole lead, and every latched 1 held in every mismatch sample (run N).
+open for the whole head start, and every latched 1 held in every mismatch sample (run N).
 
 Read access from the rising edge of CLK to Q at half the supply, on transistors with the column
 extracted, plus the control's routed OpenSTA delay (run N, march). The read path runs from rwlen

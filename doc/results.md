@@ -51,7 +51,7 @@ The column_standby limit is the column's share of the plan's leakage budget: 16 
 and 5 nA of periphery, 16.2 nA for 16 bits. column_function_mismatch_ss_cold is a project row
 beside the locked mismatch row, because the read window is tightest at ss_cold and the bit-fail
 sweep needs the spread of the latch decision there. The column bench now drops pre_n and RWL at the
-falling edge and len and len_n 0.55 ns later, the core's order with more than its largest lead.
+falling edge and len and len_n 0.55 ns later, the core's order with more than its largest head start.
 
 ## Planted faults
 
@@ -117,8 +117,9 @@ ss_cold.
 ## The race bench
 
 Run N, each corner on its own library. The address margin is the time from the last wordline
-enable falling to the address moving, at the core's pins, over the three hold races. The lead of
-pre_n over len is taken at the line drivers' outputs, and len_n's lead over pre_n likewise.
+enable falling to the address moving, at the core's pins, over the three hold races. The time by
+which pre_n falls before len is taken at the line drivers' outputs, and that of len_n before pre_n
+likewise.
 
 | Condition | Library | Errors | Least address margin (ns) | pre_n before len (ns) | len_n before pre_n (ns) | Highest wordline glitch (mV) | ngspice run (s) |
 |---|---|---|---|---|---|---|---|
