@@ -26,6 +26,7 @@ include mk/layout.mk
 include mk/crossings.mk
 include mk/bitfail.mk
 include mk/model.mk
+include mk/register_file.mk
 
 # tests of the project's own measurements, models and logic
 test: control
