@@ -12,13 +12,16 @@ netlists: cells/thura_core.sp
 cells/thura_core.sp: scripts/gen_core.py
 	$(PYTHON) scripts/gen_core.py $@
 
-benches: benches/march.sp benches/leak.sp benches/column_tb.sp benches/column_read.sp benches/column_leak.sp benches/races.sp
+benches: benches/march.sp benches/leak.sp benches/column_tb.sp benches/column_read.sp benches/column_leak.sp benches/races.sp benches/core_tb.sp
 
 benches/march.sp benches/leak.sp benches/march_plan.csv benches/leak_plan.csv &: scripts/gen_benches.py
 	$(PYTHON) scripts/gen_benches.py
 
 benches/column_tb.sp benches/column_read.sp benches/column_leak.sp &: scripts/gen_column_tb.py
 	$(PYTHON) scripts/gen_column_tb.py
+
+benches/core_tb.sp: scripts/gen_core_tb.py scripts/gen_column_tb.py scripts/gen_benches.py
+	$(PYTHON) scripts/gen_core_tb.py
 
 include mk/control.mk
 include mk/control_flow.mk

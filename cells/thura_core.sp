@@ -67,41 +67,6 @@ Xdec a3 a2 a1 a0 wlen rwlen slp
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd vss thura_decoder
 
-* wordline wire from the decoder to the first column
-* The wire over the 16 columns is part of each extracted column.
-XCwl0 wl0 vss cparasitic c=1f
-XCrwl0 rwl0 vss cparasitic c=1f
-XCwl1 wl1 vss cparasitic c=1f
-XCrwl1 rwl1 vss cparasitic c=1f
-XCwl2 wl2 vss cparasitic c=1f
-XCrwl2 rwl2 vss cparasitic c=1f
-XCwl3 wl3 vss cparasitic c=1f
-XCrwl3 rwl3 vss cparasitic c=1f
-XCwl4 wl4 vss cparasitic c=1f
-XCrwl4 rwl4 vss cparasitic c=1f
-XCwl5 wl5 vss cparasitic c=1f
-XCrwl5 rwl5 vss cparasitic c=1f
-XCwl6 wl6 vss cparasitic c=1f
-XCrwl6 rwl6 vss cparasitic c=1f
-XCwl7 wl7 vss cparasitic c=1f
-XCrwl7 rwl7 vss cparasitic c=1f
-XCwl8 wl8 vss cparasitic c=1f
-XCrwl8 rwl8 vss cparasitic c=1f
-XCwl9 wl9 vss cparasitic c=1f
-XCrwl9 rwl9 vss cparasitic c=1f
-XCwl10 wl10 vss cparasitic c=1f
-XCrwl10 rwl10 vss cparasitic c=1f
-XCwl11 wl11 vss cparasitic c=1f
-XCrwl11 rwl11 vss cparasitic c=1f
-XCwl12 wl12 vss cparasitic c=1f
-XCrwl12 rwl12 vss cparasitic c=1f
-XCwl13 wl13 vss cparasitic c=1f
-XCrwl13 rwl13 vss cparasitic c=1f
-XCwl14 wl14 vss cparasitic c=1f
-XCrwl14 rwl14 vss cparasitic c=1f
-XCwl15 wl15 vss cparasitic c=1f
-XCrwl15 rwl15 vss cparasitic c=1f
-
 * array
 Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15

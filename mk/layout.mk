@@ -25,3 +25,25 @@ layout-png: $(LAYOUT_GDS)
 .PHONY: layout-cells-png
 layout-cells-png: $(LAYOUT_GDS)
 	$(PYTHON) scripts/render_layout.py $(LAYOUT_GDS) doc/thura_cells.png --width 500 --height 330 --window -0.1 0.1 7.3 4.86
+
+# THURA core assembly
+CORE_GDS := build/thura_core.gds
+CORE_LEF := build/thura_core.lef
+BLOCK_GDS := $(LAYOUT_GDS) build/thura_decoder.gds build/thura_line_drivers.gds
+
+layout: $(CORE_GDS) $(CORE_LEF)
+
+# draw the core from the three blocks in one session, then write its abstract with every wire hidden
+$(CORE_GDS) $(CORE_LEF) &: layout/thura_core.tcl layout/thura_draw.tcl $(BLOCK_GDS)
+	mkdir -p $(@D)
+	rm -f $(CORE_GDS) $(CORE_LEF)
+	$(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_RC) $< < /dev/null > build/thura_core.log 2>&1
+	@for file in $(CORE_GDS) $(CORE_LEF); do \
+		test -f $$file || { tail -n 20 build/thura_core.log; echo "layout: magic wrote no $$file" >&2; exit 1; }; \
+	done
+	@grep "^layout:" build/thura_core.log
+
+# picture of the whole core, committed as doc/thura_core.png
+.PHONY: layout-core-png
+layout-core-png: $(CORE_GDS)
+	$(PYTHON) scripts/render_layout.py $(CORE_GDS) doc/thura_core.png --width 1200 --height 420

@@ -46,14 +46,6 @@ def core():
         f"+ {words('wl', ROWS)}",
         f"+ {words('rwl', ROWS)} vdd vss thura_decoder",
         "",
-        "* wordline wire from the decoder to the first column",
-        "* The wire over the 16 columns is part of each extracted column.",
-    ]
-    for row in range(ROWS):
-        lines.append(f"XCwl{row} wl{row} vss cparasitic c=1f")
-        lines.append(f"XCrwl{row} rwl{row} vss cparasitic c=1f")
-    lines += [
-        "",
         "* array",
         f"Xarray {words('wl', ROWS)}",
         f"+ {words('rwl', ROWS)}",
