@@ -117,7 +117,7 @@ proc core::place {} {
 }
 
 # Return the M2 runs of one channel plan: net, x, bottom and top of each vertical
-proc core::runs {order} {
+proc core::plan_climbs {order} {
     variable pin
     variable tracks
     set runs {}
@@ -156,14 +156,14 @@ proc core::clash {runs} {
 # Join the line drivers' top pins to the decoder's bottom pins across the channel
 # Each net climbs on Metal2 to its own Metal3 track and crosses to the decoder's pin there.
 # The tracks are given to the nets in the first order whose climbs keep the Metal2 space.
-proc core::channel {} {
+proc core::join_enables {} {
     variable pin
     variable tracks
     lassign $tracks t0 t1 t2
     set chosen {}
     foreach order [list [list $t0 $t1 $t2] [list $t0 $t2 $t1] [list $t1 $t0 $t2] \
                        [list $t1 $t2 $t0] [list $t2 $t0 $t1] [list $t2 $t1 $t0]] {
-        if {![core::clash [core::runs $order]]} {
+        if {![core::clash [core::plan_climbs $order]]} {
             set chosen $order
             break
         }
@@ -171,7 +171,7 @@ proc core::channel {} {
     if {$chosen eq {}} {
         error "core: no channel order keeps the Metal2 space between the enable climbs"
     }
-    foreach {net x y0 y1} [core::runs $chosen] {
+    foreach {net x y0 y1} [core::plan_climbs $chosen] {
         thura::vwire m2 $x $y0 $y1
     }
     foreach net {wlen rwlen slp} track $chosen {
@@ -187,7 +187,7 @@ proc core::channel {} {
 }
 
 # Run the address pins straight down to the core's bottom edge
-proc core::address {} {
+proc core::run_address {} {
     variable pin
     variable bottom
     foreach name {a0 a1 a2 a3} {
@@ -197,13 +197,16 @@ proc core::address {} {
 }
 
 # Strap each column's supply lines on Metal4, with a Metal3 pad at every free height
-proc core::straps {} {
+proc core::strap_columns {} {
     variable columns
     variable pitch
     variable pads
     variable supply_lines
-    set low [expr {[lindex $pads 0] - 0.4}]
-    set high [expr {[lindex $pads end] + 0.4}]
+    variable rails
+    variable rail_width
+    set half [expr {$rail_width / 2.0}]
+    set low [expr {min([lindex $pads 0] - 0.4, [lindex $rails 0] - $half)}]
+    set high [expr {max([lindex $pads end] + 0.4, [lindex $rails end-1] + $half)}]
     for {set bit 0} {$bit < $columns} {incr bit} {
         foreach {net span} $supply_lines {
             lassign $span x0 x1
@@ -221,7 +224,7 @@ proc core::straps {} {
 }
 
 # Run the Metal5 rails across the core and drop them onto the column straps of their net
-proc core::rails {left right} {
+proc core::run_rails {left right} {
     variable columns
     variable pitch
     variable rails
@@ -238,25 +241,52 @@ proc core::rails {left right} {
     }
 }
 
+# Return true when a Metal4 rectangle comes within the Metal4 space of one of another net
+proc core::crowded {net rect drawn} {
+    lassign $rect x0 y0 x1 y1
+    foreach {other box} $drawn {
+        lassign $box u0 v0 u1 v1
+        if {$other ne $net && $x0 < $u1 + 0.21 && $u0 < $x1 + 0.21 && $y0 < $v1 + 0.21 && $v0 < $y1 + 0.21} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # Land each block's supply pad on Metal4 and run it to the nearest rail of its net
-proc core::landings {} {
+# A run that would pass another net's pad or run goes to the next rail of its net instead.
+proc core::land_blocks {} {
     variable pin
     variable rails
     variable rail_width
     set half [expr {$rail_width / 2.0}]
+    set drawn $pin(landings)
     foreach {net rect} $pin(landings) {
         lassign $rect x0 y0 x1 y1
         lassign [core::centre $rect] x y
-        set best {}
+        set choices {}
         foreach {rail name} $rails {
-            if {$name eq $net && ($best eq {} || abs($rail - $y) < abs($best - $y))} {
-                set best $rail
+            if {$name eq $net} {
+                lappend choices [list [expr {abs($rail - $y)}] $rail]
             }
         }
+        set run {}
+        foreach choice [lsort -real -index 0 $choices] {
+            set rail [lindex $choice 1]
+            set box [list [expr {$x - 0.15}] [expr {min($y, $rail - $half)}] [expr {$x + 0.15}] [expr {max($y, $rail + $half)}]]
+            if {![core::crowded $net $box $drawn]} {
+                set run $box
+                break
+            }
+        }
+        if {$run eq {}} {
+            error "core: the $net pad at $x $y has no clear Metal4 run to a rail"
+        }
+        lappend drawn $net $run
         thura::rect m4 $x0 $y0 $x1 $y1
         thura::rect via3 [expr {$x0 + 0.05}] [expr {$y0 + 0.05}] [expr {$x1 - 0.05}] [expr {$y1 - 0.05}]
-        thura::vwire m4 $x [expr {min($y, $best - $half)}] [expr {max($y, $best + $half)}] 0.3
-        thura::rect via4 [expr {$x - 0.15}] [expr {$best - $half + 0.1}] [expr {$x + 0.15}] [expr {$best + $half - 0.1}]
+        thura::rect m4 {*}$run
+        thura::rect via4 [expr {$x - 0.15}] [expr {$rail - $half + 0.1}] [expr {$x + 0.15}] [expr {$rail + $half - 0.1}]
     }
 }
 
@@ -281,7 +311,7 @@ proc core::expose {name layer rect} {
 # Label every port on the core's edge
 # Each input and output is labelled over the bottom 0.3 um of its Metal2 pin, and each supply
 # over every one of its rails.
-proc core::ports {left right} {
+proc core::label_ports {left right} {
     variable pin
     variable columns
     variable pitch
@@ -322,12 +352,12 @@ proc draw_core {} {
     set right [expr {$core::pitch * $core::columns}]
 
     core::place
-    core::channel
-    core::address
-    core::straps
-    core::rails $left $right
-    core::landings
-    core::ports $left $right
+    core::join_enables
+    core::run_address
+    core::strap_columns
+    core::run_rails $left $right
+    core::land_blocks
+    core::label_ports $left $right
     load thura_core
     select top cell
     puts "layout: thura_core bounding box [box values]"
