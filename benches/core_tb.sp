@@ -99,6 +99,7 @@ rusage traniter tranpoints trantime
 
 * supply as settled
 meas tran supply find v(vdd) at=4n
+let half = supply / 2
 let errors = 0
 
 * count wrong bits of each read just before the next rising edge

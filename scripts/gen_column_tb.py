@@ -137,22 +137,27 @@ def sources(waves, emit):
     emit("")
 
 
-def count_errors(reads, emit):
+def judge(checks, title, emit):
+    """Count the samples (name, node, time in ns, level) that lie more than 10% of the supply off their rail."""
     emit("* supply as settled")
     emit("meas tran supply find v(vdd) at=4n")
     emit("let half = supply / 2")
     emit("let errors = 0")
     emit("")
-    emit("* count wrong reads, before the falling edge and once latched")
-    for index, read in enumerate(reads):
-        for label in ["sample", "latched"]:
-            name = f"q_{label}{index}"
-            emit(f"meas tran {name} find v(q) at={read[label]:.3f}n")
-            if read["data"]:
-                emit(f"let errors = errors + ({name} lt 0.9 * supply)")
-            else:
-                emit(f"let errors = errors + ({name} gt 0.1 * supply)")
+    emit(title)
+    for name, node, time_ns, level in checks:
+        emit(f"meas tran {name} find {node} at={time_ns:.3f}n")
+        if level:
+            emit(f"let errors = errors + ({name} lt 0.9 * supply)")
+        else:
+            emit(f"let errors = errors + ({name} gt 0.1 * supply)")
     emit('echo "errors = $&errors"')
+
+
+def count_errors(reads, emit):
+    checks = [(f"q_{label}{index}", "v(q)", read[label], read["data"])
+              for index, read in enumerate(reads) for label in ["sample", "latched"]]
+    judge(checks, "* count wrong reads, before the falling edge and once latched", emit)
 
 
 def deck():

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from gen_benches import BITS, HIGH, PERIOD, SAMPLE_LEAD, wrap  # noqa: E402
-from gen_column_tb import EDGE_NS, Wave  # noqa: E402
+from gen_column_tb import EDGE_NS, Wave, judge  # noqa: E402
 
 FIRST_EDGE_NS = 5.0
 # The control's latch and flip-flop outputs (address, data, slp) move after its clock gates do.
@@ -102,20 +102,9 @@ def deck():
     emit("run")
     emit("rusage traniter tranpoints trantime")
     emit("")
-    emit("* supply as settled")
-    emit("meas tran supply find v(vdd) at=4n")
-    emit("let errors = 0")
-    emit("")
-    emit("* count wrong bits of each read just before the next rising edge")
-    for index, read in enumerate(reads):
-        for bit in range(BITS):
-            name = f"q{bit}_read{index}"
-            emit(f"meas tran {name} find v(q{bit}) at={read['sample']:.3f}n")
-            if (read["expected"] >> bit) & 1:
-                emit(f"let errors = errors + ({name} lt 0.9 * supply)")
-            else:
-                emit(f"let errors = errors + ({name} gt 0.1 * supply)")
-    emit('echo "errors = $&errors"')
+    checks = [(f"q{bit}_read{index}", f"v(q{bit})", read["sample"], (read["expected"] >> bit) & 1)
+              for index, read in enumerate(reads) for bit in range(BITS)]
+    judge(checks, "* count wrong bits of each read just before the next rising edge", emit)
     emit(".endc")
     emit(".end")
     return "\n".join(out) + "\n"
