@@ -10,8 +10,8 @@ XMN out in vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u
 .subckt thura_decoder_nand2 a b out vddr vss
 XMPA out a vddr vddr sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPB out b vddr vddr sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMNA out a mid vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.136p ps=2.28u pd=1.14u
-XMNB mid b vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.136p ad=0.272p ps=1.14u pd=2.28u
+XMNA out a mid vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.136p ad=0.272p ps=1.14u pd=2.28u
+XMNB mid b vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.136p ps=2.28u pd=1.14u
 .ends thura_decoder_nand2
 
 * one row: select NOR2, then the WL and RWL gates with their enables one stage before the line
@@ -24,8 +24,8 @@ XMSN2 sel high_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 * write wordline gate and driver, about 55 fF of line over 16 columns
 XMWP1 wlb sel vddr vddr sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMWP2 wlb wlen vddr vddr sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMWN1 wlb wlen wmid vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.136p ps=2.28u pd=1.14u
-XMWN2 wmid sel vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.136p ad=0.272p ps=1.14u pd=2.28u
+XMWN1 wlb wlen wmid vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.136p ad=0.272p ps=1.14u pd=2.28u
+XMWN2 wmid sel vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.136p ps=2.28u pd=1.14u
 XMWDP wl wlb vddr vddr sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMWDN wl wlb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
@@ -33,17 +33,14 @@ XMWDN wl wlb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.2
 * The PMOS is twice the write driver's, because the read wordline's rise is part of the access.
 XMRP1 rwlb sel vddr vddr sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMRP2 rwlb rwlen vddr vddr sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMRN1 rwlb rwlen rmid vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.136p ps=2.28u pd=1.14u
-XMRN2 rmid sel vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.136p ad=0.272p ps=1.14u pd=2.28u
+XMRN1 rwlb rwlen rmid vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.136p ad=0.272p ps=1.14u pd=2.28u
+XMRN2 rmid sel vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.136p ps=2.28u pd=1.14u
 XMRDP rwl rwlb vddr vddr sg13_lv_pmos w=4.0u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMRDN rwl rwlb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 * standby clamps, minimum size: they only hold a line whose driver has lost its rail
 XMCW wl slp vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMCR rwl slp vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* row gate wiring
-XCSEL sel vss cparasitic c=1f
 .ends thura_decoder_row
 
 .subckt thura_decoder a3 a2 a1 a0 wlen rwlen slp
@@ -53,7 +50,6 @@ XCSEL sel vss cparasitic c=1f
 * standby header over the whole row periphery
 * L 0.2 um keeps its off-current near 15 nA at ff_hot, and 4 um still feeds one WL or RWL driver
 XMH vddr slp vdd vdd sg13_lv_pmos w=4.0u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCR vddr vss cparasitic c=20f
 
 * address inputs, one small inverter each so that every address pin is a single gate load
 XIB0 a0 a0_n vddr vss thura_decoder_inv
@@ -77,16 +73,6 @@ XPH1 a3_n a2_t high1_n vddr vss thura_decoder_nand2
 XPH2 a3_t a2_n high2_n vddr vss thura_decoder_nand2
 XPH3 a3_t a2_t high3_n vddr vss thura_decoder_nand2
 
-* predecode lines run the height of the array
-XCL0 low0_n vss cparasitic c=8f
-XCL1 low1_n vss cparasitic c=8f
-XCL2 low2_n vss cparasitic c=8f
-XCL3 low3_n vss cparasitic c=8f
-XCH0 high0_n vss cparasitic c=8f
-XCH1 high1_n vss cparasitic c=8f
-XCH2 high2_n vss cparasitic c=8f
-XCH3 high3_n vss cparasitic c=8f
-
 * rows, word w = 4 * high + low
 XR0 low0_n high0_n wlen rwlen slp wl0 rwl0 vddr vss thura_decoder_row
 XR1 low1_n high0_n wlen rwlen slp wl1 rwl1 vddr vss thura_decoder_row
@@ -104,8 +90,4 @@ XR12 low0_n high3_n wlen rwlen slp wl12 rwl12 vddr vss thura_decoder_row
 XR13 low1_n high3_n wlen rwlen slp wl13 rwl13 vddr vss thura_decoder_row
 XR14 low2_n high3_n wlen rwlen slp wl14 rwl14 vddr vss thura_decoder_row
 XR15 low3_n high3_n wlen rwlen slp wl15 rwl15 vddr vss thura_decoder_row
-
-* enable lines run past all 16 rows
-XCWE wlen vss cparasitic c=10f
-XCRE rwlen vss cparasitic c=10f
 .ends thura_decoder
