@@ -11,18 +11,21 @@ XCdec vdd 0 cparasitic c=2p
 * standby from power-up until 20 ns, so the switched rail starts at 0 V
 Vslp slp_s 0 pwl(0 0 2n {vdd} 20n {vdd} {20n+tr} 0)
 Rslp slp_s slp 200
-* address 5 until 30 ns, then 10
-Va0 a0_s 0 pwl(0 0 2n {vdd} 30n {vdd} {30n+tr} 0)
-Va1 a1_s 0 pwl(0 0 30n 0 {30n+tr} {vdd})
-Va2 a2_s 0 pwl(0 0 2n {vdd} 30n {vdd} {30n+tr} 0)
-Va3 a3_s 0 pwl(0 0 30n 0 {30n+tr} {vdd})
+* address 5 until 30 ns, 10 until 36 ns, 0 until 47 ns, then 15
+Va0 a0_s 0 pwl(0 0 2n {vdd} 30n {vdd} {30n+tr} 0 47n 0 {47n+tr} {vdd})
+Va1 a1_s 0 pwl(0 0 30n 0 {30n+tr} {vdd} 36n {vdd} {36n+tr} 0 47n 0 {47n+tr} {vdd})
+Va2 a2_s 0 pwl(0 0 2n {vdd} 30n {vdd} {30n+tr} 0 47n 0 {47n+tr} {vdd})
+Va3 a3_s 0 pwl(0 0 30n 0 {30n+tr} {vdd} 36n {vdd} {36n+tr} 0 47n 0 {47n+tr} {vdd})
 Ra0 a0_s a0 200
 Ra1 a1_s a1 200
 Ra2 a2_s a2 200
 Ra3 a3_s a3 200
-* one write pulse at 27.5 ns on word 5, one read pulse at 32.5 ns on word 10
-Vwe wlen_s 0 pwl(0 0 27.5n 0 {27.5n+tr} {vdd} 30n {vdd} {30n+tr} 0)
-Vre rwlen_s 0 pwl(0 0 32.5n 0 {32.5n+tr} {vdd} 35n {vdd} {35n+tr} 0)
+* a write pulse at 27.5 ns on word 5 and a read pulse at 32.5 ns on word 10,
+* then a write and a read on the first word and on the last
+Vwe wlen_s 0 pwl(0 0 27.5n 0 {27.5n+tr} {vdd} 30n {vdd} {30n+tr} 0
++ 38.5n 0 {38.5n+tr} {vdd} 41n {vdd} {41n+tr} 0 49.5n 0 {49.5n+tr} {vdd} 52n {vdd} {52n+tr} 0)
+Vre rwlen_s 0 pwl(0 0 32.5n 0 {32.5n+tr} {vdd} 35n {vdd} {35n+tr} 0
++ 43.5n 0 {43.5n+tr} {vdd} 46n {vdd} {46n+tr} 0 54.5n 0 {54.5n+tr} {vdd} 57n {vdd} {57n+tr} 0)
 Rwe wlen_s wlen 200
 Rre rwlen_s rwlen 200
 
@@ -67,7 +70,7 @@ XLR15 rwl15 0 cparasitic c=25f
 .option method=gear reltol=1e-4
 .save v(vdd) v(wlen) v(rwlen) v(slp) v(xdut.vddr) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 .save v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
-.tran 20p 40n
+.tran 20p 58n
 
 .control
 run
@@ -97,4 +100,27 @@ echo "t_rwl_ns = $&t_rwl_ns"
 * unselected rows stay low during the pulses
 meas tran other_wl max v(wl10) from=27n to=31n
 meas tran other_rwl max v(rwl5) from=32n to=36n
+
+* count the lines that are wrong as each pulse ends
+* A selected line must be above 90% of the supply and every other line below 10%.
+compose words values 5 10 0 0 15 15
+compose reads values 0 1 0 1 0 1
+compose ends values 29.99n 34.99n 40.99n 45.99n 51.99n 56.99n
+let high = 0.9 * supply
+let low = 0.1 * supply
+let errors = 0
+foreach pulse 0 1 2 3 4 5
+  let word = words[$pulse]
+  let read = reads[$pulse]
+  let at_end = ends[$pulse]
+  foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran line_wl find v(wl$n) at=$&at_end
+    meas tran line_rwl find v(rwl$n) at=$&at_end
+    let pick_wl = ($n eq word) and (read eq 0)
+    let pick_rwl = ($n eq word) and (read eq 1)
+    let errors = errors + pick_wl * (line_wl lt high) + (1 - pick_wl) * (line_wl gt low)
+    let errors = errors + pick_rwl * (line_rwl lt high) + (1 - pick_rwl) * (line_rwl gt low)
+  end
+end
+echo "decode_errors = $&errors"
 .endc

@@ -161,40 +161,9 @@ proc decoder::ties {x0 x1 {well 1}} {
     }
 }
 
-# Draw a NOR2 with its inputs on two tracks and its output joined on a third
-proc decoder::nor2 {x first second out} {
-    variable unit
-    variable half
-    variable track
-    variable nvia
-    variable pvia
-    set b [expr {$x + $unit}]
-    set left [expr {$x - $half - 0.15}]
-    set right [expr {$b + $half + 0.15}]
-    decoder::diffusion n $left $right 0.3
-    decoder::diffusion p $left $right 1.0
-    decoder::poly $x 0.14 4.02
-    decoder::poly $b 0.14 4.02
-    decoder::gate_pad $x $first
-    decoder::gate_pad $b $second
-
-    # NMOS in parallel, PMOS in series
-    decoder::contact n [expr {$x - $half}] 0.3 source
-    decoder::contact n [expr {$x + $half}] 0.3 drain
-    decoder::contact n [expr {$b + $half}] 0.3 source
-    decoder::contact p [expr {$x - $half}] 1.0 source
-    decoder::contact p [expr {$b + $half}] 1.0 drain
-
-    # join both drains on the output track
-    foreach {xd yd} [list [expr {$x + $half}] $nvia [expr {$b + $half}] $pvia] {
-        decoder::jump $xd $yd $track($out)
-        decoder::via1 $xd $track($out)
-    }
-    return [list [expr {$x + $half}] [expr {$b + $half}]]
-}
-
-# Draw a NAND2 whose second input sits next to the output, as in the schematic's stack
-proc decoder::nand2 {x first second out pwidth nwidth} {
+# Draw a two-input gate, its inputs on two tracks and its drains joined on a third
+# The roles name the left, middle and right contact of the NMOS and of the PMOS.
+proc decoder::gate2 {x first second out nroles proles nwidth pwidth} {
     variable unit
     variable half
     variable track
@@ -210,19 +179,30 @@ proc decoder::nand2 {x first second out pwidth nwidth} {
     decoder::gate_pad $x $first
     decoder::gate_pad $b $second
 
-    # NMOS in series, PMOS in parallel
-    decoder::contact n [expr {$x - $half}] $nwidth source
-    decoder::contact n [expr {$b + $half}] $nwidth drain
-    decoder::contact p [expr {$x - $half}] $pwidth source
-    decoder::contact p [expr {$x + $half}] $pwidth drain
-    decoder::contact p [expr {$b + $half}] $pwidth source
-
-    # join both drains on the output track
-    foreach {xd yd} [list [expr {$b + $half}] $nvia [expr {$x + $half}] $pvia] {
-        decoder::jump $xd $yd $track($out)
-        decoder::via1 $xd $track($out)
+    # contact the sources and drains, then join the drains on the output track
+    set columns [list [expr {$x - $half}] [expr {$x + $half}] [expr {$b + $half}]]
+    foreach type {n p} roles [list $nroles $proles] width [list $nwidth $pwidth] via [list $nvia $pvia] {
+        foreach c $columns role $roles {
+            if {$role eq "none"} {
+                continue
+            }
+            decoder::contact $type $c $width $role
+            if {$role eq "drain"} {
+                decoder::jump $c $via $track($out)
+                decoder::via1 $c $track($out)
+            }
+        }
     }
-    return [list [expr {$x + $half}] [expr {$b + $half}]]
+}
+
+# Draw a NOR2, NMOS in parallel and PMOS in series with the first input at vddr
+proc decoder::nor2 {x first second out} {
+    decoder::gate2 $x $first $second $out {source drain source} {source none drain} 0.3 1.0
+}
+
+# Draw a NAND2, NMOS in series with the second input at the output, PMOS in parallel
+proc decoder::nand2 {x first second out pwidth nwidth} {
+    decoder::gate2 $x $first $second $out {source none drain} {source drain source} $nwidth $pwidth
 }
 
 # Draw an inverter of several fingers, PMOS on every gate and NMOS on the first few
@@ -508,7 +488,7 @@ proc decoder::header {} {
 }
 
 # Run a vertical Metal2 line in the core frame
-proc decoder::line {x y0 y1} {
+proc decoder::vertical {x y0 y1} {
     thura::rect m2 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] $y1
 }
 
@@ -537,29 +517,29 @@ proc decoder::supplies {} {
         }
     }
     foreach xv [list $x(vss) $x(vdd) $x(lower,vss) $x(lower,vddr) $x(upper,vss) $x(upper,vddr)] {
-        decoder::line $xv [expr {$base - 0.15}] [expr {$top + 0.15}]
+        decoder::vertical $xv [expr {$base - 0.15}] [expr {$top + 0.15}]
     }
 
     # predecode and address lines
     foreach name [array names line] {
-        if {[regexp {^a[0-3]$} $name]} {
-            decoder::line $line($name) 0 [expr {$top - 0.4}]
+        if {[regexp {^a([0-3])$} $name -> bit]} {
+            decoder::vertical $line($name) 0 [expr {$base + $bit * $slice + 2.6}]
         } else {
-            decoder::line $line($name) 0.5 [expr {$top - 0.4}]
+            decoder::vertical $line($name) 0.5 [expr {$top - 0.4}]
         }
     }
 
     # enable lines, the lower row's from the pins, joined to the upper row's at the edges
-    set bottom 0.2
+    set bottom 0.35
     set join(rwlen) [expr {$top + 0.07}]
     set join(wlen) [expr {$top + 0.52}]
     foreach name {slp rwlen wlen} {
         set lower [dict get $x(lower,lines) $name]
         set upper [dict get $x(upper,lines) $name]
-        decoder::line $lower 0 [expr {$top + 0.67}]
-        decoder::line $upper 0.05 [expr {$top + 0.67}]
+        decoder::vertical $lower 0 [expr {$top + 0.67}]
+        decoder::vertical $upper 0.2 [expr {$top + 0.67}]
     }
-    decoder::line $x(slp_left) 0.05 [expr {$base + 3.0}]
+    decoder::vertical $x(slp_left) 0.2 [expr {$base + 3.0}]
     set lower [dict get $x(lower,lines) slp]
     set upper [dict get $x(upper,lines) slp]
     foreach xv [list $x(slp_left) $lower $upper] {

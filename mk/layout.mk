@@ -1,11 +1,12 @@
-# THURA column layout
+# THURA layouts
 
 MAGIC ?= magic
 LAYOUT_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_GDS := build/thura_column.gds
+DECODER_GDS := build/thura_decoder.gds
 
 .PHONY: layout
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) $(DECODER_GDS)
 
 # draw the column in batch
 # Magic exits 0 on a script error, so the old GDS is removed first and the new one must exist afterwards.
@@ -15,6 +16,14 @@ $(LAYOUT_GDS): layout/thura_column.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_RC) $< < /dev/null > build/thura_column.log 2>&1
 	@test -f $@ || { tail -n 20 build/thura_column.log; echo "layout: magic wrote no $@" >&2; exit 1; }
 	@grep "^layout:" build/thura_column.log
+
+# draw the row decoder the same way
+$(DECODER_GDS): layout/thura_decoder.tcl layout/thura_draw.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_RC) $< < /dev/null > build/thura_decoder.log 2>&1
+	@test -f $@ || { tail -n 20 build/thura_decoder.log; echo "layout: magic wrote no $@" >&2; exit 1; }
+	@grep "^layout:" build/thura_decoder.log
 
 # picture of the drawn column for the README, committed as doc/thura_column.png
 .PHONY: layout-png
