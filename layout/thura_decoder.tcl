@@ -118,15 +118,14 @@ proc decoder::contact {type x width role} {
     set x0 [expr {$x - 0.08}]
     set x1 [expr {$x + 0.08}]
     set width [expr {max($width, 0.3)}]
+    set count [expr {int(($width - 0.3) / 0.34 + 1e-6) + 1}]
     if {$type eq "n"} {
         set layer ndc
         set first [expr {$nbottom + 0.07}]
-        set count [expr {int(($width - 0.3) / 0.34 + 1e-6) + 1}]
         set last [expr {$first + 0.34 * ($count - 1) + 0.16}]
     } else {
         set layer pdc
         set last [expr {$ptop - 0.07}]
-        set count [expr {int(($width - 0.3) / 0.34 + 1e-6) + 1}]
         set first [expr {$last - 0.34 * ($count - 1) - 0.16}]
     }
     for {set i 0} {$i < $count} {incr i} {
@@ -150,15 +149,13 @@ proc decoder::contact {type x width role} {
 }
 
 # Tie the substrate on the VSS rail and the well on the vddr rail
-proc decoder::ties {x0 x1 {well 1}} {
+proc decoder::ties {x0 x1} {
     set y0 [decoder::Y -0.08]
     set y1 [decoder::Y 0.08]
     thura::tie $x0 [expr {min($y0, $y1)}] $x1 [expr {max($y0, $y1)}]
-    if {$well} {
-        set y0 [decoder::Y 4.08]
-        set y1 [decoder::Y 4.24]
-        thura::ntap $x0 [expr {min($y0, $y1)}] $x1 [expr {max($y0, $y1)}]
-    }
+    set y0 [decoder::Y 4.08]
+    set y1 [decoder::Y 4.24]
+    thura::ntap $x0 [expr {min($y0, $y1)}] $x1 [expr {max($y0, $y1)}]
 }
 
 # Draw a two-input gate, its inputs on two tracks and its drains joined on a third
@@ -459,6 +456,7 @@ proc decoder::select {lower upper} {
 }
 
 # Draw the standby header in slice 0, four fingers of 1.0 um in a well of its own on vdd
+# That well must stand 1.8 um clear of the vddr wells (NW.b1), so the header has a column to itself.
 proc decoder::header {} {
     variable x
     variable track
@@ -483,7 +481,7 @@ proc decoder::header {} {
     set y1 [decoder::Y 3.42]
     thura::ntap [expr {$h - 1.1}] [expr {min($y0, $y1)}] [expr {$h - 0.8}] [expr {max($y0, $y1)}]
     decoder::via1 [expr {$h - 0.95}] $pvia
-    decoder::rect m2 $x(vdd) [expr {$pvia - 0.1}] [expr {$h + 2 * $pitch * 2 - $pitch / 2.0}] [expr {$pvia + 0.1}]
+    decoder::rect m2 $x(vdd) [expr {$pvia - 0.1}] [expr {$h + 3.5 * $pitch}] [expr {$pvia + 0.1}]
     decoder::rect nwell [expr {$h - 1.41}] 2.45 [expr {$h + 3 * $pitch + 0.75}] 4.16
 }
 
@@ -506,10 +504,8 @@ proc decoder::supplies {} {
         set y [expr {$base + $k * $slice}]
         thura::hwire m1 $y $x(left) $x(right) 0.3
         if {$k % 2} {
-            foreach name {vddr} {
-                thura::via1 $x(lower,vddr) $y
-                thura::via1 $x(upper,vddr) $y
-            }
+            thura::via1 $x(lower,vddr) $y
+            thura::via1 $x(upper,vddr) $y
         } else {
             foreach xv [list $x(vss) $x(lower,vss) $x(upper,vss)] {
                 thura::via1 $xv $y
@@ -589,6 +585,8 @@ proc draw_decoder {} {
     thura::open thura_decoder
     puts "layout: drawing thura_decoder"
     decoder::plan
+
+    # predecode NAND2 inputs and output, then the inverter's input and output, by slice
     set inputs {
         {a1_n a0_n low0 a0 a0_n} {a1_n a0_t low1 a1 a1_n} {a1_t a0_n low2 a2 a2_n} {a1_t a0_t low3 a3 a3_n}
         {a3_n a2_n high0 a0_n a0_t} {a3_n a2_t high1 a1_n a1_t} {a3_t a2_n high2 a2_n a2_t} {a3_t a2_t high3 a3_n a3_t}
@@ -598,6 +596,8 @@ proc draw_decoder {} {
         decoder::row $decoder::x(lower_row) lower
         decoder::row $decoder::x(upper_row) upper
         decoder::predecode {*}[lindex $inputs $k]
+
+        # the lower gate row of a mirrored slice drives the upper array row
         if {$k % 2} {
             decoder::select [expr {2 * $k + 1}] [expr {2 * $k}]
         } else {
