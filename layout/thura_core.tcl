@@ -33,20 +33,33 @@ namespace eval core {
 }
 
 # Return the metal rectangle under a block's label, in the block's own frame
-proc core::find {cell name layer {occurrence 0}} {
+# A pad may carry a via under its label, so a pad is the union of the chunks around the label.
+proc core::find {cell name layer {occurrence 0} {probes {{0 0}}}} {
     load $cell
     select top cell
     select clear
     box values 9999 9999 9999 9999
     findlabel $name $occurrence
-    if {[lindex [box values] 0] == 9999} {
+    lassign [box values] x y
+    if {$x == 9999} {
         return {}
     }
-    select chunk $layer
-    set rect [select bbox]
-    select clear
-    if {[lindex $rect 0] == [lindex $rect 2]} {
-        return {}
+    set rect {}
+    foreach probe $probes {
+        lassign $probe dx dy
+        box values [expr {$x + $dx}] [expr {$y + $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+        select chunk $layer
+        lassign [select bbox] u0 v0 u1 v1
+        select clear
+        if {$u1 - $u0 < 0.1} {
+            continue
+        }
+        if {$rect eq {}} {
+            set rect [list $u0 $v0 $u1 $v1]
+        } else {
+            lassign $rect x0 y0 x1 y1
+            set rect [list [expr {min($x0, $u0)}] [expr {min($y0, $v0)}] [expr {max($x1, $u1)}] [expr {max($y1, $v1)}]]
+        }
     }
     return $rect
 }
@@ -84,7 +97,7 @@ proc core::survey {} {
                 if {[lindex [box values] 0] == 9999} {
                     break
                 }
-                set rect [core::find $cell $net m3 $index]
+                set rect [core::find $cell $net m3 $index {{0 0} {0 0.3} {0 -0.3} {0.3 0} {-0.3 0}}]
                 lassign $rect x0 y0 x1 y1
                 if {$rect ne {} && $x1 - $x0 > 0.79 && $y1 - $y0 > 0.79} {
                     lappend pin(landings) $net $rect
