@@ -277,13 +277,13 @@ proc decoder::clamps {x wl rwl} {
 proc decoder::columns {x} {
     variable unit
     set step [expr {$unit + 1.02}]
-    set a [expr {$x + 1.4}]
+    set a [expr {$x + 0.6}]
     set c [expr {$a + $step}]
     set e [expr {$c + $step}]
     set g [expr {$e + $step}]
     set i [expr {$g + $step}]
     set m [expr {$i + 3 * $unit + 1.1}]
-    set slp [expr {$m + $unit + 1.5}]
+    set slp [expr {$m + 1.3}]
     return [dict create a $a c $c e $e g $g i $i m $m slp $slp \
         rwlen [expr {$slp + 0.42}] wlen [expr {$slp + 0.84}]]
 }
@@ -302,7 +302,9 @@ proc decoder::row {x side} {
     }
     set cols [decoder::columns $x]
     dict with cols {}
-    decoder::ties [expr {$x - 0.3}] [expr {$x + 0.5}]
+
+    # tie under the lines that feed the row
+    decoder::ties [expr {$x - 1.4}] [expr {$x - 0.6}]
 
     # select NOR2 from the predecode lines on tracks 1 and 2, sel on track 3
     decoder::nor2 $a 1 2 3
@@ -338,7 +340,7 @@ proc decoder::row {x side} {
     decoder::via1 $wlen $track(4)
 
     # cover the PMOS from the well tap to the read driver
-    decoder::rect nwell [expr {$x - 0.65}] 2.45 [expr {$i + 3 * $unit + $half + 0.46}] 4.16
+    decoder::rect nwell [expr {$x - 1.75}] 2.45 [expr {$i + 3 * $unit + $half + 0.46}] 4.16
 }
 
 # Set the x of every block, line and gate group, right edge at -0.6
@@ -371,14 +373,14 @@ proc decoder::plan {} {
         set line(a$j) [expr {$line(a0_n) - 0.42 * (4 - $j)}]
     }
 
-    # predecode gates, header and supply lines to the left
+    # predecode gates, then the supply lines in the gap between the wells, then the header
     set x(inverter) [expr {$line(a0) - 0.9}]
     set x(nand) [expr {$x(inverter) - 1.02 - $unit}]
     set x(slp_left) [expr {$x(nand) - 3.0}]
+    set x(vss) [expr {$x(slp_left) - 0.42}]
+    set x(vdd) [expr {$x(vss) - 0.42}]
     set x(header) [expr {$x(nand) - 6.6}]
-    set x(vdd) [expr {$x(header) - 2.0}]
-    set x(vss) [expr {$x(vdd) - 0.6}]
-    set x(left) [expr {$x(vss) - 0.15}]
+    set x(left) [expr {$x(header) - 1.41}]
     set x(right) [expr {$x(upper,vddr) + 0.15}]
 }
 
@@ -481,7 +483,7 @@ proc decoder::header {} {
     set y1 [decoder::Y 3.42]
     thura::ntap [expr {$h - 1.1}] [expr {min($y0, $y1)}] [expr {$h - 0.8}] [expr {max($y0, $y1)}]
     decoder::via1 [expr {$h - 0.95}] $pvia
-    decoder::rect m2 $x(vdd) [expr {$pvia - 0.1}] [expr {$h + 3.5 * $pitch}] [expr {$pvia + 0.1}]
+    decoder::rect m2 [expr {$h - 1.05}] [expr {$pvia - 0.1}] $x(vdd) [expr {$pvia + 0.1}]
     decoder::rect nwell [expr {$h - 1.41}] 2.45 [expr {$h + 3 * $pitch + 0.75}] 4.16
 }
 
@@ -550,7 +552,7 @@ proc decoder::supplies {} {
         thura::hwire m3 $join($name) [expr {$lower - 0.15}] [expr {$upper + 0.15}]
     }
 
-    # Metal3 landing pads over the left supply lines, at the middle of slices clear of other Metal3
+    # Metal3 landing pads over the supply lines beside the header, at the middle of slices clear of other Metal3
     foreach name {vss vdd vdd vss} k {1 2 5 6} {
         set y [expr {$base + ($k + 0.5) * $slice}]
         thura::via2 $x($name) $y
