@@ -528,16 +528,16 @@ proc decoder::supplies {} {
     }
 
     # enable lines, the lower row's from the pins, joined to the upper row's at the edges
-    set bottom 0.35
+    set bottom 0.4
     set join(rwlen) [expr {$top + 0.07}]
     set join(wlen) [expr {$top + 0.52}]
     foreach name {slp rwlen wlen} {
         set lower [dict get $x(lower,lines) $name]
         set upper [dict get $x(upper,lines) $name]
         decoder::vertical $lower 0 [expr {$top + 0.67}]
-        decoder::vertical $upper 0.2 [expr {$top + 0.67}]
+        decoder::vertical $upper 0.25 [expr {$top + 0.67}]
     }
-    decoder::vertical $x(slp_left) 0.2 [expr {$base + 3.0}]
+    decoder::vertical $x(slp_left) 0.25 [expr {$base + 3.0}]
     set lower [dict get $x(lower,lines) slp]
     set upper [dict get $x(upper,lines) slp]
     foreach xv [list $x(slp_left) $lower $upper] {
