@@ -137,8 +137,8 @@ proc core::plan_climbs {order} {
     foreach net {wlen rwlen slp} track $order {
         lassign [core::centre $pin(thura_line_drivers,$net)] xlow
         lassign [core::centre $pin(thura_decoder,$net)] xhigh
-        set ylow [lindex $pin(thura_line_drivers,$net) 1]
-        set yhigh [lindex $pin(thura_decoder,$net) 3]
+        set ylow [expr {[lindex $pin(thura_line_drivers,$net) 3] - 0.3}]
+        set yhigh [expr {[lindex $pin(thura_decoder,$net) 1] + 0.3}]
         if {abs($xlow - $xhigh) < 0.01} {
             lappend runs $net $xlow $ylow $yhigh
         } else {
@@ -205,7 +205,7 @@ proc core::run_address {} {
     variable bottom
     foreach name {a0 a1 a2 a3} {
         lassign [core::centre $pin(thura_decoder,$name)] x
-        thura::vwire m2 $x $bottom [lindex $pin(thura_decoder,$name) 3]
+        thura::vwire m2 $x $bottom [expr {[lindex $pin(thura_decoder,$name) 1] + 0.3}]
     }
 }
 
