@@ -51,13 +51,4 @@ XMER1P rwlen_n rwlen_c vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34
 XMER1N rwlen_n rwlen_c vssg vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMER2P rwlen rwlen_n vddg vdd sg13_lv_pmos w=4.0u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMER2N rwlen rwlen_n vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* wire from the drivers to the first column
-* The wire over the 16 columns is part of each extracted column.
-XCWP pre_n vss cparasitic c=2f
-XCWS slp vss cparasitic c=2f
-XCWW wen vss cparasitic c=2f
-XCWWN wen_n vss cparasitic c=2f
-XCWL len vss cparasitic c=2f
-XCWLN len_n vss cparasitic c=2f
 .ends thura_line_drivers

@@ -1,11 +1,12 @@
-# THURA column layout
+# THURA block layouts
 
 MAGIC ?= magic
 LAYOUT_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_GDS := build/thura_column.gds
+LINES_GDS := build/thura_line_drivers.gds
 
 .PHONY: layout
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) $(LINES_GDS)
 
 # draw the column in batch
 # Magic exits 0 on a script error, so the old GDS is removed first and the new one must exist afterwards.
@@ -15,6 +16,14 @@ $(LAYOUT_GDS): layout/thura_column.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_RC) $< < /dev/null > build/thura_column.log 2>&1
 	@test -f $@ || { tail -n 20 build/thura_column.log; echo "layout: magic wrote no $@" >&2; exit 1; }
 	@grep "^layout:" build/thura_column.log
+
+# draw the core's line drivers in batch, checked the same way
+$(LINES_GDS): layout/thura_line_drivers.tcl layout/thura_draw.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_RC) $< < /dev/null > build/thura_line_drivers.log 2>&1
+	@test -f $@ || { tail -n 20 build/thura_line_drivers.log; echo "layout: magic wrote no $@" >&2; exit 1; }
+	@grep "^layout:" build/thura_line_drivers.log
 
 # picture of the drawn column for the README, committed as doc/thura_column.png
 .PHONY: layout-png
