@@ -1,5 +1,7 @@
 THURA line drivers into the array and the decoder
 * Every column's d is held low and word 0 stays addressed, so only word 0's WL and RWL follow the enables.
+* The extraction is capacitance only, so each line's far end at column 15 or at the decoder is the
+* same node as its driver's output.
 
 * supply through its source impedance
 Vsup vsup 0 pwl(0 0 2n {vdd})

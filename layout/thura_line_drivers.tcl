@@ -29,6 +29,13 @@ namespace eval lines {
     variable right_active -1.40
     variable nwell_right -1.09
     variable metal_right -0.6
+
+    # Place the stages from the right edge. Each driver's second stage sits one drain pitch right of
+    # its first, so that the first stage's drain lies under the second stage's gate contact. The block's
+    # left edge comes out at -17.11.
+    variable start [expr {$right_active - 0.15 - 2.06 - 3 * $pitch}]
+    variable origin [expr {$start - 6.51}]
+    variable left [expr {$origin - 2.25}]
 }
 
 # Draw one transistor of single or parallel fingers
@@ -175,140 +182,136 @@ proc lines::pad {name x y} {
 }
 
 # Draw the whole block into thura_line_drivers
+# The namespace's settings are linked in, so that every other name stays local to this proc.
 proc draw_line_drivers {} {
-    namespace eval lines {
-        thura::open thura_line_drivers
-        puts "layout: drawing thura_line_drivers"
+    namespace upvar ::lines row row outputs outputs pitch pitch right_active right_active \
+        nwell_right nwell_right metal_right metal_right rail_vss rail_vss rail_vddg rail_vddg \
+        rail_vdd rail_vdd rail_vssg rail_vssg start start origin origin left left
+    thura::open thura_line_drivers
+    puts "layout: drawing thura_line_drivers"
 
-        # place the stages from the right edge
-        # Each driver's second stage sits one drain pitch right of its first, so that the first
-        # stage's drain lies under the second stage's gate contact.
-        set start [expr {$right_active - 0.15 - 2.06 - 3 * $pitch}]
-        set origin [expr {$start - 6.51}]
-        set left [expr {$origin - 2.25}]
-        set vss_strap [expr {$left + 0.4}]
-        set vdd_strap [expr {$left + 1.6}]
-        set gu $row(upper,gate)
-        set gl $row(lower,gate)
+    set vss_strap [expr {$left + 0.4}]
+    set vdd_strap [expr {$left + 1.6}]
+    set gu $row(upper,gate)
+    set gl $row(lower,gate)
 
-        # cover both PMOS rows and the VDD rail with NWell
-        thura::rect nwell $left [expr {$row(lower,p) - 0.31}] $nwell_right [expr {$row(upper,p) + 0.31}]
+    # cover both PMOS rows and the VDD rail with NWell
+    thura::rect nwell $left [expr {$row(lower,p) - 0.31}] $nwell_right [expr {$row(upper,p) + 0.31}]
 
-        # slp buffer and precharge drivers on the upper row, ungated
-        set c_pre1 [expr {$origin + 1.18}]
-        set g_pre1 [lines::stage upper $c_pre1 0.6 0.13 0.4 0.13 $rail_vddg $rail_vss]
-        set c_slp1 [expr {$origin + 1.58 + 1.31}]
-        set g_slp1 [lines::stage upper $c_slp1 0.3 0.26 0.3 0.13 $rail_vddg $rail_vss]
-        set c_slp2 [expr {$c_slp1 + 0.15 + 0.25 + 1.18}]
-        set g_slp2 [lines::stage upper $c_slp2 1.0 0.13 0.3 0.13 $rail_vddg $rail_vss]
+    # slp buffer and precharge drivers on the upper row, ungated
+    set c_pre1 [expr {$origin + 1.18}]
+    set g_pre1 [lines::stage upper $c_pre1 0.6 0.13 0.4 0.13 $rail_vddg $rail_vss]
+    set c_slp1 [expr {$origin + 1.58 + 1.31}]
+    set g_slp1 [lines::stage upper $c_slp1 0.3 0.26 0.3 0.13 $rail_vddg $rail_vss]
+    set c_slp2 [expr {$c_slp1 + 0.15 + 0.25 + 1.18}]
+    set g_slp2 [lines::stage upper $c_slp2 1.0 0.13 0.3 0.13 $rail_vddg $rail_vss]
 
-        # header, sources on the VDD part of the rail, drains over the top to VDDG
-        set x_header [expr {$c_slp2 + 0.15 + 0.25}]
-        lassign [lines::switch pmos $x_header $row(upper,p) 4.0 $rail_vdd $gu] h0 h1 h2
-        set g_header [expr {$x_header + 0.15}]
-        set split [expr {$h2 + 0.26}]
-        thura::rect m1 [expr {$h1 - 0.08}] -4.66 [expr {$split + 0.3}] -4.40
-        thura::vwire m1 $h1 [expr {$row(upper,p) - 0.02}] -4.5 0.16
-        thura::rect m1 $split $rail_vddg [expr {$split + 0.3}] -4.5
-        thura::port vddg m1 [expr {$split + 0.15}] -6.0
+    # header, sources on the VDD part of the rail, drains over the top to VDDG
+    set x_header [expr {$c_slp2 + 0.15 + 0.25}]
+    lassign [lines::switch pmos $x_header $row(upper,p) 4.0 $rail_vdd $gu] h0 h1 h2
+    set g_header [expr {$x_header + 0.15}]
+    set split [expr {$h2 + 0.26}]
+    thura::rect m1 [expr {$h1 - 0.08}] -4.66 [expr {$split + 0.3}] -4.40
+    thura::vwire m1 $h1 [expr {$row(upper,p) - 0.02}] -4.5 0.16
+    thura::rect m1 $split $rail_vddg [expr {$split + 0.3}] -4.5
+    thura::port vddg m1 [expr {$split + 0.15}] -6.0
 
-        # supply rails
-        # The upper row's PMOS rail is VDD as far as the header's last source and joins the VDD rail below;
-        # right of the header's drain strap it is VDDG.
-        thura::hwire m1 $rail_vss $left $metal_right 0.3
-        thura::rect m1 [expr {$vdd_strap - 0.4}] [expr {$rail_vdd - 0.15}] [expr {$h2 + 0.08}] [expr {$rail_vddg + 0.15}]
-        thura::hwire m1 $rail_vdd [expr {$vdd_strap - 0.4}] $metal_right 0.3
-        thura::hwire m1 $rail_vddg $split $metal_right 0.3
-        thura::hwire m1 $rail_vssg [expr {$origin + 0.5}] $metal_right 0.26
-        thura::port vssg m1 [expr {$metal_right - 0.3}] $rail_vssg
+    # supply rails
+    # The upper row's PMOS rail is VDD as far as the header's last source and joins the VDD rail below;
+    # right of the header's drain strap it is VDDG.
+    thura::hwire m1 $rail_vss $left $metal_right 0.3
+    thura::rect m1 [expr {$vdd_strap - 0.4}] [expr {$rail_vdd - 0.15}] [expr {$h2 + 0.08}] [expr {$rail_vddg + 0.15}]
+    thura::hwire m1 $rail_vdd [expr {$vdd_strap - 0.4}] $metal_right 0.3
+    thura::hwire m1 $rail_vddg $split $metal_right 0.3
+    thura::hwire m1 $rail_vssg [expr {$origin + 0.5}] $metal_right 0.26
+    thura::port vssg m1 [expr {$metal_right - 0.3}] $rail_vssg
 
-        # tie the substrate under the VSS rail
-        for {set x [expr {$origin + 0.3}]} {$x < $right_active - 0.6} {set x [expr {$x + 2.0}]} {
-            thura::tie $x [expr {$rail_vss - 0.08}] [expr {$x + 1.0}] [expr {$rail_vss + 0.08}]
-        }
-
-        # tap the NWell where the lower row has no PMOS under the rail
-        # A tap beside a lower PMOS gate cuts into the pSD that must surround that gate.
-        foreach x [list [expr {$origin + 2.8}] [expr {$origin + 4.8}]] {
-            thura::ntap $x [expr {$rail_vdd - 0.08}] [expr {$x + 0.8}] [expr {$rail_vdd + 0.08}]
-        }
-
-        # second stages on the upper row, first stages on the lower row
-        set drivers {wen 2.5 1.5 3.0 1.5 len 2.5 1.5 4.0 1.5 wlen 1.0 1.0 4.0 2.0 rwlen 1.0 1.0 4.0 2.0}
-        set k 0
-        foreach {name wp1 wn1 wp2 wn2} $drivers {
-            set c1 [expr {$start + $k * $pitch + 1.03}]
-            set c2 [expr {$c1 + 1.03}]
-            set g1 [lines::stage lower $c1 $wp1 0.13 $wn1 0.13 $rail_vdd $rail_vssg]
-            set g2 [lines::stage upper $c2 $wp2 0.13 $wn2 0.13 $rail_vddg $rail_vss]
-            set first($name) $c1
-            set second($name) $c2
-            lines::input ${name}_c $g1 $gl
-            incr k
-        }
-
-        # precharge second stage under its first, VDD on top and VSSG below
-        set c_pre2 [expr {$c_pre1 + 1.03}]
-        set g_pre2 [lines::stage lower $c_pre2 2.0 0.13 1.0 0.13 $rail_vdd $rail_vssg]
-
-        # footer, drains to VSSG, source column up to the VSS rail on Metal2
-        set x_footer [expr {$c_slp1 - 0.15}]
-        lassign [lines::switch nmos $x_footer $row(lower,n) 2.0 $rail_vssg $gl] f0 f1 f2
-        set g_footer [expr {$x_footer + 0.15}]
-        thura::vwire m1 $f1 [expr {$row(lower,n) - 0.02}] $gl 0.16
-        lines::riser $f1 $gl $rail_vss
-        thura::via1 $f1 $rail_vss
-
-        # slp buffer wiring
-        lines::input slp_c $g_slp1 $gu
-        thura::hwire m1 $gu $c_slp1 $g_slp2 0.21
-        lines::riser $c_slp1 $gu $gl
-        thura::via1 $g_footer $gl
-        thura::port slp_n m1 $c_slp1 [expr {$gu + 0.3}]
-        thura::hwire m1 $gu $c_slp2 $g_header 0.21
-        lines::riser $c_slp2 $gu [dict get $outputs slp]
-        lines::top_pin slp $c_slp2 $gu
-        lines::output slp $c_slp2
-
-        # precharge wiring
-        lines::input pre_c $g_pre1 $gu
-        lines::riser $c_pre1 $gu $gl
-        thura::via1 $g_pre2 $gl
-        thura::port pre_i m1 $c_pre1 [expr {$gu + 0.3}]
-        lines::riser $c_pre2 $gl [dict get $outputs pre_n]
-        lines::output pre_n $c_pre2
-
-        # join each first stage to its second and take both out
-        foreach name {wen len wlen rwlen} {
-            lines::riser $first($name) $gl $gu
-            thura::via1 $first($name) $gu
-            thura::via1 $second($name) $gu
-        }
-        thura::vwire m2 $first(wen) $gu [dict get $outputs wen_n]
-        lines::output wen_n $first(wen)
-        lines::output len_n $first(len)
-        lines::riser $second(wen) $gu [dict get $outputs wen]
-        lines::output wen $second(wen)
-        lines::riser $second(len) $gu [dict get $outputs len]
-        lines::output len $second(len)
-        foreach name {wlen rwlen} {
-            lines::top_pin $name $second($name) $gu
-            thura::port ${name}_n m1 $first($name) [expr {$gl - 0.3}]
-        }
-
-        # supply straps and landing pads at the left edge
-        thura::rect m2 [expr {$vss_strap - 0.4}] -15.2 [expr {$vss_strap + 0.4}] -1.3
-        lines::vias via1 m1 m2 [expr {$vss_strap - 0.3}] [expr {$rail_vss - 0.1}] [expr {$vss_strap + 0.3}] [expr {$rail_vss + 0.1}]
-        lines::pad vss $vss_strap -2.2
-        lines::pad vss $vss_strap -14.8
-        thura::rect m2 [expr {$vdd_strap - 0.4}] -12.4 [expr {$vdd_strap + 0.4}] -5.8
-        lines::vias via1 m1 m2 [expr {$vdd_strap - 0.3}] [expr {$rail_vdd - 0.1}] [expr {$vdd_strap + 0.3}] [expr {$rail_vddg + 0.1}]
-        lines::pad vdd $vdd_strap -6.2
-        lines::pad vdd $vdd_strap -12.0
-
-        select top cell
-        puts "layout: thura_line_drivers bounding box [box values]"
+    # tie the substrate under the VSS rail
+    for {set x [expr {$origin + 0.3}]} {$x < $right_active - 0.6} {set x [expr {$x + 2.0}]} {
+        thura::tie $x [expr {$rail_vss - 0.08}] [expr {$x + 1.0}] [expr {$rail_vss + 0.08}]
     }
+
+    # tap the NWell where the lower row has no PMOS under the rail
+    # A tap beside a lower PMOS gate cuts into the pSD that must surround that gate.
+    foreach x [list [expr {$origin + 2.8}] [expr {$origin + 4.8}]] {
+        thura::ntap $x [expr {$rail_vdd - 0.08}] [expr {$x + 0.8}] [expr {$rail_vdd + 0.08}]
+    }
+
+    # second stages on the upper row, first stages on the lower row
+    set drivers {wen 2.5 1.5 3.0 1.5 len 2.5 1.5 4.0 1.5 wlen 1.0 1.0 4.0 2.0 rwlen 1.0 1.0 4.0 2.0}
+    set k 0
+    foreach {name wp1 wn1 wp2 wn2} $drivers {
+        set c1 [expr {$start + $k * $pitch + 1.03}]
+        set c2 [expr {$c1 + 1.03}]
+        set g1 [lines::stage lower $c1 $wp1 0.13 $wn1 0.13 $rail_vdd $rail_vssg]
+        set g2 [lines::stage upper $c2 $wp2 0.13 $wn2 0.13 $rail_vddg $rail_vss]
+        set first($name) $c1
+        set second($name) $c2
+        lines::input ${name}_c $g1 $gl
+        incr k
+    }
+
+    # precharge second stage under its first, VDD on top and VSSG below
+    set c_pre2 [expr {$c_pre1 + 1.03}]
+    set g_pre2 [lines::stage lower $c_pre2 2.0 0.13 1.0 0.13 $rail_vdd $rail_vssg]
+
+    # footer, drains to VSSG, source column up to the VSS rail on Metal2
+    set x_footer [expr {$c_slp1 - 0.15}]
+    lassign [lines::switch nmos $x_footer $row(lower,n) 2.0 $rail_vssg $gl] f0 f1 f2
+    set g_footer [expr {$x_footer + 0.15}]
+    thura::vwire m1 $f1 [expr {$row(lower,n) - 0.02}] $gl 0.16
+    lines::riser $f1 $gl $rail_vss
+    thura::via1 $f1 $rail_vss
+
+    # slp buffer wiring
+    lines::input slp_c $g_slp1 $gu
+    thura::hwire m1 $gu $c_slp1 $g_slp2 0.21
+    lines::riser $c_slp1 $gu $gl
+    thura::via1 $g_footer $gl
+    thura::port slp_n m1 $c_slp1 [expr {$gu + 0.3}]
+    thura::hwire m1 $gu $c_slp2 $g_header 0.21
+    lines::riser $c_slp2 $gu [dict get $outputs slp]
+    lines::top_pin slp $c_slp2 $gu
+    lines::output slp $c_slp2
+
+    # precharge wiring
+    lines::input pre_c $g_pre1 $gu
+    lines::riser $c_pre1 $gu $gl
+    thura::via1 $g_pre2 $gl
+    thura::port pre_i m1 $c_pre1 [expr {$gu + 0.3}]
+    lines::riser $c_pre2 $gl [dict get $outputs pre_n]
+    lines::output pre_n $c_pre2
+
+    # join each first stage to its second and take both out
+    foreach name {wen len wlen rwlen} {
+        lines::riser $first($name) $gl $gu
+        thura::via1 $first($name) $gu
+        thura::via1 $second($name) $gu
+    }
+    thura::vwire m2 $first(wen) $gu [dict get $outputs wen_n]
+    lines::output wen_n $first(wen)
+    lines::output len_n $first(len)
+    lines::riser $second(wen) $gu [dict get $outputs wen]
+    lines::output wen $second(wen)
+    lines::riser $second(len) $gu [dict get $outputs len]
+    lines::output len $second(len)
+    foreach name {wlen rwlen} {
+        lines::top_pin $name $second($name) $gu
+        thura::port ${name}_n m1 $first($name) [expr {$gl - 0.3}]
+    }
+
+    # supply straps and landing pads at the left edge
+    thura::rect m2 [expr {$vss_strap - 0.4}] -15.2 [expr {$vss_strap + 0.4}] -1.3
+    lines::vias via1 m1 m2 [expr {$vss_strap - 0.3}] [expr {$rail_vss - 0.1}] [expr {$vss_strap + 0.3}] [expr {$rail_vss + 0.1}]
+    lines::pad vss $vss_strap -2.2
+    lines::pad vss $vss_strap -14.8
+    thura::rect m2 [expr {$vdd_strap - 0.4}] -12.4 [expr {$vdd_strap + 0.4}] -5.8
+    lines::vias via1 m1 m2 [expr {$vdd_strap - 0.3}] [expr {$rail_vdd - 0.1}] [expr {$vdd_strap + 0.3}] [expr {$rail_vddg + 0.1}]
+    lines::pad vdd $vdd_strap -6.2
+    lines::pad vdd $vdd_strap -12.0
+
+    select top cell
+    puts "layout: thura_line_drivers bounding box [box values]"
 }
 
 # Write the block on its own, unless the core's script is drawing it
