@@ -4,9 +4,10 @@ MAGIC ?= magic
 LAYOUT_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_GDS := build/thura_column.gds
 DECODER_GDS := build/thura_decoder.gds
+LINES_GDS := build/thura_line_drivers.gds
 
 .PHONY: layout
-layout: $(LAYOUT_GDS) $(DECODER_GDS)
+layout: $(LAYOUT_GDS) $(DECODER_GDS) $(LINES_GDS)
 
 # draw the column in batch
 # Magic exits 0 on a script error, so the old GDS is removed first and the new one must exist afterwards.
@@ -25,6 +26,14 @@ $(DECODER_GDS): layout/thura_decoder.tcl layout/thura_draw.tcl
 	@test -f $@ || { tail -n 20 build/thura_decoder.log; echo "layout: magic wrote no $@" >&2; exit 1; }
 	@grep "^layout:" build/thura_decoder.log
 
+# draw the core's line drivers in batch, checked the same way
+$(LINES_GDS): layout/thura_line_drivers.tcl layout/thura_draw.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_RC) $< < /dev/null > build/thura_line_drivers.log 2>&1
+	@test -f $@ || { tail -n 20 build/thura_line_drivers.log; echo "layout: magic wrote no $@" >&2; exit 1; }
+	@grep "^layout:" build/thura_line_drivers.log
+
 # picture of the drawn column for the README, committed as doc/thura_column.png
 .PHONY: layout-png
 layout-png: $(LAYOUT_GDS)
@@ -38,7 +47,7 @@ layout-cells-png: $(LAYOUT_GDS)
 # THURA core assembly
 CORE_GDS := build/thura_core.gds
 CORE_LEF := build/thura_core.lef
-BLOCK_GDS := $(LAYOUT_GDS) $(DECODER_GDS) build/thura_line_drivers.gds
+BLOCK_GDS := $(LAYOUT_GDS) $(DECODER_GDS) $(LINES_GDS)
 
 layout: $(CORE_GDS) $(CORE_LEF)
 
