@@ -33,7 +33,8 @@ namespace eval core {
 }
 
 # Return the metal rectangle under a block's label, in the block's own frame
-# A pad may carry a via under its label, so a pad is the union of the chunks around the label.
+# A pad may carry a via under its label, so a pad is the union of the chunks found at points
+# around the label.
 proc core::find {cell name layer {occurrence 0} {probes {{0 0}}}} {
     load $cell
     select top cell
@@ -51,7 +52,7 @@ proc core::find {cell name layer {occurrence 0} {probes {{0 0}}}} {
         select chunk $layer
         lassign [select bbox] u0 v0 u1 v1
         select clear
-        if {$u1 - $u0 < 0.1} {
+        if {$u1 - $u0 < 0.01} {
             continue
         }
         if {$rect eq {}} {
@@ -86,6 +87,10 @@ proc core::survey {} {
         core::measure thura_column $name m2
     }
     set pin(landings) {}
+    set probes {{0 0}}
+    foreach step {0.25 0.3 0.35 0.38} {
+        lappend probes [list 0 $step] [list 0 -$step] [list $step 0] [list -$step 0]
+    }
     foreach cell {thura_decoder thura_line_drivers} {
         load $cell
         select top cell
@@ -97,7 +102,7 @@ proc core::survey {} {
                 if {[lindex [box values] 0] == 9999} {
                     break
                 }
-                set rect [core::find $cell $net m3 $index {{0 0} {0 0.3} {0 -0.3} {0.3 0} {-0.3 0}}]
+                set rect [core::find $cell $net m3 $index $probes]
                 lassign $rect x0 y0 x1 y1
                 if {$rect ne {} && $x1 - $x0 > 0.79 && $y1 - $y0 > 0.79} {
                     lappend pin(landings) $net $rect
