@@ -65,6 +65,7 @@ proc core::find {cell name layer {occurrence 0} {probes {{0 0}}}} {
     return $rect
 }
 
+# Record a pin that a block must have
 proc core::measure {cell name layer} {
     variable pin
     set rect [core::find $cell $name $layer]
@@ -113,6 +114,7 @@ proc core::survey {} {
     puts "layout: [expr {[llength $pin(landings)] / 2}] supply landings in the blocks"
 }
 
+# Return the centre of a rectangle
 proc core::centre {rect} {
     lassign $rect x0 y0 x1 y1
     return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
@@ -381,6 +383,7 @@ proc draw_core {} {
     puts "layout: thura_core bounding box [box values]"
 }
 
+# Write the core and its abstract, every wire but the pins hidden
 draw_core
 file delete $core::gds $core::lef
 gds write $core::gds
