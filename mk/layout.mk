@@ -9,30 +9,14 @@ LINES_GDS := build/thura_line_drivers.gds
 .PHONY: layout
 layout: $(LAYOUT_GDS) $(DECODER_GDS) $(LINES_GDS)
 
-# draw the column in batch
+# draw each block in batch
 # Magic exits 0 on a script error, so the old GDS is removed first and the new one must exist afterwards.
-$(LAYOUT_GDS): layout/thura_column.tcl
+$(LAYOUT_GDS) $(DECODER_GDS) $(LINES_GDS): build/thura_%.gds: layout/thura_%.tcl layout/thura_draw.tcl
 	mkdir -p $(@D)
 	rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_RC) $< < /dev/null > build/thura_column.log 2>&1
-	@test -f $@ || { tail -n 20 build/thura_column.log; echo "layout: magic wrote no $@" >&2; exit 1; }
-	@grep "^layout:" build/thura_column.log
-
-# draw the row decoder the same way
-$(DECODER_GDS): layout/thura_decoder.tcl layout/thura_draw.tcl
-	mkdir -p $(@D)
-	rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_RC) $< < /dev/null > build/thura_decoder.log 2>&1
-	@test -f $@ || { tail -n 20 build/thura_decoder.log; echo "layout: magic wrote no $@" >&2; exit 1; }
-	@grep "^layout:" build/thura_decoder.log
-
-# draw the core's line drivers in batch, checked the same way
-$(LINES_GDS): layout/thura_line_drivers.tcl layout/thura_draw.tcl
-	mkdir -p $(@D)
-	rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_RC) $< < /dev/null > build/thura_line_drivers.log 2>&1
-	@test -f $@ || { tail -n 20 build/thura_line_drivers.log; echo "layout: magic wrote no $@" >&2; exit 1; }
-	@grep "^layout:" build/thura_line_drivers.log
+	$(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_RC) $< < /dev/null > build/thura_$*.log 2>&1
+	@test -f $@ || { tail -n 20 build/thura_$*.log; echo "layout: magic wrote no $@" >&2; exit 1; }
+	@grep "^layout:" build/thura_$*.log
 
 # picture of the drawn column for the README, committed as doc/thura_column.png
 .PHONY: layout-png
