@@ -89,7 +89,7 @@ XCq13 q13 0 cparasitic c=10f
 XCq14 q14 0 cparasitic c=10f
 XCq15 q15 0 cparasitic c=10f
 
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=2e-3 klu
 .save v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .tran 10p 30.000n 0 0.2n
 
