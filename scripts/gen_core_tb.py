@@ -94,7 +94,7 @@ def deck():
     for bit in range(BITS):
         emit(f"XCq{bit} q{bit} 0 cparasitic c=10f")
     emit("")
-    # reltol 2e-3 took about a fifth less time than 1e-3 on the extracted core, and every Q is
+    # reltol 2e-3 took about 15% less time than 1e-3 on the extracted core, and every Q is
     # judged only once it has settled.
     emit(".option method=gear reltol=2e-3 klu")
     emit(".save v(vdd) " + " ".join(f"v(q{bit})" for bit in range(BITS)))
