@@ -142,5 +142,11 @@ foreach edge slp_fall slp_rise pre_n_fall pre_n_rise wen_rise wen_fall wen_n_fal
   let worst = max(worst, delay)
 end
 echo "t_line_worst_ns = $&worst"
+
+* slowest wordline enable, and slowest slp edge
+let enables = max(max(d_wlen_rise, d_wlen_fall), max(d_rwlen_rise, d_rwlen_fall)) * 1e9
+let standby = max(d_slp_rise, d_slp_fall) * 1e9
+echo "t_wordline_enable_worst_ns = $&enables"
+echo "t_slp_worst_ns = $&standby"
 .endc
 .end

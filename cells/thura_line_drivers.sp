@@ -9,11 +9,12 @@ XMHG vddg slp vdd vdd sg13_lv_pmos w=8.0u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.6
 XMFG vssg slp_n vss vss sg13_lv_nmos w=4.0u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * slp and its complement, ungated because slp itself is the gate
-* 0.3 um NMOS in the last stage: slp is high in standby and only needs about 1 ns to switch
+* The last NMOS is off with the supply across it in standby, so it is kept narrow. 0.6 um still
+* pulls slp down within 1 ns at wake into the drawn decoder and columns (0.3 um took 1.26 ns).
 XMS1P slp_n slp_c vdd vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMS1N slp_n slp_c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMS2P slp slp_n vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMS2N slp slp_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMS2N slp slp_n vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * pre_n, high in standby, into 16 precharge gates and about 60 um of wire
 XMP1P pre_i pre_c vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u

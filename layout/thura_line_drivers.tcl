@@ -204,7 +204,7 @@ proc draw_line_drivers {} {
     set c_slp1 [expr {$origin + 1.58 + 1.31}]
     set g_slp1 [lines::stage upper $c_slp1 0.3 0.26 0.3 0.13 $rail_vddg $rail_vss]
     set c_slp2 [expr {$c_slp1 + 0.15 + 0.25 + 1.18}]
-    set g_slp2 [lines::stage upper $c_slp2 1.0 0.13 0.3 0.13 $rail_vddg $rail_vss]
+    set g_slp2 [lines::stage upper $c_slp2 1.0 0.13 0.6 0.13 $rail_vddg $rail_vss]
 
     # header, sources on the VDD part of the rail, drains over the top to VDDG
     set x_header [expr {$c_slp2 + 0.15 + 0.25}]

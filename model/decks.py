@@ -243,8 +243,8 @@ def cell_states(prefix, separator, vdd, rows=range(ROWS), value=1):
     high, low = (vdd, 0) if value else (0, vdd)
     words = []
     for row in rows:
-        words.append(f"v({prefix}.xcell{row}{separator}q)={high}")
-        words.append(f"v({prefix}.xcell{row}{separator}qb)={low}")
+        words.append(f"v({prefix}xcell{row}{separator}q)={high}")
+        words.append(f"v({prefix}xcell{row}{separator}qb)={low}")
     return [".ic " + " ".join(words[index:index + 8]) for index in range(0, len(words), 8)]
 
 
@@ -274,7 +274,7 @@ def cap_deck(header, netlist, devices, separator, vdd, v_pre, v_low, ramps_ns):
     lines += [f"Vvdd vdd 0 {vdd}", *column_ties("col", "thura_column_devices")]
     lines += ["", "* RBL forced by the measuring source itself, which reads the charge it takes",
               f"Vrbl xcol.rbl 0 pwl({' '.join(points)})"]
-    lines += cell_states("xcol", separator, vdd)
+    lines += cell_states("xcol.", separator, vdd)
     lines += [".option method=gear reltol=1e-4", f".tran 1p {time:.4f}n 0 5p", ""]
     lines += control_tail(["run"], "cap.txt", ["v(xcol.rbl)", "i(vrbl)"])
     return "\n".join(lines) + "\n"
@@ -282,8 +282,8 @@ def cap_deck(header, netlist, devices, separator, vdd, v_pre, v_low, ramps_ns):
 
 def latch_states(prefix, separator, vdd):
     """.ic of a precharged RBL and a latch holding a zero."""
-    return [f".ic v({prefix}.xsense{separator}x)={vdd} v({prefix}.xsense{separator}y)=0 "
-            f"v({prefix}.rbl)={vdd} v({prefix}.sns)=0"]
+    return [f".ic v({prefix}xsense{separator}x)={vdd} v({prefix}xsense{separator}y)=0 "
+            f"v({prefix}rbl)={vdd} v({prefix}sns)=0"]
 
 
 def release_deck(header, netlist, separator, vdd, times, controls):
@@ -292,7 +292,7 @@ def release_deck(header, netlist, separator, vdd, times, controls):
     lines += [f"Vvdd vdd 0 {vdd}", *column_ties("col", "thura_column", driven=controls), ""]
     for name, values in controls.items():
         lines += pwl(f"V{name}", name, "0", times, values)
-    lines += cell_states("xcol", separator, vdd) + latch_states("xcol", separator, vdd)
+    lines += cell_states("xcol.", separator, vdd) + latch_states("xcol.", separator, vdd)
     lines += [".option method=gear reltol=1e-4", f".tran 1p {times[-1]:.6e} 0 5p", ""]
     lines += control_tail(["run"], "release.txt", ["v(xcol.rbl)"])
     return "\n".join(lines) + "\n"
@@ -321,7 +321,7 @@ def sense_deck(header, netlist, march_text, core_lines, load, held, separator, v
         lines.append(f"Eheld{index} xcore.held{index} 0 {node} 0 1")
     lines += ["", "* RBL as the discharge integral predicts it"]
     lines += pwl("Vrbl", "xcol.rbl", "0", times, rbl)
-    lines += cell_states("xcol", separator, vdd) + latch_states("xcol", separator, vdd)
+    lines += cell_states("xcol.", separator, vdd) + latch_states("xcol.", separator, vdd)
     lines += [".option method=gear reltol=1e-4", f".tran 1p {times[-1]:.6e} 0 5p", ""]
     vectors = ["v(xcol.rbl)", "v(xcol.sns)", f"v(xcol.xsense{separator}x)", "v(q)", "v(len)", "v(len_n)"]
     # end the run once Q is up, which halves it
@@ -375,20 +375,24 @@ def read_stimulus(march_text, vdd, row, core, outputs=STANDINS):
     return lines
 
 
-def reference_deck(header, netlist, march_text, separator, vdd, row=READ_ROW, column=BITS - 1):
-    """One read of row on the whole core, from the control outputs' bridge edge to Q, timed from rwlen_c."""
+def core_column(bit):
+    """Prefix of the nets inside one column of the drawn core, whose extracted netlist is flat."""
+    return f"xcore.xarray_xcol{bit}_"
+
+
+def reference_deck(header, netlist, march_text, vdd, row=READ_ROW, column=BITS - 1):
+    """One read of row on the whole extracted core, from the control outputs' bridge edge to Q, timed from rwlen_c."""
     end = EDGE_NS + WINDOW_NS
     lines = head("* THURA model: reference read through the core", header, netlist)
-    lines += [f".include {ROOT / 'cells' / 'thura_core.sp'}", ""]
     lines += read_stimulus(march_text, vdd, row, "thura_core")
     lines += [f"XCq{bit} q{bit} 0 cparasitic c={Q_LOAD}" for bit in range(BITS)]
     lines += ["", "* every cell holds a one, so each RBL discharges and every unselected port leaks,",
               "* and every latch holds a zero behind a precharged RBL"]
     for bit in range(BITS):
-        prefix = f"xcore.xarray.xcol{bit}"
-        lines += cell_states(prefix, separator, vdd)
-        lines += latch_states(prefix, separator, vdd)
-        lines.append(f".ic v({prefix}.wbl)={vdd} v({prefix}.wblb)={vdd}")
+        prefix = core_column(bit)
+        lines += cell_states(prefix, "_", vdd)
+        lines += latch_states(prefix, "_", vdd)
+        lines.append(f".ic v({prefix}wbl)={vdd} v({prefix}wblb)={vdd}")
     lines += [
         "",
         "* Skip the plain Newton start, which never converges on this core, and go straight to gmin",
@@ -398,12 +402,12 @@ def reference_deck(header, netlist, march_text, separator, vdd, row=READ_ROW, co
         f".tran 1p {end:.4f}n 0 {MAX_STEP_PS}p",
         "",
     ]
-    probe = f"xcore.xarray.xcol{column}"
+    probe = core_column(column)
     vectors = ["v(vdd)", "v(rwlen_c)", f"v(xcore.rwl{row})", "v(xcore.pre_n)", "v(xcore.len)", "v(xcore.len_n)",
-               f"v({probe}.rbl)", f"v({probe}.sns)", f"v({probe}.xsense{separator}x)"]
+               f"v({probe}rbl)", f"v({probe}sns)", f"v({probe}xsense_x)"]
     vectors += [f"v(q{bit})" for bit in range(BITS)]
-    vectors += [f"v({probe}.xcell{cell}{separator}q)" for cell in range(ROWS)]
-    vectors += [f"v({probe}.xcell{cell}{separator}qb)" for cell in range(ROWS)]
+    vectors += [f"v({probe}xcell{cell}_q)" for cell in range(ROWS)]
+    vectors += [f"v({probe}xcell{cell}_qb)" for cell in range(ROWS)]
     lines += [".save " + " ".join(vectors), ""]
     lines += control_tail(["run", "rusage traniter tranpoints trantime"], "reference.txt", vectors)
     return "\n".join(lines) + "\n"
@@ -546,7 +550,7 @@ def idle_deck(header, netlist, separator, vdd, held):
     driven = [port for port in COLUMN_PORTS if port not in ("vdd", "vss", "q")]
     lines += [f"Vvdd vdd 0 {vdd}", *column_ties("col", "thura_column", driven=driven), ""]
     lines += [f"V{port} {port} 0 {vdd if port in IDLE_HIGH else 0}" for port in driven]
-    lines += cell_states("xcol", separator, vdd) + latch_states("xcol", separator, vdd)
+    lines += cell_states("xcol.", separator, vdd) + latch_states("xcol.", separator, vdd)
     lines += [".option method=gear reltol=1e-4", f".tran 1p {EDGE_NS}n 0 5p", ""]
     vectors = [f"v({net})" if net in COLUMN_PORTS else f"v(xcol.{net})" for net in held]
     lines += control_tail(["run"], "idle.txt", vectors)

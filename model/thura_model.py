@@ -233,13 +233,13 @@ def capacitance_curve(table, v_top, v_low, ramps_ns, steps):
     return middles[::-1], values[::-1]
 
 
-def reference_figures(table, vdd, separator, trip, row=decks.READ_ROW, column=decks.BITS - 1):
+def reference_figures(table, vdd, trip, row=decks.READ_ROW, column=decks.BITS - 1):
     """State before the edge, then rwlen_c to RWL, to RBL at the trip and to the slowest Q, in seconds.
 
     A Q that never rises leaves t_read as None and names the bit in unfinished.
     """
     times = table["scale"]
-    probe = f"xcore.xarray.xcol{column}"
+    probe = decks.core_column(column)
     before = (decks.EDGE_NS - 0.01) * 1e-9
     if not times[0] <= before <= times[-1]:
         raise ModelError("the reference run does not cover the time before its edge")
@@ -252,12 +252,12 @@ def reference_figures(table, vdd, separator, trip, row=decks.READ_ROW, column=de
     # check the stored state and the idle lines
     wrong = []
     for cell in range(decks.ROWS):
-        if level(f"v({probe}.xcell{cell}{separator}q)") < (1 - RAIL_SHARE) * vdd:
+        if level(f"v({probe}xcell{cell}_q)") < (1 - RAIL_SHARE) * vdd:
             wrong.append(f"cell {cell} q")
-        if level(f"v({probe}.xcell{cell}{separator}qb)") > RAIL_SHARE * vdd:
+        if level(f"v({probe}xcell{cell}_qb)") > RAIL_SHARE * vdd:
             wrong.append(f"cell {cell} qb")
     wrong += [f"q{bit}" for bit in range(decks.BITS) if level(f"v(q{bit})") > RAIL_SHARE * vdd]
-    if level(f"v({probe}.rbl)") < (1 - RAIL_SHARE) * vdd:
+    if level(f"v({probe}rbl)") < (1 - RAIL_SHARE) * vdd:
         wrong.append("rbl")
     if level(f"v(xcore.rwl{row})") > RAIL_SHARE * vdd:
         wrong.append(f"rwl{row}")
@@ -271,7 +271,7 @@ def reference_figures(table, vdd, separator, trip, row=decks.READ_ROW, column=de
     wordline = crossing(times, table[f"v(xcore.rwl{row})"], vdd / 2, start, rising=True)
     if wordline is None:
         raise ModelError(f"RWL{row} never rises in the reference run")
-    rbl = table[f"v({probe}.rbl)"]
+    rbl = table[f"v({probe}rbl)"]
     tripped = crossing(times, rbl, trip, start, rising=False)
     until = tripped if tripped is not None else times[-1]
     arrivals, unfinished = [], []
@@ -452,7 +452,8 @@ def model_run(env):
 
     # control edges through the line drivers and the decoder into the line loads
     march = (ROOT / "benches" / "march.sp").read_text()
-    core_text = (ROOT / "cells" / "thura_core.sp").read_text() + netlist_text
+    # The core's schematic gives the wiring of the blocks, because the drawn core's netlist is flat.
+    core_text = (ROOT / "cells" / "thura_core.sp").read_text() + "\n".join(decks.subckt(netlist_text, "thura_column"))
     core_lines = decks.lines_core(core_text, held, held_levels)
     text, vectors = decks.lines_deck(header, netlist, march, core_lines, load, vdd)
     table, spent = run_deck(folder, "lines", text, "lines.txt", vectors)
@@ -520,11 +521,11 @@ def model_run(env):
         figures["t_model_ns"] = (t_ctl + arrival - edges["start"]) * 1e9
 
     # one read on the transistors of the whole core, compared with and feeding nothing
-    text = decks.reference_deck(header, netlist, march, separator, vdd)
+    text = decks.reference_deck(header, netlist, march, vdd)
     vectors = re.search(r"^wrdata reference\.txt (.*)$", text, re.MULTILINE).group(1).split()
     table, spent = run_deck(folder, "reference", text, "reference.txt", vectors)
     cpu += spent
-    reference = reference_figures(table, vdd, separator, blocks["trip"])
+    reference = reference_figures(table, vdd, blocks["trip"])
     figures.update({"t_rwl_ref_ns": reference["t_rwl"] * 1e9, "v_start_ref_v": reference["v_start"]})
     if reference["t_trip"] is not None:
         figures["t_discharge_ref_ns"] = (reference["t_trip"] - reference["t_rwl"]) * 1e9

@@ -5,6 +5,8 @@ import csv
 import sys
 from pathlib import Path
 
+from read_check import latch_column, sense_column
+
 PERIOD = 5.0        # ns, 200 MHz
 HIGH = PERIOD / 2   # ns, clock high time
 FIRST_EDGE = 10.0   # ns, after the supply ramp
@@ -282,8 +284,8 @@ def latch_probes():
     """Nodes that the read check times each read by: len at the pin and at the columns, every read
     wordline, and the sense output and latch node of every column (extracted names)."""
     probes = ["v(len_c)", "v(xcore.len)"] + [f"v(xcore.rwl{row})" for row in range(ROWS)]
-    probes += [f"v(xcore.xarray.xcol{bit}.sns)" for bit in range(BITS)]
-    probes += [f"v(xcore.xarray.xcol{bit}.xsense_x)" for bit in range(BITS)]
+    probes += [sense_column(bit) for bit in range(BITS)]
+    probes += [latch_column(bit) for bit in range(BITS)]
     return probes
 
 

@@ -182,12 +182,17 @@ def last_crossing(times, values, level, start, stop, falling):
     return found[-1] if found else None
 
 
+def column_net(bit, net):
+    """A net inside one column of the drawn core, whose extracted netlist is flat."""
+    return f"v(xcore.xarray_xcol{bit}_{net})"
+
+
 def latch_column(bit):
-    return f"v(xcore.xarray.xcol{bit}.xsense_x)"
+    return column_net(bit, "xsense_x")
 
 
 def sense_column(bit):
-    return f"v(xcore.xarray.xcol{bit}.sns)"
+    return column_net(bit, "sns")
 
 
 def latch_margin(wave, plan):

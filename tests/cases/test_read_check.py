@@ -299,12 +299,12 @@ def latch_wave(tmp_path, stages, slow_bit=None, slow_by=0.0, undecided=None):
         trip = rise + stages["rwl"] + stages["trip"] + extra
         decision = trip + stages["decide"]
         arrival = decision + stages["q"]
-        columns[f"v(xcore.xarray.xcol{bit}.sns)"] = ramp(times, trip - 25e-12, 0, VDD) if one else np.zeros_like(times)
+        columns[f"v(xcore.xarray_xcol{bit}_sns)"] = ramp(times, trip - 25e-12, 0, VDD) if one else np.zeros_like(times)
         # the latch node rises as len opens the latch, then falls for a 1
         latch = ramp(times, rise, 0.2, VDD, 100e-12)
         if one and bit != undecided:
             latch = latch - ramp(times, decision - 25e-12, 0, VDD - 0.2 + 0.0, 50e-12) * (times >= decision - 25e-12)
-        columns[f"v(xcore.xarray.xcol{bit}.xsense_x)"] = latch
+        columns[f"v(xcore.xarray_xcol{bit}_xsense_x)"] = latch
         columns[f"v(q{bit})"] = ramp(times, arrival - 25e-12, 0, VDD) if one and bit != undecided else np.zeros_like(times)
     path = tmp_path / "latch.txt"
     data = np.column_stack([times] + list(columns.values()))
@@ -348,7 +348,7 @@ def test_latch_margin_without_its_columns_fails(tmp_path):
     with pytest.raises(read_check.CheckError):
         read_check.latch_margin(wave, plan)
     wave, plan = latch_wave(tmp_path, STAGES)
-    del wave["v(xcore.xarray.xcol3.sns)"]
+    del wave["v(xcore.xarray_xcol3_sns)"]
     with pytest.raises(read_check.CheckError):
         read_check.latch_margin(wave, plan)
 

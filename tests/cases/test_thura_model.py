@@ -11,7 +11,6 @@ import decks  # noqa: E402
 import thura_model as model  # noqa: E402
 
 VDD = 1.2
-SEPARATOR = "_"
 
 
 def write_table(path, columns):
@@ -236,21 +235,21 @@ def reference_columns(t_rwl, delays, states=None):
     def rise(at, width=50e-12):
         return np.clip((times - at) / width + 0.5, 0, 1) * VDD
 
-    probe = f"xcore.xarray.xcol{decks.BITS - 1}"
+    probe = decks.core_column(decks.BITS - 1)
     # RBL starts at the supply, overshoots 50 mV and falls 2 V/ns from 0.3 ns after the edge
     rbl = VDD + 0.05 * np.clip((times - edge) / 0.1e-9, 0, 1) - np.clip((times - edge - 0.3e-9) * 2e9, 0, None)
     columns = {"time": times, "v(vdd)": np.full_like(times, VDD), "v(rwlen_c)": rise(edge + 25e-12),
                f"v(xcore.rwl{decks.READ_ROW})": rise(edge + 25e-12 + t_rwl),
                "v(xcore.pre_n)": rise(edge), "v(xcore.len)": rise(edge), "v(xcore.len_n)": VDD - rise(edge),
-               f"v({probe}.rbl)": np.clip(rbl, 0, None), f"v({probe}.sns)": rise(edge + 0.6e-9)}
+               f"v({probe}rbl)": np.clip(rbl, 0, None), f"v({probe}sns)": rise(edge + 0.6e-9)}
     for bit, delay in enumerate(delays):
         columns[f"v(q{bit})"] = rise(edge + 25e-12 + delay)
     for cell in range(decks.ROWS):
         q, qb = (states or {}).get(cell, (VDD, 0.0))
-        columns[f"v({probe}.xcell{cell}{SEPARATOR}q)"] = np.full_like(times, q)
+        columns[f"v({probe}xcell{cell}_q)"] = np.full_like(times, q)
     for cell in range(decks.ROWS):
         q, qb = (states or {}).get(cell, (VDD, 0.0))
-        columns[f"v({probe}.xcell{cell}{SEPARATOR}qb)"] = np.full_like(times, qb)
+        columns[f"v({probe}xcell{cell}_qb)"] = np.full_like(times, qb)
     return columns
 
 
@@ -262,7 +261,7 @@ def reference_table(tmp_path, columns):
 def test_reference_slowest_bit_either_order(tmp_path):
     delays = [1.0e-9] * decks.BITS
     delays[3] = 1.3e-9
-    figures = model.reference_figures(reference_table(tmp_path, reference_columns(0.35e-9, delays)), VDD, SEPARATOR,
+    figures = model.reference_figures(reference_table(tmp_path, reference_columns(0.35e-9, delays)), VDD,
                                       0.65)
     assert figures["t_rwl"] == pytest.approx(0.35e-9, abs=1e-12)
     assert figures["t_read"] == pytest.approx(1.3e-9, abs=1e-12)
@@ -271,7 +270,7 @@ def test_reference_slowest_bit_either_order(tmp_path):
     assert figures["t_trip"] == pytest.approx(0.575e-9, abs=3e-12)
     assert figures["v_start"] == pytest.approx(VDD + 0.05, abs=1e-3)
     delays = [1.3e-9] + [1.0e-9] * (decks.BITS - 1)
-    figures = model.reference_figures(reference_table(tmp_path, reference_columns(0.35e-9, delays)), VDD, SEPARATOR,
+    figures = model.reference_figures(reference_table(tmp_path, reference_columns(0.35e-9, delays)), VDD,
                                       0.65)
     assert figures["t_read"] == pytest.approx(1.3e-9, abs=1e-12)
     assert figures["slowest_bit"] == 0
@@ -280,13 +279,13 @@ def test_reference_slowest_bit_either_order(tmp_path):
 def test_reference_wrong_state_fails(tmp_path):
     columns = reference_columns(0.35e-9, [1e-9] * decks.BITS, states={5: (0.6, 0.6)})
     with pytest.raises(model.ModelError, match="cell 5"):
-        model.reference_figures(reference_table(tmp_path, columns), VDD, SEPARATOR, 0.65)
+        model.reference_figures(reference_table(tmp_path, columns), VDD, 0.65)
 
 
 def test_reference_q_that_never_rises_leaves_no_read_time(tmp_path):
     columns = reference_columns(0.35e-9, [1e-9] * decks.BITS)
     columns["v(q7)"] = np.zeros_like(columns["v(q7)"])
-    figures = model.reference_figures(reference_table(tmp_path, columns), VDD, SEPARATOR, 0.65)
+    figures = model.reference_figures(reference_table(tmp_path, columns), VDD, 0.65)
     assert figures["t_read"] is None
     assert figures["unfinished"] == [7]
     assert figures["t_rwl"] == pytest.approx(0.35e-9, abs=1e-12)
