@@ -43,9 +43,10 @@ march: all
 	@echo "march: $(CORNER) at $(MARCH_VDD) V, about 15 minutes; live log in $(MARCH_OUT)/spec/march/*/run.log"
 	$(SIGNOFF) sim signoff/thura.toml march --corner $(CORNER) --at vdd=$(MARCH_VDD) --out $(MARCH_OUT)
 
-# every sign-off row, the macro's and the drawn column's
+# every sign-off row, the macro's, the drawn core's and the drawn column's
 check: all
 	$(SIGNOFF) run signoff/thura.toml
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/column.toml
 
 clean:

@@ -30,7 +30,7 @@ bitfail-nominal: all
 	@echo "bitfail: 20 column samples at 0.9 V for the read-time spread, about two minutes"
 	$(SIGNOFF) sim signoff/column.toml column_tb --corner $(BITFAIL_CORNERS) --samples 20 --at vdd=0.9 -j $(BITFAIL_JOBS) --out $(BITFAIL_OUT)/column_low; $(BITFAIL_STATUS)
 	@echo "bitfail: nominal decoder runs, about two minutes"
-	$(SIGNOFF) sim signoff/thura.toml decoder_tb --corner $(BITFAIL_CORNERS) --samples 0 --at vdd=$(BITFAIL_VDD) -j $(BITFAIL_JOBS) --out $(BITFAIL_OUT)/decoder
+	$(SIGNOFF) sim signoff/core.toml decoder_tb --corner $(BITFAIL_CORNERS) --samples 0 --at vdd=$(BITFAIL_VDD) -j $(BITFAIL_JOBS) --out $(BITFAIL_OUT)/decoder
 
 # hold butterfly of the nominal cell at 1.08 V
 butterfly: all

@@ -8,7 +8,8 @@ crossings: crossings-blocks crossings-march
 
 # each block's shortest bench, nominal devices
 crossings-blocks: all
-	$(SIGNOFF) sim runs/crossings.toml decoder_tb cell races --corner $(CROSSINGS) --samples 0 --out $(CROSSINGS_OUT)/blocks
+	$(SIGNOFF) sim runs/crossings.toml cell races --corner $(CROSSINGS) --samples 0 --out $(CROSSINGS_OUT)/blocks
+	$(SIGNOFF) sim runs/crossings_core.toml decoder_tb line_drivers_tb core_tb --corner $(CROSSINGS) --samples 0 --out $(CROSSINGS_OUT)/core
 	$(SIGNOFF) sim runs/crossings_column.toml column_tb --corner $(CROSSINGS) --samples 0 --out $(CROSSINGS_OUT)/column
 
 # the whole macro where the falling-edge races meet unlike wires and devices, and slow and hot,
