@@ -446,9 +446,9 @@ XMN2 out mid vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 as=0.5032p ad=0.2812p ps=
 * they are still resolved, and the run takes about half as long as with a 50 ps limit.
 * Use KLU. The default sparse solver filled the matrix in at ss_cold, where nearly every
 * conductance is tiny at the start of the ramp, and took seconds on each iteration.
-* Integrate by the trapezoidal rule at reltol 1e-3. With Gear the whole core extracted stopped
-* on 'timestep too small' at ss_cold and sf_cold at reltol 2e-3, and at 0.96 V even at 1e-3.
-.option method=trap reltol=1e-3 klu
+* Keep reltol at 1e-3. At 2e-3 the whole core extracted stopped on 'timestep too small' at
+* ss_cold and sf_cold, after a singular matrix at the inner gate of a tail NMOS.
+.option method=gear reltol=1e-3 klu
 .save v(vdd) i(vvdd) v(vddl) i(vvddl) v(rwlen_c) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .tran 1n 9515.000n 0 100n
 

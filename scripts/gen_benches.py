@@ -403,9 +403,9 @@ def deck(title, cycles, tail, with_control_path=False, shunt=False, delays=None,
         "* they are still resolved, and the run takes about half as long as with a 50 ps limit.",
         "* Use KLU. The default sparse solver filled the matrix in at ss_cold, where nearly every",
         "* conductance is tiny at the start of the ramp, and took seconds on each iteration.",
-        "* Integrate by the trapezoidal rule at reltol 1e-3. With Gear the whole core extracted stopped",
-        "* on 'timestep too small' at ss_cold and sf_cold at reltol 2e-3, and at 0.96 V even at 1e-3.",
-        ".option method=trap reltol=1e-3 klu",
+        "* Keep reltol at 1e-3. At 2e-3 the whole core extracted stopped on 'timestep too small' at",
+        "* ss_cold and sf_cold, after a singular matrix at the inner gate of a tail NMOS.",
+        ".option method=gear reltol=1e-3 klu",
     ]
     if shunt:
         lines += [
