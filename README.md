@@ -10,21 +10,20 @@ port on RWL keep reads from disturbing the cell. One 200 MHz clock and one suppl
 ```
  CLK RST_N MEN WE RE A[3:0] D[15:0]
    |
-   v                          a_q[3:0], wlen, rwlen, slp (wlen and rwlen through thura_line_drivers)
- +---------------------+     +---------------------------------------------+
- | thura_control (SV)  |---->| thura_decoder: predecode, 16 row gates,     |
- | latches, data flops |     | WL and RWL drivers, slp header and clamps   |
- | phase enables       |     +---------------------------------------------+
- | standby flag        |                | WL[15:0] RWL[15:0]
- +---------------------+                v
-   | d_q[15:0]             +--------------+--------------+-- ... --+
-   | pre_n wen len slp     | thura_column | thura_column |  x16    |
-   +---------------------->| 16 cells     |              |         |
-     (thura_line_drivers)  | precharge    |              |         |
-                           | write driver |              |         |
-                           | read sense   |              |         |
-                           +------+-------+------+-------+---------+
-                                  Q[0]          Q[1]   ...   Q[15]
+   v                        . . . . . . . thura_core, drawn and extracted . . . . . . . .
+ +---------------------+    .  +---------------------------------------------+          .
+ | thura_control (SV)  |    .  | thura_decoder: predecode, 16 row gates,     |          .
+ | latches, data flops |    .  | WL and RWL drivers, slp header and clamps   |          .
+ | phase enables       |    .  +---------------------------------------------+          .
+ | standby flag        |    .     ^ a_q[3:0], wlen, rwlen, slp   | WL[15:0] RWL[15:0]   .
+ +---------------------+    .  +--+----------------+             v                      .
+   | a_q[3:0] d_q[15:0]     .  | thura_line_drivers |   +--------------+-- ... --+      .
+   | wlen_c rwlen_c wen_c ->.  | wlen rwlen pre_n   |-->| thura_column |  x16    |      .
+   | pre_c len_c slp_c      .  | wen len slp        |   | 16 cells, precharge,   |      .
+                            .  +--------------------+   | write driver, sense    |      .
+                            .                           +-----------+------------+      .
+                            . . . . . . . . . . . . . . . . . . . . | . . . . . . . . . .
+                                                                 Q[15:0]
 ```
 
 The address and the requests pass negative-level latches, so they settle while CLK is low, and the
@@ -48,97 +47,106 @@ line drivers. The first cycle after MEN rises restores the rails and ignores any
 | WE, RE | in | Write and read requests, sampled at the rising edge. A write wins if both are set |
 | A[3:0] | in | Word address, sampled at the rising edge |
 | D[15:0] | in | Write data, sampled at the rising edge |
-| Q[15:0] | out | Read data, valid at most 1.98 ns after the rising edge of the read cycle (ss_cold) and held until the next read |
+| Q[15:0] | out | Read data, valid at most 2.16 ns after the rising edge of the read cycle (ss_cold) and held until the next read |
 | VDD, VSS | supply | Core supply 1.08 to 1.32 V |
 
 Inputs may move 0.3 ns after the rising edge, as a datapath register launches them, and a word may
 be read in the cycle right after it is written.
 
-## The drawn column
+## The drawn core
 
-Each thura_column (16 cells, precharge with keeper and park device, write driver, read sense with
-its latch) is drawn in Magic by layout/thura_column.tcl, and `make layout` writes
-build/thura_column.gds. The cell is 7.2 by 2.08 um (14.98 um2). Each half's access, pull-down and
-tail devices lie on one active strip along the row (WBL, q, the uncontacted tail node, VSS), and
-the read stack is one strip under RBL (VSS, the inner node, RBL). The 1.5 um pull-ups lie along the
-row above the strips, and the two halves are mirror images. Odd rows are mirrored, so neighbours
-share the VSS, WBL and WBLB contacts and the substrate tie at one edge and the pull-up sources, the
-N-well tap and the VDD rail at the other. WL, RWL and the periphery's control lines run on Metal3
-from edge to edge, so 16 columns abut into the array. The column is 7.2 by 49.94 um with the
-periphery in the bottom 16 um, and LVS gives its area as 360 um2 (run N). The pictures are
-KLayout's renderings (`make layout-png`, `make layout-cells-png`): the column, and rows 0 and 1
-sharing their upper edge.
+The whole core (thura_core) is drawn in Magic from the kit's devices under ordinary logic rules,
+and `make layout` writes it with its LEF abstract, build/thura_core.gds and build/thura_core.lef.
+The sixteen columns abut into the array, the decoder stands left of the array at the row pitch,
+and the line drivers stand left of the column periphery, below the decoder:
+
+```
+ y 34.35 +----------------------+--------------------------------------------+
+         | thura_decoder        |  array: 16 x thura_column, 16 rows         |
+         | 8 slices of 4.16 um, |  WL, RWL on Metal3 from the decoder        |
+         | two rows each        |                                            |
+     0.0 +--------+-------------+--------------------------------------------+
+         | channel| thura_line_ |  column periphery: precharge, write driver, |
+         | a[3:0] | drivers     |  read sense; control lines on Metal3       |
+  -16.01 +--------+-------------+--------------------------------------------+
+       x -45.99          -17.11 0                                        115.2
+```
+
+The core is 161.19 by 50.36 um, and LVS gives its area as 8,122 um2, 31.7 um2 a bit (run S). Its ports
+lie on its edges as labelled pins that a router reaches: A[3:0], D[15:0], Q[15:0] and the six
+control inputs on Metal2 at the bottom edge, VDD and VSS on eight Metal5 rails, 1.2 um wide, that
+cross the whole core. Under the rails, Metal4 straps run over every column's supply lines and drop
+to them through Via3 and Via2 at the odd row boundaries and between the periphery's control lines,
+and over each block's supply pads. The abstract is the core's outline with its pins, and every
+other shape lies under an obstruction. The picture is KLayout's rendering (`make layout-core-png`).
+
+<img src="doc/thura_core.png" alt="Drawn THURA core" width="800">
+
+| Block | Script | Size (um) | Area from LVS (um2) | What it holds |
+|---|---|---|---|---|
+| thura_column | layout/thura_column.tcl | 7.2 by 49.94 | 360 | 16 cells, precharge with keeper and park device, write driver, read sense with its latch |
+| thura_decoder | layout/thura_decoder.tcl | 45.4 by 34.35 | 1,597 | address inverters, eight predecode NAND2, sixteen row gates with their WL and RWL drivers, the slp header and the wordline clamps |
+| thura_line_drivers | layout/thura_line_drivers.tcl | 16.6 by 14.81 | 261 | the drivers of wlen, rwlen, pre_n, wen, wen_n, len, len_n and slp with their standby header and footer |
+
+The cell is 7.2 by 2.08 um (14.98 um2). Each half's access, pull-down and tail devices lie on one
+active strip along the row, the read stack is one strip under RBL, and the 1.5 um pull-ups lie
+along the row above the strips. Odd rows are mirrored, so neighbours share their contacts, ties,
+taps and rails. The decoder is pitch-matched to pairs of rows: each 4.16 um slice holds one gate
+row with the two rows' gates side by side, VSS on its edges and the switched row rail in its middle,
+and mirrored slices share their rails. Each row's WL and RWL leave the decoder on Metal3 at the
+array's own line heights. The areas of the blocks include their Metal3 outputs, which overlap the
+column's lines by 0.5 um. The pictures of one column and of rows 0 and 1 are
+`make layout-png` and `make layout-cells-png`:
 
 <img src="doc/thura_column.png" alt="Drawn THURA column" width="90"> <img src="doc/thura_cells.png" alt="Two mirrored THURA cells" width="400">
 
-The column is extracted with capacitance only, and every column of the array in the march, leak,
-race and model benches is that extracted netlist. The decoder, the line drivers and the cell bench
-stay schematic, with junction areas and estimated wire loads for the wires outside the column.
-
-The dense cell shortens the bitlines, but it carries five Metal3 tracks in 2.08 um (a VSS line,
-RWL, WL and the two cross-couple links), 0.21 to 0.32 um apart, so each wordline runs beside two
-others along the whole row. RWL lies between the VSS line and WL, away from both links, so it
-couples no more than 0.06 fF into the storage nodes. The extracted wire capacitance of one column,
-from the netlist that signoff extracted in run N, against that of the previous 7.2 by 3.8 um cell
-(commit 9c4e4e0):
-
-| Net | 7.2 by 3.8 um cell (fF) | Dense cell (fF) | What moved it |
-|---|---|---|---|
-| RBL | 13.70 | 10.07 | the column is 27.5 um shorter |
-| WBL, WBLB | 11.67, 11.61 | 10.18, 9.81 | the column is 27.5 um shorter |
-| WL (row 0, row 7) | 1.85, 1.91 | 3.32, 3.33 | the q link (1.13 fF) and RWL (1.06 fF) beside it |
-| RWL (row 0, row 7) | 1.36, 1.36 | 2.65, 2.70 | the VSS line (1.29 fF) and WL (1.06 fF) beside it |
-| q, qb (row 0) | 2.04, 2.27 | 3.72, 3.32 | each carries its cross-couple link along the row |
-
-The read bitline now carries 16.7 fF with its devices, where it carried 20.2 fF (the model's
-C_rbl at tt), so the discharge from RWL to the sense trip is shorter. Across 16 columns each
-wordline carries 21 to 24 fF more, which would slow the read wordline's rise, so its driver PMOS
-went from 2.0 to 4.0 um (doc/failures.md). The slowest read at ss_cold then came to 1.974 ns
-against 1.992 ns before and at tt to 1.174 against 1.144 ns (run N against run K), within the
-march's own spread of about 50 ps between runs, and the model bench's single reads took 1.173 and
-1.932 ns against 1.177 and 1.938 ns.
-
-The write, which has the whole high phase, keeps its 2.0 um driver. In the column bench, which
-drives the wordlines itself, the write of a 1 at ss_cold takes 1.320 ns on average against
-1.146 ns, because the heavier storage nodes must be pulled through the trip by the 0.15/1.5 um
-pull-up, which finishes a write of a 1.
-
-The extra wordline charge and the wider driver cost about 0.04 pJ an access (1.108 against
-1.066 pJ at tt). The wider driver also carries more of the returning row rail onto its clamped
-wordline after standby, a wake glitch of 0.068 V against 0.040 V at ff_hot, under the 0.1 V of
-the wake_wordlines row. The standby current is 1.129 against 1.132 nA a bit at ff_hot.
+The core is extracted with capacitance only, as one flat netlist, and the march, leak and race
+benches simulate that netlist. The model's block decks take the column, the decoder and the line
+drivers extracted on their own. Only the cell bench stays schematic, with junction areas.
 
 ## Results
 
-Run N is `bash .ci/run` in a fresh clone of commit 4f5996e with `CI=true` and an empty HOME, made
-on 2026-12-25 on this machine with eight cores. Both configurations signed off:
-`signoff run signoff/column.toml` and `signoff run signoff/thura.toml` each ended in SIGNOFF PASS,
-and signoff/pending holds no item. "Extracted" means that every column of the macro is the drawn
-column extracted, while the decoder and the line drivers are schematic, which signoff prints as
-"met on the schematic". doc/results.md gives every row, the march at each corner, the planted
-faults and the runs before this one, and doc/datasheet.md gives the figures for a user of the
-macro.
+Run S is `bash .ci/run` in a fresh clone of commit d3c3da4 with `CI=true` and an empty HOME, made
+on 2026-12-25 on this machine with eight cores. All three configurations signed off:
+`signoff run` on signoff/column.toml, signoff/core.toml and signoff/thura.toml each ended in
+SIGNOFF PASS. "Extracted core" means that the whole core (array, decoder, line drivers and their
+wiring) is the drawn core extracted as one netlist. signoff/pending lists two open items, which
+gate nothing in signoff but are not met: the stretch row at 0.96 V could not be measured, because
+the march there stops on "timestep too small" on the extracted core, and four marches ran longer
+than the 20 minutes allowed for one simulation. doc/results.md gives every row, the march at each
+corner, the planted faults and the runs before this one, and doc/datasheet.md gives the figures
+for a user of the macro.
 
-| Row | Limit | Figure, run N | Worst corner | From |
+| Row | Limit | Figure, run S | Worst corner | From |
 |---|---|---|---|---|
-| function_tt, function | 0 bits | 0 bits at all five corners | all | extracted column |
-| read_access | at most 3.5 ns (stretch 2.5 ns) | 1.974 ns (1.767 ns read path from rwlen_c + 0.207 ns OpenSTA on the routed control) | ss_cold | extracted column + STA |
-| low_supply_stretch | 0 bits at 0.96 V | 0 bits | ss_cold 0.96 V | extracted column |
-| energy | at most 2.0 pJ | 1.108 pJ on vdd | tt | extracted column |
-| standby_leakage | at most 1.5 nA/bit | 1.129 nA/bit (every transistor of the core on vdd, the control not included) | ff_hot | extracted column |
+| function_tt, function | 0 bits | 0 bits at all five corners | all | extracted core |
+| read_access | at most 3.5 ns (stretch 2.5 ns) | 2.156 ns (1.949 ns read path from rwlen_c + 0.207 ns OpenSTA on the routed control) | ss_cold | extracted core + STA |
+| low_supply_stretch | 0 bits at 0.96 V | not measured: the march stopped at 219.3 ns of 505 ns (open in signoff/pending) | ss_cold 0.96 V | extracted core |
+| energy | at most 2.0 pJ | 1.333 pJ on vdd | tt | extracted core |
+| standby_leakage | at most 1.5 nA/bit | 1.139 nA/bit (every transistor of the core on vdd, the control not included) | ff_hot | extracted core |
 | hold margin, mean - 4 sigma | at least 0.12 V | 0.326 V | ff_hot | schematic cell, 100 samples |
 | write voltage, mean + 4 sigma | at most 0.85 V | 0.729 V | ss_cold | schematic cell, 100 samples |
-| model_agreement | at most 10% | 2.69% | ss_cold | model blocks against one transistor read, extracted column |
+| model_agreement | at most 10% | 3.73% | ss_cold | model blocks, extracted, against one transistor read of the extracted core |
 | control_bench, control_reset | 0 | 0 failures, 0 unknown outputs | - | Icarus |
 | control_routing, control_slack | 0 violations, at least 0 ns | 0, 0.096 ns (hold, fast) | fast | the kit's OpenROAD flow and OpenSTA |
+| core_function | 0 bits | 0 at all five corners | all | extracted core alone |
+| wake_wordlines, decoder_decode | at most 0.1 V, 0 lines | 0.080 V, 0 lines | ff_hot | extracted decoder |
+| line_wordline_enables, line_standby_edge | at most 0.35 ns, 1.0 ns | 0.248 ns, 0.898 ns | ss_cold | extracted line drivers into the extracted decoder and columns |
 | column_function and its mismatch rows | 0 reads | 0 at all five corners and in 60 samples | all | extracted column alone |
 | column_standby | at most 1.01 nA/bit | 0.959 nA/bit | ff_hot | extracted column alone |
-| control_races | 0 bits | 0 at all five corners and at 0.96 V, each corner on its own library | all | extracted column, routed control delays |
-| latch margin (printed) | - | 0.984 ns from the latch decision to len's fall at the control's pin | ss_cold | extracted column + STA |
+| control_races | 0 bits | 0 at all five corners and at 0.96 V, each corner on its own library | all | extracted core, routed control delays |
+| latch margin (printed) | - | 0.814 ns from the latch decision to len's fall at the control's pin | ss_cold | extracted core + STA |
 
 The standby figure is the core's. The control logic draws about 2.3 uA more at ff and 105 C on
 the kit's standard-cell transistors, an estimate (`make control-leak`), which the datasheet gives
 beside it.
+
+Against run N, whose decoder and line drivers were schematic with estimated wire loads, the drawn
+blocks slow the read at ss_cold from 1.974 to 2.156 ns and raise the energy from 1.108 to 1.333 pJ.
+The extracted wiring of the lines that the line drivers and the decoder drive is heavier than the
+estimates: wlen and rwlen carry about 69 fF of wire each where 10 fF was estimated, and the
+decoder's switched rail 82 fF where 20 fF was, so rwlen_c to RWL at ss_cold takes 0.673 ns against
+0.474 ns.
 
 ## Supplies in the testbenches
 
@@ -176,12 +184,13 @@ Run the project's own tests:
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`make march CORNER=ss_cold` runs another corner at its own supply. `make check` runs both sign-off
+`make march CORNER=ss_cold` runs another corner at its own supply. `make check` runs the three sign-off
 configurations, and `.ci/run` does everything that CI does. Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout`, `make layout-png`, `make layout-cells-png` | Draws the column, and renders doc/thura_column.png and the close view doc/thura_cells.png |
+| `make layout` | Draws the column, the decoder, the line drivers and the whole core, and writes the core's LEF abstract |
+| `make layout-core-png`, `make layout-png`, `make layout-cells-png` | Renders doc/thura_core.png, doc/thura_column.png and the close view doc/thura_cells.png |
 | `make control-flow` | Places and routes the control in the kit's OpenROAD flow and times it at slow and fast |
 | `make read-model` | The read model against its transistor read at all five corners (about 7 CPU-minutes) |
 | `make model-slow-decoder` | The model against the transistors on a copy with a slowed read wordline driver, at tt, recorded in runs/model_slow_decoder.toml |
@@ -193,17 +202,24 @@ configurations, and `.ci/run` does everything that CI does. Other targets:
 | `make crossings` | The runs outside the five corners |
 | `make pin-caps` | The pin capacitance of the core inputs, for the OpenSTA loads |
 | `make control-skew` | The falling-edge skew of the unrouted control |
+| `make register-file` | Places and routes a standard-cell register file of 16 by 16 bits in the kit's flow, for the datasheet's area table (a few minutes) |
 
 ## CI time
 
-Run N took 18.4 minutes of wall time and 126.5 CPU-minutes (user 125.0, sys 1.5, as
-`/usr/bin/time` prints them) on eight cores, within the 150 CPU-minutes allowed. Its longest
-simulation, the march at sf_cold, spent 921 s in its transient analysis, within the 20 minutes
-allowed for one. Run P, the same command in a fresh clone of commit 8ddeb4a, reproduced every figure of run N to
-the last digit, both verdicts SIGNOFF PASS, in 16.7 minutes and 117.5 CPU-minutes (user 116.3,
-sys 1.3), its longest simulation 866 s. Between run N and run P the commits change only the
-documents, the bit-fail record and the read plot's window, and after run P only the documents and
-one comment. doc/results.md splits the time by bench.
+Run S took 27.5 minutes of wall time and 142.3 CPU-minutes (user 140.9, sys 1.4, as
+`/usr/bin/time` prints them) on eight cores, within the 150 CPU-minutes allowed, with up to four
+other simulations sharing the cores for part of the run. The extracted core is what costs: on the
+same machine, side by side and with nothing else running, the march at tt took 1284 s of transient
+analysis on the extracted core against 985 s on the previous macro (extracted column, schematic
+decoder and line drivers), 15% more Newton iterations at 14% more time each. The march, leak and
+race decks then moved from reltol 2e-3 to 1e-3, because the cold corners stopped on "timestep too
+small" at 2e-3. In run S ngspice gave the six marches 1188 to 1349 s each of transient analysis
+time, four of them over the 20 minutes allowed for one simulation (tt, ss_cold, sf_cold and
+fs_hot), and the march at 0.96 V stopped at 219.3 ns. Those are elapsed times, taken while up to
+twelve simulations shared the eight cores for part of the run, so they overstate each run's own
+time, and both items stand open in signoff/pending. The core's own configuration took about 13 CPU-minutes: its core bench 33 to 41 s a
+corner, and the line-driver bench about 65 s a corner, which loads the drivers with sixteen
+extracted columns. doc/results.md splits the time by bench.
 
 ## Layout of the project
 
@@ -212,12 +228,12 @@ one comment. doc/results.md splits the time by bench.
 | cells/ | One SPICE subcircuit a file. thura_core.sp is written by scripts/gen_core.py |
 | rtl/ | Access control in SystemVerilog, and its wrapper for d_cosim |
 | benches/ | ngspice testbenches. march.sp, leak.sp, races.sp and the three column decks are written by scripts |
-| layout/ | The Magic script that draws the column |
+| layout/ | The Magic scripts that draw the column, the decoder, the line drivers and the core, and the drawing helpers that they share |
 | runs/ | Configurations and records of the runs outside CI: the crossings, the pin capacitance, the bit-fail sweep and the slowed-decoder model check |
 | model/ | The read access model with its decks, and the bit-fail model |
-| flow/ | The control's configuration and constraints for the kit's OpenROAD flow |
+| flow/ | The control's configuration and constraints for the kit's OpenROAD flow, and the standard-cell register file that the datasheet compares with |
 | scripts/ | Netlist and bench generators, measurements, synthesis and STA scripts. spice_output.py reads every ngspice table and printed figure |
-| signoff/ | Sign-off configurations of the macro and the drawn column, the locked limits and the pending list |
+| signoff/ | Sign-off configurations of the macro, the drawn core and the drawn column, the locked limits and the pending list |
 | tests/cases/ | Tests of the project's own measurements and models |
 | tests/control/ | The control's self-checking Icarus bench and its reset test |
 | tests/faults/ | Planted faults, each a patch that says it is a deliberate test bug |

@@ -3,8 +3,12 @@
 The five sign-off corners pair slow devices with slow wires, cold with low supply and fast with hot.
 The crossings below combine the specification's ranges in the other ways, and each block's shortest
 bench and the whole macro were run once at them, outside CI. `make crossings` repeats every run
-here. The corners are in runs/crossing_corners.toml, and runs/crossings.toml and
-runs/crossings_column.toml add them to the two sign-off configurations.
+here. The corners are in runs/crossing_corners.toml, and runs/crossings.toml,
+runs/crossings_column.toml and runs/crossings_core.toml add them to the sign-off configurations.
+Every run below was made on run N's macro, with the drawn column and a schematic decoder and line
+drivers. They were not repeated on the drawn core, and the core's own benches (decoder, line
+drivers and core bench, which `make crossings` now runs as well) have not been run at the
+crossings.
 
 | Crossing | Process | VDD (V) | Temperature (C) | Wires | Why |
 |---|---|---|---|---|---|

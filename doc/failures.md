@@ -312,3 +312,79 @@ lines, and its layout still passes DRC and LVS. The taller climbs add 0.25 fF to
 drops len 0.55 ns after the read wordline, at 23.09 ns, past the plot's window that ended at
 23.0 ns. The window runs to 23.4 ns, and the plot still fails when len does not fall exactly once
 inside it.
+
+## Decoder drawing
+
+The first decoder LVS was refused because the schematic still held its `cparasitic` wire
+estimates, which LVS counts as ideal elements. They were removed, since the drawn wiring replaces
+them. The kit's deck then found ties under the 0.25 um2 of pSD.k (lengthened from 0.4 to 0.8 um),
+a predecode NAND2 whose two output vias had no Metal1 between them (M1.d, and a real open), clamp
+drain risers under the Metal2 area (M2.d), clamp contacts 0.04 um from their gates (Gat.d, moved to
+a 0.57 um pitch), a clamp riser 0.19 um from the read driver's drain (M2.b), and two Via1 0.39 um
+apart on a2_n in slice 6 (V1.b, the inverter now shares the NAND2's track). Magic also moved two
+labels onto via layers, where LVS no longer saw them, so the labels sit beside their vias.
+
+## Line driver drawing
+
+Substrate ties 0.27 um from the 2 um NMOS gates broke pSD.j, and N-well taps on the VDD rail cut
+into the pSD around the lower row's PMOS (pSD.a, pSD.i). The VSS rail moved up 0.05 um, and the
+taps stand only where the lower row has no PMOS. Inside `namespace eval`, a plain `set` wrote to
+globals of the core's script with the same names, so the drawing proc now links only its own
+settings. The first line-driver bench printed negative delays because its measures caught the
+power-up edges; each measure now starts just before its own input edge. At ss_cold the Sparse
+solver stalled for over 19 minutes on the sixteen columns (16 of 22.5 s went to factoring on four
+columns), and the deck selects KLU, which agrees with Sparse within 0.01% at tt.
+
+## One row for every line driver edge
+
+The first block row held every line-driver edge, into sixteen extracted columns and the decoder,
+to 0.35 ns. That bound is the wordline enables' (rwlen's rise is on the read path, and the falls of
+wlen and rwlen race the next address), and every other line missed it at every corner: slp took
+up to 0.92 ns, len up to 0.61 ns and wen up to 0.38 ns at ss_cold, with the schematic's own sizes.
+The row now holds wlen and rwlen to 0.35 ns (line_wordline_enables) and slp to the 1 ns that its
+last stage was sized for (line_standby_edge). The other edges are printed, and the macro's
+function, race and wake rows judge them in place.
+
+## slp slower than its own 1 ns into the drawn blocks
+
+With the extracted decoder as its load (68 fF of slp wire, the header's gate and 32 clamps), slp
+fell 1.264 ns after slp_c at wake at ss_cold, 1.07 ns at sf_cold and fs_hot, through its 0.3 um
+last NMOS (core configuration's line_drivers_tb, commit 36035dd). The NMOS went to 0.6 um in the
+schematic and the layout, and slp then fell in 0.898 ns at ss_cold and 0.625 ns at tt. That NMOS
+is off with the supply across it in standby, so the wider device adds about 2 nA at ff_hot.
+
+## The extracted core slows the march by 30%
+
+The march at tt on the whole core extracted took 1284 s of transient analysis, against 985 s for
+the same deck on the previous macro (extracted column, schematic decoder and line drivers), both
+run side by side on this machine with nothing else running (commits 6a66e60 merged with the
+sign-off change, and 616d522). It needed 38,121 Newton iterations against 33,261 and 33.7 against
+29.6 ms each. Device evaluation takes 83% of the analysis time (ngspice's `rusage all` on the first
+60 ns), and the drawn decoder carries 436 devices against 337 in the schematic, with more time
+points after each clock edge. With reltol loosened from 2e-3 to 3e-3 the march stopped on
+"timestep too small" at 353 ns, after 1223 s, and with 5e-3 at 294 ns, so no looser tolerance
+buys time (the next entry tightens it). On
+the march's first 60 ns, reltol 3e-3 cut the iterations by 12%, while abstol 1e-10, vntol 1e-5 or
+trtol 10 saved at most 7% of the time.
+
+## Cold corners stopped on the extracted core at reltol 2e-3
+
+The first CI run on the whole core extracted (run Q, commit 6b9b302) stopped three simulations on
+"timestep too small": the march at ss_cold at 249 ns (after 1136 s), the march at ss_cold and
+0.96 V at 104 ns, and the race bench at ss_cold at 29.4 ns and at sf_cold. Before each stop ngspice
+warned of a singular matrix at the inner gate node of a tail NMOS or a latch NMOS of column 6,
+whose inner stack nodes carry about 1.4 aF of wiring. The same race deck at ss_cold ran through
+with Gear at reltol 1e-3 in 79 s, where reltol 2e-3 gave up after 256 s, and with the trapezoidal
+rule in 66 s. Adding rshunt or raising gmin to 1e-11 did not help.
+
+With Gear at reltol 1e-3 (run S, commit d3c3da4) every race run and the march at ss_cold ran
+through and all three configurations signed off, but the march at ss_cold took 1349 s, over the
+20 minutes allowed for one simulation, and the march at 0.96 V stopped again at 219.3 ns, with no
+singular matrix reported, so the stretch row low_supply_stretch was not measured. An rshunt of
+10 GOhm stopped at the same instant. The trapezoidal rule at reltol 1e-3 ran the 0.96 V march
+through in 1003 s with every bit right, but in the CI run that followed (run T, commit 27efa2f,
+stopped by hand once this was seen) it stopped the march at ss_cold and 1.08 V on "timestep too
+small" at 324 ns, after 1201 s. The decks went back to Gear at reltol 1e-3, the circuit and decks
+of run S. The march at 0.96 V on the extracted core and the 20-minute limit at ss_cold stay open in
+signoff/pending. Backward Euler (Gear with maxord 1) was started at 0.96 V and stopped by hand
+before it reached 219 ns, so it is untried.
