@@ -1,4 +1,4 @@
-# THURA layout helpers
+# THURA layout procedures
 
 namespace eval thura {
     variable pin
@@ -52,7 +52,7 @@ proc thura::tie {x0 y0 x1 y1} {
     sg13g2::subconn_draw
 }
 
-# Paint an N tap by hand, because the kit's tie helper paints P+ even inside NWell
+# Paint an N tap by hand, because the kit's tie procedure paints P+ even inside NWell
 proc thura::ntap {x0 y0 x1 y1} {
     thura::rect nsd [expr {$x0 - 0.07}] [expr {$y0 - 0.07}] [expr {$x1 + 0.07}] [expr {$y1 + 0.07}]
     thura::rect m1 [expr {$x0 - 0.05}] $y0 [expr {$x1 + 0.05}] $y1

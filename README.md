@@ -228,7 +228,7 @@ extracted columns. doc/results.md splits the time by bench.
 | cells/ | One SPICE subcircuit a file. thura_core.sp is written by scripts/gen_core.py |
 | rtl/ | Access control in SystemVerilog, and its wrapper for d_cosim |
 | benches/ | ngspice testbenches. march.sp, leak.sp, races.sp and the three column decks are written by scripts |
-| layout/ | The Magic scripts that draw the column, the decoder, the line drivers and the core, and the drawing helpers that they share |
+| layout/ | The Magic scripts that draw the column, the decoder, the line drivers and the core, and the drawing procedures that they share |
 | runs/ | Configurations and records of the runs outside CI: the crossings, the pin capacitance, the bit-fail sweep and the slowed-decoder model check |
 | model/ | The read access model with its decks, and the bit-fail model |
 | flow/ | The control's configuration and constraints for the kit's OpenROAD flow, and the standard-cell register file that the datasheet compares with |
