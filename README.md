@@ -66,8 +66,8 @@ and the line drivers stand left of the column periphery, below the decoder:
          | 8 slices of 4.16 um, |  WL, RWL on Metal3 from the decoder        |
          | two rows each        |                                            |
      0.0 +--------+-------------+--------------------------------------------+
-         | channel| thura_line_ |  column periphery: precharge, write driver, |
-         | a[3:0] | drivers     |  read sense; control lines on Metal3       |
+         | channel| thura_line_ |  column periphery: precharge, write        |
+         | a[3:0] | drivers     |  driver, read sense; control lines on M3   |
   -16.01 +--------+-------------+--------------------------------------------+
        x -45.99          -17.11 0                                        115.2
 ```
