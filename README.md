@@ -69,7 +69,7 @@ and the line drivers stand left of the column periphery, below the decoder:
          | channel| thura_line_ |  column periphery: precharge, write        |
          | a[3:0] | drivers     |  driver, read sense; control lines on M3   |
   -16.01 +--------+-------------+--------------------------------------------+
-       x -45.99          -17.11 0                                        115.2
+     x -45.99   -17.11          0                                        115.2
 ```
 
 The core is 161.19 by 50.36 um, and LVS gives its area as 8,122 um2, 31.7 um2 a bit (run S). Its ports
