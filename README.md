@@ -109,13 +109,15 @@ drivers extracted on their own. Only the cell bench stays schematic, with juncti
 Run S is `bash .ci/run` in a fresh clone of commit d3c3da4 with `CI=true` and an empty HOME, made
 on 2026-12-25 on this machine with eight cores. All three configurations signed off:
 `signoff run` on signoff/column.toml, signoff/core.toml and signoff/thura.toml each ended in
-SIGNOFF PASS. "Extracted core" means that the whole core (array, decoder, line drivers and their
-wiring) is the drawn core extracted as one netlist. signoff/pending lists two open items, which
-gate nothing in signoff but are not met: the stretch row at 0.96 V could not be measured, because
-the march there stops on "timestep too small" on the extracted core, and four marches ran longer
-than the 20 minutes allowed for one simulation. doc/results.md gives every row, the march at each
-corner, the planted faults and the runs before this one, and doc/datasheet.md gives the figures
-for a user of the macro.
+SIGNOFF PASS. Run U, the same command in a fresh clone of commit a707166, whose circuits, benches
+and configurations are those of run S (the commits between change the documents, signoff/pending
+and the core's picture, and add and take back a change of integration method), reproduced every figure of run S to the last digit with
+all three configurations SIGNOFF PASS. "Extracted core" means that the whole core (array, decoder,
+line drivers and their wiring) is the drawn core extracted as one netlist. signoff/pending lists
+one open item, which gates nothing in signoff but is not met: the stretch row at 0.96 V could not be
+measured, because the march there stops on "timestep too small" on the extracted core.
+doc/results.md gives every row, the march at each corner, the planted faults and the runs before
+this one, and doc/datasheet.md gives the figures for a user of the macro.
 
 | Row | Limit | Figure, run S | Worst corner | From |
 |---|---|---|---|---|
@@ -206,20 +208,22 @@ configurations, and `.ci/run` does everything that CI does. Other targets:
 
 ## CI time
 
-Run S took 27.5 minutes of wall time and 142.3 CPU-minutes (user 140.9, sys 1.4, as
-`/usr/bin/time` prints them) on eight cores, within the 150 CPU-minutes allowed, with up to four
-other simulations sharing the cores for part of the run. The extracted core is what costs: on the
-same machine, side by side and with nothing else running, the march at tt took 1284 s of transient
-analysis on the extracted core against 985 s on the previous macro (extracted column, schematic
-decoder and line drivers), 15% more Newton iterations at 14% more time each. The march, leak and
-race decks then moved from reltol 2e-3 to 1e-3, because the cold corners stopped on "timestep too
-small" at 2e-3. In run S ngspice gave the six marches 1188 to 1349 s each of transient analysis
-time, four of them over the 20 minutes allowed for one simulation (tt, ss_cold, sf_cold and
-fs_hot), and the march at 0.96 V stopped at 219.3 ns. Those are elapsed times, taken while up to
-twelve simulations shared the eight cores for part of the run, so they overstate each run's own
-time, and both items stand open in signoff/pending. The core's own configuration took about 13 CPU-minutes: its core bench 33 to 41 s a
-corner, and the line-driver bench about 65 s a corner, which loads the drivers with sixteen
-extracted columns. doc/results.md splits the time by bench.
+Run U took 20.5 minutes of wall time and 131.3 CPU-minutes (user 129.9, sys 1.3, as
+`/usr/bin/time` prints them) on eight cores with nothing else running, within the 150 CPU-minutes
+allowed. Its longest simulation, the march at ss_cold, spent 980 s in its transient analysis,
+within the 20 minutes allowed for one, and the six marches took 792 to 980 s (the one at 0.96 V
+stopped at 219.3 ns) and the leak run 713 s. Run S took 27.5 minutes and 142.3 CPU-minutes while up
+to four other simulations shared its cores, which stretched its marches to 1188 to 1349 s.
+
+The extracted core is what costs. On the same machine, side by side and with nothing else running,
+the march at tt took 1284 s of transient analysis on the extracted core against 985 s on the
+previous macro (extracted column, schematic decoder and line drivers), 15% more Newton iterations
+at 14% more time each (the machine ran slower that hour: the same previous march took 853 s in run
+N), and the march, leak and race decks then moved from reltol 2e-3 to 1e-3,
+because the cold corners stopped on "timestep too small" at 2e-3. The core's own configuration
+takes about 13 CPU-minutes: its core bench 33 to 41 s a corner, and the line-driver bench about 65 s
+a corner, which loads the drivers with sixteen extracted columns. doc/results.md splits the time
+by bench.
 
 ## Layout of the project
 

@@ -3,9 +3,11 @@
 Run S is `bash .ci/run` in a fresh clone of commit d3c3da4 with `CI=true` and an empty HOME, made
 on 2026-12-25 on this machine with eight cores. All three configurations signed off:
 `signoff run` on signoff/column.toml, signoff/core.toml and signoff/thura.toml each ended in
-SIGNOFF PASS. signoff/pending lists two items that signoff does not gate and that are not met: the
-stretch row low_supply_stretch, not measured because the march at 0.96 V stopped on "timestep too
-small", and four marches that ran over 20 minutes. `signoff run` runs every bench named here and
+SIGNOFF PASS. Run U, the same command in a fresh clone of commit a707166, whose circuits, benches
+and configurations are those of run S (the commits between change the documents, signoff/pending
+and the core's picture, and add and take back a change of integration method), reproduced every figure below to the last digit.
+signoff/pending lists one item that signoff does not gate and that is not met: the stretch row
+low_supply_stretch, not measured because the march at 0.96 V stopped on "timestep too small". `signoff run` runs every bench named here and
 prints the same tables, and only its SIGNOFF PASS signs a configuration off. "Extracted core" below
 means that the whole core (array, decoder, line drivers and their wiring) is the drawn core
 extracted as one netlist. Run N, the last run with a schematic decoder and line drivers beside the
@@ -255,18 +257,18 @@ the march's own numerical spread at reltol 2e-3.
 
 ## CI time by run
 
-Run S took 27.5 minutes of wall time and 142.3 CPU-minutes (user 140.9, sys 1.4, as
-`/usr/bin/time` prints them) on eight cores, with up to four other simulations on the same cores
-for part of the run. ngspice gave the six marches 7,574 s of transient analysis time (the 0.96 V
-one stopped at 219.3 ns after 1141 s) and the leak run 1,046 s. Those figures are elapsed times:
-their sum exceeds the run's whole CPU time, because up to twelve simulations shared the eight cores
-for part of the run, so each overstates its own CPU time by an amount that this run does not
-show. In run N, with eight simulations on eight cores, the marches and the leak run took 5,821 s.
-The race bench took 566 s over its six runs and the core's bench 190 s over five corners. Four
-marches ran over the 20 minutes allowed for one simulation by that measure, which stands open in
-signoff/pending until a run with the cores to itself shows their time.
+Run U took 20.5 minutes of wall time and 131.3 CPU-minutes (user 129.9, sys 1.3, as
+`/usr/bin/time` prints them) on eight cores with nothing else running. Its marches spent 858 s
+(ff_hot), 911 s (fs_hot), 952 s (tt), 966 s (sf_cold) and 980 s (ss_cold) in their transient
+analyses, and the one at 0.96 V 792 s before it stopped at 219.3 ns, together 5,459 s, with the
+leak run at 713 s; in run N the six marches and the leak run took 5,821 s. The longest simulation
+is therefore within the 20 minutes allowed. The core's configuration takes about 13 CPU-minutes,
+its core bench 33 to 41 s a corner and the line-driver bench about 65 s a corner.
 
-Run Q took 24.2 minutes and 145.2 CPU-minutes with three simulations cut short by their errors.
-Run N took 18.4 minutes of wall time and 126.5 CPU-minutes, run P 16.7 minutes and 117.5
-CPU-minutes, run M 17.9 minutes and 115.3 CPU-minutes, run L 15.9 minutes and 107.6 CPU-minutes,
-and run K 18.0 minutes and 106.5 CPU-minutes.
+Run S took 27.5 minutes and 142.3 CPU-minutes (user 140.9, sys 1.4) with up to four other
+simulations on the same cores for part of the run. ngspice's transient analysis times are elapsed
+times, so its marches showed 1188 to 1349 s, and their sum with the leak run's 1,046 s exceeded the
+run's whole CPU time. Run Q took 24.2 minutes and 145.2 CPU-minutes with three simulations cut short
+by their errors. Run N took 18.4 minutes of wall time and 126.5 CPU-minutes, run P 16.7 minutes and
+117.5 CPU-minutes, run M 17.9 minutes and 115.3 CPU-minutes, run L 15.9 minutes and 107.6
+CPU-minutes, and run K 18.0 minutes and 106.5 CPU-minutes.
