@@ -388,5 +388,4 @@ small" at 324 ns, after 1201 s. The decks went back to Gear at reltol 1e-3, the 
 of run S. The march at 0.96 V on the extracted core stays open in signoff/pending. Run S's march
 times were stretched by other simulations on its cores, and on a quiet machine (run U) the march at
 ss_cold took 980 s, within the 20 minutes allowed. Backward Euler (Gear with maxord 1) was started
-at 0.96 V and stopped by hand
-before it reached 219 ns, so it is untried.
+at 0.96 V and stopped by hand before it reached 219 ns, so it is untried.
