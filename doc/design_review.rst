@@ -356,3 +356,20 @@ in a fresh clone that followed the fixes below.
        0.96 V, with the least address margin 0.197 ns at ff_hot on the fast library and len_n
        rising 0.019 to 0.101 ns before pre_n falls. ``column_function`` and the mismatch rows with
        the new order, run N: 0 wrong reads at every corner and in every sample
+
+Found on the drawn core
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The datasheet's precharge is the column bench's, where the read wordline falls with pre_n.
+       In the drawn core it falls after pre_n, so the read port holds RBL down longer.
+     - minor
+     - The datasheet says so.
+     - Datasheet text; no run

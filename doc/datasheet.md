@@ -116,7 +116,9 @@ output to the latch decision (the latch input node), and the decision to Q. The 
 that decision to len's earliest fall at the pin (typical library at tt, fast at ff_hot).
 The precharge, from pre_n falling to RBL at 90% after a read that emptied it, is the column
 bench's mean over its 20 samples (run S) where the column has them, and has the 2.5 ns low half.
-Times are in ns.
+In the column bench the read wordline falls with pre_n. In the core the selected read wordline
+falls after pre_n and its read port holds RBL down until then, so the core's precharge takes longer
+than these figures. Times are in ns.
 
 | Corner | Control | rwlen to RWL | RWL to sense output | Sense output to latch decision | Decision to Q | Latch margin | len line driver | Precharge |
 |---|---|---|---|---|---|---|---|---|
@@ -358,8 +360,9 @@ the standby row, leaves the access-control logic out, and the energy figure abov
 ![Read of a 1 at ss_cold](read_worst.png)
 
 One read of a 1 at ss_cold, 1.08 V, from the column bench with its read wordline driven by the
-bench (`make read-worst` on commit 4f5996e, extracted column). As in the core, the read wordline
-and pre_n fall first and len 0.55 ns later, and the latch keeps Q high while RBL returns.
+bench (`make read-worst` on commit 4f5996e, extracted column). The bench drops the read wordline
+and pre_n together and len 0.55 ns later; in the core the read wordline falls after pre_n. The
+latch keeps Q high while RBL returns.
 
 ## Layout
 
